@@ -1,0 +1,80 @@
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    edges: tuple
+    states: tuple = ({},)
+
+
+@dataclass(frozen=True)
+class Constraint:
+    kind: str
+    pin: str
+    related: str
+    timing_type: str
+    edges: tuple
+    rule: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    clock: str
+    ff: dict
+    function: dict
+    idle: dict
+    arcs: tuple
+    constraints: tuple
+    leakage_when: tuple = ()
+    notes: dict = field(default_factory=dict)
+
+
+_CLOCK_TO_Q = Arc("CLK", "Q", "rising_edge", "non_unate", ("rise", "fall"))
+
+_DATA = (
+    Constraint("setup", "D", "CLK", "setup_rising", ("rise", "fall"), "output_edge"),
+    Constraint("hold", "D", "CLK", "hold_rising", ("rise", "fall"), "output_edge"),
+    Constraint("pulse", "CLK", "CLK", "min_pulse_width", ("rise", "fall"), "output_edge"),
+)
+
+CELLS = {
+    "dfxtp_4": Cell(
+        name="sky130_fd_sc_hd__dfxtp_4",
+        clock="CLK",
+        ff={"clocked_on": "CLK", "next_state": "D"},
+        function={"Q": "IQ"},
+        idle={},
+        arcs=(_CLOCK_TO_Q,),
+        constraints=_DATA,
+    ),
+    "dfrtp_1": Cell(
+        name="sky130_fd_sc_hd__dfrtp_1",
+        clock="CLK",
+        ff={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        function={"Q": "IQ"},
+        idle={"RESET_B": 1},
+        arcs=(
+            _CLOCK_TO_Q,
+            # the clear reaches Q whatever CLK and D hold; each state is simulated
+            Arc("RESET_B", "Q", "clear", "positive_unate", ("fall",),
+                states=({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1})),
+        ),
+        constraints=_DATA + (
+            Constraint("recovery", "RESET_B", "CLK", "recovery_rising", ("rise",), "output_edge"),
+            Constraint("removal", "RESET_B", "CLK", "removal_rising", ("rise",), "no_edge"),
+            Constraint("pulse", "RESET_B", "RESET_B", "min_pulse_width", ("fall",), "output_edge"),
+        ),
+    ),
+}
+
+
+def cell(name):
+    short = name.split("__")[-1]
+    if short not in CELLS:
+        raise KeyError("FIDAL has no description of cell %s (known: %s)" % (name, ", ".join(CELLS)))
+    return CELLS[short]

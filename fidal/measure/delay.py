@@ -1,0 +1,141 @@
+from fidal.cells import cell as describe
+from fidal.measure.stimulus import Wave, ramp_time
+from fidal.measure.waveform import MeasureError
+from fidal.spice.sim import PointError, Run, sized_step
+
+# edge of an input that only sets up a state, not an index slew
+SETUP_SLEW = 10e-12
+
+# output resistance times width, for sizing the window only; every run checks that it settled
+OHM_METRE = {"p": 8e3 * 1e-6, "n": 4e3 * 1e-6}
+
+
+def settle_time(circuit, output, load, ramp):
+    strength = {"p": 0.0, "n": 0.0}
+    for device in circuit.devices:
+        if output in (device.drain, device.source):
+            strength[device.polarity] += device.w * 1e-6
+    if not all(strength.values()):
+        raise MeasureError("%s drives %s from one rail only" % (circuit.cell, output))
+    resistance = max(OHM_METRE[kind] / width for kind, width in strength.items())
+    return 0.4e-9 + ramp + 3.0 * resistance * load
+
+
+class Levels:
+    def __init__(self, header, vdd):
+        self.vdd = vdd
+        self.input = {e: header["input_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
+        self.output = {e: header["output_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
+        self.lower = {e: header["slew_lower_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
+        self.upper = {e: header["slew_upper_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
+        self.derate = header["slew_derate_from_library"]
+
+
+def context(sim, cell_key):
+    description = describe(cell_key)
+    circuit = sim.circuit(description.name)
+    header = sim.kit.header(circuit.corner.kit_name)
+    return description, circuit, header, Levels(header, circuit.vdd)
+
+
+def edge_probes(node, levels, edge, start, stop):
+    """Probes of an output edge: threshold crossing and the two slew crossings."""
+    return [("cross", node, levels.output[edge], edge, start, stop),
+            ("cross", node, levels.lower[edge], edge, start, stop),
+            ("cross", node, levels.upper[edge], edge, start, stop)]
+
+
+def edge_figures(values, reference, edge, levels, where):
+    middle, lower, upper = values
+    if None in (reference, middle, lower, upper):
+        raise PointError("%s: output %s edge not found" % (where, edge))
+    slew = (upper - lower) if edge == "rise" else (lower - upper)
+    return middle - reference, slew * levels.derate
+
+
+def clock_to_output(sim, cell_key, slew, load, arc_index=0):
+    """cell_rise, cell_fall, rise_transition, fall_transition in seconds."""
+    description, circuit, header, levels = context(sim, cell_key)
+    arc = description.arcs[arc_index]
+    vdd = circuit.vdd
+    ramp = ramp_time(header, slew)
+    half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
+    first = ramp / 2 + 50e-12
+    clock = Wave(header, vdd, 0)
+    for index in range(5):
+        clock.edge(first + index * half, slew, 1 - index % 2)
+    data = Wave(header, vdd, 0).edge(first + half, SETUP_SLEW, 1).edge(first + 3 * half, SETUP_SLEW, 0)
+    sources = {arc.related: clock.points, "D": data.points}
+    for pin, level in description.idle.items():
+        sources[pin] = Wave(header, vdd, level).points
+    rise_at, fall_at = first + 2 * half, first + 4 * half
+    stop = fall_at + half
+    node = "v(%s)" % arc.output.lower()
+    clock_node = "v(%s)" % arc.related.lower()
+    probes = ([("cross", clock_node, levels.input["rise"], "rise", rise_at - ramp, rise_at + ramp)] +
+              edge_probes(node, levels, "rise", rise_at - ramp / 2, fall_at - ramp / 2) +
+              [("cross", clock_node, levels.input["rise"], "rise", fall_at - ramp, fall_at + ramp)] +
+              edge_probes(node, levels, "fall", fall_at - ramp / 2, stop) +
+              [("value", node, rise_at - ramp / 2), ("value", node, fall_at - ramp / 2),
+               ("value", node, stop)])
+    point = "slew %.4g ns load %.4g pF" % (slew * 1e9, load * 1e12)
+    run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point, sources,
+              {arc.output: load}, stop, sized_step(ramp, half / 20), probes)
+    values = sim.simulate(run)
+    where = "%s %s %s" % (circuit.cell, run.arc, point)
+    before_rise, before_fall, end = values[8:11]
+    if not (before_rise < 0.1 * vdd and before_fall > 0.9 * vdd and end < 0.1 * vdd):
+        raise PointError("%s: output did not settle in its window (%.3f, %.3f, %.3f V)"
+                         % (where, before_rise, before_fall, end))
+    cell_rise, rise_transition = edge_figures(values[1:4], values[0], "rise", levels, where)
+    cell_fall, fall_transition = edge_figures(values[5:8], values[4], "fall", levels, where)
+    return {"cell_rise": cell_rise, "cell_fall": cell_fall,
+            "rise_transition": rise_transition, "fall_transition": fall_transition}
+
+
+def clear_to_output(sim, cell_key, slew, load, arc_index=1):
+    """cell_fall and fall_transition of the clear arc: the slowest over the arc's states."""
+    description, circuit, header, levels = context(sim, cell_key)
+    arc = description.arcs[arc_index]
+    vdd = circuit.vdd
+    ramp = ramp_time(header, slew)
+    half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
+    first = SETUP_SLEW + 50e-12
+    results = []
+    for state in arc.states:
+        clock = Wave(header, vdd, 0).edge(first, SETUP_SLEW, 1)
+        data = Wave(header, vdd, 1)
+        if state["CLK"] == 0:
+            clock.edge(first + half, SETUP_SLEW, 0)
+        if state["D"] == 0:
+            data.edge(first + half, SETUP_SLEW, 0)
+        clear_at = first + 2 * half
+        clear = Wave(header, vdd, 1).edge(clear_at, slew, 0)
+        stop = clear_at + half
+        node = "v(%s)" % arc.output.lower()
+        probes = ([("cross", "v(%s)" % arc.related.lower(), levels.input["fall"], "fall",
+                    clear_at - ramp, clear_at + ramp)] +
+                  edge_probes(node, levels, "fall", clear_at - ramp / 2, stop) +
+                  [("value", node, clear_at - ramp / 2), ("value", node, stop)])
+        point = "slew %.4g ns load %.4g pF CLK=%d D=%d" % (slew * 1e9, load * 1e12, state["CLK"], state["D"])
+        run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point,
+                  {"CLK": clock.points, "D": data.points, arc.related: clear.points},
+                  {arc.output: load}, stop, sized_step(ramp, half / 20), probes)
+        values = sim.simulate(run)
+        where = "%s %s %s" % (circuit.cell, run.arc, point)
+        if not (values[4] > 0.9 * vdd and values[5] < 0.1 * vdd):
+            raise PointError("%s: output did not settle in its window" % where)
+        delay, transition = edge_figures(values[1:4], values[0], "fall", levels, where)
+        results.append({"cell_fall": delay, "fall_transition": transition})
+    return slowest(results, "cell_fall")
+
+
+def slowest(results, name):
+    """The result whose figure name is greatest; the first of equals."""
+    if not results:
+        raise MeasureError("no side state was measured")
+    best = results[0]
+    for result in results[1:]:
+        if result[name] > best[name]:
+            best = result
+    return best

@@ -1,0 +1,18 @@
+* fidal {cell} at {corner}
+.lib "{model_library}" {section}
+.temp {temp}
+.option {options}
+
+{netlist}
+vvpwr vpwr 0 {vdd}
+vvgnd vgnd 0 0
+vvpb vpb 0 {vdd}
+vvnb vnb 0 0
+{sources}
+
+xdut {ports} {cell}
+
+{loads}
+
+.save {saves}
+.end

@@ -1,0 +1,111 @@
+import re
+
+import pytest
+
+from fidal.kit import Device
+from fidal.spice.sim import Run, sim_options, sized_step
+
+PS = 1e-12
+
+DEVICES = [
+    Device("X0", "sky130_fd_pr__nfet_01v8", "q", "a", "VGND", "VNB", 0.42e-6, 0.15e-6),
+    Device("X1", "sky130_fd_pr__pfet_01v8_hvt", "q", "a", "VPWR", "VPB", 0.64e-6, 0.15e-6),
+]
+KIT_DELVTO = {DEVICES[0].path: 0.0125, DEVICES[1].path: -0.02}
+
+
+def run(**shifts):
+    return Run(cell="sky130_fd_sc_hd__dfxtp_4", arc="CLK-Q", point="test",
+               sources={"CLK": [(0.0, 0.0), (1e-9, 1.8)], "D": [(0.0, 1.8)]},
+               loads={"Q": 5e-15}, tstop=10e-9, tmax=20 * PS, probes=[], shifts=shifts)
+
+
+def delvto(lines):
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"alter (\S+)\[delvto\] = (\S+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def test_fresh_delvto_is_kit():
+    assert delvto(run().commands(DEVICES, KIT_DELVTO)) == KIT_DELVTO
+
+
+def test_aged_delvto_adds_shift():
+    found = delvto(run(X1=0.035).commands(DEVICES, KIT_DELVTO))
+    assert found[DEVICES[0].path] == 0.0125
+    assert found[DEVICES[1].path] == pytest.approx(0.015, abs=1e-12)
+    assert len(found) == 2
+
+
+def test_device_without_kit_value():
+    with pytest.raises(KeyError):
+        run().commands(DEVICES, {DEVICES[0].path: 0.0125})
+
+
+def test_sources_and_loads():
+    lines = run().commands(DEVICES, KIT_DELVTO)
+    assert "alter @vclk[pwl] = [ 0.000000e+00 0 1.000000e-09 1.8 ]" in lines
+    assert "alter @vd[pwl] = [ 0.000000e+00 1.8 ]" in lines
+    assert "alter cload_q = 5.000000e-15" in lines
+    assert len(lines) == 5
+
+
+def test_tran_step():
+    fields = run().tran().split()
+    assert fields[0] == "tran"
+    assert float(fields[1]) == pytest.approx(2 * PS)
+    assert float(fields[2]) == pytest.approx(10e-9)
+    assert float(fields[4]) == pytest.approx(20 * PS)
+
+
+@pytest.mark.parametrize("duration, step", [
+    (3.96 * PS, 1 * PS),
+    (4.04 * PS, 1.01 * PS),
+    (196 * PS, 49 * PS),
+    (204 * PS, 50 * PS),
+])
+def test_sized_step_limits(duration, step):
+    assert sized_step(duration) == pytest.approx(step)
+
+
+def test_sized_step_shortest_either_order():
+    assert sized_step(100 * PS, 20 * PS) == pytest.approx(5 * PS)
+    assert sized_step(20 * PS, 100 * PS) == pytest.approx(5 * PS)
+
+
+def test_sized_step_nothing():
+    with pytest.raises(ValueError):
+        sized_step()
+
+
+def options(tmp_path, text):
+    path = tmp_path / "sim.toml"
+    path.write_text(text)
+    return path
+
+
+def test_sim_options_project_file():
+    assert set(sim_options()) == {"options", "init"}
+
+
+def test_sim_options_extra_key(tmp_path):
+    with pytest.raises(ValueError):
+        sim_options(options(tmp_path, 'options = "klu"\ninit = []\nthreads = 4\n'))
+
+
+def test_sim_options_missing_key(tmp_path):
+    with pytest.raises(ValueError):
+        sim_options(options(tmp_path, 'options = "klu"\n'))
+
+
+def test_sim_options_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        sim_options(options(tmp_path, 'options = "klu\n'))
+
+
+def test_sim_options_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sim_options(tmp_path / "sim.toml")

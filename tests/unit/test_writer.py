@@ -1,0 +1,246 @@
+import copy
+
+import pytest
+from liberty.parser import parse_liberty
+
+from fidal.liberty.writer import cell_text, library_text, merge, template_name
+from kit_once import CORNER, kit, needs_kit
+
+pytestmark = needs_kit
+
+PS = 1e-12
+FF = 1e-15
+
+
+def dfrtp_result():
+    return {
+        "cell": "sky130_fd_sc_hd__dfrtp_1", "corner": CORNER, "constraint_load": 0.5 * FF,
+        "arcs": [{
+            "related": "RESET_B", "output": "Q", "timing_type": "clear", "timing_sense": "positive_unate",
+            "index_1": [10 * PS, 500 * PS], "index_2": [0.5 * FF, 10 * FF, 100 * FF], "worst_midpoint": 0.1 * PS,
+            "tables": {"cell_fall": [[123 * PS, 150 * PS, 300 * PS], [200 * PS, 230 * PS, 380 * PS]],
+                       "fall_transition": [[40 * PS, 60 * PS, 400 * PS], [50 * PS, 70 * PS, 410 * PS]]},
+        }],
+        "constraints": [
+            {"pin": "D", "related": "CLK", "timing_type": "setup_rising", "rule": "output_edge",
+             "tables": {"rise_constraint": {
+                 "index_1": [10 * PS, 500 * PS], "index_2": [10 * PS, 200 * PS, 1000 * PS],
+                 "values": [[50 * PS, 80 * PS, 200 * PS], [20 * PS, 60 * PS, 170 * PS]],
+                 "worst_midpoint": 0.2 * PS}}},
+            {"pin": "RESET_B", "related": "RESET_B", "timing_type": "min_pulse_width", "rule": "output_edge",
+             "tables": {"fall_constraint": {
+                 "index_1": [10 * PS, 200 * PS, 1000 * PS], "index_2": None,
+                 "values": [[300 * PS], [320 * PS], [400 * PS]], "worst_midpoint": 0.3 * PS}}},
+        ],
+        "capacitance": {"CLK": {"rise": 1.7 * FF, "fall": 1.8 * FF},
+                        "D": {"rise": 1.9 * FF, "fall": 1.7 * FF},
+                        "RESET_B": {"rise": 3.5 * FF, "fall": 3.3 * FF}},
+    }
+
+
+def dfxtp_result():
+    result = dfrtp_result()
+    result["cell"] = "sky130_fd_sc_hd__dfxtp_4"
+    result["arcs"] = [{
+        "related": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
+        "index_1": [10 * PS, 500 * PS, 1500 * PS], "index_2": [0.5 * FF, 200 * FF], "worst_midpoint": 0.1 * PS,
+        "tables": {name: [[300 * PS, 900 * PS], [350 * PS, 950 * PS], [600 * PS, 1200 * PS]]
+                   for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")},
+    }]
+    setup = result["constraints"][0]["tables"]["rise_constraint"]
+    setup.update(index_1=[10 * PS, 500 * PS, 1500 * PS], index_2=[10 * PS, 500 * PS, 1500 * PS],
+                 values=[[50 * PS, 80 * PS, 200 * PS], [20 * PS, 60 * PS, 170 * PS], [10 * PS, 40 * PS, 150 * PS]])
+    result["constraints"] = result["constraints"][:1]
+    del result["capacitance"]["RESET_B"]
+    return result
+
+
+def library(result, kit_cell, header):
+    text, templates = cell_text(result, kit_cell, header, 25.024)
+    return library_text(header, "fidal_test", [(text, templates)], "generated for a test")
+
+
+def plain(value):
+    return str(value).strip('"')
+
+
+def pin(parsed, name):
+    return parsed.get_groups("cell")[0].get_groups("pin", name)[0]
+
+
+def numbers(group, name):
+    return group.get_array(name).tolist()
+
+
+def template_names(parsed):
+    return {plain(t.args[0]) for t in parsed.get_groups("lu_table_template")}
+
+
+@pytest.fixture(scope="module")
+def header():
+    return kit().header(CORNER)
+
+
+@pytest.fixture(scope="module")
+def kit_cell():
+    return kit().cell_group(CORNER, "dfrtp_1")
+
+
+@pytest.fixture(scope="module")
+def written(kit_cell, header):
+    return library(dfrtp_result(), kit_cell, header)
+
+
+@pytest.fixture(scope="module")
+def parsed(written):
+    return parse_liberty(written)
+
+
+def test_first_line_names_generator(written, parsed):
+    assert written.splitlines()[0] == "/* generated for a test */"
+    assert plain(parsed.args[0]) == "fidal_test"
+
+
+def test_clear_arc_in_ns_and_pf(parsed):
+    timing = pin(parsed, "Q").get_groups("timing")[0]
+    assert plain(timing["related_pin"]) == "RESET_B"
+    assert plain(timing["timing_type"]) == "clear"
+    assert [g.group_name for g in timing.groups] == ["cell_fall", "fall_transition"]
+
+    cell_fall = timing.get_groups("cell_fall")[0]
+    assert numbers(cell_fall, "index_1") == [pytest.approx([0.01, 0.5])]
+    assert numbers(cell_fall, "index_2") == [pytest.approx([0.0005, 0.01, 0.1])]
+    assert numbers(cell_fall, "values") == [pytest.approx([0.123, 0.15, 0.3]), pytest.approx([0.2, 0.23, 0.38])]
+
+
+def test_setup_table(parsed):
+    timing = pin(parsed, "D").get_groups("timing")[0]
+    assert plain(timing["timing_type"]) == "setup_rising"
+    assert plain(timing["related_pin"]) == "CLK"
+
+    table = timing.get_groups("rise_constraint")[0]
+    assert plain(table.args[0]) == "vio_2_3_1"
+    assert numbers(table, "index_2") == [pytest.approx([0.01, 0.2, 1.0])]
+    assert numbers(table, "values") == [pytest.approx([0.05, 0.08, 0.2]), pytest.approx([0.02, 0.06, 0.17])]
+
+
+def test_pulse_width_one_row(parsed):
+    timing = pin(parsed, "RESET_B").get_groups("timing")[0]
+    assert plain(timing["timing_type"]) == "min_pulse_width"
+
+    table = timing.get_groups("fall_constraint")[0]
+    assert plain(table.args[0]) == "constraint_3_0_1"
+    assert table.get("index_2") is None
+    assert numbers(table, "values") == [pytest.approx([0.3, 0.32, 0.4])]
+
+
+def test_capacitance_in_pf(parsed):
+    clock = pin(parsed, "CLK")
+    assert float(clock["rise_capacitance"]) == pytest.approx(0.0017)
+    assert float(clock["fall_capacitance"]) == pytest.approx(0.0018)
+    assert float(clock["capacitance"]) == pytest.approx(0.00175)
+    assert plain(clock["clock"]) == "true"
+    assert plain(pin(parsed, "D")["clock"]) == "false"
+
+
+def test_templates_fit_tables(parsed):
+    templates = {plain(t.args[0]): t for t in parsed.get_groups("lu_table_template")}
+    assert {"del_1_2_3", "vio_2_3_1", "constraint_3_0_1"} <= set(templates)
+
+    tables = [table for p in parsed.get_groups("cell")[0].get_groups("pin")
+              for timing in p.get_groups("timing") for table in timing.groups]
+    assert len(tables) == 4
+    for table in tables:
+        template = templates[plain(table.args[0])]
+        for index in ("index_1", "index_2"):
+            if table.get(index) is None:
+                assert template.get(index) is None
+            else:
+                assert template.get_array(index).shape == table.get_array(index).shape
+
+
+def test_kit_templates_replaced(parsed):
+    assert "del_1_7_7" not in template_names(parsed)
+    assert "driver_waveform_template" in template_names(parsed)
+    assert parsed.get_groups("normalized_driver_waveform", "driver_waveform_template")
+
+
+def test_ff_clear(parsed):
+    ff = parsed.get_groups("cell")[0].get_groups("ff")[0]
+    assert plain(ff["clear"]) == "!RESET_B"
+    assert plain(ff["clocked_on"]) == "CLK"
+
+
+def test_pins_name_power(parsed):
+    pins = parsed.get_groups("cell")[0].get_groups("pin")
+    assert sorted(plain(p.args[0]) for p in pins) == ["CLK", "D", "Q", "RESET_B"]
+    for group in pins:
+        assert plain(group["related_power_pin"]) == "VPWR"
+        assert plain(group["related_ground_pin"]) == "VGND"
+
+
+@pytest.mark.parametrize("clock_first", [True, False])
+def test_maxima_either_order(kit_cell, header, clock_first):
+    result = dfrtp_result()
+    clock = copy.deepcopy(dfxtp_result()["arcs"][0])
+    result["arcs"] = [clock] + result["arcs"] if clock_first else result["arcs"] + [clock]
+    parsed = parse_liberty(library(result, kit_cell, header))
+
+    assert float(pin(parsed, "Q")["max_capacitance"]) == pytest.approx(0.2)
+    assert float(pin(parsed, "Q")["max_transition"]) == pytest.approx(1.2)
+    # an input's own slews: D's setup index reaches 1.0 ns
+    assert float(pin(parsed, "D")["max_transition"]) == pytest.approx(1.0)
+
+
+def test_unknown_cell(kit_cell, header):
+    result = dfrtp_result()
+    result["cell"] = "sky130_fd_sc_hd__dfxbp_1"
+    with pytest.raises(KeyError):
+        cell_text(result, kit_cell, header, 25.024)
+
+
+def test_merge_two_cells(written, header):
+    other = library(dfxtp_result(), kit().cell_group(CORNER, "dfxtp_4"), header)
+    merged = merge([written, other], "fidal_tt", "merged for a test")
+    parsed = parse_liberty(merged)
+
+    assert merged.startswith("/* merged for a test */")
+    assert plain(parsed.args[0]) == "fidal_tt"
+    assert [plain(c.args[0]) for c in parsed.get_groups("cell")] == [
+        "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfxtp_4"]
+    assert template_names(parsed) == {"del_1_2_3", "del_1_3_2", "vio_2_3_1", "vio_3_3_1",
+                                      "constraint_3_0_1", "driver_waveform_template"}
+    cell_fall = pin(parsed, "Q").get_groups("timing")[0].get_groups("cell_fall")[0]
+    assert numbers(cell_fall, "values")[0] == pytest.approx([0.123, 0.15, 0.3])
+
+
+def test_merge_same_cell_twice(written):
+    with pytest.raises(ValueError):
+        merge([written, written], "fidal_tt", "merged for a test")
+
+
+def test_merge_nothing():
+    with pytest.raises(ValueError):
+        merge([], "fidal_tt", "merged for a test")
+
+
+def test_merge_no_cell():
+    with pytest.raises(ValueError):
+        merge(["library (x) {\n}\n"], "fidal_tt", "merged for a test")
+
+
+@pytest.mark.parametrize("kind, shape, name", [
+    ("delay", (7, 7), "del_1_7_7"),
+    ("delay", (2, 3), "del_1_2_3"),
+    ("constraint", (2, 3), "vio_2_3_1"),
+    ("constraint", (3, 2), "vio_3_2_1"),
+    ("constraint", (3, 0), "constraint_3_0_1"),
+    ("constraint", (3,), "constraint_3_0_1"),
+])
+def test_template_name(kind, shape, name):
+    assert template_name(kind, shape) == name
+
+
+def test_template_name_unknown_kind():
+    with pytest.raises((KeyError, ValueError)):
+        template_name("power", (2, 3))

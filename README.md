@@ -1,0 +1,46 @@
+# FIDAL
+
+FIDAL (Flop Input Derates for Ageing Liberty) characterises the sequential cells of
+sky130_fd_sc_hd at tt, 1.8 V and 25 C from its own ngspice runs on the kit's transistor
+netlists, and writes Liberty that OpenSTA and Yosys read. Hot-carrier ageing, derates, SDF,
+Verilog specify blocks and datasheets are planned; what is not built yet stands in
+`signoff/pending`.
+
+## Commands
+
+On a fresh machine with the tools below, two commands are all that is needed:
+
+    make all     # sets up .venv, characterises and merges the fresh tt library
+    make test    # sets up .venv and passes the tests
+
+`make all` writes one whole library per cell to `build/lib/tt_025C_1v80/` and the merged
+library `build/lib/tt_025C_1v80/fidal_tt_025C_1v80.lib`. `make release` copies the per-cell
+files to `lib/tt_025C_1v80/`, where they are committed.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 | FIDAL itself, in `.venv` from `requirements.txt` |
+| libngspice (ngspice 45) | every simulation, loaded in-process through ctypes |
+| $PDK_ROOT with sky130A | device models, cell netlists, the shipped tt Liberty header and grids, LEF sizes |
+| `signoff` | the project's sign-off of the written Liberty |
+
+The sign-off is `signoff run signoff/fidal.toml`. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
+which CI prints.
+
+## Layout
+
+| path | contents |
+|---|---|
+| fidal/kit.py | kit paths, cell netlists, the shipped Liberty header and index grids |
+| fidal/cells.py | cell descriptions: pins, function, arcs, constraints and their pass rules |
+| fidal/spice/ | libngspice binding, worker pool, result cache, deck templates |
+| fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance |
+| fidal/liberty/ | header reader, writer and merge |
+| fidal/report/ | error histograms against the kit and the benchmark |
+| config/ | simulator options and the fixed CI sample |
+| signoff/ | sign-off configuration, copies of the locked limits, the pending list |
+| lib/ | released Liberty, one file per cell and corner |
+| doc/ | reference manual, including the design review table |
