@@ -8,7 +8,14 @@ class Arc:
     timing_type: str
     timing_sense: str
     edges: tuple
-    states: tuple = ({},)
+    state: tuple = ()
+
+    @property
+    def when(self):
+        """Liberty when of an arc measured in one state of the other inputs, else None."""
+        if not self.state:
+            return None
+        return "&".join(pin if level else "!" + pin for pin, level in self.state)
 
 
 @dataclass(frozen=True)
@@ -60,9 +67,10 @@ CELLS = {
         idle={"RESET_B": 1},
         arcs=(
             _CLOCK_TO_Q,
-            # the clear reaches Q whatever CLK and D hold; each state is simulated
-            Arc("RESET_B", "Q", "clear", "positive_unate", ("fall",),
-                states=({"CLK": 0, "D": 0}, {"CLK": 0, "D": 1}, {"CLK": 1, "D": 0}, {"CLK": 1, "D": 1})),
+        ) + tuple(
+            # the clear reaches Q whatever CLK and D hold, by other paths: one group a state
+            Arc("RESET_B", "Q", "clear", "positive_unate", ("fall",), (("CLK", clock), ("D", data)))
+            for clock in (1, 0) for data in (1, 0)
         ),
         constraints=_DATA + (
             Constraint("recovery", "RESET_B", "CLK", "recovery_rising", ("rise",), "output_edge"),

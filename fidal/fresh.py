@@ -72,6 +72,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
     """Every table of one cell at one corner, in seconds and farads."""
     description = describe(cell_key)
     started = time.time()
+    transients = pool.transients
     unit = kit.header(corner).time_unit
     cap_unit = kit.header(corner).cap_unit
     jobs = {}
@@ -86,8 +87,10 @@ def characterise(pool, kit, corner, cell_key, log=print):
         def measure(points, arc_index=arc_index):
             return pool.map(_delay_task, [(cell_key, arc_index, x, y) for x, y, _ in points])
 
-        jobs[("arc", arc_index)] = Refiner(measure, slews, loads, delay_bound,
-                                           "%s %s-%s" % (cell_key, arc.related, arc.output), log=log)
+        jobs[("arc", arc_index)] = Refiner(
+            measure, slews, loads, delay_bound,
+            "%s %s-%s%s" % (cell_key, arc.related, arc.output, " when %s" % arc.when if arc.when else ""),
+            log=log)
 
     arc_timing = kit_timing(kit, corner, cell_key, description.arcs[0].output,
                             description.arcs[0].related, description.arcs[0].timing_type)
@@ -119,14 +122,15 @@ def characterise(pool, kit, corner, cell_key, log=print):
 
     result = {"cell": description.name, "corner": corner, "arcs": [], "constraints": [],
               "capacitance": {pin: {"rise": c[0], "fall": c[1]} for pin, c in capacitances.items()},
-              "constraint_load": constraint_load, "seconds": time.time() - started}
+              "constraint_load": constraint_load, "seconds": time.time() - started,
+              "transients": pool.transients - transients}
     for arc_index, arc in enumerate(description.arcs):
         refiner = jobs[("arc", arc_index)]
         table = tables[("arc", arc_index)]
         names = table.flat[0].keys()
         result["arcs"].append({
             "related": arc.related, "output": arc.output, "timing_type": arc.timing_type,
-            "timing_sense": arc.timing_sense, "index_1": refiner.index[0],
+            "timing_sense": arc.timing_sense, "when": arc.when, "index_1": refiner.index[0],
             "index_2": refiner.index[1], "worst_midpoint": refiner.worst,
             "tables": {name: np.vectorize(lambda d, n=name: d[n])(table).tolist() for name in names}})
     for index, check in enumerate(description.constraints):
@@ -140,8 +144,9 @@ def characterise(pool, kit, corner, cell_key, log=print):
                 "values": tables[("constraint", index, edge)].tolist(),
                 "worst_midpoint": refiner.worst}
         result["constraints"].append(entry)
-    log("%s: %d arcs, %d constraint groups in %.0f s" % (
-        description.name, len(result["arcs"]), len(result["constraints"]), result["seconds"]))
+    log("%s: %d arcs, %d constraint groups, %d transients in %.0f s" % (
+        description.name, len(result["arcs"]), len(result["constraints"]), result["transients"],
+        result["seconds"]))
     return result
 
 

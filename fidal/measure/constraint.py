@@ -106,11 +106,18 @@ class Scenario:
             expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, stored, end,
                             self.related_ramp)
         elif kind == "pulse":
-            clock = self.wave(0).edge(first, SETUP_SLEW, 1).edge(first + half, SETUP_SLEW, 0)
+            # a clear pulse in each state of CLK and D (stored = 2 * CLK + D), Q stored high
+            clock_level, data_level = divmod(self.stored, 2)
+            clock = self.wave(0).edge(first, SETUP_SLEW, 1)
+            data = self.wave(1)
+            if not clock_level:
+                clock.edge(first + half, SETUP_SLEW, 0)
+            if not data_level:
+                data.edge(first + half, SETUP_SLEW, 0)
             clear_at = first + 2 * half
             clear = self.wave(1).edge(clear_at, pin_slew, 0).edge(clear_at + offset, pin_slew, 1)
             end = clear_at + offset + half
-            waves.update({"CLK": clock, "D": self.wave(1), pin: clear})
+            waves.update({"CLK": clock, "D": data, pin: clear})
             expect = Expect("output_edge", "v(q)", "v(%s)" % pin.lower(), "fall", clear_at, 0,
                             end, self.pin_ramp)
         else:
@@ -131,9 +138,13 @@ class Scenario:
 
 def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None):
     """Least passing offset of one constraint table entry, in seconds. A clock pulse width
-    is the greatest over the two levels that it can store."""
-    check = describe(cell_key).constraints[index]
-    levels = (1, 0) if check.kind == "pulse" and check.pin == "CLK" else (1,)
+    is the greatest over the two levels that it can store, a clear pulse width the greatest
+    over the four states of CLK and D."""
+    description = describe(cell_key)
+    check = description.constraints[index]
+    levels = (1,)
+    if check.kind == "pulse":
+        levels = (1, 0) if check.pin == description.clock else (3, 2, 1, 0)
     return greatest([_least_passing(sim, cell_key, index, edge, related_slew, pin_slew, load,
                                     seed, delta, level) for level in levels])
 

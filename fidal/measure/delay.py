@@ -94,48 +94,36 @@ def clock_to_output(sim, cell_key, slew, load, arc_index=0):
 
 
 def clear_to_output(sim, cell_key, slew, load, arc_index=1):
-    """cell_fall and fall_transition of the clear arc: the slowest over the arc's states."""
+    """cell_fall and fall_transition of a clear arc in the state its description holds."""
     description, circuit, header, levels = context(sim, cell_key)
     arc = description.arcs[arc_index]
+    state = dict(arc.state)
     vdd = circuit.vdd
     ramp = ramp_time(header, slew)
     half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
     first = SETUP_SLEW + 50e-12
-    results = []
-    for state in arc.states:
-        clock = Wave(header, vdd, 0).edge(first, SETUP_SLEW, 1)
-        data = Wave(header, vdd, 1)
-        if state["CLK"] == 0:
-            clock.edge(first + half, SETUP_SLEW, 0)
-        if state["D"] == 0:
-            data.edge(first + half, SETUP_SLEW, 0)
-        clear_at = first + 2 * half
-        clear = Wave(header, vdd, 1).edge(clear_at, slew, 0)
-        stop = clear_at + half
-        node = "v(%s)" % arc.output.lower()
-        probes = ([("cross", "v(%s)" % arc.related.lower(), levels.input["fall"], "fall",
-                    clear_at - ramp, clear_at + ramp)] +
-                  edge_probes(node, levels, "fall", clear_at - ramp / 2, stop) +
-                  [("value", node, clear_at - ramp / 2), ("value", node, stop)])
-        point = "slew %.4g ns load %.4g pF CLK=%d D=%d" % (slew * 1e9, load * 1e12, state["CLK"], state["D"])
-        run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point,
-                  {"CLK": clock.points, "D": data.points, arc.related: clear.points},
-                  {arc.output: load}, stop, sized_step(ramp, half / 20), probes)
-        values = sim.simulate(run)
-        where = "%s %s %s" % (circuit.cell, run.arc, point)
-        if not (values[4] > 0.9 * vdd and values[5] < 0.1 * vdd):
-            raise PointError("%s: output did not settle in its window" % where)
-        delay, transition = edge_figures(values[1:4], values[0], "fall", levels, where)
-        results.append({"cell_fall": delay, "fall_transition": transition})
-    return slowest(results, "cell_fall")
+    clock = Wave(header, vdd, 0).edge(first, SETUP_SLEW, 1)
+    data = Wave(header, vdd, 1)
+    if state["CLK"] == 0:
+        clock.edge(first + half, SETUP_SLEW, 0)
+    if state["D"] == 0:
+        data.edge(first + half, SETUP_SLEW, 0)
+    clear_at = first + 2 * half
+    clear = Wave(header, vdd, 1).edge(clear_at, slew, 0)
+    stop = clear_at + half
+    node = "v(%s)" % arc.output.lower()
+    probes = ([("cross", "v(%s)" % arc.related.lower(), levels.input["fall"], "fall",
+                clear_at - ramp, clear_at + ramp)] +
+              edge_probes(node, levels, "fall", clear_at - ramp / 2, stop) +
+              [("value", node, clear_at - ramp / 2), ("value", node, stop)])
+    point = "slew %.4g ns load %.4g pF when %s" % (slew * 1e9, load * 1e12, arc.when)
+    run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point,
+              {"CLK": clock.points, "D": data.points, arc.related: clear.points},
+              {arc.output: load}, stop, sized_step(ramp, half / 20), probes)
+    values = sim.simulate(run)
+    where = "%s %s %s" % (circuit.cell, run.arc, point)
+    if not (values[4] > 0.9 * vdd and values[5] < 0.1 * vdd):
+        raise PointError("%s: output did not settle in its window" % where)
+    delay, transition = edge_figures(values[1:4], values[0], "fall", levels, where)
+    return {"cell_fall": delay, "fall_transition": transition}
 
-
-def slowest(results, name):
-    """The result whose figure name is greatest; the first of equals."""
-    if not results:
-        raise MeasureError("no side state was measured")
-    best = results[0]
-    for result in results[1:]:
-        if result[name] > best[name]:
-            best = result
-    return best

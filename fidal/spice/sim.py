@@ -16,6 +16,7 @@ from fidal.spice.cache import Cache
 from fidal.spice.engine import NgSpice, SpiceError
 
 DECKS = Path(__file__).parent / "decks"
+STEP_MIN, STEP_MAX = 10e-12, 100e-12
 
 
 class PointError(RuntimeError):
@@ -183,14 +184,14 @@ def _worker_start(queue, kit_args, corner, options, cache_path, run_root):
     _WORKER["sim"] = Simulator(kit, corner, options, cache_path, Path(run_root) / ("w%d" % index))
 
 
+def _counted(sim, function, args):
+    before = sim.transients
+    return function(sim, *args), sim.transients - before
+
+
 def _worker_call(job):
     function, args = job
-    return function(_WORKER["sim"], *args)
-
-
-def _worker_counts(_):
-    sim = _WORKER["sim"]
-    return sim.transients, sim.hits
+    return _counted(_WORKER["sim"], function, args)
 
 
 class Pool:
@@ -201,6 +202,7 @@ class Pool:
         self.kit = kit
         self.corner = corner
         self.workers = workers
+        self.transients = 0
         run_root = Path(run_root or ROOT / "build/run")
         if workers <= 1:
             self.local = Simulator(kit, corner, self.options, cache_path, run_root / "w0")
@@ -220,8 +222,11 @@ class Pool:
         jobs = [(function, tuple(args)) for args in argument_lists]
         if self.pool is None:
             with self.lock:
-                return [function(self.local, *args) for _, args in jobs]
-        return self.pool.map(_worker_call, jobs, chunksize=1)
+                counted = [_counted(self.local, function, args) for _, args in jobs]
+        else:
+            counted = self.pool.map(_worker_call, jobs, chunksize=1)
+        self.transients += sum(count for _, count in counted)
+        return [value for value, _ in counted]
 
     def close(self):
         if self.pool is not None:
@@ -230,7 +235,8 @@ class Pool:
 
 
 def sized_step(*durations):
-    """Step limit from the shortest edge that the run must resolve."""
+    """Step limit from the shortest edge that the run must resolve. The truncation-error
+    control (trtol) sets the step on every edge; the limit only bounds it on flat stretches."""
     if not durations or min(durations) <= 0:
         raise ValueError("step limit needs positive durations, not %r" % (durations,))
-    return float(np.clip(min(durations) / 4.0, 1e-12, 50e-12))
+    return float(np.clip(2.0 * min(durations), STEP_MIN, STEP_MAX))

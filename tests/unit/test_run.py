@@ -62,23 +62,28 @@ def test_tran_step():
 
 
 @pytest.mark.parametrize("duration, step", [
-    (3.96 * PS, 1 * PS),
-    (4.04 * PS, 1.01 * PS),
-    (196 * PS, 49 * PS),
-    (204 * PS, 50 * PS),
+    (4.9 * PS, 10 * PS),
+    (5.1 * PS, 10.2 * PS),
+    (49 * PS, 98 * PS),
+    (51 * PS, 100 * PS),
 ])
 def test_sized_step_limits(duration, step):
     assert sized_step(duration) == pytest.approx(step)
 
 
 def test_sized_step_shortest_either_order():
-    assert sized_step(100 * PS, 20 * PS) == pytest.approx(5 * PS)
-    assert sized_step(20 * PS, 100 * PS) == pytest.approx(5 * PS)
+    assert sized_step(100 * PS, 20 * PS) == pytest.approx(40 * PS)
+    assert sized_step(20 * PS, 100 * PS) == pytest.approx(40 * PS)
 
 
 def test_sized_step_nothing():
     with pytest.raises(ValueError):
         sized_step()
+
+
+def test_sized_step_not_positive():
+    with pytest.raises(ValueError):
+        sized_step(0.0, 20 * PS)
 
 
 def options(tmp_path, text):
