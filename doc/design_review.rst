@@ -109,3 +109,49 @@ Findings of the first review
      - moderate
      - I_D per unit width in I_BB.
      - Not built yet: stress extraction.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan gave five cases. Each that held is kept here with what was
+done; the parts not built yet carry the rule in their ``signoff/pending`` rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - case
+     - status
+     - test, run or row
+   * - 1
+     - Aged corners have no aged support cells, so an aged counter would time its logic fresh
+       and understate end-of-life growth (48 ps of true growth shown as 24 ps in the example).
+     - Holds for the plan. Not built yet: stress, aged Liberty, support cells and counter.
+     - ``plan:rules:aged_support_cells``
+   * - 2
+     - Keeping only the slowest side state hides the fastest one, which hold analysis needs.
+     - Holds for the plan. The only arc with several states built so far, the dfrtp_1 clear
+       arc, is written as four timing groups, one per state of CLK and D, each with its
+       ``when`` and ``sdf_cond``. The states differ by at most 1.6 ps at (0.01 ns, 0.5 fF)
+       and (0.5 ns, 50 fF) in the fresh run that wrote ``lib/tt_025C_1v80``. The generator for
+       the other cells is not built yet.
+     - ``plan:rules:side_state_when``; signoff's arcs check simulates each group in its own
+       state.
+   * - 3
+     - A clock-gate hold with GATE falling passes on a runt GCLK pulse, because the rule
+       looks only at the edge.
+     - For flip-flops the output-edge rule now also requires the output to stay within 10% of
+       its new rail from reaching it to the end of the run. The clock gate is not built yet.
+     - ``tests/unit/test_rules.py`` (an output that rises and falls back fails);
+       ``plan:rules:clock_gate_runt``
+   * - 4
+     - Requiring every aged delay to be at least the fresh one rejects correct models where
+       an aged device lets go earlier on a slow falling input.
+     - Holds for the plan. Not built yet: aged corners.
+     - ``plan:rules:aged_at_least_fresh``
+   * - 5
+     - DE setup falling, DE hold rising and clock-gate setup falling have no output edge, so
+       the output-edge rule cannot pass their relaxed end.
+     - Holds for the plan. Not built yet: edfxtp_1 and dlclkp_1.
+     - ``plan:rules:no_edge_enable``

@@ -14,9 +14,13 @@ def interpolate(index_1, index_2, values, x, y):
     values = np.asarray(values, float)
     if values.shape != (len(index_1), len(index_2)):
         raise GridError("table shape %s does not fit its indices" % (values.shape,))
+    slack = 1e-9
     for name, index, value in (("index_1", index_1, x), ("index_2", index_2, y)):
-        if len(index) > 1 and not (index[0] <= value <= index[-1]):
+        span = index[-1] - index[0]
+        if len(index) > 1 and not (index[0] - slack * span <= value <= index[-1] + slack * span):
             raise GridError("%s value %g is outside %g to %g" % (name, value, index[0], index[-1]))
+    x = min(max(x, index_1[0]), index_1[-1])
+    y = min(max(y, index_2[0]), index_2[-1])
     i = _segment(index_1, x)
     j = _segment(index_2, y)
     if len(index_1) == 1:

@@ -1,0 +1,95 @@
+Fresh characterisation
+======================
+
+FIDAL simulates the kit's plain cell netlists (``libs.ref/sky130_fd_sc_hd/spice``) with the
+tt section of ``libs.tech/combined/sky130.lib.spice`` at the corner's temperature and supply.
+libngspice runs in each worker process through ctypes. A worker loads a cell's deck once
+(``fidal/spice/decks/cell.sp``) and serves every point by ``alter`` of the input sources, the
+load capacitor and the delvto of every device, which is the kit's value read at load plus the
+point's shift. The options are those of ``config/sim.toml``, and ``signoff/fidal.toml`` gives
+signoff the same.
+
+Every figure is cached in ``build/cache/fidal.sqlite`` under a SHA-256 of the deck, the
+``alter`` values, the step limit, the probes, the ngspice version, the model files and
+``MEASURE_VERSION``. A run that fails to converge, cannot be parsed or does not settle in its
+window raises an error naming the cell, arc, point and deck hash, and no table is written for
+that cell.
+
+Stimulus and thresholds
+-----------------------
+
+Slew and delay thresholds, the slew derate, units and the driver waveform come from the header
+of ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and are written back unchanged. An input edge follows
+the normalized driver waveform: a ramp whose full swing lasts the index slew divided by 0.6,
+placed so that its 50% point falls on the intended time. Inputs that only set up a state switch
+with a 10 ps slew. The window of each run is sized from its slews and load, and every run checks
+that the output settled before the next event.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - table
+     - method
+   * - CLK to Q
+     - One run per point: a first clock edge stores 0, D rises, a second edge gives the Q rise,
+       D falls, a third edge gives the Q fall. Delay from 50% of CLK to 50% of Q, slew from
+       20% to 80% of Q.
+   * - RESET_B to Q (clear)
+     - Q is stored high, CLK and D are set to one of their four states, and RESET_B falls. Each
+       state is its own timing group with ``when`` and ``sdf_cond``.
+   * - setup, hold, recovery, removal
+     - Bisection on the offset between the data and clock edges, larger offsets being more
+       relaxed. The bracket is seeded from the nearest entry already measured (20 ps each way)
+       or, at a midpoint, from the interpolated value (3 ps each way), and widened up to eight
+       times by doubling. Its relaxed end must pass and its tight end fail, else the point
+       raises. The search ends when the bracket is 0.25 ps or less and returns its passing end.
+   * - min_pulse_width
+     - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
+       table keeps the wider. A clear pulse must clear Q in all four states of CLK and D. A
+       pulse is never shorter than its own full-swing ramp.
+   * - pin capacitance
+     - Charge drawn from the input's source over each 50 ps edge divided by the supply, the
+       greatest over every state of the other inputs. ``capacitance`` is the mean of rise and
+       fall.
+
+Pass rules
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - rule
+     - used for
+     - pass means
+   * - output edge
+     - setup and hold of D, recovery, pulse widths
+     - Q reaches its new value, its delay from the clock (or clear) edge is within 10% of the
+       delay at the relaxed offset, and Q stays within 10% of the new rail to the end of the run
+   * - no edge
+     - removal
+     - Q stays within 10% of its rail from the clock edge to the end of the run
+
+A run that converges but fails its rule is a failing step of the bisection. A run that did not
+start from the expected stored state raises.
+
+Grids
+-----
+
+Delay and slew tables start from the kit's grid of each cell, constraint tables from the kit's
+3 by 3 grids and pulse widths from its three slews. Each table gains index points on either
+axis until linear interpolation at every midpoint lies within 2.5% or 1 ps (delays and slews)
+or 1.5 ps (constraints), and an index may hold at most 13 points. The load of constraint runs
+is the smallest load of the cell's delay grid.
+
+Checks of the project's own
+---------------------------
+
+``python -m fidal.verify CELL`` bisects setup and hold directly, with no cache, at four pairs of
+slews that no index holds, and fails when a table is more than 3 ps from the bisection. CI runs
+it on the sample of ``config/sample.toml``. ``make histogram`` prints the error histograms
+against the kit's tables from signoff's reference data.

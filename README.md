@@ -15,7 +15,18 @@ On a fresh machine with the tools below, two commands are all that is needed:
 
 `make all` writes one whole library per cell to `build/lib/tt_025C_1v80/` and the merged
 library `build/lib/tt_025C_1v80/fidal_tt_025C_1v80.lib`. `make release` copies the per-cell
-files to `lib/tt_025C_1v80/`, where they are committed.
+files to `lib/tt_025C_1v80/`, where they are committed. CI (`.ci/run`) runs `make test`,
+characterises the sample of `config/sample.toml` afresh, runs the sign-off and
+`python -m fidal.verify`, prints the error histograms of `make histogram` and the pending
+list, and gives the time of every stage.
+
+| target | does |
+|---|---|
+| `make sample` | characterises the CI sample |
+| `make merge` | merges a corner's per-cell files |
+| `make signoff` | `signoff run signoff/fidal.toml` |
+| `make histogram` | error histograms against the kit's tables, from signoff's report |
+| `make bench` | the benchmark in `reports/benchmark.md` |
 
 ## Tools
 
