@@ -40,7 +40,8 @@ Measurements
        20% to 80% of Q.
    * - RESET_B to Q (clear)
      - Q is stored high, CLK and D are set to one of their four states, and RESET_B falls. Each
-       state is its own timing group with ``when`` and ``sdf_cond``.
+       state is its own timing group with ``when``. No ``sdf_cond`` is written, because Icarus
+       does not annotate conditional IOPATHs.
    * - setup, hold, recovery, removal
      - Bisection on the offset between the data and clock edges, larger offsets being more
        relaxed. The bracket is seeded from the nearest entry already measured (20 ps each way)

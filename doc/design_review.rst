@@ -133,9 +133,9 @@ done; the parts not built yet carry the rule in their ``signoff/pending`` rows.
      - Keeping only the slowest side state hides the fastest one, which hold analysis needs.
      - Holds for the plan. The only arc with several states built so far, the dfrtp_1 clear
        arc, is written as four timing groups, one per state of CLK and D, each with its
-       ``when`` and ``sdf_cond``. The states differ by at most 1.6 ps at (0.01 ns, 0.5 fF)
-       and (0.5 ns, 50 fF) in the fresh run that wrote ``lib/tt_025C_1v80``. The generator for
-       the other cells is not built yet.
+       ``when``. Over the union of the four grids the states differ by at most 7.3 ps (1.1%,
+       at 1.5 ns and 9.4 fF) and by 2.2 ps at the median, in the tables of the fresh run that
+       wrote ``lib/tt_025C_1v80``. The generator for the other cells is not built yet.
      - ``plan:rules:side_state_when``; signoff's arcs check simulates each group in its own
        state.
    * - 3
@@ -155,3 +155,68 @@ done; the parts not built yet carry the rule in their ``signoff/pending`` rows.
        the output-edge rule cannot pass their relaxed end.
      - Holds for the plan. Not built yet: edfxtp_1 and dlclkp_1.
      - ``plan:rules:no_edge_enable``
+
+Review of the rule changes
+--------------------------
+
+Two rules now differ from the plan: every sensitising state of a delay arc is written as its
+own timing group with its ``when`` (second review, case 2), and the output-edge rule also
+requires the output to keep its new value to the end of the run (case 3). One reviewer, given
+the requirements and the plan with these changes, worked cases against them with OpenSTA
+3.1.0, Yosys 0.69, Icarus 13.0 and about 8 minutes of simulation on the project's engine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - #
+     - case
+     - severity
+     - outcome
+   * - C1
+     - ``sdf_cond`` "CLK & D" is legal SDF, but Icarus reports a malformed COND and stops
+       annotating the rest of the file; with "&&" it parses and is not annotated.
+     - serious
+     - ``sdf_cond`` is no longer written. The four clear groups still give four IOPATHs, which
+       the counter's SDF for Icarus must reduce to one (``plan:views:counter``).
+   * - C2
+     - OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set. With it,
+       max and min paths from RESET_B pick the slowest and fastest state (1.3711 and
+       1.3663 ns at 0.5 ns and 9.35 fF), with no warning.
+     - minor
+     - The STA scripts of the counter set it (``plan:views:counter``).
+   * - C3
+     - signoff's kit median counts table entries, so the four clear groups are 392 of 812
+       entries. The pooled median is 21.33%; with one clear group it would be 23.55%, with no
+       clear arc 25.25%. dfxtp_4 alone is at 25.3% and CLK to Q delays are 31 to 38% below
+       the kit.
+     - moderate
+     - The library median is the specification's bar and passes with one group as with four.
+       The per-class and per-cell medians are printed by ``make histogram`` and kept below.
+   * - C4
+     - A ``when`` is not always writable: dlclkp_1's CLK to GCLK depends on its latch node,
+       and edfxtp_1's CLK to Q has a single state.
+     - moderate
+     - The rule for the other cells is narrowed to arcs with two or more states expressible in
+       pins (``plan:rules:side_state_when``).
+   * - C5
+     - A late collapse of Q after the end of the run.
+     - none
+     - Did not hold: near the metastable points, collapses came within 690 ps of the event,
+       inside every window, and such runs already failed the rule.
+   * - C6
+     - The clear pulse table at 10 ps (187.17 ps) lies 0.27 ps above the master's metastable
+       point (186.9 ps); the rule decides it only through the held value.
+     - moderate
+     - Not optimistic at four midpoints checked (0.02 to 1.1 ps above the true width). A
+       criterion on the master's node is listed (``plan:rules:clear_pulse_margin``).
+   * - C7
+     - From 0.13 ns slew the pulse tables equal the full-swing ramp, and a triangle pulse of
+       70% of the table still stores both levels, so signoff's 30% check would fail there.
+     - minor
+     - Pessimistic, and signoff samples 10 ps. Listed (``plan:rules:pulse_floor``).
+   * - C8
+     - The same stimulus run 4 ns longer moved Q's crossing by 0.3 to 3.6 ps near a boundary,
+       and pulse runs end later as the width grows.
+     - minor
+     - Listed (``plan:rules:fixed_bisection_window``).

@@ -195,10 +195,9 @@ def _output_pin(out, pin, result, description, unit, cap_unit, templates):
                     out.complex("index_2", _numbers(arc["index_2"], cap_unit))
                     out.complex("values", *[_numbers(row, unit) for row in arc["tables"][name]])
             out.attr("related_pin", _q(arc["related"]))
-            if arc.get("when"):
-                out.attr("sdf_cond", _q(arc["when"].replace("&", " & ").replace("!", "~")))
             out.attr("timing_sense", arc["timing_sense"])
             out.attr("timing_type", arc["timing_type"])
+            # no sdf_cond: Icarus does not annotate conditional IOPATHs
             if arc.get("when"):
                 out.attr("when", _q(arc["when"]))
 

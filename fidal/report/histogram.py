@@ -112,8 +112,14 @@ def main(argv=None):
     lines = ["error histograms against the kit's %s tables, read from %s and %s" % (
         args.corner, csv_path.relative_to(ROOT) if csv_path.is_relative_to(ROOT) else csv_path,
         report_path.relative_to(ROOT) if report_path.is_relative_to(ROOT) else report_path),
-        "run: signoff %s, %s" % (report.get("version", "?"), time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())),
-        ""] + summarise(read_reference(csv_path), verdict)
+        "run: signoff %s, %s, on these libraries:" % (
+            report.get("version", "?"), time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()))]
+    for name in sorted(report.get("inputs", {})):
+        path = ROOT / name
+        if name.startswith("lib/") and path.is_file():
+            with open(path) as handle:
+                lines.append("  %s: %s" % (name, handle.readline().strip().strip("/* ")))
+    lines += [""] + summarise(read_reference(csv_path), verdict)
     text = "\n".join(lines) + "\n"
     print(text, end="")
     if args.out:
