@@ -72,7 +72,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
     """Every table of one cell at one corner, in seconds and farads."""
     description = describe(cell_key)
     started = time.time()
-    transients = pool.transients
+    transients, hits = pool.transients, pool.hits
     unit = kit.header(corner).time_unit
     cap_unit = kit.header(corner).cap_unit
     jobs = {}
@@ -123,7 +123,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
     result = {"cell": description.name, "corner": corner, "arcs": [], "constraints": [],
               "capacitance": {pin: {"rise": c[0], "fall": c[1]} for pin, c in capacitances.items()},
               "constraint_load": constraint_load, "seconds": time.time() - started,
-              "transients": pool.transients - transients}
+              "transients": pool.transients - transients, "cached": pool.hits - hits}
     for arc_index, arc in enumerate(description.arcs):
         refiner = jobs[("arc", arc_index)]
         table = tables[("arc", arc_index)]
@@ -144,9 +144,9 @@ def characterise(pool, kit, corner, cell_key, log=print):
                 "values": tables[("constraint", index, edge)].tolist(),
                 "worst_midpoint": refiner.worst}
         result["constraints"].append(entry)
-    log("%s: %d arcs, %d constraint groups, %d transients in %.0f s" % (
-        description.name, len(result["arcs"]), len(result["constraints"]), result["transients"],
-        result["seconds"]))
+    log("%s: %d arcs, %d constraint groups, %d transients simulated and %d from the cache in %.0f s"
+        % (description.name, len(result["arcs"]), len(result["constraints"]), result["transients"],
+           result["cached"], result["seconds"]))
     return result
 
 

@@ -185,8 +185,9 @@ def _worker_start(queue, kit_args, corner, options, cache_path, run_root):
 
 
 def _counted(sim, function, args):
-    before = sim.transients
-    return function(sim, *args), sim.transients - before
+    before = sim.transients, sim.hits
+    value = function(sim, *args)
+    return value, sim.transients - before[0], sim.hits - before[1]
 
 
 def _worker_call(job):
@@ -203,6 +204,7 @@ class Pool:
         self.corner = corner
         self.workers = workers
         self.transients = 0
+        self.hits = 0
         run_root = Path(run_root or ROOT / "build/run")
         if workers <= 1:
             self.local = Simulator(kit, corner, self.options, cache_path, run_root / "w0")
@@ -225,8 +227,9 @@ class Pool:
                 counted = [_counted(self.local, function, args) for _, args in jobs]
         else:
             counted = self.pool.map(_worker_call, jobs, chunksize=1)
-        self.transients += sum(count for _, count in counted)
-        return [value for value, _ in counted]
+        self.transients += sum(count for _, count, _ in counted)
+        self.hits += sum(hits for _, _, hits in counted)
+        return [value for value, _, _ in counted]
 
     def close(self):
         if self.pool is not None:
