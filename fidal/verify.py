@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+import time
 from pathlib import Path
 
 from fidal import ROOT
@@ -54,7 +55,7 @@ def run(pool, results, cells, points=POINTS):
     for (cell, timing_type, edge, related, own, table), value in zip(rows, simulated):
         table_value, error, passed = compare(table, related * 1e-9, own * 1e-9, value)
         failed += not passed
-        lines.append("%s %-4s %s %-13s %s slews %.2f/%.2f ns: table %8.2f ps, bisection %8.2f ps, "
+        lines.append("%s %-4s %s %-13s %s slews %.3f/%.3f ns: table %8.2f ps, bisection %8.2f ps, "
                      "error %+6.2f ps" % ("pass" if passed else "FAIL", edge, cell, timing_type,
                                           "CLK", related, own, table_value * 1e12, value * 1e12,
                                           error * 1e12))
@@ -84,8 +85,12 @@ def main(argv=None):
         lines, failed = run(pool, results, args.cells)
     finally:
         pool.close()
+    from fidal.__main__ import _revision
+
     text = ("setup and hold tables against direct bisections at points no table index holds, "
-            "bound %.1f ps, corner %s, no cache\n" % (CONSTRAINT_PS, args.corner) + "\n".join(lines)
+            "bound %.1f ps, corner %s, no cache\nrun: python -m fidal.verify %s, revision %s, %s\n" % (
+                CONSTRAINT_PS, args.corner, " ".join(args.cells), _revision(),
+                time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())) + "\n".join(lines)
             + "\n%d of %d within the bound\n" % (len(lines) - failed, len(lines)))
     print(text, end="")
     if args.out:
