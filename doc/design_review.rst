@@ -72,10 +72,11 @@ Findings of the first review
      - Points are added on both axes until linear interpolation at every midpoint is within
        1.5 ps. Bisection is seeded from the nearest entry (or from the interpolated value at a
        midpoint) and ends at 0.25 ps.
-     - ``python -m fidal.verify`` in CI: direct bisections of dfxtp_4 setup and hold at (CLK
-       0.01, D 1.0), (1.0, 0.25), (0.043, 0.917) and (0.61, 0.187) ns against the tables, within
-       3 ps, with no cache. ``tests/unit/test_verify.py`` has the cases at 2.99 and 3.01 ps.
-       dlxtn_1 and the aged corners are not built yet.
+     - ``python -m fidal.verify`` in CI: direct bisections of setup and hold at (CLK 0.01, D
+       1.0), (1.0, 0.25), (0.043, 0.917) and (0.61, 0.187) ns against the tables, within 3 ps,
+       with no cache. On the released tables of both cells all 32 lie within 0.82 ps
+       (``reports/constraints_tt_025C_1v80.txt`` names the run). ``tests/unit/test_verify.py``
+       has the cases at 2.99 and 3.01 ps. dlxtn_1 and the aged corners are not built yet.
    * - R8
      - CI could not fit in 60 minutes once the constraint grids were fixed.
      - serious
@@ -87,13 +88,21 @@ Findings of the first review
      - serious
      - Committed per-cell files in ``lib/tt_025C_1v80/``; ``signoff/fidal.toml`` judges them and
        pairs the sample's files in ``[[rebuilt]]``.
-     - The CI run below. The planted 2% edit of a committed entry is not built yet.
+     - The CI run below. The ``[[fault]]`` ``committed_entry_2pct`` in ``signoff/fidal.toml``
+       raises the first cell_rise entry of the committed dfxtp_4 file by 2%
+       (``tests/faults/edit_committed_entry.py``), and signoff's faults check finds the
+       rebuilt check failing on that copy.
    * - R10
      - The plain-netlist median passes only because slews are pooled with delays.
      - moderate
      - Pooled and per-class medians measured for every cell as soon as its tables exist; a cell
        that pushes the median over is left out and named.
-     - ``make histogram`` in CI, and the figures below.
+     - ``make histogram`` in CI. On the released library the pooled median is 21.3% over 812
+       entries (``reports/histogram_tt_025C_1v80.txt``): clear 18.5% (420 entries), CLK to Q
+       delay 32.7%, CLK to Q slew 19.6%; dfxtp_4 alone is at 25.3% and dfrtp_1 at 20.5%. No
+       cell pushes the library median over 25%, but the margin rests on the clear arcs, as C3
+       below sets out. Constraints are 32% from the kit's at the median and are not judged
+       by that check.
    * - R11
      - OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.
      - moderate

@@ -135,7 +135,10 @@ class NgSpice:
         """Value of a device parameter such as @m.xdut.x0.msky130_fd_pr__nfet_01v8[delvto]."""
         out = self.command("print %s" % path)
         for line in out:
-            match = re.match(r"stdout\s+\S+\s*=\s*(\S+)", line)
+            match = re.match(r"stdout\s+\S+\s*=\s*([-+0-9.eE]+)\s*$", line)
             if match:
-                return float(match.group(1))
+                try:
+                    return float(match.group(1))
+                except ValueError:
+                    break
         raise SpiceError("cannot read %s: %r" % (path, out[-3:]))
