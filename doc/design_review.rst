@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work began, and its findings R1 to R13 changed
+The FIDAL architecture was reviewed once before design work began, and its findings R1 to R13 changed
 it. This table holds each finding with the failing case, its severity, the fix, and the test
 or run that covers it. A finding whose part is not built yet names that part, and the part
 stands on ``signoff/pending``.
@@ -122,7 +122,7 @@ Findings of the first review
 Cases from the second review
 ----------------------------
 
-A second reading of the plan gave five cases. Each that held is kept here with what was
+A second reading of the FIDAL architecture gave five cases. Each that held is kept here with what was
 done; the parts not built yet carry the rule in their ``signoff/pending`` rows.
 
 .. list-table::
@@ -136,11 +136,11 @@ done; the parts not built yet carry the rule in their ``signoff/pending`` rows.
    * - 1
      - Aged corners have no aged support cells, so an aged counter would time its logic fresh
        and understate end-of-life growth (48 ps of true growth shown as 24 ps in the example).
-     - Holds for the plan. Not built yet: stress, aged Liberty, support cells and counter.
+     - Holds for the architecture. Not built yet: stress, aged Liberty, support cells and counter.
      - ``plan:rules:aged_support_cells``
    * - 2
      - Keeping only the slowest side state hides the fastest one, which hold analysis needs.
-     - Holds for the plan. The only arc with several states built so far, the dfrtp_1 clear
+     - Holds for the architecture. The only arc with several states built so far, the dfrtp_1 clear
        arc, is written as four timing groups, one per state of CLK and D, each with its
        ``when``. Over the union of the four grids the states differ by at most 7.3 ps (1.1%,
        at 1.5 ns and 9.4 fF) and by 2.2 ps at the median, in the tables of the fresh run that
@@ -157,21 +157,21 @@ done; the parts not built yet carry the rule in their ``signoff/pending`` rows.
    * - 4
      - Requiring every aged delay to be at least the fresh one rejects correct models where
        an aged device lets go earlier on a slow falling input.
-     - Holds for the plan. Not built yet: aged corners.
+     - Holds for the architecture. Not built yet: aged corners.
      - ``plan:rules:aged_at_least_fresh``
    * - 5
      - DE setup falling, DE hold rising and clock-gate setup falling have no output edge, so
        the output-edge rule cannot pass their relaxed end.
-     - Holds for the plan. Not built yet: edfxtp_1 and dlclkp_1.
+     - Holds for the architecture. Not built yet: edfxtp_1 and dlclkp_1.
      - ``plan:rules:no_edge_enable``
 
 Review of the rule changes
 --------------------------
 
-Two rules now differ from the plan: every sensitising state of a delay arc is written as its
+Two rules now differ from the FIDAL architecture: every sensitising state of a delay arc is written as its
 own timing group with its ``when`` (second review, case 2), and the output-edge rule also
 requires the output to keep its new value to the end of the run (case 3). One reviewer, given
-the requirements and the plan with these changes, worked cases against them with OpenSTA
+the requirements and the architecture with these changes, worked cases against them with OpenSTA
 3.1.0, Yosys 0.69, Icarus 13.0 and about 8 minutes of simulation on the project's engine.
 
 .. list-table::

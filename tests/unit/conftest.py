@@ -14,7 +14,7 @@ LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 def tt_text():
     # the kit's own header, read without walking its cells
     if not LIBERTY.is_file():
-        pytest.skip("no sky130A kit Liberty")
+        pytest.fail("no sky130A kit Liberty at %s" % LIBERTY)
     with open(LIBERTY) as handle:
         head = handle.read(200000)
     return head[:re.search(r"^\s*cell\s*\(", head, re.MULTILINE).start()] + "cell (x) {}\n}\n"
