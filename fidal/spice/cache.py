@@ -9,7 +9,8 @@ class Cache:
     def __init__(self, path):
         self.path = Path(path)
         self.path.parent.mkdir(parents=True, exist_ok=True)
-        self.db = sqlite3.connect(str(self.path), timeout=60)
+        # one worker's threads take turns under the pool's lock
+        self.db = sqlite3.connect(str(self.path), timeout=60, check_same_thread=False)
         self.db.execute("pragma journal_mode=wal")
         self.db.execute("create table if not exists figures (key text primary key, value text)")
         self.db.commit()

@@ -23,3 +23,15 @@ def test_replaced(tmp_path):
     cache.put("abc", [1.0])
     cache.put("abc", [2.0])
     assert Cache(tmp_path / "fidal.sqlite").get("abc") == [2.0]
+
+
+def test_cache_from_another_thread(tmp_path):
+    import threading
+
+    cache = Cache(tmp_path / "cache.sqlite")
+    cache.put("key", [1.0])
+    found = []
+    thread = threading.Thread(target=lambda: found.append(cache.get("key")))
+    thread.start()
+    thread.join()
+    assert found == [[1.0]]
