@@ -50,11 +50,16 @@ def test_bisection_lands_between_its_ends(sim, cell, index, edge):
     assert not _passes(sim, scenario, value - 0.3e-12, reference)
 
 
-@pytest.mark.parametrize("index, edge", [(0, "rise"), (1, "fall")])
-def test_constraint_against_second_simulation(sim, tmp_path, index, edge):
-    value = constraint_point(sim, "dfxtp_4", index, edge, FAST, 0.5e-9, LOAD)
-    scenario = Scenario(sim, "dfxtp_4", index, edge, FAST, 0.5e-9, LOAD)
-    circuit = sim.circuit("dfxtp_4")
+@pytest.mark.parametrize("cell, index, edge", [
+    ("dfxtp_4", 0, "rise"),
+    ("dfxtp_4", 1, "fall"),
+    ("dfrtp_1", 3, "rise"),
+    ("dfrtp_1", 4, "rise"),
+])
+def test_constraint_against_second_simulation(sim, tmp_path, cell, index, edge):
+    value = constraint_point(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
+    scenario = Scenario(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
+    circuit = sim.circuit(cell)
 
     def second(offset, name):
         run, expect = scenario.build(offset)
@@ -62,7 +67,7 @@ def test_constraint_against_second_simulation(sim, tmp_path, index, edge):
         return [evaluate(probe, vectors) for probe in run.probes], expect
 
     relaxed, expect = second(scenario.relaxed, "relaxed")
-    reference = relaxed[2] - relaxed[0]
+    reference = relaxed[2] - relaxed[0] if scenario.check.rule == "output_edge" else None
     at_value, expect = second(value, "value")
     short, expect_short = second(value - 5e-12, "short")
 
