@@ -10,7 +10,7 @@ from fidal.measure.waveform import evaluate
 from fidal.spice.engine import SpiceError
 from fidal.spice.sim import Circuit, PointError, Simulator, sim_options
 
-from conftest import CORNER, standalone
+from second_run import CORNER, standalone
 
 FAST = 0.01e-9
 LOAD = 0.5e-15
@@ -103,8 +103,9 @@ def test_aged_point_does_not_persist(sim):
     queue = context.Queue()
     process = context.Process(target=_fresh_point_in_new_process, args=(queue,))
     process.start()
-    alone, transients, hits = queue.get(timeout=600)
-    process.join()
+    process.join(600)
+    assert process.exitcode == 0
+    alone, transients, hits = queue.get(timeout=10)
 
     assert aged_figures["cell_rise"] > fresh["cell_rise"] * 1.05
     assert fresh == alone
