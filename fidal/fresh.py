@@ -115,7 +115,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
 
     with ThreadPoolExecutor(max_workers=len(jobs) + 1) as threads:
         futures = {key: threads.submit(refiner.run) for key, refiner in jobs.items()}
-        pins = [p for p in pool_inputs(kit, description)]
+        pins = pool_inputs(kit, description)
         caps = threads.submit(pool.map, _capacitance_task, [(cell_key, pin) for pin in pins])
         tables = {key: future.result() for key, future in futures.items()}
         capacitances = dict(zip(pins, caps.result()))

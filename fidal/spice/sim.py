@@ -205,6 +205,7 @@ class Pool:
         self.workers = workers
         self.transients = 0
         self.hits = 0
+        self.counting = threading.Lock()
         run_root = Path(run_root or ROOT / "build/run")
         if workers <= 1:
             self.local = Simulator(kit, corner, self.options, cache_path, run_root / "w0")
@@ -227,8 +228,9 @@ class Pool:
                 counted = [_counted(self.local, function, args) for _, args in jobs]
         else:
             counted = self.pool.map(_worker_call, jobs, chunksize=1)
-        self.transients += sum(count for _, count, _ in counted)
-        self.hits += sum(hits for _, _, hits in counted)
+        with self.counting:
+            self.transients += sum(count for _, count, _ in counted)
+            self.hits += sum(hits for _, _, hits in counted)
         return [value for value, _, _ in counted]
 
     def close(self):
