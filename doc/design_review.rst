@@ -82,7 +82,12 @@ Findings of the first review
      - serious
      - CI characterises the fixed sample of ``config/sample.toml`` and judges the committed
        per-cell files; ``.ci/run`` prints every stage's time.
-     - Stage times of the run under ``taskset -c 0,1`` are below.
+     - The sample is dfxtp_4 alone: with both cells on 2 workers the library took 57.6 minutes
+       (``reports/benchmark.md``), over the budget with the tests. A clean clone of revision
+       6bee69c ran ``.ci/run`` under ``taskset -c 0,1`` with an empty cache and an empty HOME
+       in 40.2 minutes and ended SIGNOFF PASS. Its stages: tools 1 s, test 910 s (with the
+       virtual environment), sample 1429 s (9031 transients), merge 2 s, signoff 16 s, verify
+       54 s, histogram 1 s, pending 0 s. Three other runs used cores 2 to 4 meanwhile.
    * - R9
      - A two-cell CI sample cannot satisfy a configuration written for a merged library.
      - serious
