@@ -1,9 +1,9 @@
 Design review
 =============
 
-The FIDAL architecture was reviewed once before design work began, and its findings R1 to R13 changed
-it. This table holds each finding with the failing case, its severity, the fix, and the test
-or run that covers it. A finding whose part is not built yet names that part, and the part
+The FIDAL architecture was reviewed once before design work began, and its findings R1 to
+R13 changed it. This table holds each finding with the failing case, its severity, the fix,
+and the test or run that covers it. A finding whose part is not built yet names that part, and the part
 stands on ``signoff/pending``.
 
 Findings of the first review
@@ -25,8 +25,8 @@ Findings of the first review
      - serious
      - Side states come from the Boolean difference of the function or next_state.
      - Not built yet: the side-state generator comes with edfxtp_1 and sdfxtp_2. On dfrtp_1 the
-       clear arc reaches Q in every state of CLK and D, and each state is simulated
-       (``fidal/cells.py``).
+       clear arc reaches Q in every state of CLK and D, and each state is its own timing group
+       with its ``when`` (``fidal/cells.py``).
    * - R2
      - A missing output edge in a bisection step was an error, so no constraint could finish.
      - serious
