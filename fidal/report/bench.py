@@ -48,6 +48,7 @@ def main(argv=None):
                         help="WORKERS=SECONDS:TRANSIENTS:RUN from whole library runs")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
+    out = Path(args.out).resolve() if args.out else None
     load, delay, step = probe(ROOT / "build/run/bench", args.repeats)
     cpu = subprocess.run(["sh", "-c", "grep -m1 'model name' /proc/cpuinfo | cut -d: -f2"],
                          capture_output=True, text=True).stdout.strip()
@@ -65,7 +66,8 @@ def main(argv=None):
         "| one bisection step | %.3f s |" % step,
     ]
     if args.walls:
-        lines += ["", "Whole library runs of dfxtp_4 and dfrtp_1 with an empty cache:", "",
+        lines += ["", "Whole library runs of dfxtp_4 and dfrtp_1 (`make all`) with an empty cache and an "
+                  "empty HOME, each in a clean clone; the wall time is that of the characterisation:", "",
                   "| workers | wall time | transients | run |", "|---|---|---|---|"]
         for entry in args.walls:
             workers, rest = entry.split("=", 1)
@@ -73,8 +75,8 @@ def main(argv=None):
             lines.append("| %s | %.1f min | %s | %s |" % (workers, float(seconds) / 60, transients, run))
     text = "\n".join(lines) + "\n"
     print(text, end="")
-    if args.out:
-        Path(args.out).write_text(text)
+    if out:
+        out.write_text(text)
 
 
 if __name__ == "__main__":
