@@ -46,6 +46,8 @@ def main(argv=None):
     parser.add_argument("--repeats", type=int, default=10)
     parser.add_argument("--walls", nargs="*", default=[],
                         help="WORKERS=SECONDS:TRANSIENTS:RUN from whole library runs")
+    parser.add_argument("--per-cell", nargs="*", default=[],
+                        help="CELL=TRANSIENTS of one library run")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve() if args.out else None
@@ -65,6 +67,11 @@ def main(argv=None):
         "| one delay point (both edges in one transient) | %.3f s |" % delay,
         "| one bisection step | %.3f s |" % step,
     ]
+    if args.per_cell:
+        lines += ["", "| cell | transients |", "|---|---|"]
+        for entry in args.per_cell:
+            cell, count = entry.split("=", 1)
+            lines.append("| %s | %s |" % (cell, count))
     if args.walls:
         lines += ["", "Whole library runs of dfxtp_4 and dfrtp_1 (`make all`) with an empty cache and an "
                   "empty HOME, each in a clean clone; the wall time is that of the characterisation:", "",
