@@ -37,7 +37,7 @@ histogram: venv
 	$(PYTHON) -m fidal.report.histogram --corner $(CORNER) --out reports/histogram_$(CORNER).txt
 
 bench: venv
-	$(PYTHON) -m fidal.report.bench --cells $(CELLS) --out reports/benchmark.md
+	$(PYTHON) -m fidal.report.bench --out reports/benchmark.md $(BENCH_ARGS)
 
 test: venv
 	$(PYTHON) -m pytest -q tests
