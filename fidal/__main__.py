@@ -1,20 +1,10 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-from fidal import ROOT
-
-
-def _revision():
-    try:
-        return subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+from fidal import ROOT, revision, stamp
 
 
 def fresh(args):
@@ -30,7 +20,7 @@ def fresh(args):
     results = ROOT / "build/results" / args.corner
     results.mkdir(parents=True, exist_ok=True)
     run = "fresh %s, %s workers, revision %s, %s" % (
-        args.corner, args.workers, _revision(), time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()))
+        args.corner, args.workers, revision(), stamp())
     pool = Pool(kit, args.corner, args.workers, cache_path=None if args.no_cache else ROOT / "build/cache/fidal.sqlite")
     try:
         for cell_key in args.cells:

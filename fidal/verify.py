@@ -1,10 +1,9 @@
 import argparse
 import json
 import sys
-import time
 from pathlib import Path
 
-from fidal import ROOT
+from fidal import ROOT, revision, stamp
 from fidal.cells import cell as describe
 from fidal.measure.constraint import constraint_point
 from fidal.measure.grid import interpolate
@@ -85,12 +84,9 @@ def main(argv=None):
         lines, failed = run(pool, results, args.cells)
     finally:
         pool.close()
-    from fidal.__main__ import _revision
-
     text = ("setup and hold tables against direct bisections at points no table index holds, "
             "bound %.1f ps, corner %s, no cache\nrun: python -m fidal.verify %s, revision %s, %s\n" % (
-                CONSTRAINT_PS, args.corner, " ".join(args.cells), _revision(),
-                time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())) + "\n".join(lines)
+                CONSTRAINT_PS, args.corner, " ".join(args.cells), revision(), stamp()) + "\n".join(lines)
             + "\n%d of %d within the bound\n" % (len(lines) - failed, len(lines)))
     print(text, end="")
     if args.out:

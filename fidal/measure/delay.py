@@ -126,4 +126,3 @@ def clear_to_output(sim, cell_key, slew, load, arc_index=1):
         raise PointError("%s: output did not settle in its window" % where)
     delay, transition = edge_figures(values[1:4], values[0], "fall", levels, where)
     return {"cell_fall": delay, "fall_transition": transition}
-

@@ -5,7 +5,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from fidal import ROOT
+from fidal import ROOT, stamp
 from fidal.kit import Kit
 from fidal.measure.constraint import Scenario
 from fidal.measure.delay import clock_to_output
@@ -59,7 +59,7 @@ def main(argv=None):
         "",
         "Run: `python -m fidal.report.bench` on %s (%s, %d cores), %s." % (
             platform.node() or "this machine", cpu or "unknown CPU", os.cpu_count(),
-            time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())),
+            stamp()),
         "",
         "| figure | value |",
         "|---|---|",

@@ -2,12 +2,11 @@ import argparse
 import csv
 import json
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from fidal import ROOT
+from fidal import ROOT, stamp
 
 CONSTRAINTS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
 BINS = (-100, -60, -50, -40, -30, -20, -10, -5, 0, 5, 10, 20, 30, 40, 50, 60, 100, np.inf)
@@ -113,7 +112,7 @@ def main(argv=None):
         args.corner, csv_path.relative_to(ROOT) if csv_path.is_relative_to(ROOT) else csv_path,
         report_path.relative_to(ROOT) if report_path.is_relative_to(ROOT) else report_path),
         "run: signoff %s, %s, on these libraries:" % (
-            report.get("version", "?"), time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()))]
+            report.get("version", "?"), stamp())]
     for name in sorted(report.get("inputs", {})):
         path = ROOT / name
         if name.startswith("lib/") and path.is_file():
