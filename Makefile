@@ -6,7 +6,7 @@ CELLS := dfxtp_4 dfrtp_1
 WORKERS ?= $(shell nproc)
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr -d '",')
 
-.PHONY: all venv fresh merge release sample signoff histogram bench test clean
+.PHONY: all venv fresh merge release sample signoff histogram review bench test clean
 
 all: fresh merge
 
@@ -35,6 +35,9 @@ signoff:
 
 histogram: venv
 	$(PYTHON) -m fidal.report.histogram --corner $(CORNER) --out reports/histogram_$(CORNER).txt
+
+review: venv
+	$(PYTHON) -m fidal.report.review --corner $(CORNER) --workers $(WORKERS) --out reports/review_$(CORNER).txt
 
 bench: venv
 	$(PYTHON) -m fidal.report.bench --out reports/benchmark.md $(BENCH_ARGS)

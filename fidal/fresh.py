@@ -1,10 +1,10 @@
-import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from fidal.cells import cell as describe
+from fidal.liberty.tables import table_index
 from fidal.measure import capacitance, constraint, delay
 from fidal.measure.grid import Refiner
 
@@ -15,32 +15,6 @@ CONSTRAINT_PS = 1.5
 # bisection brackets around a seed: the nearest known entry, or the interpolated midpoint
 SEED_NEAR = 20e-12
 SEED_MIDDLE = 3e-12
-
-
-def _strip(value):
-    return str(value).strip('"')
-
-
-def kit_timing(kit, corner, cell_key, pin, related, timing_type):
-    group = kit.cell_group(corner, describe(cell_key).name)
-    for pin_group in group.get_groups("pin"):
-        if _strip(pin_group.args[0]) != pin:
-            continue
-        for timing in pin_group.get_groups("timing"):
-            if _strip(timing["related_pin"]) == related and _strip(timing["timing_type"]) == timing_type:
-                return timing
-    raise KeyError("kit Liberty has no %s arc %s to %s on %s" % (timing_type, related, pin, cell_key))
-
-
-def kit_index(timing, table):
-    groups = [g for g in timing.groups if g.group_name == table]
-    if not groups:
-        raise KeyError("kit timing group has no %s table" % table)
-    first = [float(x) for x in groups[0].get_array("index_1")[0]]
-    second = None
-    if groups[0].get("index_2") is not None:
-        second = [float(x) for x in groups[0].get_array("index_2")[0]]
-    return first, second
 
 
 def _delay_task(sim, cell_key, arc_index, slew, load):
@@ -78,9 +52,9 @@ def characterise(pool, kit, corner, cell_key, log=print):
     jobs = {}
 
     for arc_index, arc in enumerate(description.arcs):
-        timing = kit_timing(kit, corner, cell_key, arc.output, arc.related, arc.timing_type)
+        timing = kit.timing(corner, description.name, arc.output, arc.related, arc.timing_type)
         table = "cell_rise" if "rise" in arc.edges else "cell_fall"
-        slews, loads = kit_index(timing, table)
+        slews, loads = table_index(timing, table)
         slews = [s * unit for s in slews]
         loads = [c * cap_unit for c in loads]
 
@@ -92,14 +66,14 @@ def characterise(pool, kit, corner, cell_key, log=print):
             "%s %s-%s%s" % (cell_key, arc.related, arc.output, " when %s" % arc.when if arc.when else ""),
             log=log)
 
-    arc_timing = kit_timing(kit, corner, cell_key, description.arcs[0].output,
-                            description.arcs[0].related, description.arcs[0].timing_type)
-    constraint_load = kit_index(arc_timing, "cell_rise")[1][0] * cap_unit
+    first = description.arcs[0]
+    arc_timing = kit.timing(corner, description.name, first.output, first.related, first.timing_type)
+    constraint_load = table_index(arc_timing, "cell_rise")[1][0] * cap_unit
 
     for index, check in enumerate(description.constraints):
-        timing = kit_timing(kit, corner, cell_key, check.pin, check.related, check.timing_type)
+        timing = kit.timing(corner, description.name, check.pin, check.related, check.timing_type)
         for edge in check.edges:
-            related, own = kit_index(timing, "%s_constraint" % edge)
+            related, own = table_index(timing, "%s_constraint" % edge)
             related = [s * unit for s in related]
             own = [s * unit for s in own] if own else [1.0]
 
@@ -115,7 +89,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
 
     with ThreadPoolExecutor(max_workers=len(jobs) + 1) as threads:
         futures = {key: threads.submit(refiner.run) for key, refiner in jobs.items()}
-        pins = pool_inputs(kit, description)
+        pins = kit.inputs(corner, description.name)
         caps = threads.submit(pool.map, _capacitance_task, [(cell_key, pin) for pin in pins])
         tables = {key: future.result() for key, future in futures.items()}
         capacitances = dict(zip(pins, caps.result()))
@@ -149,19 +123,3 @@ def characterise(pool, kit, corner, cell_key, log=print):
            result["cached"], result["seconds"]))
     return result
 
-
-def pool_inputs(kit, description):
-    ports = kit.ports(description.name)
-    outputs = set(description.function)
-    return [p for p in ports if p not in ("VPWR", "VGND", "VPB", "VNB") and p not in outputs]
-
-
-def cell_area(kit, cell_key):
-    """Area from the kit's LEF abstract (SIZE), in square microns."""
-    name = describe(cell_key).name
-    path = kit.root / "libs.ref" / kit.library / "lef" / ("%s.lef" % kit.library)
-    text = path.read_text()
-    match = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(name), text, re.DOTALL)
-    if not match:
-        raise KeyError("no SIZE for %s in %s" % (name, path))
-    return float(match.group(1)) * float(match.group(2))

@@ -6,8 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fidal.liberty.header import parse, read_header, split_cells
+from fidal.liberty.tables import find_timing
 
 KITS = {"sky130A": "sky130_fd_sc_hd"}
+POWER = ("VPWR", "VGND", "VPB", "VNB")
 
 
 class KitError(RuntimeError):
@@ -79,22 +81,21 @@ class Kit:
     # models
     @functools.lru_cache(maxsize=None)
     def model_files(self, section):
+        """The model library and every file that its section includes, in turn."""
         text = self.model_library.read_text()
         match = re.search(r"^\.lib\s+%s\s*$(.*?)^\.endl\s+%s" % (section, section), text,
                           re.MULTILINE | re.DOTALL)
         if not match:
             raise KitError("%s has no section %s" % (self.model_library, section))
-        base = self.model_library.parent
-        files = [base / name for name in re.findall(r"^\.include\s+(\S+)", match.group(1), re.MULTILINE)]
-        for path in files:
-            if not path.is_file():
-                raise KitError("model file missing: %s" % path)
-        return [self.model_library] + files
+        files = [self.model_library]
+        _included(match.group(1), self.model_library.parent, files)
+        return files
 
     @functools.lru_cache(maxsize=None)
     def models_digest(self, section):
         digest = hashlib.sha256()
         for path in self.model_files(section):
+            digest.update(str(path).encode())
             digest.update(path.read_bytes())
         return digest.hexdigest()
 
@@ -150,6 +151,45 @@ class Kit:
         library = parse(head + cells[cell] + "\n}\n", "kit cell %s" % cell)
         return library.get_groups("cell")[0]
 
+
+    def outputs(self, corner, cell):
+        group = self.cell_group(corner, cell)
+        return [_strip(pin.args[0]) for pin in group.get_groups("pin")
+                if _strip(pin["direction"]) == "output"]
+
+    def inputs(self, corner, cell):
+        outputs = self.outputs(corner, cell)
+        return [p for p in self.ports(cell) if p not in POWER and p not in outputs]
+
+    def timing(self, corner, cell, pin, related, timing_type):
+        """The kit's timing group of one arc or check."""
+        return find_timing(self.cell_group(corner, cell), pin, related, timing_type)
+
+    def area(self, cell):
+        """Area from the kit's LEF abstract (SIZE), in square microns."""
+        name = self.full_name(cell)
+        path = self.root / "libs.ref" / self.library / "lef" / ("%s.lef" % self.library)
+        text = path.read_text()
+        match = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(name), text, re.DOTALL)
+        if not match:
+            raise KeyError("no SIZE for %s in %s" % (name, path))
+        return float(match.group(1)) * float(match.group(2))
+
+
+def _included(text, folder, found):
+    # ngspice takes a relative include from the folder of the file that names it
+    for name in re.findall(r'^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?', text, re.MULTILINE | re.IGNORECASE):
+        path = (folder / name).resolve()
+        if path in found:
+            continue
+        if not path.is_file():
+            raise KitError("model file missing: %s" % path)
+        found.append(path)
+        _included(path.read_text(errors="replace"), path.parent, found)
+
+
+def _strip(value):
+    return str(value).strip('"')
 
 def _length(text):
     # the kit writes w=420000u with .option scale=1e-6 in its model files

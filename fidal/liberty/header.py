@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 from liberty.parser import parse_liberty
@@ -35,7 +35,6 @@ class Header:
     driver_volts: np.ndarray
     driver_times: np.ndarray
     operating_conditions: str
-    templates: dict = field(default_factory=dict)
 
     def __getitem__(self, name):
         return self.values[name]
@@ -153,14 +152,6 @@ def read_header(path, text=None):
     if not group.get_groups("operating_conditions", conditions):
         raise LibertyError("%s: no operating_conditions group %s" % (path, conditions))
 
-    templates = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for template in group.get_groups(kind):
-            variables = [str(template[key]) for key in ("variable_1", "variable_2", "variable_3")
-                         if key in template]
-            templates[str(template.args[0]).strip('"')] = (kind, variables)
-
     return Header(path=str(path), group=group, values=values, time_unit=time_unit,
                   cap_unit=cap_unit, voltage_map=voltage_map, driver_slews=slews,
-                  driver_volts=volts, driver_times=times, operating_conditions=conditions,
-                  templates=templates)
+                  driver_volts=volts, driver_times=times, operating_conditions=conditions)

@@ -69,3 +69,14 @@ def search(passes, seed, delta, low, high, resolution=RESOLUTION, floor_passes=F
             step *= 2
             tight = max(seed - step, low)
     return bisect(passes, relaxed, tight, resolution)
+
+
+def greatest(values):
+    """Greatest of the values of a search over states or levels; none is an error."""
+    if not values:
+        raise BracketError("no state was measured")
+    best = values[0]
+    for value in values[1:]:
+        if value > best:
+            best = value
+    return best

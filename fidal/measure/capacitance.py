@@ -1,5 +1,6 @@
 import itertools
 
+from fidal.measure.bisect import greatest
 from fidal.measure.stimulus import Wave, ramp_time
 from fidal.spice.sim import PointError, Run, sized_step
 
@@ -36,12 +37,3 @@ def pin_capacitance(sim, cell_key, pin):
         raise PointError("%s %s: capacitance not positive (%r, %r)" % (circuit.cell, pin, rises, falls))
     return greatest(rises), greatest(falls)
 
-
-def greatest(values):
-    if not values:
-        raise PointError("no state was measured")
-    best = values[0]
-    for value in values[1:]:
-        if value > best:
-            best = value
-    return best

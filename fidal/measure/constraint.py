@@ -1,9 +1,9 @@
+from dataclasses import replace
+
 from fidal.cells import cell as describe
-from fidal.measure.bisect import BracketError, search
-from fidal.measure.capacitance import greatest
-from fidal.measure.delay import SETUP_SLEW, context, settle_time
+from fidal.measure.bisect import BracketError, greatest, search
 from fidal.measure.rules import Expect, judge
-from fidal.measure.stimulus import Wave, ramp_time
+from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_time
 from fidal.spice.sim import PointError, Run, sized_step
 
 MARGIN = 0.3e-9
@@ -12,7 +12,7 @@ MARGIN = 0.3e-9
 class Scenario:
     """Stimulus of one constraint run at one offset (seconds; larger is more relaxed)."""
 
-    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored=1):
+    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored=1, tail=0.0):
         self.description, self.circuit, self.header, self.levels = context(sim, cell_key)
         self.check = self.description.constraints[index]
         self.edge = edge
@@ -20,6 +20,7 @@ class Scenario:
         self.pin_slew = pin_slew
         self.load = load
         self.stored = stored
+        self.tail = tail
         self.vdd = self.circuit.vdd
         self.output = "Q"
         self.related_ramp = ramp_time(self.header, related_slew)
@@ -43,114 +44,143 @@ class Scenario:
         return Wave(self.header, self.vdd, level)
 
     def build(self, offset):
-        kind = self.check.kind
-        pin, related = self.check.pin, self.check.related
         waves = {p: self.wave(level) for p, level in self.description.idle.items()}
-        clock_slew, pin_slew = self.related_slew, self.pin_slew
-        first, half, relaxed = self.first, self.half, self.relaxed
-        if kind in ("setup", "hold"):
-            new = 1 if self.edge == "rise" else 0
-            if kind == "setup":
-                start = 1 - new
-            else:
-                start, new = new, 1 - new
-            clock = self.wave(0).edge(first, SETUP_SLEW, 1).edge(first + half, SETUP_SLEW, 0)
-            data = self.wave(start)
-            if kind == "setup":
-                capture = max(first + 2 * half,
-                              first + MARGIN + self.pin_ramp / 2 + offset)
-                data.edge(capture - offset, pin_slew, new)
-                end = capture + half
-            else:
-                capture = max(first + 2 * half, first + MARGIN + self.pin_ramp + relaxed)
-                data.edge(capture - relaxed, pin_slew, new)
-                data.edge(capture + offset, pin_slew, 1 - new)
-                end = capture + max(offset, 0) + self.pin_ramp / 2 + half
-            clock.edge(capture, clock_slew, 1)
-            waves.update({related: clock, pin: data})
-            expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, new, end,
-                            self.related_ramp)
-        elif kind in ("recovery", "removal"):
-            sign = 1 if kind == "recovery" else -1
-            capture = max(self.related_ramp / 2 + 0.1e-9,
-                          0.2e-9 + self.pin_ramp / 2 + sign * offset)
-            release = capture - sign * offset
-            clear = self.wave(0).edge(release, pin_slew, 1)
-            clock = self.wave(0).edge(capture, clock_slew, 1)
-            waves.update({related: clock, pin: clear, "D": self.wave(1)})
-            end = max(capture, release) + self.pin_ramp / 2 + half
-            if kind == "recovery":
-                expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, 1, end,
-                                self.related_ramp)
-            else:
-                expect = Expect("no_edge", "v(q)", "v(clk)", "rise", capture, 0, end,
-                                self.related_ramp)
-        elif kind == "pulse" and pin == "CLK":
-            # the clock pulse must store either level; stored is the level that D brings
-            stored = self.stored
-            clock = self.wave(0).edge(first, SETUP_SLEW, 1).edge(first + half, SETUP_SLEW, 0)
-            data = self.wave(1 - stored)
-            if self.edge == "rise":
-                data.edge(first + half, SETUP_SLEW, stored)
-                capture = first + half + relaxed
-                clock.edge(capture, clock_slew, 1).edge(capture + offset, clock_slew, 0)
-                end = capture + offset + half
-            else:
-                clock = self.wave(0).edge(first, SETUP_SLEW, 1)
-                data.edge(first + MARGIN, SETUP_SLEW, stored)
-                falling = first + MARGIN + relaxed
-                capture = falling + offset
-                clock.edge(falling, clock_slew, 0).edge(capture, clock_slew, 1)
-                end = capture + half
-            waves.update({"CLK": clock, "D": data})
-            expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, stored, end,
-                            self.related_ramp)
-        elif kind == "pulse":
-            # a clear pulse in each state of CLK and D (stored = 2 * CLK + D), Q stored high
-            clock_level, data_level = divmod(self.stored, 2)
-            clock = self.wave(0).edge(first, SETUP_SLEW, 1)
-            data = self.wave(1)
-            if not clock_level:
-                clock.edge(first + half, SETUP_SLEW, 0)
-            if not data_level:
-                data.edge(first + half, SETUP_SLEW, 0)
-            clear_at = first + 2 * half
-            clear = self.wave(1).edge(clear_at, pin_slew, 0).edge(clear_at + offset, pin_slew, 1)
-            end = clear_at + offset + half
-            waves.update({"CLK": clock, "D": data, pin: clear})
-            expect = Expect("output_edge", "v(q)", "v(%s)" % pin.lower(), "fall", clear_at, 0,
-                            end, self.pin_ramp)
-        else:
-            raise PointError("no stimulus for constraint kind %s" % kind)
-        sources = {p: w.points for p, w in waves.items()}
-        for p in self.circuit.inputs:
-            if p not in sources:
-                raise PointError("%s: no stimulus for input %s" % (self.circuit.cell, p))
+        if self.check.kind not in STIMULI:
+            raise PointError("no stimulus for constraint kind %s" % self.check.kind)
+        stimulus = STIMULI[self.check.kind]
+        if self.check.kind == "pulse" and self.check.pin != self.description.clock:
+            stimulus = _clear_pulse
+        inputs, expect = stimulus(self, offset)
+        if self.tail:
+            expect = replace(expect, end=expect.end + self.tail)
+        waves.update(inputs)
         point = "%s %s %s slews %.4g/%.4g ns offset %.5g ps stored %d" % (
-            self.check.timing_type, self.edge, pin, self.related_slew * 1e9, self.pin_slew * 1e9,
-            offset * 1e12, self.stored)
-        run = Run(self.circuit.cell, "%s-%s" % (related, pin), point, sources,
-                  {self.output: self.load}, expect.end,
+            self.check.timing_type, self.edge, self.check.pin, self.related_slew * 1e9,
+            self.pin_slew * 1e9, offset * 1e12, self.stored)
+        run = Run(self.circuit.cell, "%s-%s" % (self.check.related, self.check.pin), point,
+                  {p: w.points for p, w in waves.items()}, {self.output: self.load}, expect.end,
                   sized_step(min(self.related_ramp, self.pin_ramp), self.half / 20),
                   expect.probes(self.levels))
         return run, expect
 
 
-def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None):
+def _first_clock(scenario):
+    """A clock pulse that stores the data pin's starting level before the event."""
+    first, half = scenario.first, scenario.half
+    return scenario.wave(0).edge(first, SETUP_SLEW, 1).edge(first + half, SETUP_SLEW, 0)
+
+
+def _setup(scenario, offset):
+    new = 1 if scenario.edge == "rise" else 0
+    clock = _first_clock(scenario)
+    data = scenario.wave(1 - new)
+    capture = max(scenario.first + 2 * scenario.half,
+                  scenario.first + MARGIN + scenario.pin_ramp / 2 + offset)
+    data.edge(capture - offset, scenario.pin_slew, new)
+    clock.edge(capture, scenario.related_slew, 1)
+    expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, new, capture + scenario.half,
+                    scenario.related_ramp)
+    return {scenario.check.related: clock, scenario.check.pin: data}, expect
+
+
+def _hold(scenario, offset):
+    # the data pin takes its new level well before the edge and leaves it offset after
+    new = 0 if scenario.edge == "rise" else 1
+    clock = _first_clock(scenario)
+    data = scenario.wave(1 - new)
+    relaxed = scenario.relaxed
+    capture = max(scenario.first + 2 * scenario.half,
+                  scenario.first + MARGIN + scenario.pin_ramp + relaxed)
+    data.edge(capture - relaxed, scenario.pin_slew, new)
+    data.edge(capture + offset, scenario.pin_slew, 1 - new)
+    clock.edge(capture, scenario.related_slew, 1)
+    end = capture + max(offset, 0) + scenario.pin_ramp / 2 + scenario.half
+    expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, new, end, scenario.related_ramp)
+    return {scenario.check.related: clock, scenario.check.pin: data}, expect
+
+
+def _release(scenario, offset, sign):
+    capture = max(scenario.related_ramp / 2 + 0.1e-9,
+                  0.2e-9 + scenario.pin_ramp / 2 + sign * offset)
+    release = capture - sign * offset
+    clear = scenario.wave(0).edge(release, scenario.pin_slew, 1)
+    clock = scenario.wave(0).edge(capture, scenario.related_slew, 1)
+    end = max(capture, release) + scenario.pin_ramp / 2 + scenario.half
+    return {scenario.check.related: clock, scenario.check.pin: clear, "D": scenario.wave(1)}, capture, end
+
+
+def _recovery(scenario, offset):
+    # the clear is released offset before the clock edge, which must then store D
+    waves, capture, end = _release(scenario, offset, 1)
+    return waves, Expect("output_edge", "v(q)", "v(clk)", "rise", capture, 1, end, scenario.related_ramp)
+
+
+def _removal(scenario, offset):
+    # the clear is released offset after the clock edge, which must then store nothing
+    waves, capture, end = _release(scenario, offset, -1)
+    return waves, Expect("no_edge", "v(q)", "v(clk)", "rise", capture, 0, end, scenario.related_ramp)
+
+
+def _clock_pulse(scenario, offset):
+    # the pulse must store either level; stored is the level that D brings
+    stored, first, half, relaxed = scenario.stored, scenario.first, scenario.half, scenario.relaxed
+    slew = scenario.related_slew
+    data = scenario.wave(1 - stored)
+    if scenario.edge == "rise":
+        clock = _first_clock(scenario)
+        data.edge(first + half, SETUP_SLEW, stored)
+        capture = first + half + relaxed
+        clock.edge(capture, slew, 1).edge(capture + offset, slew, 0)
+        end = capture + offset + half
+    else:
+        clock = scenario.wave(0).edge(first, SETUP_SLEW, 1)
+        data.edge(first + MARGIN, SETUP_SLEW, stored)
+        falling = first + MARGIN + relaxed
+        capture = falling + offset
+        clock.edge(falling, slew, 0).edge(capture, slew, 1)
+        end = capture + half
+    expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, stored, end, scenario.related_ramp)
+    return {"CLK": clock, "D": data}, expect
+
+
+def _clear_pulse(scenario, offset):
+    # a clear pulse in each state of CLK and D (stored = 2 * CLK + D), Q stored high
+    clock_level, data_level = divmod(scenario.stored, 2)
+    first, half, pin = scenario.first, scenario.half, scenario.check.pin
+    clock = scenario.wave(0).edge(first, SETUP_SLEW, 1)
+    data = scenario.wave(1)
+    if not clock_level:
+        clock.edge(first + half, SETUP_SLEW, 0)
+    if not data_level:
+        data.edge(first + half, SETUP_SLEW, 0)
+    clear_at = first + 2 * half
+    clear = scenario.wave(1).edge(clear_at, scenario.pin_slew, 0).edge(clear_at + offset, scenario.pin_slew, 1)
+    expect = Expect("output_edge", "v(q)", "v(%s)" % pin.lower(), "fall", clear_at, 0,
+                    clear_at + offset + half, scenario.pin_ramp)
+    return {"CLK": clock, "D": data, pin: clear}, expect
+
+
+# the stimulus of each constraint kind; a pulse on a pin other than the clock is a clear pulse
+STIMULI = {"setup": _setup, "hold": _hold, "recovery": _recovery, "removal": _removal,
+           "pulse": _clock_pulse}
+
+
+def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None,
+                     tail=0.0):
     """Least passing offset of one constraint table entry, in seconds. A clock pulse width
     is the greatest over the two levels that it can store, a clear pulse width the greatest
-    over the four states of CLK and D."""
+    over the four states of CLK and D. tail lengthens every run past its usual end."""
     description = describe(cell_key)
     check = description.constraints[index]
     levels = (1,)
     if check.kind == "pulse":
         levels = (1, 0) if check.pin == description.clock else (3, 2, 1, 0)
     return greatest([_least_passing(sim, cell_key, index, edge, related_slew, pin_slew, load,
-                                    seed, delta, level) for level in levels])
+                                    seed, delta, level, tail) for level in levels])
 
 
-def _least_passing(sim, cell_key, index, edge, related_slew, pin_slew, load, seed, delta, stored):
-    scenario = Scenario(sim, cell_key, index, edge, related_slew, pin_slew, load, stored)
+def _least_passing(sim, cell_key, index, edge, related_slew, pin_slew, load, seed, delta, stored, tail):
+    scenario = Scenario(sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail)
     vdd = scenario.vdd
 
     def run(offset):

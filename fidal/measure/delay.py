@@ -1,41 +1,5 @@
-from fidal.cells import cell as describe
-from fidal.measure.stimulus import Wave, ramp_time
-from fidal.measure.waveform import MeasureError
+from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_time
 from fidal.spice.sim import PointError, Run, sized_step
-
-# edge of an input that only sets up a state, not an index slew
-SETUP_SLEW = 10e-12
-
-# output resistance times width, for sizing the window only; every run checks that it settled
-OHM_METRE = {"p": 8e3 * 1e-6, "n": 4e3 * 1e-6}
-
-
-def settle_time(circuit, output, load, ramp):
-    strength = {"p": 0.0, "n": 0.0}
-    for device in circuit.devices:
-        if output in (device.drain, device.source):
-            strength[device.polarity] += device.w * 1e-6
-    if not all(strength.values()):
-        raise MeasureError("%s drives %s from one rail only" % (circuit.cell, output))
-    resistance = max(OHM_METRE[kind] / width for kind, width in strength.items())
-    return 0.4e-9 + ramp + 3.0 * resistance * load
-
-
-class Levels:
-    def __init__(self, header, vdd):
-        self.vdd = vdd
-        self.input = {e: header["input_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
-        self.output = {e: header["output_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
-        self.lower = {e: header["slew_lower_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
-        self.upper = {e: header["slew_upper_threshold_pct_" + e] / 100 * vdd for e in ("rise", "fall")}
-        self.derate = header["slew_derate_from_library"]
-
-
-def context(sim, cell_key):
-    description = describe(cell_key)
-    circuit = sim.circuit(description.name)
-    header = sim.kit.header(circuit.corner.kit_name)
-    return description, circuit, header, Levels(header, circuit.vdd)
 
 
 def edge_probes(node, levels, edge, start, stop):

@@ -5,7 +5,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from fidal import ROOT, stamp
+from fidal import stamp
 from fidal.kit import Kit
 from fidal.measure.constraint import Scenario
 from fidal.measure.delay import clock_to_output
@@ -20,10 +20,10 @@ def timed(function, *args):
     return value, time.perf_counter() - start
 
 
-def probe(folder, repeats):
+def probe(repeats):
     """Model load, one delay point and one bisection step of dfxtp_4, on one core, no cache."""
     kit = Kit()
-    sim = Simulator(kit, CORNER, sim_options(), None, folder)
+    sim = Simulator(kit, CORNER, sim_options(), "dfxtp_4")
     load_circuit = sim.circuit("dfxtp_4")
     sim._start()
     _, load = timed(sim.engine.load, load_circuit.deck, load_circuit.key)
@@ -50,8 +50,8 @@ def main(argv=None):
                         help="CELL=TRANSIENTS of one library run")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
-    out = Path(args.out).resolve() if args.out else None
-    load, delay, step = probe(ROOT / "build/run/bench", args.repeats)
+    out = Path(args.out) if args.out else None
+    load, delay, step = probe(args.repeats)
     cpu = subprocess.run(["sh", "-c", "grep -m1 'model name' /proc/cpuinfo | cut -d: -f2"],
                          capture_output=True, text=True).stdout.strip()
     lines = [

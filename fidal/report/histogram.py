@@ -40,7 +40,8 @@ def read_reference(path):
                     raise ValueError
             except (TypeError, ValueError):
                 raise ReportError("%s line %d: unparsed figures %r" % (path, line, row)) from None
-            rows.append((row["cell"], arc_class(row["arc"], row["timing_type"], row["table"]), own, kit))
+            rows.append((row["cell"], arc_class(row["arc"], row["timing_type"], row["table"]), own, kit,
+                         row["arc"]))
     if not rows:
         raise ReportError("%s has no rows" % path)
     return rows
@@ -62,16 +63,34 @@ def histogram(errors):
     return lines
 
 
+def clear_groups(rows):
+    """Pooled median |error| of delays and slews with each clear group alone in place of all
+    four, and with no clear arc, since signoff's median counts every group's entries."""
+    delays = [(kind, arc, abs(error_pct(own, kit))) for _, kind, own, kit, arc in rows
+              if not kind.startswith("constraint")]
+    groups = sorted({arc for kind, arc, _ in delays if kind == "clear"})
+    medians = {}
+    for keep in groups + [None]:
+        errors = [e for kind, arc, e in delays if kind != "clear" or arc == keep]
+        if errors:
+            medians[keep] = (float(np.median(errors)), len(errors))
+    return medians
+
+
 def summarise(rows, verdict_line):
     classes = {}
-    for cell, kind, own, kit in rows:
+    for cell, kind, own, kit, _ in rows:
         classes.setdefault(kind, []).append((cell, error_pct(own, kit)))
     pooled = [abs(e) for kind, items in classes.items() if not kind.startswith("constraint")
               for _, e in items]
     if not pooled:
         raise ReportError("no delay or slew entries")
     lines = ["pooled median |error| of delays and slews: %.1f %% over %d entries"
-             % (np.median(pooled), len(pooled)), verdict_line, ""]
+             % (np.median(pooled), len(pooled)), verdict_line]
+    for group, (median, count) in clear_groups(rows).items():
+        lines.append("  with %s: %.2f %% over %d entries" % (
+            "the clear group %s alone" % group if group else "no clear arc", median, count))
+    lines.append("")
     for kind in sorted(classes):
         errors = [e for _, e in classes[kind]]
         lines.append("%s: median |error| %.1f %%, median signed %.1f %%, %d entries" % (

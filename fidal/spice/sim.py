@@ -1,22 +1,24 @@
 import hashlib
 import json
-import multiprocessing
-import os
-import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from fidal import MEASURE_VERSION, ROOT
-from fidal.kit import Corner, Kit
+from fidal import ROOT
+from fidal.kit import POWER, Corner
+from fidal.measure import waveform
 from fidal.measure.waveform import MeasureError, evaluate
+from fidal.spice import engine as binding
 from fidal.spice.cache import Cache
-from fidal.spice.engine import NgSpice, SpiceError
+from fidal.spice.engine import NgSpice, SpiceError, startup_digest
 
 DECKS = Path(__file__).parent / "decks"
 STEP_MIN, STEP_MAX = 10e-12, 100e-12
+
+# the code between a run's inputs and its figures, whose source is part of every cache key
+FIGURE_CODE = [Path(__file__), Path(binding.__file__), Path(waveform.__file__)]
 
 
 class PointError(RuntimeError):
@@ -29,6 +31,16 @@ def sim_options(path=None):
     if set(options) != {"options", "init"}:
         raise ValueError("config/sim.toml must hold exactly options and init")
     return options
+
+
+def pwl_text(points):
+    """PWL time and value pairs, written so that times a femtosecond apart stay apart; times
+    that do not rise as written raise, as ngspice warns on them."""
+    times = ["%.12e" % t for t, _ in points]
+    for before, after in zip(times, times[1:]):
+        if not float(after) > float(before):
+            raise MeasureError("PWL times do not rise: %s then %s" % (before, after))
+    return " ".join("%s %.6g" % (t, v) for t, (_, v) in zip(times, points))
 
 
 @dataclass
@@ -46,8 +58,7 @@ class Run:
     def commands(self, devices, kit_delvto):
         lines = []
         for pin, points in sorted(self.sources.items()):
-            flat = " ".join("%.6e %.6g" % (t, v) for t, v in points)
-            lines.append("alter @v%s[pwl] = [ %s ]" % (pin.lower(), flat))
+            lines.append("alter @v%s[pwl] = [ %s ]" % (pin.lower(), pwl_text(points)))
         for pin, farads in sorted(self.loads.items()):
             lines.append("alter cload_%s = %.6e" % (pin.lower(), farads))
         for device in devices:
@@ -59,37 +70,58 @@ class Run:
         return "tran %.4e %.6e 0 %.4e" % (self.tmax / 10, self.tstop, self.tmax)
 
 
-class Circuit:
-    """The deck of one cell, or of a fixture subcircuit given as netlist and outputs."""
+@dataclass(frozen=True)
+class Fixture:
+    """A test circuit: a subcircuit netlist with the ports of a cell, and its outputs. One of
+    resistors and capacitors alone loads no device models."""
+    name: str
+    netlist: str
+    outputs: tuple
+    models: bool = False
 
-    def __init__(self, kit, cell, corner, options, netlist=None, outputs=None):
+
+def circuit_name(kit, target):
+    return target.name if isinstance(target, Fixture) else kit.full_name(target)
+
+
+def code_digest(paths):
+    digest = hashlib.sha256()
+    for path in paths:
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
+
+
+class Circuit:
+    """The deck of one cell, or of a fixture."""
+
+    def __init__(self, kit, target, corner, options):
         self.kit = kit
         self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
         self.options = options
-        if netlist is None:
-            self.cell = kit.full_name(cell)
-            netlist = kit.netlist(self.cell)
-            cell_group = kit.cell_group(self.corner.kit_name, self.cell)
-            outputs = [str(pin.args[0]).strip('"') for pin in cell_group.get_groups("pin")
-                       if str(pin["direction"]).strip('"') == "output"]
-            self.devices = kit.devices(self.cell)
-        else:
-            self.cell = cell
+        self.cell = circuit_name(kit, target)
+        if isinstance(target, Fixture):
+            netlist = target.netlist
+            self.outputs = list(target.outputs)
             self.devices = []
+        else:
+            netlist = kit.netlist(self.cell)
+            self.outputs = kit.outputs(self.corner.kit_name, self.cell)
+            self.devices = kit.devices(self.cell)
         ports = netlist.split("\n", 1)[0].split()[2:]
-        self.power = [p for p in ports if p in ("VPWR", "VGND", "VPB", "VNB")]
+        self.power = [p for p in ports if p in POWER]
         self.pins = [p for p in ports if p not in self.power]
-        self.outputs = list(outputs)
         self.inputs = [p for p in self.pins if p not in self.outputs]
         template = (DECKS / "cell.sp").read_text()
         sources = "\n".join("v%s %s 0 pwl(0 0 1 0)" % (p.lower(), p.lower()) for p in self.inputs)
         loads = "\n".join("cload_%s %s 0 1f" % (p.lower(), p.lower()) for p in self.outputs)
         saves = " ".join(["v(%s)" % p.lower() for p in self.pins] +
                          ["i(v%s)" % p.lower() for p in self.inputs] + ["i(vvpwr)"])
+        models = '.lib "%s" %s' % (kit.model_library, self.corner.process)
+        if isinstance(target, Fixture) and not target.models:
+            models = "* no device models"
         self.deck = template.format(
-            cell=self.cell, corner=self.corner.name, model_library=kit.model_library,
-            section=self.corner.process, temp="%g" % self.corner.temp, options=options["options"],
-            netlist=netlist, vdd="%g" % self.corner.vdd, sources=sources,
+            cell=self.cell, corner=self.corner.name, models=models, temp="%g" % self.corner.temp,
+            options=options["options"], netlist=netlist, vdd="%g" % self.corner.vdd, sources=sources,
             ports=" ".join(p.lower() for p in ports), loads=loads, saves=saves)
         self.key = hashlib.sha256(self.deck.encode()).hexdigest()
 
@@ -99,31 +131,39 @@ class Circuit:
 
 
 class Simulator:
-    """Runs points on this process's libngspice, through the cache."""
+    """Runs points of one circuit on this process's libngspice, through the cache. A process
+    holds one circuit for its whole life, because libngspice slows down with every circuit
+    loaded into it."""
 
-    def __init__(self, kit, corner, options, cache_path=None, run_dir=None):
+    def __init__(self, kit, corner, options, target, cache_path=None):
         self.kit = kit
         self.corner = corner
         self.options = options
+        self.target = target
         self.cache = Cache(cache_path) if cache_path else None
-        self.run_dir = Path(run_dir) if run_dir else None
-        self.circuits = {}
         self.engine = None
         self.kit_delvto = {}
         self.transients = 0
         self.hits = 0
+        self.code = code_digest(FIGURE_CODE)
+        self._circuit = None
         self._version = None
 
+    def holds(self, cell):
+        if isinstance(self.target, Fixture):
+            return cell in (self.target, self.target.name)
+        return not isinstance(cell, Fixture) and self.kit.full_name(cell) == self.kit.full_name(self.target)
+
     def circuit(self, cell):
-        if cell not in self.circuits:
-            self.circuits[cell] = Circuit(self.kit, cell, self.corner, self.options)
-        return self.circuits[cell]
+        if not self.holds(cell):
+            raise PointError("this process holds %s, not %s: a process holds one circuit"
+                             % (circuit_name(self.kit, self.target), circuit_name(self.kit, cell)))
+        if self._circuit is None:
+            self._circuit = Circuit(self.kit, self.target, self.corner, self.options)
+        return self._circuit
 
     def _start(self):
         if self.engine is None:
-            if self.run_dir:
-                self.run_dir.mkdir(parents=True, exist_ok=True)
-                os.chdir(self.run_dir)
             self.engine = NgSpice()
             for line in self.options["init"]:
                 self.engine.command(line)
@@ -137,20 +177,28 @@ class Simulator:
     def key(self, circuit, run):
         text = json.dumps({
             "deck": circuit.deck, "sources": run.sources, "loads": run.loads, "shifts": run.shifts,
-            "tran": run.tran(), "probes": run.probes, "ngspice": self.version(),
-            "models": self.kit.models_digest(circuit.corner.process), "measure": MEASURE_VERSION,
+            "tran": run.tran(), "probes": run.probes, "init": self.options["init"],
+            "ngspice": self.version(), "spinit": startup_digest(),
+            "models": self.kit.models_digest(circuit.corner.process), "code": self.code,
         }, sort_keys=True, default=float)
         return hashlib.sha256(text.encode()).hexdigest()
 
     def simulate(self, run):
         circuit = self.circuit(run.cell)
+        where = "%s %s %s" % (circuit.cell, run.arc, run.point)
+        # alter changes only the sources and loads it names, so a run names them all
+        if sorted(run.sources) != sorted(circuit.inputs) or sorted(run.loads) != sorted(circuit.outputs):
+            raise PointError("%s: the run drives %s and loads %s, but the circuit has inputs %s and "
+                             "outputs %s" % (where, ", ".join(sorted(run.sources)) or "nothing",
+                                             ", ".join(sorted(run.loads)) or "nothing",
+                                             ", ".join(circuit.inputs), ", ".join(circuit.outputs)))
         key = self.key(circuit, run)
         if self.cache:
             figures = self.cache.get(key)
             if figures is not None:
                 self.hits += 1
                 return figures
-        where = "%s %s %s (deck %s)" % (circuit.cell, run.arc, run.point, key[:12])
+        where = "%s (deck %s)" % (where, key[:12])
         engine = self._start()
         try:
             if engine.circuit != circuit.key:
@@ -173,70 +221,6 @@ class Simulator:
         if self.cache:
             self.cache.put(key, figures)
         return figures
-
-
-_WORKER = {}
-
-
-def _worker_start(queue, kit_args, corner, options, cache_path, run_root):
-    index = queue.get()
-    kit = Kit(*kit_args)
-    _WORKER["sim"] = Simulator(kit, corner, options, cache_path, Path(run_root) / ("w%d" % index))
-
-
-def _counted(sim, function, args):
-    before = sim.transients, sim.hits
-    value = function(sim, *args)
-    return value, sim.transients - before[0], sim.hits - before[1]
-
-
-def _worker_call(job):
-    function, args = job
-    return _counted(_WORKER["sim"], function, args)
-
-
-class Pool:
-    """Worker processes, each with one libngspice instance and its own run folder."""
-
-    def __init__(self, kit, corner, workers=1, cache_path=None, run_root=None, options=None):
-        self.options = options or sim_options()
-        self.kit = kit
-        self.corner = corner
-        self.workers = workers
-        self.transients = 0
-        self.hits = 0
-        self.counting = threading.Lock()
-        run_root = Path(run_root or ROOT / "build/run")
-        if workers <= 1:
-            self.local = Simulator(kit, corner, self.options, cache_path, run_root / "w0")
-            self.lock = threading.Lock()
-            self.pool = None
-        else:
-            context = multiprocessing.get_context("spawn")
-            queue = context.Queue()
-            for index in range(workers):
-                queue.put(index)
-            kit_args = (str(kit.root.parent), kit.name, kit.library)
-            self.pool = context.Pool(workers, _worker_start,
-                                     (queue, kit_args, corner, self.options,
-                                      str(cache_path) if cache_path else None, str(run_root)))
-
-    def map(self, function, argument_lists):
-        jobs = [(function, tuple(args)) for args in argument_lists]
-        if self.pool is None:
-            with self.lock:
-                counted = [_counted(self.local, function, args) for _, args in jobs]
-        else:
-            counted = self.pool.map(_worker_call, jobs, chunksize=1)
-        with self.counting:
-            self.transients += sum(count for _, count, _ in counted)
-            self.hits += sum(hits for _, _, hits in counted)
-        return [value for value, _, _ in counted]
-
-    def close(self):
-        if self.pool is not None:
-            self.pool.close()
-            self.pool.join()
 
 
 def sized_step(*durations):

@@ -1,9 +1,11 @@
+import os
+
 import pytest
 
 from fidal.kit import Kit
-from fidal.spice.sim import Simulator, sim_options
+from fidal.spice.pool import Pool
 
-from second_run import CORNER
+from tasks import CORNER
 
 
 @pytest.fixture(scope="session")
@@ -12,6 +14,7 @@ def kit():
 
 
 @pytest.fixture(scope="session")
-def sim(kit, tmp_path_factory):
-    # one libngspice per process, so the session shares it; no cache
-    return Simulator(kit, CORNER, sim_options(), None, tmp_path_factory.mktemp("run"))
+def pool(kit, tmp_path_factory):
+    # each circuit in a process of its own, shared by the session's tests; no cache
+    with Pool(kit, CORNER, max(2, os.cpu_count() or 1), None, tmp_path_factory.mktemp("run")) as shared:
+        yield shared

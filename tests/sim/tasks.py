@@ -1,38 +1,156 @@
+import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from fidal.kit import POWER
+from fidal.measure.bisect import RESOLUTION
+from fidal.measure.capacitance import pin_capacitance
+from fidal.measure.constraint import Scenario, constraint_point
+from fidal.measure.delay import clock_to_output
+from fidal.measure.rules import judge
+from fidal.measure.waveform import evaluate
+from fidal.spice.sim import pwl_text, sim_options
+
 CORNER = "tt_025C_1v80"
+FAST = 0.01e-9
+LOAD = 0.5e-15
 
 
-def standalone(circuit, run, folder):
-    """The run as a plain deck for the ngspice program, with no alter: a second simulation."""
-    lines = []
-    for line in circuit.deck.splitlines():
+# jobs for a pool's workers; each takes the worker's simulator first
+def process_id(sim, cell):
+    sim.circuit(cell)
+    return os.getpid()
+
+
+def engine_version(sim, cell):
+    return sim.version(), os.getcwd()
+
+
+def end_worker(sim, cell):
+    # as a crash inside libngspice would
+    os._exit(1)
+
+
+def _relaxed_delay(sim, scenario):
+    run, expect = scenario.build(scenario.relaxed)
+    values = sim.simulate(run)
+    if not judge(expect, values, scenario.vdd):
+        raise AssertionError("the relaxed run of %s fails" % run.point)
+    return values[2] - values[0]
+
+
+def _passes(sim, scenario, offset, reference):
+    run, expect = scenario.build(offset)
+    return judge(expect, sim.simulate(run), scenario.vdd, reference)
+
+
+def late_data(sim, cell):
+    scenario = Scenario(sim, cell, 0, "rise", FAST, FAST, LOAD)
+    return _passes(sim, scenario, -200e-12, _relaxed_delay(sim, scenario))
+
+
+def bisection_ends(sim, cell, index, edge):
+    """The bisected value, and the verdicts at it and 0.3 ps short of it."""
+    value = constraint_point(sim, cell, index, edge, FAST, FAST, LOAD)
+    scenario = Scenario(sim, cell, index, edge, FAST, FAST, LOAD)
+    reference = _relaxed_delay(sim, scenario) if scenario.check.rule == "output_edge" else None
+    return value, _passes(sim, scenario, value, reference), _passes(sim, scenario, value - 0.3e-12, reference)
+
+
+def second_case(sim, cell, index, edge):
+    """The bisected value at a 0.5 ns data slew, and for a second simulation the relaxed run
+    and the runs at that value, one bisection step above it and 5 ps short of it."""
+    value = constraint_point(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
+    scenario = Scenario(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
+    offsets = (scenario.relaxed, value, value + RESOLUTION, value - 5e-12)
+    runs = [scenario.build(offset) for offset in offsets]
+    return value, scenario.check.rule, scenario.vdd, sim.circuit(cell).deck, runs
+
+
+def aged_then_fresh(sim, cell, shift):
+    circuit = sim.circuit(cell)
+    shifts = {d.name: shift if d.polarity == "n" else -shift for d in circuit.devices}
+    original = sim.simulate
+
+    def aged(run):
+        run.shifts = shifts
+        return original(run)
+
+    sim.simulate = aged
+    try:
+        aged_figures = clock_to_output(sim, cell, FAST, LOAD)
+    finally:
+        del sim.simulate
+    before = sim.transients
+    fresh = clock_to_output(sim, cell, FAST, LOAD)
+    return aged_figures, fresh, sim.transients - before
+
+
+def fresh_alone(sim, cell):
+    return clock_to_output(sim, cell, FAST, LOAD), sim.transients, sim.hits
+
+
+def capacitance(sim, fixture, pin):
+    return pin_capacitance(sim, fixture, pin)
+
+
+# second simulation by the ngspice program
+def second_deck(deck, runs):
+    """The runs as one deck with no alter, one copy of the cell per run with its own sources
+    and load, and every vector written to out.txt."""
+    lines, ports, cell = [], None, None
+    for line in deck.splitlines():
         fields = line.split()
-        if fields and fields[0].lower() in ("v%s" % p.lower() for p in run.sources):
-            pin = next(p for p in run.sources if "v%s" % p.lower() == fields[0].lower())
-            points = " ".join("%.6e %.6g" % point for point in run.sources[pin])
-            line = "v%s %s 0 pwl(%s)" % (pin.lower(), pin.lower(), points)
-        elif fields and fields[0].lower().startswith("cload_"):
-            pin = fields[0][6:]
-            load = next(v for p, v in run.loads.items() if p.lower() == pin)
-            line = "%s %s 0 %.6e" % (fields[0], fields[1], load)
-        elif fields and fields[0] == ".end":
-            names = sorted({probe[1] for probe in run.probes})
-            lines += [".control", run.tran(), "set wr_singlescale", "set wr_vecnames",
-                      "wrdata out.txt %s" % " ".join(names), ".endc"]
-        lines.append(line)
+        word = fields[0].lower() if fields else ""
+        if word == "xdut":
+            ports, cell = fields[1:-1], fields[-1]
+        elif word in (".save", ".end") or word.startswith("cload_") or \
+                (word.startswith("v") and "pwl(" in line):
+            continue
+        else:
+            lines.append(line)
+    names = []
+    for copy, run in enumerate(runs):
+        rename = {p: p if p.upper() in POWER else "%s_%d" % (p, copy) for p in ports}
+        for pin, points in sorted(run.sources.items()):
+            lines.append("v%s_%d %s 0 pwl(%s)" % (pin.lower(), copy, rename[pin.lower()], pwl_text(points)))
+        for pin, farads in sorted(run.loads.items()):
+            lines.append("cload_%s_%d %s 0 %.6e" % (pin.lower(), copy, rename[pin.lower()], farads))
+        lines.append("xdut%d %s %s" % (copy, " ".join(rename[p] for p in ports), cell))
+        names += ["v(%s)" % rename[p] for p in ports if p != rename[p]]
+    tstop = max(run.tstop for run in runs)
+    tmax = min(run.tmax for run in runs)
+    lines += [".control", "tran %.4e %.6e 0 %.4e" % (tmax / 10, tstop, tmax), "set wr_singlescale",
+              "set wr_vecnames", "wrdata out.txt %s" % " ".join(names), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_second(deck, runs, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=600)
-    if done.returncode != 0 or not (folder / "out.txt").is_file():
-        raise RuntimeError("ngspice failed: %s" % done.stderr[-2000:])
+    (folder / ".spiceinit").write_text("\n".join(sim_options()["init"]) + "\n")
+    (folder / "deck.sp").write_text(second_deck(deck, runs))
+    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def second_figures(process, runs, folder):
+    """Each run's probes on its own copy's vectors."""
+    output, _ = process.communicate()
+    folder = Path(folder)
+    if process.returncode != 0 or not (folder / "out.txt").is_file():
+        raise RuntimeError("ngspice failed in %s: %s" % (folder, output[-2000:]))
     with open(folder / "out.txt") as handle:
         header = handle.readline().split()
         data = np.loadtxt(handle, ndmin=2)
-    return {name: data[:, k] for k, name in enumerate(header)}
+    vectors = {name: data[:, k] for k, name in enumerate(header)}
+    figures = []
+    for copy, (run, _) in enumerate(runs):
+        own = {"time": vectors["time"]}
+        for name in vectors:
+            if name.endswith("_%d)" % copy):
+                own[name[:-len("_%d)" % copy)] + ")"] = vectors[name]
+        figures.append([evaluate(probe, own) for probe in run.probes])
+    return figures

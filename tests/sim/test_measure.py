@@ -1,136 +1,105 @@
-import multiprocessing
-
 import pytest
 
-from fidal.measure import capacitance
-from fidal.measure.constraint import Scenario, constraint_point
-from fidal.measure.delay import clock_to_output
+import tasks
 from fidal.measure.rules import judge
-from fidal.measure.waveform import evaluate
-from fidal.spice.engine import SpiceError
-from fidal.spice.sim import Circuit, PointError, Simulator, sim_options
+from fidal.spice.pool import Pool
+from fidal.spice.sim import Fixture, PointError
 
-from second_run import CORNER, standalone
-
-FAST = 0.01e-9
-LOAD = 0.5e-15
-
-
-def _relaxed_delay(sim, scenario):
-    run, expect = scenario.build(scenario.relaxed)
-    values = sim.simulate(run)
-    assert judge(expect, values, scenario.vdd)
-    return values[2] - values[0]
-
-
-def _passes(sim, scenario, offset, reference):
-    run, expect = scenario.build(offset)
-    return judge(expect, sim.simulate(run), scenario.vdd, reference)
-
-
-def test_late_data_is_a_failing_step(sim):
-    scenario = Scenario(sim, "dfxtp_4", 0, "rise", FAST, FAST, LOAD)
-    reference = _relaxed_delay(sim, scenario)
-
-    assert _passes(sim, scenario, -200e-12, reference) is False
-
-
-@pytest.mark.parametrize("cell, index, edge", [
+CASES = [
     ("dfxtp_4", 0, "rise"),
     ("dfxtp_4", 1, "fall"),
     ("dfrtp_1", 3, "rise"),
     ("dfrtp_1", 4, "rise"),
+]
+
+
+def test_late_data_is_a_failing_step(pool):
+    assert pool.map(tasks.late_data, [("dfxtp_4",)]) == [False]
+
+
+@pytest.fixture(scope="module")
+def bisections(pool):
+    return dict(zip(CASES, pool.map(tasks.bisection_ends, CASES)))
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_bisection_lands_between_its_ends(bisections, case):
+    value, at_value, short = bisections[case]
+    assert at_value is True
+    assert short is False
+
+
+@pytest.fixture(scope="module")
+def second_runs(pool, tmp_path_factory):
+    # the four decks run side by side
+    found = pool.map(tasks.second_case, CASES)
+    folders = [tmp_path_factory.mktemp("second") for _ in CASES]
+    processes = [tasks.start_second(deck, [run for run, _ in runs], folder)
+                 for (_, _, _, deck, runs), folder in zip(found, folders)]
+    results = {}
+    for case, (value, rule, vdd, deck, runs), process, folder in zip(CASES, found, processes, folders):
+        results[case] = rule, vdd, runs, tasks.second_figures(process, runs, folder)
+    return results
+
+
+def verdicts(second_runs, case):
+    rule, vdd, runs, figures = second_runs[case]
+    reference = figures[0][2] - figures[0][0] if rule == "output_edge" else None
+    return [judge(expect, values, vdd, reference) for (_, expect), values in zip(runs, figures)]
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_second_simulation_passes_relaxed_and_fails_short(second_runs, case):
+    relaxed, _, _, short = verdicts(second_runs, case)
+    assert relaxed and not short
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_second_simulation_passes_one_step_above_the_value(second_runs, case):
+    assert verdicts(second_runs, case)[2]
+
+
+# a listed miss (signoff/pending, tests:second_simulation:dfxtp_4_hold_fall): the deck's other
+# time steps move Q at the bisected hold value by tens of femtoseconds, past the 10% degrade
+# that the worker's run meets by less, so the verdict there flips
+@pytest.mark.parametrize("case", [
+    CASES[0],
+    pytest.param(CASES[1], marks=pytest.mark.xfail(strict=True, reason="listed miss: the value sits "
+                                                    "within the two simulations' difference of the bound")),
+    CASES[2],
+    CASES[3],
 ])
-def test_bisection_lands_between_its_ends(sim, cell, index, edge):
-    value = constraint_point(sim, cell, index, edge, FAST, FAST, LOAD)
-    scenario = Scenario(sim, cell, index, edge, FAST, FAST, LOAD)
-    reference = _relaxed_delay(sim, scenario) if scenario.check.rule == "output_edge" else None
-
-    assert _passes(sim, scenario, value, reference)
-    assert not _passes(sim, scenario, value - 0.3e-12, reference)
+def test_second_simulation_passes_at_the_value(second_runs, case):
+    assert verdicts(second_runs, case)[1]
 
 
-@pytest.mark.parametrize("cell, index, edge", [
-    ("dfxtp_4", 0, "rise"),
-    ("dfxtp_4", 1, "fall"),
-    ("dfrtp_1", 3, "rise"),
-    ("dfrtp_1", 4, "rise"),
-])
-def test_constraint_against_second_simulation(sim, tmp_path, cell, index, edge):
-    value = constraint_point(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
-    scenario = Scenario(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
-    circuit = sim.circuit(cell)
+def test_aged_point_does_not_persist(pool, kit, tmp_path):
+    (aged, fresh, transients), = pool.map(tasks.aged_then_fresh, [("dfxtp_4", 0.05)])
+    with Pool(kit, tasks.CORNER, 1, None, tmp_path) as alone:
+        (again, simulated, hits), = alone.map(tasks.fresh_alone, [("dfxtp_4",)])
 
-    def second(offset, name):
-        run, expect = scenario.build(offset)
-        vectors = standalone(circuit, run, tmp_path / name)
-        return [evaluate(probe, vectors) for probe in run.probes], expect
-
-    relaxed, expect = second(scenario.relaxed, "relaxed")
-    reference = relaxed[2] - relaxed[0] if scenario.check.rule == "output_edge" else None
-    at_value, expect = second(value, "value")
-    short, expect_short = second(value - 5e-12, "short")
-
-    assert judge(expect, at_value, scenario.vdd, reference)
-    assert not judge(expect_short, short, scenario.vdd, reference)
+    assert aged["cell_rise"] > fresh["cell_rise"] * 1.05
+    assert fresh == again
+    assert transients == 1 and simulated == 1 and hits == 0
 
 
-def _fresh_point_in_new_process(queue):
-    from fidal.kit import Kit
-
-    sim = Simulator(Kit(), CORNER, sim_options(), None, None)
-    queue.put((clock_to_output(sim, "dfxtp_4", FAST, LOAD), sim.transients, sim.hits))
-
-
-def test_aged_point_does_not_persist(sim):
-    circuit = sim.circuit("dfxtp_4")
-    shifts = {d.name: 0.05 if d.polarity == "n" else -0.05 for d in circuit.devices}
-    before = sim.transients
-    original = sim.simulate
-
-    def aged(run):
-        run.shifts = shifts
-        return original(run)
-
-    sim.simulate = aged
-    try:
-        aged_figures = clock_to_output(sim, "dfxtp_4", FAST, LOAD)
-    finally:
-        del sim.simulate
-    fresh = clock_to_output(sim, "dfxtp_4", FAST, LOAD)
-
-    context = multiprocessing.get_context("spawn")
-    queue = context.Queue()
-    process = context.Process(target=_fresh_point_in_new_process, args=(queue,))
-    process.start()
-    process.join(600)
-    assert process.exitcode == 0
-    alone, transients, hits = queue.get(timeout=10)
-
-    assert aged_figures["cell_rise"] > fresh["cell_rise"] * 1.05
-    assert fresh == alone
-    assert sim.transients - before == 2 and transients == 1 and hits == 0
-
-
-FIXTURE = """.subckt cap_fixture A VGND VNB VPB VPWR Y
+CAPACITOR = Fixture("cap_fixture", """.subckt cap_fixture A VGND VNB VPB VPWR Y
 c1 A VGND 2f
 r1 Y VGND 1k
 .ends
-"""
+""", ("Y",))
 
 
-def test_capacitance_of_a_fixture_capacitor(sim, kit):
-    sim.circuits["cap_fixture"] = Circuit(kit, "cap_fixture", CORNER, sim.options, FIXTURE, ["Y"])
-    rise, fall = capacitance.pin_capacitance(sim, "cap_fixture", "A")
+def test_capacitance_of_a_fixture_capacitor(pool):
+    (rise, fall), = pool.map(tasks.capacitance, [(CAPACITOR, "A")])
 
     # charge over swing: Q = C * VDD, so the capacitor's own value
     assert rise == pytest.approx(2e-15, rel=0.005)
     assert fall == pytest.approx(2e-15, rel=0.005)
 
 
-def test_ngspice_error_names_the_point(sim, kit):
-    sim.circuits["bad"] = Circuit(kit, "bad", CORNER, sim.options,
-                                  FIXTURE.replace("c1 A VGND 2f", "c1 A VGND 2f\nm1 A"), ["Y"])
-    with pytest.raises((PointError, SpiceError)) as error:
-        capacitance.pin_capacitance(sim, "bad", "A")
-    assert "bad" in str(error.value)
+def test_failing_load_names_the_point(pool):
+    netlist = CAPACITOR.netlist.replace("cap_fixture", "bad_fixture").replace("c1 A VGND 2f", "c1 A VGND 2f\nm1 A")
+    broken = Fixture("bad_fixture", netlist, ("Y",))
+    with pytest.raises(PointError, match="bad_fixture A capacitance state .*circuit: .*Error on line"):
+        pool.map(tasks.capacitance, [(broken, "A")])

@@ -1,25 +1,24 @@
-import os
 import re
-from pathlib import Path
 
 import pytest
 
 from fidal.liberty.header import read_header
-
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+from kit_once import CORNER, kit
 
 
 @pytest.fixture(scope="session")
-def tt_text():
+def liberty_path():
+    return kit().liberty_path(CORNER)
+
+
+@pytest.fixture(scope="session")
+def tt_text(liberty_path):
     # the kit's own header, read without walking its cells
-    if not LIBERTY.is_file():
-        pytest.fail("no sky130A kit Liberty at %s" % LIBERTY)
-    with open(LIBERTY) as handle:
+    with open(liberty_path) as handle:
         head = handle.read(200000)
     return head[:re.search(r"^\s*cell\s*\(", head, re.MULTILINE).start()] + "cell (x) {}\n}\n"
 
 
 @pytest.fixture(scope="session")
-def tt_header(tt_text):
-    return read_header(str(LIBERTY), tt_text)
+def tt_header(liberty_path, tt_text):
+    return read_header(str(liberty_path), tt_text)

@@ -34,7 +34,6 @@ def test_unchanged(text):
     assert header.time_unit == pytest.approx(1e-9)
     assert header.cap_unit == pytest.approx(1e-12)
     assert len(header.driver_slews) == 8
-    assert header.templates["del_1_7_7"][0] == "lu_table_template"
     assert header.operating_conditions == "tt_025C_1v80"
 
 

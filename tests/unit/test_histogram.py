@@ -1,6 +1,7 @@
 import pytest
 
-from fidal.report.histogram import ReportError, arc_class, error_pct, main, read_reference, summarise
+from fidal.report.histogram import (ReportError, arc_class, clear_groups, error_pct, main, read_reference,
+                                    summarise)
 
 COLUMNS = "cell,arc,timing_type,table,own_ps,kit_ps\n"
 ROWS = (
@@ -20,8 +21,8 @@ def reference(tmp_path, text):
 
 def test_good_file(tmp_path):
     rows = read_reference(reference(tmp_path, COLUMNS + ROWS))
-    assert rows[0] == ("sky130_fd_sc_hd__dfxtp_4", "clock-to-Q delay", 110.0, 100.0)
-    assert [kind for _, kind, _, _ in rows] == [
+    assert rows[0] == ("sky130_fd_sc_hd__dfxtp_4", "clock-to-Q delay", 110.0, 100.0, "CLK-Q")
+    assert [kind for _, kind, _, _, _ in rows] == [
         "clock-to-Q delay", "clock-to-Q slew", "clear", "constraint setup_rising", "clock-to-Q delay"]
 
 
@@ -71,6 +72,8 @@ def test_pooled_median_leaves_constraints_out(tmp_path):
     # |errors| 10, 5, 30 and 2; the setup row's 200 would move the median to 10
     assert lines[0] == "pooled median |error| of delays and slews: 7.5 % over 4 entries"
     assert lines[1] == "verdict"
+    assert lines[2:4] == ["  with the clear group RESET_B-Q alone: 7.50 % over 4 entries",
+                          "  with no clear arc: 5.00 % over 3 entries"]
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -80,6 +83,22 @@ def test_worst_cell_first(tmp_path, reverse):
 
     start = lines.index("cells by median |error| of delays and slews:")
     assert lines[start + 1:] == ["  sky130_fd_sc_hd__dfrtp_1 16.0 %", "  sky130_fd_sc_hd__dfxtp_4 7.5 %"]
+
+
+CLEAR_GROUPS = (
+    "sky130_fd_sc_hd__dfrtp_1,RESET_B-Q@CLK&D,clear,cell_fall,150.0,100.0\n"
+    "sky130_fd_sc_hd__dfrtp_1,RESET_B-Q@!CLK&D,clear,cell_fall,101.0,100.0\n"
+)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clear_groups_one_at_a_time(tmp_path, reverse):
+    rows = read_reference(reference(tmp_path, COLUMNS + ROWS + CLEAR_GROUPS))
+    medians = clear_groups(rows[::-1] if reverse else rows)
+
+    # delays and slews 10, 5, 2 with one clear row each time: 30, 50 or 1, or none
+    assert medians == {"RESET_B-Q": (7.5, 4), "RESET_B-Q@CLK&D": (7.5, 4),
+                       "RESET_B-Q@!CLK&D": (3.5, 4), None: (5.0, 3)}
 
 
 def test_constraints_only(tmp_path):

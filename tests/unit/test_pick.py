@@ -1,7 +1,6 @@
 import pytest
 
-from fidal.measure.capacitance import greatest
-from fidal.spice.sim import PointError
+from fidal.measure.bisect import BracketError, greatest
 
 
 def test_greatest_either_order():
@@ -16,5 +15,5 @@ def test_greatest_negative_values():
 
 
 def test_greatest_empty():
-    with pytest.raises(PointError):
+    with pytest.raises(BracketError):
         greatest([])

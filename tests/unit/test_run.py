@@ -3,7 +3,8 @@ import re
 import pytest
 
 from fidal.kit import Device
-from fidal.spice.sim import Run, sim_options, sized_step
+from fidal.measure.waveform import MeasureError
+from fidal.spice.sim import PointError, Run, Simulator, pwl_text, sim_options, sized_step
 
 PS = 1e-12
 
@@ -47,10 +48,26 @@ def test_device_without_kit_value():
 
 def test_sources_and_loads():
     lines = run().commands(DEVICES, KIT_DELVTO)
-    assert "alter @vclk[pwl] = [ 0.000000e+00 0 1.000000e-09 1.8 ]" in lines
-    assert "alter @vd[pwl] = [ 0.000000e+00 1.8 ]" in lines
+    assert "alter @vclk[pwl] = [ 0.000000000000e+00 0 1.000000000000e-09 1.8 ]" in lines
+    assert "alter @vd[pwl] = [ 0.000000000000e+00 1.8 ]" in lines
     assert "alter cload_q = 5.000000e-15" in lines
     assert len(lines) == 5
+
+
+def test_pwl_times_a_femtosecond_apart_stay_apart():
+    # an input pulse at its ramp's floor: the fall starts 1.7e-17 s after the rise ends
+    text = pwl_text([(0.0, 0.0), (1.6666667e-9, 1.8), (1.6666667e-9 + 1.7e-17, 1.8), (2e-9, 0.0)])
+    times = [float(value) for value in text.split()[::2]]
+    assert times[2] > times[1]
+
+
+@pytest.mark.parametrize("points", [
+    [(0.0, 0.0), (1e-9, 1.8), (1e-9, 1.8)],
+    [(0.0, 0.0), (1e-9, 1.8), (0.9e-9, 0.0)],
+])
+def test_pwl_times_that_do_not_rise(points):
+    with pytest.raises(MeasureError):
+        pwl_text(points)
 
 
 def test_tran_step():
@@ -114,3 +131,28 @@ def test_sim_options_garbled(tmp_path):
 def test_sim_options_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         sim_options(tmp_path / "sim.toml")
+
+
+@pytest.fixture(scope="module")
+def dfxtp():
+    from kit_once import CORNER, kit
+    return Simulator(kit(), CORNER, sim_options(), "dfxtp_4")
+
+
+@pytest.mark.parametrize("sources, loads", [
+    ({"CLK": [(0.0, 0.0)]}, {"Q": 5e-15}),
+    ({"CLK": [(0.0, 0.0)], "D": [(0.0, 0.0)], "RESET_B": [(0.0, 1.8)]}, {"Q": 5e-15}),
+    ({"CLK": [(0.0, 0.0)], "D": [(0.0, 0.0)]}, {}),
+])
+def test_run_must_drive_every_input_and_load_every_output(dfxtp, sources, loads):
+    # checked before any cache or libngspice is touched
+    incomplete = Run("sky130_fd_sc_hd__dfxtp_4", "CLK-Q", "test", sources, loads, 1e-9, 20 * PS, [])
+    with pytest.raises(PointError, match="the circuit has inputs CLK, D and outputs Q"):
+        dfxtp.simulate(incomplete)
+    assert dfxtp.engine is None
+
+
+def test_simulator_holds_one_circuit(dfxtp):
+    assert dfxtp.circuit("dfxtp_4").cell == "sky130_fd_sc_hd__dfxtp_4"
+    with pytest.raises(PointError, match="holds sky130_fd_sc_hd__dfxtp_4, not sky130_fd_sc_hd__dfrtp_1"):
+        dfxtp.circuit("dfrtp_1")

@@ -26,13 +26,6 @@ def test_edge_breakpoints(tt_header, level):
     assert wave.level == level
 
 
-def test_pulse(tt_header):
-    wave = Wave(tt_header, VDD, 0).pulse(1 * NS, 0.5 * NS, 0.1 * NS, 1)
-    assert [v for _, v in wave.points] == [0.0, 0.0, 0.9, 1.8, 1.8, 0.9, 0.0]
-    assert wave.points[5][0] - wave.points[2][0] == pytest.approx(0.5 * NS)
-    assert wave.level == 0
-
-
 def test_edges_overlap(tt_header):
     ramp = ramp_time(tt_header, 0.1 * NS)
     Wave(tt_header, VDD, 0).edge(1 * NS, 0.1 * NS, 1).edge(1 * NS + ramp * 1.01, 0.1 * NS, 0)

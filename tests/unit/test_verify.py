@@ -1,7 +1,7 @@
 import pytest
 
 from fidal.measure.grid import GridError
-from fidal.verify import CONSTRAINT_PS, VerifyError, compare
+from fidal.report.verify import CONSTRAINT_PS, VerifyError, compare
 
 PS = 1e-12
 

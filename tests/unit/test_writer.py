@@ -4,9 +4,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from fidal.liberty.writer import cell_text, library_text, merge, template_name
-from kit_once import CORNER, kit, needs_kit
-
-pytestmark = needs_kit
+from kit_once import CORNER, kit
 
 PS = 1e-12
 FF = 1e-15

@@ -1,5 +1,5 @@
 * fidal {cell} at {corner}
-.lib "{model_library}" {section}
+{models}
 .temp {temp}
 .option {options}
 

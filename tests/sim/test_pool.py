@@ -1,0 +1,69 @@
+import os
+
+import pytest
+
+import tasks
+from fidal import __main__ as command
+from fidal import fresh
+from fidal.liberty import writer
+from fidal.report import verify
+from fidal.spice.pool import Pool, WorkerError
+
+
+def test_two_cells_run_in_two_processes(kit, tmp_path):
+    with Pool(kit, tasks.CORNER, 1, None, tmp_path) as pool:
+        first = pool.map(tasks.process_id, [("dfxtp_4",), ("dfxtp_4",)])
+        second = pool.map(tasks.process_id, [("dfrtp_1",)])
+        started = pool.started
+
+    assert first[0] == first[1]
+    assert second[0] != first[0]
+    assert os.getpid() not in first + second
+    assert started == 2
+
+
+def test_dead_worker_fails_the_run(kit, tmp_path):
+    with Pool(kit, tasks.CORNER, 2, None, tmp_path) as pool:
+        with pytest.raises(WorkerError, match=r"holding sky130_fd_sc_hd__dfxtp_4 ended with exit code 1 "
+                                              r"during end_worker\(dfxtp_4\)"):
+            pool.map(tasks.end_worker, [("dfxtp_4",), ("dfxtp_4",)])
+        with pytest.raises(WorkerError):
+            pool.map(tasks.process_id, [("dfxtp_4",)])
+
+
+def test_fresh_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    served = []
+
+    def characterise(pool, kit, corner, cell_key, log=print):
+        served.extend(pool.map(tasks.engine_version, [(cell_key,)]))
+        return {"cell": kit.full_name(cell_key), "transients": 1, "cached": 0}
+
+    # the characterisation is one job that starts libngspice in the worker
+    monkeypatch.setattr(fresh, "characterise", characterise)
+    monkeypatch.setattr(writer, "cell_text", lambda result, kit_cell, header, area: ("", set()))
+    monkeypatch.setattr(writer, "library_text", lambda header, name, cells, comment: "/* %s */\n" % name)
+    command.main(["fresh", "--workers", "1", "--no-cache", "--out", "out", "--results", "results", "dfxtp_4"])
+
+    assert os.getcwd() == str(tmp_path)
+    assert (tmp_path / "out/sky130_fd_sc_hd__dfxtp_4.lib").is_file()
+    assert (tmp_path / "results/sky130_fd_sc_hd__dfxtp_4.json").is_file()
+    assert served[0][1] != str(tmp_path)
+
+
+def test_verify_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports").mkdir()
+    served = []
+
+    def run(pool, results, cells):
+        served.extend(pool.map(tasks.engine_version, [(cell,) for cell in cells]))
+        return ["pass"], 0
+
+    monkeypatch.setattr(verify, "read_results", lambda corner, cells: {})
+    monkeypatch.setattr(verify, "run", run)
+    assert verify.main(["--out", "reports/c.txt", "dfxtp_4"]) == 0
+
+    assert os.getcwd() == str(tmp_path)
+    assert "pass" in (tmp_path / "reports/c.txt").read_text()
+    assert served[0][1] != str(tmp_path)
