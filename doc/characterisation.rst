@@ -3,17 +3,33 @@ Fresh characterisation
 
 FIDAL simulates the kit's plain cell netlists (``libs.ref/sky130_fd_sc_hd/spice``) with the
 tt section of ``libs.tech/combined/sky130.lib.spice`` at the corner's temperature and supply.
-libngspice runs in each worker process through ctypes. A worker loads a cell's deck once
-(``fidal/spice/decks/cell.sp``) and serves every point by ``alter`` of the input sources, the
-load capacitor and the delvto of every device, which is the kit's value read at load plus the
-point's shift. The options are those of ``config/sim.toml``, and ``signoff/fidal.toml`` gives
-signoff the same.
+libngspice runs in worker processes through ctypes, one instance and one run folder
+(``build/run/wN``) each. A worker loads one deck (``fidal/spice/decks/cell.sp``) and holds that
+circuit for its whole life, because libngspice slows down with every circuit loaded into one
+process. A job for another cell or fixture starts a new process, in a free slot or in place of
+the idle worker used least recently. The worker serves every point by ``alter`` of the input
+sources, the load capacitor and the delvto of every device, which is the kit's value read at
+load plus the point's shift. Every run must drive each input of the circuit and load each
+output, because ``alter`` leaves an unnamed source with the waveform of the previous point.
+The options and the init lines are those of ``config/sim.toml``, and ``signoff/fidal.toml``
+gives signoff the same options.
 
-Every figure is cached in ``build/cache/fidal.sqlite`` under a SHA-256 of the deck, the
-``alter`` values, the step limit, the probes, the ngspice version, the model files and
-``MEASURE_VERSION``. A run that fails to converge, cannot be parsed or does not settle in its
-window raises an error naming the cell, arc, point and deck hash, and no table is written for
-that cell.
+Every line that libngspice prints is held to a list of lines known to be harmless (the
+compatibility note, the circuit title, the scale option, the analysis and solver lines and the
+row count). Any other line, a non-zero status from a command or from the load, or the
+simulator's exit raises an error that names the cell, arc, point and deck hash. A worker whose
+job raised serves no other job. A worker that ends on its own fails the whole run with an error
+naming its circuit and the job it held, and no job waits for it.
+
+Every figure is cached in ``build/cache/fidal.sqlite`` under a SHA-256 of the deck (with the
+netlist and options), the source waveforms, loads and shifts, the analysis command, the probes,
+the init lines, the ngspice version, the ``spinit`` that libngspice runs at start, every model
+file that the corner's section includes in turn, and the source of the modules that turn
+vectors into figures (``fidal/spice/sim.py``, ``fidal/spice/engine.py`` and
+``fidal/measure/waveform.py``). Each run folder holds an empty ``.spiceinit``, and a
+``.spiceinit`` in the home folder is an error, since libngspice would read either. A run that
+fails to converge, cannot be parsed or does not settle in its window raises an error naming the
+cell, arc, point and deck hash, and no table is written for that cell.
 
 Stimulus and thresholds
 -----------------------
@@ -90,7 +106,8 @@ is the smallest load of the cell's delay grid.
 Checks of the project's own
 ---------------------------
 
-``python -m fidal.verify CELL`` bisects setup and hold directly, with no cache, at four pairs of
-slews that no index holds, and fails when a table is more than 3 ps from the bisection. CI runs
-it on the sample of ``config/sample.toml``. ``make histogram`` prints the error histograms
-against the kit's tables from signoff's reference data.
+``python -m fidal.report.verify CELL`` bisects setup and hold directly, with no cache, at four
+pairs of slews that no index holds, and fails when a table is more than 3 ps from the
+bisection. CI runs it on the sample of ``config/sample.toml``. ``make histogram`` prints the
+error histograms against the kit's tables from signoff's reference data. ``make review``
+measures the figures that the design review cites (``reports/review_tt_025C_1v80.txt``).

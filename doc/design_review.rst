@@ -67,13 +67,16 @@ Findings of the first review
      - ``.ic`` on the storage nodes, a settling period, and a state check.
      - Not built yet: stress extraction.
    * - R7
-     - The kit's 3 by 3 constraint grids miss by up to 13.5 ps between points.
+     - The kit's 3 by 3 constraint grids miss the released setup and hold tables by up to
+       24.8 ps between their points, and by 9.2 ps (rise) and 14.1 ps (fall) for dfxtp_4 setup
+       at CLK 0.01 ns and D 1.0 ns (``python -m fidal.report.review``,
+       ``reports/review_tt_025C_1v80.txt``).
      - serious
      - Points are added on both axes until linear interpolation at every midpoint is within
        1.5 ps. Bisection is seeded from the nearest entry (or from the interpolated value at a
        midpoint) and ends at 0.25 ps.
-     - ``python -m fidal.verify`` in CI: direct bisections of setup and hold at (CLK 0.01, D
-       1.0), (1.0, 0.25), (0.043, 0.917) and (0.61, 0.187) ns against the tables, within 3 ps,
+     - ``python -m fidal.report.verify`` in CI: direct bisections of setup and hold at (CLK
+       0.01, D 1.0), (1.0, 0.25), (0.043, 0.917) and (0.61, 0.187) ns against the tables, within 3 ps,
        with no cache. On the released tables of both cells all 32 lie within 0.82 ps
        (``reports/constraints_tt_025C_1v80.txt`` names the run). ``tests/unit/test_verify.py``
        has the cases at 2.99 and 3.01 ps. dlxtn_1 and the aged corners are not built yet.
@@ -175,9 +178,11 @@ Review of the rule changes
 
 Two rules now differ from the FIDAL architecture: every sensitising state of a delay arc is written as its
 own timing group with its ``when`` (second review, case 2), and the output-edge rule also
-requires the output to keep its new value to the end of the run (case 3). One reviewer, given
-the requirements and the architecture with these changes, worked cases against them with OpenSTA
-3.1.0, Yosys 0.69, Icarus 13.0 and about 8 minutes of simulation on the project's engine.
+requires the output to keep its new value to the end of the run (case 3). Cases were worked
+against the requirements and the architecture with these changes, with OpenSTA 3.1.0, Yosys
+0.69, Icarus 13.0 and the project's engine. The figures of C2, C6 and C8 were measured again by
+``python -m fidal.report.review`` (``reports/review_tt_025C_1v80.txt``) and those of C3 by
+``make histogram`` (``reports/histogram_tt_025C_1v80.txt``), each report naming its run.
 
 .. list-table::
    :header-rows: 1
@@ -195,18 +200,20 @@ the requirements and the architecture with these changes, worked cases against t
        the counter's SDF for Icarus must reduce to one (``plan:views:counter``).
    * - C2
      - OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set. With it,
-       max and min paths from RESET_B pick the slowest and fastest state (1.3711 and
-       1.3663 ns at 0.5 ns and 9.35 fF), with no warning.
+       the max and min paths from RESET_B to Q of the released dfrtp_1 take the slowest and
+       the fastest of the four ``when`` groups (0.3711 and 0.3663 ns at 0.5 ns and 9.35 fF,
+       as the groups interpolate there), with no warning.
      - minor
      - The STA scripts of the counter set it (``plan:views:counter``).
    * - C3
-     - signoff's kit median counts table entries, so the four clear groups are 392 of 812
-       entries. The pooled median is 21.33%; with one clear group it would be 23.55%, with no
-       clear arc 25.25%. dfxtp_4 alone is at 25.3% and CLK to Q delays are 31 to 38% below
-       the kit.
+     - signoff's kit median counts table entries, so the four clear groups are 420 of the 812
+       entries. The pooled median is 21.33%; with one clear group alone it would be 23.19 to
+       23.55% (by group), with no clear arc 25.25%. dfxtp_4 alone is at 25.3%, and CLK to Q
+       delays are 32.7% below the kit at the median.
      - moderate
      - The library median is the specification's bar and passes with one group as with four.
-       The per-class and per-cell medians are printed by ``make histogram`` and kept below.
+       The per-class and per-cell medians and the medians with each clear group alone are
+       printed by ``make histogram``.
    * - C4
      - A ``when`` is not always writable: dlclkp_1's CLK to GCLK depends on its latch node,
        and edfxtp_1's CLK to Q has a single state.
@@ -219,18 +226,149 @@ the requirements and the architecture with these changes, worked cases against t
      - Did not hold: near the metastable points, collapses came within 690 ps of the event,
        inside every window, and such runs already failed the rule.
    * - C6
-     - The clear pulse table at 10 ps (187.17 ps) lies 0.27 ps above the master's metastable
-       point (186.9 ps); the rule decides it only through the held value.
+     - The rule decides the clear pulse table at 10 ps (187.17 ps) only through Q's held
+       value, with nothing on the master latch's storage node.
      - moderate
-     - Not optimistic at four midpoints checked (0.02 to 1.1 ps above the true width). A
-       criterion on the master's node is listed (``plan:rules:clear_pulse_margin``).
+     - Measured again: bisected afresh the entry is 187.17 ps, and 187.17 ps with every run
+       10 ns longer, so no late collapse of Q makes it optimistic. FIDAL does not probe the
+       master's node, so its metastable point is not measured. A criterion on that node is
+       listed (``plan:rules:clear_pulse_margin``).
    * - C7
      - From 0.13 ns slew the pulse tables equal the full-swing ramp, and a triangle pulse of
        70% of the table still stores both levels, so signoff's 30% check would fail there.
      - minor
      - Pessimistic, and signoff samples 10 ps. Listed (``plan:rules:pulse_floor``).
    * - C8
-     - The same stimulus run 4 ns longer moved Q's crossing by 0.3 to 3.6 ps near a boundary,
-       and pulse runs end later as the width grows.
+     - A longer run of the same stimulus was said to move Q's crossing by 0.3 to 3.6 ps near a
+       boundary, and pulse runs end later as the width grows.
      - minor
-     - Listed (``plan:rules:fixed_bisection_window``).
+     - Did not hold when measured again: near the dfxtp_4 setup boundary at 10 ps slews a run
+       4 ns longer moved Q's crossing by 0.00 ps at six offsets from the boundary to 5 ps above
+       it. Other slews and the pulse runs are not measured, so the item stays listed
+       (``plan:rules:fixed_bisection_window``).
+
+Repairs of the engine and harness
+---------------------------------
+
+The released two-cell library was read again with its code, its tests and probes of
+libngspice, and the faults below were found in the engine and the test harness. Each was
+repaired at its cause. Each failing case was reproduced on revision 7812e9f before its repair,
+as the last column says, and each test named there passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - repair
+     - test
+   * - E1
+     - libngspice slows down with every circuit loaded into one process. The pool switched
+       cells inside a worker, a one-worker pool ran its jobs in the calling process, and the
+       simulation tests loaded seven circuits into one process.
+     - serious
+     - A worker process holds one circuit for its whole life (``fidal/spice/pool.py``). A job
+       for another circuit starts a new process, in a free slot or in place of the idle worker
+       used least recently. The simulator refuses a second circuit, and so does the engine's
+       load. Each test circuit runs in a worker of its own.
+     - ``tests/sim/test_pool.py::test_two_cells_run_in_two_processes``: on 7812e9f a one-worker
+       pool served dfxtp_4 and dfrtp_1 in the test's own process.
+       ``tests/unit/test_run.py::test_simulator_holds_one_circuit``,
+       ``tests/unit/test_engine_output.py::test_second_circuit_raises``.
+   * - E2
+     - A job that ends its worker with ``os._exit(1)``, as a crash inside libngspice would,
+       hung the run: ``multiprocessing.Pool`` replaced the worker, whose initializer waited on
+       an emptied queue.
+     - serious
+     - The pool waits on each worker's reply and on its process at once. A worker that ends on
+       its own fails every waiting and running job with an error naming the worker, its
+       circuit and the job it held, and every later job fails at once.
+     - ``tests/sim/test_pool.py::test_dead_worker_fails_the_run`` ends by that error. On
+       7812e9f the same job had not returned after 60 s, when the run was killed.
+   * - E3
+     - The cache key left out the init lines of ``config/sim.toml``, any ``.spiceinit``, the
+       model files that the corner's files include in turn (``corners/all.spice`` among them)
+       and the code that turns vectors into figures, which only ``MEASURE_VERSION`` guarded.
+       Adding ``set ngbehavior=ps`` to the init lines left the key unchanged.
+     - serious
+     - The key covers the init lines, the ``spinit`` that libngspice runs at start, every model
+       file of the include chain and the source of ``fidal/spice/sim.py``,
+       ``fidal/spice/engine.py`` and ``fidal/measure/waveform.py``. Each run folder holds an
+       empty ``.spiceinit``; a ``.spiceinit`` in the home folder, or one with lines in the
+       working folder, is an error. ``MEASURE_VERSION`` is gone.
+     - ``tests/unit/test_key.py``, one test per input (sources, loads, shifts, stop time, step
+       limit, probes, deck, init lines, ngspice version, ``spinit``, a nested model file, the
+       figure code). ``tests/unit/test_kit.py`` follows nested includes;
+       ``tests/unit/test_engine_output.py`` has the ``.spiceinit`` cases.
+   * - E4
+     - The engine passed every error line it did not know: a stderr line was fatal only if it
+       held one of eleven words, stdout was never read and the load status was ignored, so
+       "Warning: Pd = 0 is less than W." passed as a clean run.
+     - serious
+     - Every line that a command or the load prints must match the list of harmless lines in
+       ``fidal/spice/engine.py`` (or the output a command is run for), and a non-zero status
+       raises. ``noinit`` joins the options, so that a transient prints no initial solution.
+       The list found one fault at once: an input pulse at its ramp's floor had its times
+       written to seven digits, two of them fell together and ngspice warned of PWL times
+       that do not rise. Times are now written to thirteen digits and must rise as written.
+     - ``tests/unit/test_engine_output.py``: unknown warnings on either stream raise, the lines
+       of a good run pass, a load with a non-zero status or an error line raises.
+       ``tests/sim/test_measure.py::test_failing_load_names_the_point`` loads a broken fixture
+       in libngspice. ``tests/unit/test_run.py`` has the PWL time cases.
+   * - E5
+     - ``alter`` changes only the sources it names, so a run that left out an input kept the
+       previous point's waveform while its cache key said it was never driven. On 7812e9f a
+       dfxtp_4 run with no source for D ran and returned a figure.
+     - serious
+     - The simulator rejects a run whose sources are not exactly the circuit's inputs or whose
+       loads are not exactly its outputs, before the cache or libngspice is asked.
+     - ``tests/unit/test_run.py::test_run_must_drive_every_input_and_load_every_output``: an
+       input missing, an input too many, a load missing.
+   * - E6
+     - With one worker the simulator ran in the calling process and changed its folder to
+       ``build/run/w0``, so ``python -m fidal.verify --out reports/c.txt dfxtp_4`` and
+       ``python -m fidal fresh --workers 1 --out build/x`` failed with FileNotFoundError after
+       their runs. On 7812e9f the calling process ended a one-worker job in ``build/run/w0``.
+     - moderate
+     - Every pool runs its jobs in worker processes, and only a worker changes to its run
+       folder. The simulator changes no folder. Commit 1290ed7's mend in the benchmark is gone.
+     - ``tests/sim/test_pool.py``: ``fidal fresh --workers 1`` and ``fidal.report.verify`` with
+       relative output paths, each with its work replaced by one job that starts libngspice in
+       the worker; the files land where asked and the test's folder is unchanged.
+   * - E7
+     - With PDK_ROOT at a folder holding no kit, 31 tests were skipped, and ``test_kit.py`` read
+       a fixed kit path. ``.ci/run`` checked only that an ngspice program existed, and asked
+       for python3-venv. Tests carried time limits, and ``requirements.txt`` asked for scipy
+       and matplotlib, which nothing imports.
+     - moderate
+     - The tests read the kit through ``Kit()``, which reads PDK_ROOT and fails naming the
+       missing path. ``.ci/run`` loads libngspice, requires the version that the README names
+       (installing Debian's libngspice0 where none loads, which then fails by name if its
+       version differs), checks Magic and asks for the venv package of its Python's own
+       version. The tests hold no time limit, and ``requirements.txt`` lists numpy, pytest and
+       liberty-parser.
+     - ``tests/unit/test_harness.py`` runs the unit tests with PDK_ROOT at a missing folder:
+       they fail, name the folder and skip nothing. On 7812e9f the same run skipped 31.
+   * - E8
+     - This document said who worked the cases of the rule changes, and the figures of C2, C3,
+       C6 and C8, R7's 13.5 ps and the pending row ``clear_pulse_margin`` named no run.
+     - minor
+     - Those rows now say what was found and name the run that measured each figure again.
+     - ``python -m fidal.report.review`` (``reports/review_tt_025C_1v80.txt``) and ``make
+       histogram`` (``reports/histogram_tt_025C_1v80.txt``).
+   * - E9
+     - Kit readers lived in ``fresh.py``, ``greatest`` in ``capacitance.py``, the thresholds and
+       window sizing in ``delay.py``, ``verify.py`` apart from the other reports, and
+       ``Scenario.build`` chained every constraint kind in one 92-line branch. ``Wave.pulse``
+       and ``Header.templates`` were unused.
+     - minor
+     - Timing groups, table indices, pins and areas are read in ``fidal/kit.py`` and
+       ``fidal/liberty/tables.py``, ``greatest`` sits with the search in
+       ``fidal/measure/bisect.py``, ``Levels``, ``context``, ``settle_time`` and ``SETUP_SLEW``
+       in ``fidal/measure/stimulus.py``, and the check of setup and hold is
+       ``fidal/report/verify.py``. Each constraint kind has its own stimulus function in
+       ``fidal/measure/constraint.py``. The unused code is gone.
+     - ``tests/unit/test_scenario.py`` places each kind's edges against a hand calculation of
+       their 50% crossings; the moved functions keep their tests.

@@ -17,7 +17,7 @@ On a fresh machine with the tools below, two commands are all that is needed:
 library `build/lib/tt_025C_1v80/fidal_tt_025C_1v80.lib`. `make release` copies the per-cell
 files to `lib/tt_025C_1v80/`, where they are committed. CI (`.ci/run`) runs `make test`,
 characterises the sample of `config/sample.toml` afresh, runs the sign-off and
-`python -m fidal.verify`, prints the error histograms of `make histogram` and the pending
+`python -m fidal.report.verify`, prints the error histograms of `make histogram` and the pending
 list, and gives the time of every stage.
 
 | target | does |
@@ -26,6 +26,7 @@ list, and gives the time of every stage.
 | `make merge` | merges a corner's per-cell files |
 | `make signoff` | `signoff run signoff/fidal.toml` |
 | `make histogram` | error histograms against the kit's tables, from signoff's report |
+| `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
 | `make bench` | the benchmark in `reports/benchmark.md` |
 
 ## Tools
@@ -33,9 +34,15 @@ list, and gives the time of every stage.
 | tool | use |
 |---|---|
 | Python 3.11 | FIDAL itself, in `.venv` from `requirements.txt` |
-| libngspice (ngspice 45) | every simulation, loaded in-process through ctypes |
+| libngspice (ngspice 45) | every simulation, loaded through ctypes in each worker process |
+| ngspice 45 | the second simulations of the tests |
+| Magic 8.3 | checked by CI for the extracted netlists, which are not built yet |
 | $PDK_ROOT with sky130A | device models, cell netlists, the shipped tt Liberty header and grids, LEF sizes |
 | `signoff` | the project's sign-off of the written Liberty |
+
+libngspice reads a `.spiceinit` from its working folder, else from the home folder, and its
+lines would change figures without changing the cache key. Each worker therefore writes an
+empty one in its own run folder, and a `.spiceinit` in the home folder is an error.
 
 The sign-off is `signoff run signoff/fidal.toml`. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
@@ -45,12 +52,12 @@ which CI prints.
 
 | path | contents |
 |---|---|
-| fidal/kit.py | kit paths, cell netlists, the shipped Liberty header and index grids |
+| fidal/kit.py | kit paths, model files, cell netlists, the shipped Liberty header, pins, timing groups and index grids, LEF areas |
 | fidal/cells.py | cell descriptions: pins, function, arcs, constraints and their pass rules |
-| fidal/spice/ | libngspice binding, worker pool, result cache, deck templates |
+| fidal/spice/ | libngspice binding, worker pool (one circuit per process), result cache, deck templates |
 | fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance |
 | fidal/liberty/ | header reader, writer and merge |
-| fidal/report/ | error histograms against the kit and the benchmark |
+| fidal/report/ | error histograms against the kit, setup and hold against direct bisections, the benchmark |
 | config/ | simulator options and the fixed CI sample |
 | signoff/ | sign-off configuration, copies of the locked limits, the pending list |
 | lib/ | released Liberty, one file per cell and corner |
