@@ -14,6 +14,7 @@ from fidal.liberty.header import parse
 from fidal.liberty.tables import find_timing, table_index, table_values
 from fidal.measure.constraint import Scenario, constraint_point
 from fidal.measure.grid import interpolate
+from fidal.measure.rules import judge
 
 CLEAR_ARCS = Path(__file__).parent / "clear_arcs.tcl"
 SLEW = 0.01e-9
@@ -130,9 +131,29 @@ def _window(sim, cell_key, tail, extras):
     return value, rows
 
 
+def _triangle(sim, cell_key, slew, fraction, stored):
+    """Whether a clock pulse that never reaches the rail stores the level that D brings: a
+    triangle whose 50% width is fraction of the full-swing ramp, in place of the pulse of the
+    high pulse width check, judged by its rule against the relaxed run."""
+    index = next(k for k, c in enumerate(describe(cell_key).constraints)
+                 if c.kind == "pulse" and c.pin == "CLK")
+    scenario = Scenario(sim, cell_key, index, "rise", slew, slew, LOAD, stored)
+    relaxed_run, relaxed_expect = scenario.build(scenario.relaxed)
+    relaxed = sim.simulate(relaxed_run)
+    run, expect = scenario.build(scenario.related_ramp * 1.001)
+    ramp, vdd, width = scenario.related_ramp, scenario.vdd, fraction * scenario.related_ramp
+    rise = expect.event
+    clock = run.sources["CLK"][:-2 * len(scenario.header.driver_volts)]
+    clock += [(rise - ramp / 2, 0.0), (rise + width / 2, vdd * (0.5 + width / (2 * ramp))),
+              (rise + width + ramp / 2, 0.0)]
+    triangle = replace(run, sources=dict(run.sources, CLK=clock), point=run.point + " triangle")
+    values = sim.simulate(triangle)
+    return clock[-2][1], judge(expect, values, vdd, relaxed[2] - relaxed[0])
+
+
 def simulated(pool, corner, lines, window_tail=4e-9, pulse_tail=10e-9,
-              extras=(0.0, 0.25e-12, 0.5e-12, 1e-12, 2e-12, 5e-12)):
-    """C6 and C8, on fresh runs with no cache."""
+              extras=(0.0, 0.25e-12, 0.5e-12, 1e-12, 2e-12, 5e-12), triangle_slew=0.5e-9, fraction=0.7):
+    """C6, C7 and C8, on fresh runs with no cache."""
     (usual, longer), ((value, rows),) = (
         pool.map(_clear_pulse, [("dfrtp_1", 0.0), ("dfrtp_1", pulse_tail)]),
         pool.map(_window, [("dfxtp_4", window_tail, extras)]))
@@ -151,6 +172,16 @@ def simulated(pool, corner, lines, window_tail=4e-9, pulse_tail=10e-9,
     for offset, usual_delay, late_delay in rows:
         lines.append("  setup %7.2f ps: %8.2f ps, %8.2f ps, moved %+.2f ps" % (
             offset * 1e12, usual_delay * 1e12, late_delay * 1e12, (late_delay - usual_delay) * 1e12))
+    _, _, group = released(corner, "dfxtp_4")
+    timing = find_timing(group, "CLK", "CLK", "min_pulse_width")
+    first, _ = table_index(timing, "rise_constraint")
+    table = table_values(timing, "rise_constraint")[first.index(triangle_slew * 1e9), 0]
+    found = pool.map(_triangle, [("dfxtp_4", triangle_slew, fraction, stored) for stored in (1, 0)])
+    lines.append("C7: dfxtp_4 CLK min_pulse_width rise at %.1f ns slew: released table %.2f ps, the "
+                 "full-swing ramp %.2f ps" % (triangle_slew * 1e9, table * 1e3, triangle_slew / 0.6 * 1e12))
+    lines.append("  a triangle clock pulse %.0f%% of the ramp wide at 50%% (peak %.3f V): stores 1 %s, "
+                 "stores 0 %s" % (fraction * 100, found[0][0], "yes" if found[0][1] else "no",
+                                  "yes" if found[1][1] else "no"))
 
 
 def main(argv=None):
