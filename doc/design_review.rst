@@ -180,7 +180,7 @@ Two rules now differ from the FIDAL architecture: every sensitising state of a d
 own timing group with its ``when`` (second review, case 2), and the output-edge rule also
 requires the output to keep its new value to the end of the run (case 3). Cases were worked
 against the requirements and the architecture with these changes, with OpenSTA 3.1.0, Yosys
-0.69, Icarus 13.0 and the project's engine. The figures of C2, C6 and C8 were measured again by
+0.69, Icarus 13.0 and the project's engine. The figures of C2, C6, C7 and C8 were measured again by
 ``python -m fidal.report.review`` (``reports/review_tt_025C_1v80.txt``) and those of C3 by
 ``make histogram`` (``reports/histogram_tt_025C_1v80.txt``), each report naming its run.
 
@@ -234,8 +234,10 @@ against the requirements and the architecture with these changes, with OpenSTA 3
        master's node, so its metastable point is not measured. A criterion on that node is
        listed (``plan:rules:clear_pulse_margin``).
    * - C7
-     - From 0.13 ns slew the pulse tables equal the full-swing ramp, and a triangle pulse of
-       70% of the table still stores both levels, so signoff's 30% check would fail there.
+     - From 0.13 ns slew the dfxtp_4 pulse tables hold the full-swing ramp itself (the released
+       rise table has 220.83 ps at 0.1325 ns and 833.33 ps at 0.5 ns), and at 0.5 ns a
+       triangle clock pulse 70% of that wide at 50%, peaking at 1.53 V, still stores both
+       levels, so signoff's check 30% short of a table entry would fail there.
      - minor
      - Pessimistic, and signoff samples 10 ps. Listed (``plan:rules:pulse_floor``).
    * - C8
