@@ -87,10 +87,12 @@ Findings of the first review
        per-cell files; ``.ci/run`` prints every stage's time.
      - The sample is dfxtp_4 alone: with both cells on 2 workers the library took 57.6 minutes
        (``reports/benchmark.md``), over the budget with the tests. A clean clone of revision
-       6bee69c ran ``.ci/run`` under ``taskset -c 0,1`` with an empty cache and an empty HOME
-       in 40.2 minutes and ended SIGNOFF PASS. Its stages: tools 1 s, test 910 s (with the
-       virtual environment), sample 1429 s (9031 transients), merge 2 s, signoff 16 s, verify
-       54 s, histogram 1 s, pending 0 s. Three other runs used cores 2 to 4 meanwhile.
+       8030228 ran ``.ci/run`` under ``taskset -c 0,1`` with an empty cache and an empty HOME
+       in 29.1 minutes and ended SIGNOFF PASS. Its stages: tools 1 s, venv 40 s, libngspice
+       1 s, test 146 s, sample 1489 s (9031 transients), merge 2 s, signoff 17 s, verify 48 s
+       (16 of 16 within 3 ps), histogram 1 s, pending 0 s. Other runs used cores 4 to 7
+       meanwhile. Before the engine repairs the test stage took 910 s with the virtual
+       environment (revision 6bee69c, 40.2 minutes in all).
    * - R9
      - A two-cell CI sample cannot satisfy a configuration written for a merged library.
      - serious
@@ -257,6 +259,11 @@ libngspice, and the faults below were found in the engine and the test harness. 
 repaired at its cause. Each failing case was reproduced on revision 7812e9f before its repair,
 as the last column says, and each test named there passes after it.
 
+The test stage must take at most 3 minutes on 2 cores. In the run of R8 above (revision
+8030228 under ``taskset -c 0,1``) it took 146 s: 320 tests passed and the one listed miss
+(``tests:second_simulation:dfxtp_4_hold_fall``) failed as expected. The virtual environment is
+its own stage (40 s).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 9 28 28
@@ -278,7 +285,12 @@ as the last column says, and each test named there passes after it.
      - ``tests/sim/test_pool.py::test_two_cells_run_in_two_processes``: on 7812e9f a one-worker
        pool served dfxtp_4 and dfrtp_1 in the test's own process.
        ``tests/unit/test_run.py::test_simulator_holds_one_circuit``,
-       ``tests/unit/test_engine_output.py::test_second_circuit_raises``.
+       ``tests/unit/test_engine_output.py::test_second_circuit_raises``. The second simulation
+       of each constraint case in ``tests/sim/test_measure.py`` is one deck for the ngspice
+       program with a copy of the cell for each run. Its other time steps flip the verdict at
+       the bisected dfxtp_4 hold fall value, a listed miss
+       (``tests:second_simulation:dfxtp_4_hold_fall``); every case passes one bisection step
+       above its value.
    * - E2
      - A job that ends its worker with ``os._exit(1)``, as a crash inside libngspice would,
        hung the run: ``multiprocessing.Pool`` replaced the worker, whose initializer waited on

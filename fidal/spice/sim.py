@@ -148,6 +148,7 @@ class Simulator:
         self.code = code_digest(FIGURE_CODE)
         self._circuit = None
         self._version = None
+        self._spinit = None
 
     def holds(self, cell):
         if isinstance(self.target, Fixture):
@@ -174,11 +175,16 @@ class Simulator:
             self._version = self._start().version
         return self._version
 
+    def spinit(self):
+        if self._spinit is None:
+            self._spinit = startup_digest()
+        return self._spinit
+
     def key(self, circuit, run):
         text = json.dumps({
             "deck": circuit.deck, "sources": run.sources, "loads": run.loads, "shifts": run.shifts,
             "tran": run.tran(), "probes": run.probes, "init": self.options["init"],
-            "ngspice": self.version(), "spinit": startup_digest(),
+            "ngspice": self.version(), "spinit": self.spinit(),
             "models": self.kit.models_digest(circuit.corner.process), "code": self.code,
         }, sort_keys=True, default=float)
         return hashlib.sha256(text.encode()).hexdigest()
