@@ -1,6 +1,6 @@
 import pytest
 
-from fidal.spice.engine import NgSpice, SpiceError, check_startup
+from fidal.spice.engine import NgSpice, SpiceError, check_startup, spinit_path
 
 # printed by libngspice 45 on a good load and transient of the dfxtp_4 deck
 GOOD_RUN = [
@@ -126,3 +126,28 @@ def test_startup_home_file_raises(tmp_path):
     (tmp_path / "home/.spiceinit").write_text("")
     with pytest.raises(SpiceError, match="home/.spiceinit"):
         check_startup(tmp_path, [str(tmp_path / "home")])
+
+
+@pytest.mark.parametrize("folder", ["lib", "lib/x86_64-linux-gnu"])
+def test_spinit_beside_the_library(tmp_path, monkeypatch, folder):
+    monkeypatch.delenv("SPICE_SCRIPTS", raising=False)
+    monkeypatch.delenv("SPICE_LIB_DIR", raising=False)
+    (tmp_path / folder).mkdir(parents=True)
+    (tmp_path / folder / "libngspice.so.0").write_text("")
+    (tmp_path / "share/ngspice/scripts").mkdir(parents=True)
+    (tmp_path / "share/ngspice/scripts/spinit").write_text("* spinit\n")
+    assert spinit_path(tmp_path / folder / "libngspice.so.0") == tmp_path / "share/ngspice/scripts/spinit"
+
+
+def test_spinit_from_the_environment(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_SCRIPTS", raising=False)
+    monkeypatch.setenv("SPICE_LIB_DIR", str(tmp_path))
+    (tmp_path / "scripts").mkdir()
+    (tmp_path / "scripts/spinit").write_text("* spinit\n")
+    assert spinit_path(tmp_path / "none.so") == tmp_path / "scripts/spinit"
+
+
+def test_no_spinit(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_SCRIPTS", str(tmp_path))
+    with pytest.raises(SpiceError, match="no spinit"):
+        spinit_path()
