@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fidal.liberty.header import parse, read_header, split_cells
-from fidal.liberty.tables import find_timing
+from fidal.liberty.tables import find_timing, unquote
 
 KITS = {"sky130A": "sky130_fd_sc_hd"}
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -151,11 +151,10 @@ class Kit:
         library = parse(head + cells[cell] + "\n}\n", "kit cell %s" % cell)
         return library.get_groups("cell")[0]
 
-
     def outputs(self, corner, cell):
         group = self.cell_group(corner, cell)
-        return [_strip(pin.args[0]) for pin in group.get_groups("pin")
-                if _strip(pin["direction"]) == "output"]
+        return [unquote(pin.args[0]) for pin in group.get_groups("pin")
+                if unquote(pin["direction"]) == "output"]
 
     def inputs(self, corner, cell):
         outputs = self.outputs(corner, cell)
@@ -187,9 +186,6 @@ def _included(text, folder, found):
         found.append(path)
         _included(path.read_text(errors="replace"), path.parent, found)
 
-
-def _strip(value):
-    return str(value).strip('"')
 
 def _length(text):
     # the kit writes w=420000u with .option scale=1e-6 in its model files

@@ -1,19 +1,19 @@
 import numpy as np
 
 
-def _strip(value):
+def unquote(value):
     return str(value).strip('"')
 
 
 def find_timing(cell_group, pin, related, timing_type):
     """The timing group of one arc or check in a cell group."""
     for pin_group in cell_group.get_groups("pin"):
-        if _strip(pin_group.args[0]) != pin:
+        if unquote(pin_group.args[0]) != pin:
             continue
         for timing in pin_group.get_groups("timing"):
-            if _strip(timing["related_pin"]) == related and _strip(timing["timing_type"]) == timing_type:
+            if unquote(timing["related_pin"]) == related and unquote(timing["timing_type"]) == timing_type:
                 return timing
-    raise KeyError("no %s arc %s to %s in %s" % (timing_type, related, pin, _strip(cell_group.args[0])))
+    raise KeyError("no %s arc %s to %s in %s" % (timing_type, related, pin, unquote(cell_group.args[0])))
 
 
 def _table(timing, table):

@@ -36,4 +36,3 @@ def pin_capacitance(sim, cell_key, pin):
     if min(rises + falls) <= 0:
         raise PointError("%s %s: capacitance not positive (%r, %r)" % (circuit.cell, pin, rises, falls))
     return greatest(rises), greatest(falls)
-

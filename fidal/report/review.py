@@ -11,7 +11,7 @@ import numpy as np
 from fidal import ROOT, revision, stamp
 from fidal.cells import cell as describe
 from fidal.liberty.header import parse
-from fidal.liberty.tables import find_timing, table_index, table_values
+from fidal.liberty.tables import find_timing, table_index, table_values, unquote
 from fidal.measure.constraint import Scenario, constraint_point
 from fidal.measure.grid import interpolate
 from fidal.measure.rules import judge
@@ -94,10 +94,10 @@ def clear_arcs(corner, lines, slew=0.5, load=0.00935, folder=ROOT / "build/revie
     states = {}
     for pin_group in group.get_groups("pin"):
         for timing in pin_group.get_groups("timing"):
-            if str(timing["timing_type"]).strip('"') == "clear":
+            if unquote(timing["timing_type"]) == "clear":
                 first, second = table_index(timing, "cell_fall")
                 value = interpolate(first, second, table_values(timing, "cell_fall"), slew, load)
-                states[str(timing["when"]).strip('"')] = value
+                states[unquote(timing["when"])] = value
     if len(states) != 4:
         raise ReviewError("%s holds %d clear groups, not 4" % (path, len(states)))
     off = "no path" if "No paths found." in sections["clear arcs off"] else "a path"
@@ -119,12 +119,11 @@ def _window(sim, cell_key, tail, extras):
     """Q's delay from CLK near the setup boundary with the usual window and with tail more."""
     value = constraint_point(sim, cell_key, 0, "rise", SLEW, SLEW, LOAD)
     scenario = Scenario(sim, cell_key, 0, "rise", SLEW, SLEW, LOAD)
+    longer = Scenario(sim, cell_key, 0, "rise", SLEW, SLEW, LOAD, tail=tail)
     rows = []
     for extra in extras:
-        run, expect = scenario.build(value + extra)
-        longer = replace(expect, end=expect.end + tail)
-        long_run = replace(run, tstop=longer.end, probes=longer.probes(scenario.levels))
-        usual, late = sim.simulate(run), sim.simulate(long_run)
+        usual = sim.simulate(scenario.build(value + extra)[0])
+        late = sim.simulate(longer.build(value + extra)[0])
         if None in (usual[2], late[2]):
             raise ReviewError("no Q crossing at setup %.2f ps" % ((value + extra) * 1e12))
         rows.append((value + extra, usual[2] - usual[0], late[2] - late[0]))
