@@ -42,6 +42,13 @@ def constraint_bound(name, value):
     return CONSTRAINT_PS * 1e-12
 
 
+def constraint_load(kit, corner, description):
+    """Load on the output during constraint runs: the least load of the kit's first arc."""
+    first = description.arcs[0]
+    timing = kit.timing(corner, description.name, first.output, first.related, first.timing_type)
+    return table_index(timing, "cell_rise")[1][0] * kit.header(corner).cap_unit
+
+
 def characterise(pool, kit, corner, cell_key, log=print):
     """Every table of one cell at one corner, in seconds and farads."""
     description = describe(cell_key)
@@ -66,9 +73,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
             "%s %s-%s%s" % (cell_key, arc.related, arc.output, " when %s" % arc.when if arc.when else ""),
             log=log)
 
-    first = description.arcs[0]
-    arc_timing = kit.timing(corner, description.name, first.output, first.related, first.timing_type)
-    constraint_load = table_index(arc_timing, "cell_rise")[1][0] * cap_unit
+    load = constraint_load(kit, corner, description)
 
     for index, check in enumerate(description.constraints):
         timing = kit.timing(corner, description.name, check.pin, check.related, check.timing_type)
@@ -96,7 +101,7 @@ def characterise(pool, kit, corner, cell_key, log=print):
 
     result = {"cell": description.name, "corner": corner, "arcs": [], "constraints": [],
               "capacitance": {pin: {"rise": c[0], "fall": c[1]} for pin, c in capacitances.items()},
-              "constraint_load": constraint_load, "seconds": time.time() - started,
+              "constraint_load": load, "seconds": time.time() - started,
               "transients": pool.transients - transients, "cached": pool.hits - hits}
     for arc_index, arc in enumerate(description.arcs):
         refiner = jobs[("arc", arc_index)]
