@@ -1,0 +1,205 @@
+import subprocess
+import sys
+
+import pytest
+
+from fidal import ROOT
+from fidal.pending import OWN_ACCURACY, PendingError, judge, main, overlap
+
+REASON = "not met yet, see the review"
+DFXTP = "sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80"
+DFRTP = "sky130_fd_sc_hd__dfrtp_1/tt_025C_1v80"
+
+
+def refused(key):
+    rows, faults = judge("%s  %s\n" % (key, REASON))
+    whys = [why for _, named, why in faults if named == key]
+    assert len(rows) == 1 and not any(why.startswith("unreadable") for why in whys)
+    return whys
+
+
+def run(tmp_path, capsys, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    code = main([str(path)])
+    return code, capsys.readouterr().out
+
+
+# reference check under any configuration name
+@pytest.mark.parametrize("key", [
+    "fidal:reference",
+    "*:reference",
+    "fid*:reference",
+    "fidal_extracted:reference",
+    "fidal_aged:reference",
+    "fidal-x:reference",
+    "fidal:reference:tt_025C_1v80/plain",
+])
+def test_reference_refused(key):
+    assert refused(key)
+
+
+# arcs check with no item
+@pytest.mark.parametrize("key", ["fidal:arcs", "fidal_support:arcs", "*:arcs", "fidal-x:arcs"])
+def test_bare_arcs_refused(key):
+    assert refused(key)
+
+
+# delay, slew, setup and hold items as signoff names them
+@pytest.mark.parametrize("item", [
+    DFXTP + "/delay/CLK-Q/fall",
+    DFXTP + "/slew/CLK-Q/rise/between",
+    DFXTP + "/setup/CLK-D/rise",
+    DFXTP + "/hold/CLK-D/fall",
+    DFRTP + "/delay/RESET_B-Q@CLK&!D/fall",
+    DFRTP + "/slew/RESET_B-Q@!CLK&D/fall/between",
+])
+@pytest.mark.parametrize("name", ["fidal", "fidal_extracted", "fid*", "fidal-x"])
+def test_accuracy_item_refused(name, item):
+    assert refused("%s:arcs:%s" % (name, item))
+
+
+# item globs that may reach a delay, slew, setup or hold item
+@pytest.mark.parametrize("item", [
+    "*",
+    "*dfxtp_4*",
+    "*/setup_rising/rise",
+    "*/capacitance/*",
+    "sky130_fd_sc_hd__dfxtp_4/*/capacitance/CLK",
+    "*/tt_025C_1v80/pulse/CLK-CLK/fall",
+    DFXTP + "/*",
+    DFXTP + "/capacitance*",
+    DFXTP + "/*capacitance/CLK",
+    DFXTP,
+    DFXTP + "/run",
+    DFXTP + "/pulses/CLK-CLK/fall",
+])
+def test_item_glob_refused(item):
+    assert refused("fidal:arcs:" + item)
+
+
+# the project's own accuracy checks
+@pytest.mark.parametrize("family", sorted(OWN_ACCURACY))
+@pytest.mark.parametrize("pattern", ["%s:setup:dfxtp_4", "%s:hold", "%s-aged:setup", "*:liberty:x",
+                                     "%s*:anything", "*-aged:hold"])
+def test_own_accuracy_refused(family, pattern):
+    assert refused(pattern.replace("%s", family))
+
+
+def test_own_family_boundary():
+    assert refused("verify:hold")
+    assert not refused("verif:hold")
+    assert not refused("verifyx:hold")
+
+
+# rows that excuse no accuracy check
+@pytest.mark.parametrize("key", [
+    "fidal:liberty:%s/present" % DFXTP,
+    "fidal:arcs:%s/capacitance/CLK" % DFXTP,
+    "fidal:arcs:%s/capacitance/*" % DFXTP,
+    "fidal:arcs:%s/pulse/CLK-CLK/fall" % DFRTP,
+    "fidal:arcs:%s/recovery/CLK-RESET_B/rise" % DFRTP,
+    "fidal:arcs:%s/removal/CLK-RESET_B/rise" % DFRTP,
+    "fidal:arcs:%s/leakage/mean" % DFRTP,
+    "fidal:arcs:%s/leakage" % DFRTP,
+    "fidal:arcs:%s/energy/Q" % DFRTP,
+    "fidal*:arcs:%s/capacitance/RESET_B" % DFRTP,
+    "fidal:rebuilt",
+    "plan:cells:sky130_fd_sc_hd__edfxtp_1",
+    "tests:second_simulation:dfxtp_4_hold_fall",
+])
+def test_allowed(key):
+    assert not refused(key)
+
+
+@pytest.mark.parametrize("line", [
+    "fidal:arcs",
+    "fidal:liberty:%s/present" % DFXTP,
+    "fidal:liberty:%s/present  ##" % DFXTP,
+    "not built yet",
+    ":arcs:%s/capacitance/CLK  %s" % (DFXTP, REASON),
+    "fidal::%s/capacitance/CLK  %s" % (DFXTP, REASON),
+    "fidal:arcs:  %s" % REASON,
+    "fidal:  %s" % REASON,
+    "fidal:lib*:x  %s" % REASON,
+])
+def test_garbled_row(line):
+    rows, faults = judge(line + "\n")
+    assert len(rows) == 1 and len(faults) == 1
+    assert faults[0][2].startswith("unreadable")
+
+
+def test_comments_and_blanks():
+    rows, faults = judge("# fidal:arcs  %s\n\n   \n  # fidal:reference\n" % REASON)
+    assert rows == [] and faults == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_refused_row_named(tmp_path, capsys, order):
+    lines = ["fidal:reference  " + REASON, "fidal:liberty:%s/present  %s" % (DFXTP, REASON),
+             "fidal:arcs:*dfxtp_4*  " + REASON][::order]
+    code, out = run(tmp_path, capsys, "\n".join(lines) + "\n")
+    assert code == 1
+    refusals = [line for line in out.splitlines() if line.startswith("refused")]
+    assert len(refusals) == 2
+    assert any("fidal:reference:" in line for line in refusals)
+    assert any("fidal:arcs:*dfxtp_4*:" in line for line in refusals)
+    assert "2 of 3 rows refused" in out
+
+
+def test_allowed_file_passes(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, "# open\nfidal:liberty:%s/present  %s\n" % (DFXTP, REASON))
+    assert code == 0
+    assert "1 rows, none excuses" in out
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, "fidal:liberty:%s/present\n" % DFXTP)
+    assert code == 1
+    assert "has no reason" in out
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(PendingError):
+        main([str(tmp_path / "pending")])
+
+
+def test_directory_fails(tmp_path):
+    with pytest.raises(PendingError):
+        main([str(tmp_path)])
+
+
+def test_undecodable_file_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"fidal:liberty:x/present  \xff\xfe\n")
+    with pytest.raises(PendingError):
+        main([str(path)])
+
+
+def test_committed_list_passes(capsys):
+    assert main([str(ROOT / "signoff/pending")]) == 0
+    assert "none excuses" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, second, common", [
+    ("fidal", "fidal", True),
+    ("fidal", "fidax", False),
+    ("fid*", "fidal", True),
+    ("*", "", True),
+    ("a*", "", False),
+    ("*x", "verify-*", True),
+    ("*y", "verify-*", True),
+    ("w*q", "verify-*", False),
+    ("a*b", "*c*", True),
+    ("ab", "a*c", False),
+])
+def test_overlap(first, second, common):
+    assert overlap(first, second) == common
+    assert overlap(second, first) == common
+
+
+def test_command_fails_on_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "fidal.pending", str(tmp_path / "pending")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "no list" in done.stderr
