@@ -117,10 +117,16 @@ def read_header(path, text=None):
     group = parse(head + "\n}\n", path)
     values = {name: _number(group, name, path) for name in THRESHOLDS}
     for name in THRESHOLDS[:8]:
-        if name == "slew_derate_from_library":
-            continue
         if not 0 < values[name] < 100:
             raise LibertyError("%s: %s = %g is not a percentage" % (path, name, values[name]))
+    for edge in ("rise", "fall"):
+        lower, upper = (values["slew_%s_threshold_pct_%s" % (end, edge)] for end in ("lower", "upper"))
+        if not lower < upper:
+            raise LibertyError("%s: slew thresholds of %s, %g and %g, are not lower then upper"
+                               % (path, edge, lower, upper))
+    if not 0 < values["slew_derate_from_library"] <= 1:
+        raise LibertyError("%s: slew_derate_from_library = %g is not in (0, 1]"
+                           % (path, values["slew_derate_from_library"]))
     time_unit = _unit(_get(group, "time_unit", path), path, "time_unit")
     load = _get(group, "capacitive_load_unit", path)
     try:

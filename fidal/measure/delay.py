@@ -14,6 +14,8 @@ def edge_figures(values, reference, edge, levels, where):
     if None in (reference, middle, lower, upper):
         raise PointError("%s: output %s edge not found" % (where, edge))
     slew = (upper - lower) if edge == "rise" else (lower - upper)
+    if not slew > 0:
+        raise PointError("%s: output %s edge reaches its upper slew threshold first" % (where, edge))
     return middle - reference, slew * levels.derate
 
 

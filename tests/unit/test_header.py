@@ -129,3 +129,24 @@ def test_no_default_operating_conditions(text):
 def test_not_liberty(garbage):
     with pytest.raises(LibertyError):
         read_header("tt", garbage)
+
+
+@pytest.mark.parametrize("value, good", [(1.0, True), (1.001, False), (0.001, True), (0.0, False), (-1.0, False)])
+def test_derate_range(text, value, good):
+    edited = change(text, "slew_derate_from_library", value)
+    if good:
+        assert read_header("tt", edited)["slew_derate_from_library"] == value
+    else:
+        with pytest.raises(LibertyError):
+            read_header("tt", edited)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_slew_thresholds_in_order(text, edge):
+    edited = change(text, "slew_lower_threshold_pct_" + edge, 79.0)
+    assert read_header("tt", edited)["slew_lower_threshold_pct_" + edge] == 79.0
+    with pytest.raises(LibertyError):
+        read_header("tt", change(text, "slew_lower_threshold_pct_" + edge, 80.0))
+    with pytest.raises(LibertyError):
+        read_header("tt", change(change(text, "slew_lower_threshold_pct_" + edge, 80.0),
+                                 "slew_upper_threshold_pct_" + edge, 20.0))
