@@ -5,15 +5,19 @@ def unquote(value):
     return str(value).strip('"')
 
 
-def find_timing(cell_group, pin, related, timing_type):
-    """The timing group of one arc or check in a cell group."""
+def find_timing(cell_group, pin, related, timing_type, when=None):
+    """The timing group of one arc or check in a cell group: the one without a when, or the
+    one whose when is the given state."""
     for pin_group in cell_group.get_groups("pin"):
         if unquote(pin_group.args[0]) != pin:
             continue
         for timing in pin_group.get_groups("timing"):
-            if unquote(timing["related_pin"]) == related and unquote(timing["timing_type"]) == timing_type:
+            state = timing.get("when")
+            if (unquote(timing["related_pin"]) == related and unquote(timing["timing_type"]) == timing_type
+                    and (None if state is None else unquote(state)) == when):
                 return timing
-    raise KeyError("no %s arc %s to %s in %s" % (timing_type, related, pin, unquote(cell_group.args[0])))
+    raise KeyError("no %s arc %s to %s%s in %s" % (timing_type, related, pin, " when %s" % when if when else "",
+                                                     unquote(cell_group.args[0])))
 
 
 def _table(timing, table):

@@ -1,5 +1,8 @@
 import copy
+import math
 import re
+
+import numpy as np
 
 from fidal.cells import cell as describe
 from fidal.liberty.header import parse, split_cells
@@ -170,20 +173,145 @@ def _input_pin(out, pin, result, description, unit, cap_unit, templates):
             out.attr("violation_delay_degrade_pct", "10.000000000")
 
 
+def arc_name(arc):
+    return "%s to %s %s%s" % (arc["related"], arc["output"], arc["timing_type"],
+                              " when %s" % arc["when"] if arc.get("when") else "")
+
+
+def _table(arc, name, table):
+    rows, columns = len(arc["index_1"]), len(arc["index_2"])
+    try:
+        values = np.asarray(table, float)
+    except (TypeError, ValueError):
+        raise ValueError("%s: %s holds an entry that is not a number" % (arc_name(arc), name)) from None
+    if rows == 0 or columns == 0 or values.shape != (rows, columns):
+        raise ValueError("%s: %s of shape %s does not fit its %d by %d index"
+                         % (arc_name(arc), name, values.shape, rows, columns))
+    if not np.all(np.isfinite(values)):
+        raise ValueError("%s: %s holds an entry that is not finite" % (arc_name(arc), name))
+    return values
+
+
+def unconditional(states):
+    """The arc without a when of one group of state arcs: the slowest state at every entry
+    of every table."""
+    first = states[0]
+    for arc in states[1:]:
+        for key in ("index_1", "index_2"):
+            if list(arc[key]) != list(first[key]):
+                raise ValueError("%s: %s differs from the %s state's" % (arc_name(arc), key, first["when"]))
+        if arc["timing_sense"] != first["timing_sense"]:
+            raise ValueError("%s: timing_sense differs from the %s state's" % (arc_name(arc), first["when"]))
+        if set(arc["tables"]) != set(first["tables"]):
+            raise ValueError("%s: tables %s differ from the %s state's" % (
+                arc_name(arc), ", ".join(sorted(arc["tables"])), first["when"]))
+    tables = {name: np.max([_table(arc, name, arc["tables"][name]) for arc in states], axis=0).tolist()
+              for name in first["tables"]}
+    kept = {key: value for key, value in first.items() if key != "worst_midpoint"}
+    return {**kept, "when": None, "tables": tables}
+
+
+def with_unconditional(arcs):
+    """Arcs in their order, with an unconditional arc ahead of each group of state arcs that
+    lacks one."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc["related"], arc["output"], arc["timing_type"]), []).append(arc)
+    written, done = [], set()
+    for arc in arcs:
+        key = (arc["related"], arc["output"], arc["timing_type"])
+        group = groups[key]
+        if key not in done and all(a.get("when") for a in group):
+            written.append(unconditional(group))
+        done.add(key)
+        written.append(arc)
+    return written
+
+
+def slew_limit(result):
+    """The greatest slew of any input index of the cell."""
+    slews = [s for arc in result["arcs"] for s in arc["index_1"]]
+    for check in result["constraints"]:
+        for table in check["tables"].values():
+            slews += list(table["index_1"]) + list(table["index_2"] or [])
+    if not slews:
+        raise ValueError("%s has no input slew index" % result["cell"])
+    return max(slews)
+
+
+def crossing_load(loads, slews, limit):
+    """The load at which one row of a transition table first passes limit, by linear
+    interpolation along the load axis, or None where it never does."""
+    if slews[0] > limit:
+        raise ValueError("a slew of %.4g ns at the least load %.4g pF is past %.4g ns"
+                         % (slews[0] * 1e9, loads[0] * 1e12, limit * 1e9))
+    for k in range(1, len(loads)):
+        if slews[k] > limit:
+            return loads[k - 1] + (limit - slews[k - 1]) * (loads[k] - loads[k - 1]) / (slews[k] - slews[k - 1])
+    return None
+
+
+def printed(values, scale, digits=7):
+    """Values as a reader of the library finds them, printed to digits decimals of scale."""
+    flat = [float("%.*f" % (digits, v / scale)) * scale for v in np.ravel(values)]
+    return np.reshape(np.array(flat, float), np.shape(values))
+
+
+def output_limits(arcs, limit, unit=None, cap_unit=None):
+    """max_capacitance and max_transition of one output, in farads and seconds: the least
+    load at which a transition table passes limit, else the greatest load of the tables, and
+    the greatest slew of the tables up to that load. Given the units, the loads and slews
+    are taken as printed and a crossing is floored to the last printed digit."""
+    tables = []
+    for arc in arcs:
+        try:
+            loads = np.asarray(arc["index_2"], float)
+        except (TypeError, ValueError):
+            raise ValueError("%s: index_2 holds a load that is not a number" % arc_name(arc)) from None
+        if cap_unit is not None and loads.size:
+            loads = printed(loads, cap_unit)
+        if loads.size == 0 or not np.all(np.isfinite(loads)) or np.any(np.diff(loads) <= 0):
+            raise ValueError("%s: index_2 is empty or not rising" % arc_name(arc))
+        for name, table in arc["tables"].items():
+            if name.endswith("transition"):
+                values = _table(arc, name, table)
+                tables.append((arc, name, loads, values if unit is None else printed(values, unit)))
+    if not tables:
+        raise ValueError("output %s has no transition table" % ", ".join(sorted({a["output"] for a in arcs})))
+
+    crossings = []
+    for arc, name, loads, values in tables:
+        for slew, row in zip(arc["index_1"], values):
+            try:
+                load = crossing_load(loads, row, limit)
+            except ValueError as error:
+                raise ValueError("%s: %s at input slew %.4g ns: %s; no output load meets it"
+                                 % (arc_name(arc), name, slew * 1e9, error)) from None
+            if load is not None:
+                crossings.append(load)
+    capacitance = min(crossings) if crossings else max(loads[-1] for _, _, loads, _ in tables)
+
+    # floor a crossing, so that the printed load keeps every slew within limit
+    if crossings and cap_unit is not None:
+        capacitance = math.floor(capacitance / (1e-7 * cap_unit)) * 1e-7 * cap_unit
+
+    transition = max(np.append(row[loads <= capacitance], np.interp(capacitance, loads, row)).max()
+                     for _, _, loads, values in tables for row in values)
+    return float(capacitance), float(transition)
+
+
 def _output_pin(out, pin, result, description, unit, cap_unit, templates):
+    arcs = with_unconditional([arc for arc in result["arcs"] if arc["output"] == pin])
+    limit = printed([slew_limit(result)], unit)[0]
+    capacitance, transition = output_limits(arcs, limit, unit, cap_unit)
     out.attr("direction", _q("output"))
     out.attr("function", _q(description.function[pin]))
-    loads = [c for arc in result["arcs"] for c in arc["index_2"]]
-    transitions = [v for arc in result["arcs"] for name, table in arc["tables"].items()
-                   if name.endswith("transition") for row in table for v in row]
-    out.attr("max_capacitance", "%.7f" % (max(loads) / cap_unit))
-    out.attr("max_transition", "%.7f" % (max(transitions) / unit))
+    out.attr("max_capacitance", "%.7f" % (capacitance / cap_unit))
+    out.attr("max_transition", "%.7f" % (transition / unit))
     out.attr("power_down_function", _q("(!VPWR + VGND)"))
     out.attr("related_ground_pin", _q("VGND"))
     out.attr("related_power_pin", _q("VPWR"))
-    for arc in result["arcs"]:
-        if arc["output"] != pin:
-            continue
+    for arc in arcs:
         template = template_name("delay", (len(arc["index_1"]), len(arc["index_2"])))
         templates.add(template)
         with out.group("timing"):

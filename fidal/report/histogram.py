@@ -65,7 +65,9 @@ def histogram(errors):
 
 def clear_groups(rows):
     """Pooled median |error| of delays and slews with each clear group alone in place of all
-    four, and with no clear arc, since signoff's median counts every group's entries."""
+    of them, and with no clear arc, since signoff's median counts every group's entries. The
+    groups are the unconditional one, named by its arc alone, and one per state, named
+    arc@state."""
     delays = [(kind, arc, abs(error_pct(own, kit))) for _, kind, own, kit, arc in rows
               if not kind.startswith("constraint")]
     groups = sorted({arc for kind, arc, _ in delays if kind == "clear"})
@@ -88,8 +90,13 @@ def summarise(rows, verdict_line):
     lines = ["pooled median |error| of delays and slews: %.1f %% over %d entries"
              % (np.median(pooled), len(pooled)), verdict_line]
     for group, (median, count) in clear_groups(rows).items():
-        lines.append("  with %s: %.2f %% over %d entries" % (
-            "the clear group %s alone" % group if group else "no clear arc", median, count))
+        if group is None:
+            label = "no clear arc"
+        elif "@" in group:
+            label = "the clear group %s alone" % group
+        else:
+            label = "the unconditional clear group %s alone" % group
+        lines.append("  with %s: %.2f %% over %d entries" % (label, median, count))
     lines.append("")
     for kind in sorted(classes):
         errors = [e for _, e in classes[kind]]

@@ -67,9 +67,33 @@ def coarse_grid(kit, corner, lines):
                                 "%+.2f ps" % (at * 1e3) if at is not None else "no entry"))
 
 
+def clear_values(group, slew, load):
+    """cell_fall of the clear groups of a cell group at one slew and load: {when: value} of
+    the four state groups, and the value of the one group without a when."""
+    states, unconditional = {}, []
+    for pin_group in group.get_groups("pin"):
+        for timing in pin_group.get_groups("timing"):
+            if unquote(timing["timing_type"]) != "clear":
+                continue
+            first, second = table_index(timing, "cell_fall")
+            value = interpolate(first, second, table_values(timing, "cell_fall"), slew, load)
+            when = timing.get("when")
+            if when is None:
+                unconditional.append(value)
+            elif unquote(when) in states:
+                raise ReviewError("two clear groups when %s" % unquote(when))
+            else:
+                states[unquote(when)] = value
+    if len(states) != 4 or len(unconditional) != 1:
+        raise ReviewError("%s holds %d clear groups with a when, not 4, and %d without, not 1"
+                          % (unquote(group.args[0]), len(states), len(unconditional)))
+    return states, unconditional[0]
+
+
 def clear_arcs(corner, lines, slew=0.5, load=0.00935, folder=ROOT / "build/review"):
     """C2: OpenSTA's clear arc of the released dfrtp_1 with and without
-    sta_preset_clear_arcs_enabled, beside the four when groups interpolated here."""
+    sta_preset_clear_arcs_enabled, beside the unconditional and the four when groups
+    interpolated here."""
     path, first_line, group = released(corner, "dfrtp_1")
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "clear_path.v"
@@ -91,22 +115,15 @@ def clear_arcs(corner, lines, slew=0.5, load=0.00935, folder=ROOT / "build/revie
         if not match:
             raise ReviewError("no data arrival time in the %s report" % name)
         arrival[name] = float(match.group(1))
-    states = {}
-    for pin_group in group.get_groups("pin"):
-        for timing in pin_group.get_groups("timing"):
-            if unquote(timing["timing_type"]) == "clear":
-                first, second = table_index(timing, "cell_fall")
-                value = interpolate(first, second, table_values(timing, "cell_fall"), slew, load)
-                states[unquote(timing["when"])] = value
-    if len(states) != 4:
-        raise ReviewError("%s holds %d clear groups, not 4" % (path, len(states)))
+    states, unconditional = clear_values(group, slew, load)
     off = "no path" if "No paths found." in sections["clear arcs off"] else "a path"
     lines.append("C2: OpenSTA on %s (%s), RESET_B falling at %g ns, Q loaded with %g pF, input "
                  "delay 0" % (path.relative_to(ROOT), first_line.strip("/* "), slew, load))
     lines.append("  without sta_preset_clear_arcs_enabled: %s; with it: max %.4f ns, min %.4f ns"
                  % (off, arrival["max"], arrival["min"]))
-    lines.append("  the four when groups interpolated by fidal at the same point: " + ", ".join(
-        "%s %.4f ns" % item for item in sorted(states.items(), key=lambda item: -item[1])))
+    lines.append("  the unconditional group interpolated by fidal at the same point: %.4f ns; the four "
+                 "when groups: " % unconditional + ", ".join(
+                     "%s %.4f ns" % item for item in sorted(states.items(), key=lambda item: -item[1])))
 
 
 def _clear_pulse(sim, cell_key, tail):

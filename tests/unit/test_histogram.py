@@ -72,7 +72,7 @@ def test_pooled_median_leaves_constraints_out(tmp_path):
     # |errors| 10, 5, 30 and 2; the setup row's 200 would move the median to 10
     assert lines[0] == "pooled median |error| of delays and slews: 7.5 % over 4 entries"
     assert lines[1] == "verdict"
-    assert lines[2:4] == ["  with the clear group RESET_B-Q alone: 7.50 % over 4 entries",
+    assert lines[2:4] == ["  with the unconditional clear group RESET_B-Q alone: 7.50 % over 4 entries",
                           "  with no clear arc: 5.00 % over 3 entries"]
 
 
@@ -99,6 +99,17 @@ def test_clear_groups_one_at_a_time(tmp_path, reverse):
     # delays and slews 10, 5, 2 with one clear row each time: 30, 50 or 1, or none
     assert medians == {"RESET_B-Q": (7.5, 4), "RESET_B-Q@CLK&D": (7.5, 4),
                        "RESET_B-Q@!CLK&D": (3.5, 4), None: (5.0, 3)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unconditional_group_named_apart(tmp_path, reverse):
+    rows = read_reference(reference(tmp_path, COLUMNS + ROWS + CLEAR_GROUPS))
+    lines = summarise(rows[::-1] if reverse else rows, "verdict")
+
+    assert lines[2:6] == ["  with the unconditional clear group RESET_B-Q alone: 7.50 % over 4 entries",
+                          "  with the clear group RESET_B-Q@!CLK&D alone: 3.50 % over 4 entries",
+                          "  with the clear group RESET_B-Q@CLK&D alone: 7.50 % over 4 entries",
+                          "  with no clear arc: 5.00 % over 3 entries"]
 
 
 def test_constraints_only(tmp_path):

@@ -2,7 +2,7 @@ import pytest
 
 from fidal.liberty.header import parse
 from fidal.liberty.tables import find_timing
-from fidal.report.review import coarse_misses
+from fidal.report.review import ReviewError, clear_values, coarse_misses
 
 # a released setup table on a 3 by 3 grid whose corners all differ; the kit's grid is its corners
 LIBRARY = """library (test) {
@@ -48,3 +48,54 @@ def test_kit_grid_point_missing_from_the_release(timing):
 def test_missing_table(timing):
     with pytest.raises(KeyError):
         coarse_misses(timing, "fall_constraint", ([0.01, 1.5], [0.01, 1.5]))
+
+
+def clear_cell(states):
+    """dfrtp_1's Q with one 2 by 2 clear group per entry of states, None for the one without a
+    when; each group's entries are its position plus 0.1, 0.2, 0.3 and 0.4 ns."""
+    groups = "".join("""
+            timing () {
+                related_pin : "RESET_B";
+                timing_sense : positive_unate;
+                timing_type : clear;%s
+                cell_fall (del_1_2_2) {
+                    index_1 ("0.01, 1.5");
+                    index_2 ("0.0005, 0.1748760");
+                    values ("%g, %g", "%g, %g");
+                }
+            }""" % (("" if state is None else '\n                when : "%s";' % state,)
+                    + tuple(k + 0.1 * (m + 1) for m in range(4))) for k, state in enumerate(states))
+    text = "library (test) {\n    cell (flop) {\n        pin (Q) {%s\n        }\n    }\n}\n" % groups
+    return parse(text, "test").get_groups("cell")[0]
+
+
+STATES = ["CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D"]
+
+
+@pytest.mark.parametrize("position", [0, 4])
+def test_clear_values_tell_unconditional_apart(position):
+    states = STATES[:position] + [None] + STATES[position:]
+    found, unconditional = clear_values(clear_cell(states), 0.01, 0.0005)
+
+    # at the least slew and load each group gives its first entry, its position plus 0.1 ns
+    assert unconditional == pytest.approx(position + 0.1)
+    assert found == {state: pytest.approx(states.index(state) + 0.1) for state in STATES}
+
+
+def test_clear_values_between_entries():
+    # half way along both indices: the mean of the four entries, 0.25 ns past the position
+    found, unconditional = clear_values(clear_cell([None] + STATES), 0.755, 0.087688)
+    assert unconditional == pytest.approx(0.25)
+    assert found["!CLK&!D"] == pytest.approx(4.25)
+
+
+@pytest.mark.parametrize("states", [
+    STATES,
+    [None] + STATES[:3],
+    [None, None] + STATES,
+    [None] + STATES + ["CLK"],
+    [None] + STATES + ["CLK&D"],
+])
+def test_clear_groups_other_than_four_states_and_one_unconditional(states):
+    with pytest.raises(ReviewError):
+        clear_values(clear_cell(states), 0.01, 0.0005)

@@ -66,3 +66,41 @@ def test_values_that_do_not_fit(cell):
 def test_missing_timing(cell, pin, related, timing_type):
     with pytest.raises(KeyError, match="flop"):
         find_timing(cell, pin, related, timing_type)
+
+
+def clear_library(states):
+    """A flop whose clear arc has one group per entry of states; None is the group without a when."""
+    groups = "".join("""
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : clear;%s
+                cell_fall (scalar) { values ("0.37"); }
+            }""" % ("" if state is None else '\n                when : "%s";' % state) for state in states)
+    text = "library (test) {\n    cell (flop) {\n        pin (Q) {%s\n        }\n    }\n}\n" % groups
+    return parse(text, "test").get_groups("cell")[0]
+
+
+@pytest.fixture(scope="module")
+def clear_cell():
+    return clear_library(["CLK&D", None, "!CLK&D"])
+
+
+def test_unconditional_behind_a_state(clear_cell):
+    assert find_timing(clear_cell, "Q", "RESET_B", "clear").get("when") is None
+
+
+@pytest.mark.parametrize("state", ["CLK&D", "!CLK&D"])
+def test_state_by_its_when(clear_cell, state):
+    assert str(find_timing(clear_cell, "Q", "RESET_B", "clear", state)["when"]).strip('"') == state
+
+
+def test_state_not_held(clear_cell):
+    with pytest.raises(KeyError, match="when CLK&!D"):
+        find_timing(clear_cell, "Q", "RESET_B", "clear", "CLK&!D")
+
+
+def test_states_without_unconditional():
+    cell = clear_library(["CLK&D", "!CLK&D"])
+    assert len(cell.get_groups("pin")[0].get_groups("timing")) == 2
+    with pytest.raises(KeyError, match="clear arc RESET_B to Q in flop"):
+        find_timing(cell, "Q", "RESET_B", "clear")

@@ -3,7 +3,9 @@ import copy
 import pytest
 from liberty.parser import parse_liberty
 
-from fidal.liberty.writer import cell_text, library_text, merge, template_name
+from fidal.liberty.tables import find_timing
+from fidal.liberty.writer import (cell_text, crossing_load, library_text, merge, output_limits, slew_limit,
+                                  template_name)
 from kit_once import CORNER, kit
 
 PS = 1e-12
@@ -242,3 +244,249 @@ def test_template_name(kind, shape, name):
 def test_template_name_unknown_kind():
     with pytest.raises((KeyError, ValueError)):
         template_name("power", (2, 3))
+
+
+STATES = ("CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D")
+
+
+def states_result():
+    """dfrtp_1 with its clear arc in the four states of CLK and D; each state is the slowest
+    somewhere."""
+    result = dfrtp_result()
+    clock = copy.deepcopy(dfxtp_result()["arcs"][0])
+    clock.update(when=None, index_1=[10 * PS, 500 * PS], index_2=[0.5 * FF, 10 * FF, 100 * FF],
+                 tables={name: [[300 * PS, 400 * PS, 900 * PS], [350 * PS, 450 * PS, 950 * PS]]
+                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+    template = result["arcs"][0]
+    arcs = [clock]
+    for k, state in enumerate(STATES):
+        arc = copy.deepcopy(template)
+        arc["when"] = state
+        arc["tables"]["cell_fall"][0][k % 3] += (k + 1) * PS
+        arc["tables"]["fall_transition"][1][(k + 1) % 3] += (k + 1) * PS
+        arcs.append(arc)
+    result["arcs"] = arcs
+    return result
+
+
+def clear_groups(parsed):
+    return [t for t in pin(parsed, "Q").get_groups("timing") if plain(t["timing_type"]) == "clear"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unconditional_clear_is_slowest_state(kit_cell, header, reverse):
+    result = states_result()
+    if reverse:
+        result["arcs"] = result["arcs"][:1] + result["arcs"][:0:-1]
+    groups = clear_groups(parse_liberty(library(result, kit_cell, header)))
+
+    unconditional = groups[0]
+    assert unconditional.get("when") is None
+    assert sorted(plain(g["when"]) for g in groups[1:]) == sorted(STATES)
+    assert plain(unconditional["related_pin"]) == "RESET_B"
+    assert plain(unconditional["timing_sense"]) == "positive_unate"
+    assert [g.group_name for g in unconditional.groups] == ["cell_fall", "fall_transition"]
+    # CLK&D adds 1 ps at (0, 0), CLK&!D 2 ps at (0, 1), !CLK&D 3 ps at (0, 2) and !CLK&!D 4 ps
+    # at (0, 0) of cell_fall; fall_transition gains 1 to 4 ps at (1, 1), (1, 2), (1, 0), (1, 1)
+    assert numbers(unconditional.get_groups("cell_fall")[0], "values") == [
+        pytest.approx([0.127, 0.152, 0.303]), pytest.approx([0.2, 0.23, 0.38])]
+    assert numbers(unconditional.get_groups("fall_transition")[0], "values") == [
+        pytest.approx([0.04, 0.06, 0.4]), pytest.approx([0.053, 0.074, 0.412])]
+
+
+def test_unconditional_ahead_of_the_states(kit_cell, header):
+    parsed = parse_liberty(library(states_result(), kit_cell, header))
+    timing = pin(parsed, "Q").get_groups("timing")
+    assert [(plain(t["timing_type"]), t.get("when") and plain(t["when"])) for t in timing] == [
+        ("rising_edge", None), ("clear", None)] + [("clear", state) for state in STATES]
+
+
+def test_readers_tell_unconditional_from_states(kit_cell, header):
+    cell = parse_liberty(library(states_result(), kit_cell, header)).get_groups("cell")[0]
+    assert find_timing(cell, "Q", "RESET_B", "clear").get("when") is None
+    assert plain(find_timing(cell, "Q", "RESET_B", "clear", "!CLK&D")["when"]) == "!CLK&D"
+    with pytest.raises(KeyError, match="when CLK"):
+        find_timing(cell, "Q", "RESET_B", "clear", "CLK")
+
+
+def test_no_second_unconditional(kit_cell, header):
+    result = states_result()
+    result["arcs"].append(copy.deepcopy(dfrtp_result()["arcs"][0]))
+    assert len(clear_groups(parse_liberty(library(result, kit_cell, header)))) == 5
+
+
+def test_lone_unconditional_stays_alone(parsed):
+    assert len(clear_groups(parsed)) == 1
+
+
+@pytest.mark.parametrize("key, value", [
+    ("index_1", [10 * PS, 510 * PS]),
+    ("index_2", [0.5 * FF, 10 * FF, 101 * FF]),
+    ("index_2", [0.5 * FF, 10 * FF, 50 * FF, 100 * FF]),
+])
+def test_states_with_other_indices(kit_cell, header, key, value):
+    result = states_result()
+    result["arcs"][3][key] = value
+    with pytest.raises(ValueError, match=r"RESET_B to Q clear when !CLK&D: %s" % key):
+        cell_text(result, kit_cell, header, 25.024)
+
+
+def test_states_with_other_tables(kit_cell, header):
+    result = states_result()
+    del result["arcs"][2]["tables"]["fall_transition"]
+    with pytest.raises(ValueError, match="CLK&!D"):
+        cell_text(result, kit_cell, header, 25.024)
+
+
+def test_states_with_other_sense(kit_cell, header):
+    result = states_result()
+    result["arcs"][4]["timing_sense"] = "negative_unate"
+    with pytest.raises(ValueError, match="timing_sense"):
+        cell_text(result, kit_cell, header, 25.024)
+
+
+def test_state_table_garbled(kit_cell, header):
+    result = states_result()
+    result["arcs"][2]["tables"]["cell_fall"][1] = [200 * PS, 230 * PS]
+    with pytest.raises(ValueError, match="CLK&!D: cell_fall"):
+        cell_text(result, kit_cell, header, 25.024)
+
+
+def near(value):
+    # approx's own floor of 1e-12 would pass any load in farads or slew in seconds
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+def transition_arc(rows, loads=(1 * FF, 10 * FF, 100 * FF), name="rise_transition"):
+    return {"related": "CLK", "output": "Q", "timing_type": "rising_edge", "timing_sense": "non_unate",
+            "when": None, "index_1": [10 * PS, 500 * PS][:len(rows)], "index_2": list(loads),
+            "tables": {name: rows}}
+
+
+def test_crossing_by_hand():
+    # 1000 ps at 10 fF to 2000 ps at 100 fF passes 1500 ps half way, at 55 fF
+    assert crossing_load([1 * FF, 10 * FF, 100 * FF], [100 * PS, 1000 * PS, 2000 * PS],
+                         1500 * PS) == near(55 * FF)
+
+
+def test_crossing_in_the_first_span():
+    # 1500 ps lies a fifth of the way from 1000 ps to 3500 ps: 1 + 9 / 5 fF
+    assert crossing_load([1 * FF, 10 * FF], [1000 * PS, 3500 * PS], 1500 * PS) == near(2.8 * FF)
+
+
+def test_at_the_limit_is_within():
+    assert crossing_load([1 * FF, 10 * FF, 100 * FF], [100 * PS, 500 * PS, 1500 * PS], 1500 * PS) is None
+
+
+def test_just_past_the_limit_crosses():
+    load = crossing_load([1 * FF, 10 * FF, 100 * FF], [100 * PS, 500 * PS, 1500.001 * PS], 1500 * PS)
+    assert load is not None and 99.99 * FF < load < 100 * FF
+
+
+def test_least_load_at_the_limit():
+    assert crossing_load([1 * FF, 10 * FF], [1500 * PS, 1600 * PS], 1500 * PS) == near(1 * FF)
+
+
+def test_least_load_past_the_limit():
+    with pytest.raises(ValueError, match="least load"):
+        crossing_load([1 * FF, 10 * FF], [1500.001 * PS, 1600 * PS], 1500 * PS)
+
+
+def test_limits_by_hand():
+    # rows cross 1500 ps at 55 fF and at 10 + 90 * 300 / 900 = 40 fF; at 40 fF the first row is
+    # at 1000 + 30 / 90 * 1000 ps
+    arc = transition_arc([[100 * PS, 1000 * PS, 2000 * PS], [100 * PS, 1200 * PS, 2100 * PS]])
+    capacitance, transition = output_limits([arc], 1500 * PS)
+    assert capacitance == near(40 * FF)
+    assert transition == near(1500 * PS)
+
+
+def test_limits_never_crossed():
+    arc = transition_arc([[100 * PS, 900 * PS, 1400 * PS], [100 * PS, 950 * PS, 1500 * PS]])
+    assert output_limits([arc], 1500 * PS) == (near(100 * FF), near(1500 * PS))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_over_two_tables(reverse):
+    # 55 fF and 10 + 90 * 500 / 1500 = 40 fF
+    first = transition_arc([[100 * PS, 1000 * PS, 2000 * PS]])
+    second = transition_arc([[100 * PS, 1000 * PS, 2500 * PS]], name="fall_transition")
+    arcs = [second, first] if reverse else [first, second]
+    capacitance, transition = output_limits(arcs, 1500 * PS)
+    assert capacitance == near(40 * FF)
+    assert transition == near(1500 * PS)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slew_at_the_load_from_either_table(reverse):
+    # one table sets 55 fF; there the other, which never crosses, is at 900 + 45 / 90 * 500 ps
+    first = transition_arc([[100 * PS, 1000 * PS, 2000 * PS]])
+    second = transition_arc([[1000 * PS, 1100 * PS, 1400 * PS]], loads=(1 * FF, 10 * FF, 50 * FF),
+                            name="fall_transition")
+    arcs = [second, first] if reverse else [first, second]
+    assert output_limits(arcs, 1500 * PS) == (near(55 * FF), near(1500 * PS))
+    crossed = transition_arc([[100 * PS, 1000 * PS, 1200 * PS]])
+    arcs = [second, crossed] if reverse else [crossed, second]
+    assert output_limits(arcs, 1500 * PS) == (near(100 * FF), near(1400 * PS))
+
+
+def test_no_load_meets_the_limit():
+    arc = transition_arc([[100 * PS, 1000 * PS, 2000 * PS], [1600 * PS, 1700 * PS, 2100 * PS]])
+    with pytest.raises(ValueError, match="no output load meets it"):
+        output_limits([arc], 1500 * PS)
+
+
+@pytest.mark.parametrize("rows, loads", [
+    ([], (1 * FF, 10 * FF, 100 * FF)),
+    ([[100 * PS, 1000 * PS]], (1 * FF, 10 * FF, 100 * FF)),
+    ([[100 * PS, "fast", 2000 * PS]], (1 * FF, 10 * FF, 100 * FF)),
+    ([[100 * PS, float("nan"), 2000 * PS]], (1 * FF, 10 * FF, 100 * FF)),
+    ([[100 * PS, None, 2000 * PS]], (1 * FF, 10 * FF, 100 * FF)),
+    ([[100 * PS, 1000 * PS, 2000 * PS]], (1 * FF, 100 * FF, 10 * FF)),
+    ([[]], ()),
+])
+def test_garbled_transition_table(rows, loads):
+    arc = transition_arc(rows, loads=loads)
+    if not rows:
+        arc["index_1"] = [10 * PS]
+    with pytest.raises(ValueError):
+        output_limits([arc], 1500 * PS)
+
+
+def test_no_transition_table():
+    with pytest.raises(ValueError, match="no transition table"):
+        output_limits([transition_arc([[100 * PS, 1000 * PS, 2000 * PS]], name="cell_rise")], 1500 * PS)
+
+
+@pytest.mark.parametrize("arc_slew, check_slew, greatest", [
+    (1500 * PS, 1000 * PS, 1500 * PS), (1000 * PS, 1500 * PS, 1500 * PS)])
+def test_slew_limit_either_side(arc_slew, check_slew, greatest):
+    result = dfrtp_result()
+    result["arcs"][0]["index_1"] = [10 * PS, arc_slew]
+    result["constraints"][0]["tables"]["rise_constraint"]["index_2"] = [10 * PS, 200 * PS, check_slew]
+    assert slew_limit(result) == greatest
+
+
+def test_no_slew_index():
+    result = dfrtp_result()
+    result["arcs"], result["constraints"] = [], []
+    with pytest.raises(ValueError, match="no input slew index"):
+        slew_limit(result)
+
+
+def test_q_limited_by_the_greatest_input_slew(kit_cell, header):
+    # the cell's slews reach 1.0 ns; the clear arc's second row crosses it at
+    # 10 + 90 * 300 / 900 = 40 fF, where its first row is at 600 + 30 / 90 * 800 ps
+    result = dfrtp_result()
+    result["arcs"][0]["tables"]["fall_transition"] = [[40 * PS, 600 * PS, 1400 * PS],
+                                                      [50 * PS, 700 * PS, 1600 * PS]]
+    q = pin(parse_liberty(library(result, kit_cell, header)), "Q")
+    assert 0.04 - 1e-7 <= float(q["max_capacitance"]) <= 0.04
+    assert float(q["max_transition"]) == pytest.approx(1.0)
+
+
+def test_q_past_the_limit_at_least_load(kit_cell, header):
+    result = dfrtp_result()
+    result["arcs"][0]["tables"]["fall_transition"][1][0] = 1001 * PS
+    with pytest.raises(ValueError, match="RESET_B to Q clear: fall_transition at input slew 0.5 ns"):
+        cell_text(result, kit_cell, header, 25.024)
