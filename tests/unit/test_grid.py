@@ -27,6 +27,22 @@ def test_interpolate_bilinear(x, y):
     assert interpolate(INDEX_1, INDEX_2, TABLE, x, y) == pytest.approx(bilinear(x, y))
 
 
+# no single bilinear surface fits these entries, so a point read from the wrong cell misses
+UNEVEN = [[5.0, 7.0, 4.0, 9.0], [6.0, 1.0, 8.0, 2.0], [3.0, 10.0, 0.5, 12.0]]
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    # last cell, corners 8, 2, 0.5 and 12; a quarter along index_1, three quarters along index_2
+    (0.675, 2.45, 4.90625),
+    # the same cell, three quarters along index_1, a quarter along index_2
+    (1.225, 1.55, 4.15625),
+    # centre of the cell of corners 7, 4, 1 and 8
+    (0.25, 0.7, 5.0),
+])
+def test_interpolate_uneven_table_off_the_grid(x, y, expected):
+    assert interpolate(INDEX_1, INDEX_2, UNEVEN, x, y) == pytest.approx(expected, rel=1e-12)
+
+
 def test_interpolate_on_grid():
     for i, x in enumerate(INDEX_1):
         for j, y in enumerate(INDEX_2):

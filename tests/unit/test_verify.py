@@ -1,9 +1,18 @@
+import numpy as np
 import pytest
 
+from fidal import ROOT
+from fidal.cells import cell
+from fidal.fresh import constraint_load
+from fidal.liberty.header import split_cells
 from fidal.measure.grid import GridError
-from fidal.report.verify import CONSTRAINT_PS, VerifyError, compare
+from fidal.report import verify
+from fidal.report.verify import (CONSTRAINT_PS, VerifyError, compare, draw, off_indices, read_released,
+                                 read_results, read_settings, run, table_rng)
+from kit_once import CORNER, kit
 
 PS = 1e-12
+NS = 1e-9
 
 TABLE = {"index_1": [10 * PS, 500 * PS], "index_2": [10 * PS, 1000 * PS],
          "values": [[50 * PS, 80 * PS], [20 * PS, 140 * PS]]}
@@ -11,6 +20,15 @@ TABLE = {"index_1": [10 * PS, 500 * PS], "index_2": [10 * PS, 1000 * PS],
 # a quarter along index_1, three quarters along index_2
 RELATED, OWN = 132.5 * PS, 752.5 * PS
 EXPECTED = 81.875 * PS
+
+# 3 by 4, and no single bilinear surface fits its entries
+INDEX_1 = [0.01, 0.5, 1.5]
+INDEX_2 = [0.01, 0.3, 1.0, 1.5]
+VALUES = [[0.050, 0.070, 0.090, 0.095], [0.040, 0.065, 0.100, 0.120], [0.020, 0.030, 0.160, 0.110]]
+
+NAME = "sky130_fd_sc_hd__dfxtp_4"
+RELEASED = ROOT / "lib" / CORNER / ("%s.lib" % NAME)
+AXES = ('variable_1 : "related_pin_transition";', 'variable_2 : "constrained_pin_transition";')
 
 
 def test_bound():
@@ -40,3 +58,286 @@ def test_no_simulated_value():
 def test_outside_table():
     with pytest.raises(GridError):
         compare(TABLE, 501 * PS, OWN, EXPECTED)
+
+
+# points on an index
+
+@pytest.mark.parametrize("entry", INDEX_1)
+@pytest.mark.parametrize("scale", [1.0, 1 + 0.5e-9, 1 - 0.5e-9])
+def test_point_on_index_1_refused(entry, scale):
+    with pytest.raises(VerifyError, match="index_1"):
+        off_indices(entry * scale, 0.7, INDEX_1, INDEX_2)
+
+
+@pytest.mark.parametrize("entry", INDEX_2)
+@pytest.mark.parametrize("scale", [1.0, 1 + 0.5e-9, 1 - 0.5e-9])
+def test_point_on_index_2_refused(entry, scale):
+    with pytest.raises(VerifyError, match="index_2"):
+        off_indices(0.7, entry * scale, INDEX_1, INDEX_2)
+
+
+@pytest.mark.parametrize("scale", [1 + 2e-9, 1 - 2e-9])
+def test_point_just_off_both_indices_passes(scale):
+    off_indices(0.5 * scale, 0.3 * scale, INDEX_1, INDEX_2)
+
+
+# drawn points
+
+def within(index, value):
+    k = int(np.searchsorted(index, value)) - 1
+    return k, (value - index[k]) / (index[k + 1] - index[k])
+
+
+def test_draw_centre_last_and_anywhere():
+    points = draw(INDEX_1, INDEX_2, 5, np.random.default_rng(1))
+    assert [kind for kind, _, _ in points] == ["centre", "last", "anywhere", "anywhere", "anywhere"]
+
+    for _, x, y in points:
+        off_indices(x, y, INDEX_1, INDEX_2)
+        assert INDEX_1[0] < x < INDEX_1[-1] and INDEX_2[0] < y < INDEX_2[-1]
+
+    _, x, y = points[0]
+    assert within(INDEX_1, x)[1] == pytest.approx(0.5)
+    assert within(INDEX_2, y)[1] == pytest.approx(0.5)
+
+    _, x, y = points[1]
+    (i, u), (j, v) = within(INDEX_1, x), within(INDEX_2, y)
+    assert (i, j) == (len(INDEX_1) - 2, len(INDEX_2) - 2)
+    assert 0.1 <= u <= 0.9 and 0.1 <= v <= 0.9
+
+    # bilinear weights of the last cell's four corners, which all differ
+    corners = VALUES[1][2], VALUES[1][3], VALUES[2][2], VALUES[2][3]
+    assert len(set(corners)) == 4
+    by_hand = ((1 - u) * (1 - v) * corners[0] + (1 - u) * v * corners[1]
+               + u * (1 - v) * corners[2] + u * v * corners[3])
+    table = {"index_1": INDEX_1, "index_2": INDEX_2, "values": VALUES}
+    assert compare(table, x, y, by_hand)[1] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_draw_centres_land_in_every_cell():
+    cells = set()
+    for seed in range(60):
+        _, x, y = draw(INDEX_1, INDEX_2, 3, np.random.default_rng(seed))[0]
+        cells.add((within(INDEX_1, x)[0], within(INDEX_2, y)[0]))
+    assert cells == {(i, j) for i in range(len(INDEX_1) - 1) for j in range(len(INDEX_2) - 1)}
+
+
+def test_draw_same_seed_same_points():
+    first = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "hold_rising", "fall"))
+    again = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "hold_rising", "fall"))
+    other = draw(INDEX_1, INDEX_2, 4, table_rng(131, NAME, "hold_rising", "fall"))
+    elsewhere = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "hold_rising", "rise"))
+    assert first == again
+    assert other != first
+    assert elsewhere != first
+
+
+@pytest.mark.parametrize("index_1, index_2", [
+    ([0.01], INDEX_2),
+    (INDEX_1, [1.0]),
+    ([0.01, 1.5, 0.5], INDEX_2),
+    (INDEX_1, [0.01, 0.3, 0.3, 1.5]),
+])
+def test_draw_needs_two_increasing_indices(index_1, index_2):
+    with pytest.raises(VerifyError):
+        draw(index_1, index_2, 3, np.random.default_rng(1))
+
+
+# settings
+
+def test_committed_settings():
+    seed, count = read_settings()
+    assert count == 3
+    assert seed >= 0
+
+
+@pytest.mark.parametrize("text", [
+    "seed = 130\ncount = 2\n",
+    "seed = 130\ncount = 3.0\n",
+    "seed = 130\ncount = true\n",
+    "seed = -1\ncount = 3\n",
+    "seed = \"130\"\ncount = 3\n",
+    "seed = 130\n",
+    "seed = 130\ncount = 3\nworkers = 4\n",
+    "seed = 130\ncount = \n",
+])
+def test_garbled_settings(tmp_path, text):
+    path = tmp_path / "verify.toml"
+    path.write_text(text)
+    with pytest.raises(VerifyError):
+        read_settings(path)
+
+
+def test_settings_at_the_least_count(tmp_path):
+    path = tmp_path / "verify.toml"
+    path.write_text("seed = 0\ncount = 3\n")
+    assert read_settings(path) == (0, 3)
+
+
+def test_missing_settings(tmp_path):
+    with pytest.raises(VerifyError):
+        read_settings(tmp_path / "verify.toml")
+
+
+# released Liberty
+
+def table(edge, template="vio_3_4_test"):
+    rows = ", ".join('"%s"' % ", ".join("%g" % v for v in row) for row in VALUES)
+    return ('%s_constraint ("%s") {\n index_1 ("%s");\n index_2 ("%s");\n values (%s);\n}\n'
+            % (edge, template, ", ".join(map(str, INDEX_1)), ", ".join(map(str, INDEX_2)), rows))
+
+
+def timing(timing_type, edges=("rise", "fall")):
+    return ('timing () {\n related_pin : "CLK";\n timing_type : %s;\n%s}\n'
+            % (timing_type, "".join(table(edge) for edge in edges)))
+
+
+def liberty(groups=None, axes=AXES):
+    """The committed dfxtp_4 file's header and a cell of D's setup and hold tables."""
+    head, _ = split_cells(RELEASED.read_text())
+    groups = groups if groups is not None else timing("setup_rising") + timing("hold_rising")
+    template = ('lu_table_template ("vio_3_4_test") {\n %s\n %s\n index_1 ("1, 2, 3");\n'
+                ' index_2 ("1, 2, 3, 4");\n}\n' % axes)
+    return head + template + 'cell ("%s") {\npin ("D") {\ndirection : input;\n%s}\n}\n}\n' % (NAME, groups)
+
+
+def write(tmp_path, text):
+    path = tmp_path / ("%s.lib" % NAME)
+    path.write_text(text)
+    return path
+
+
+def test_released_tables_in_seconds(tmp_path):
+    released = read_released(write(tmp_path, liberty()), NAME)
+    assert released.run.startswith("generated by fidal (python -m fidal fresh); run: fresh ")
+    assert set(released.tables) == {(t, e) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
+    for found in released.tables.values():
+        assert found["index_1"] == pytest.approx([x * NS for x in INDEX_1], rel=1e-12)
+        assert found["index_2"] == pytest.approx([y * NS for y in INDEX_2], rel=1e-12)
+        assert np.allclose(found["values"], np.array(VALUES) * NS, rtol=1e-12, atol=0)
+
+
+def test_time_unit_read_from_the_header(tmp_path):
+    text = liberty().replace('time_unit : "1ns";', 'time_unit : "1ps";', 1)
+    released = read_released(write(tmp_path, text), NAME)
+    assert released.tables[("hold_rising", "rise")]["index_1"][-1] == pytest.approx(1.5 * PS, rel=1e-12)
+
+
+def test_committed_releases_read():
+    results = read_results(CORNER, ["dfxtp_4", "dfrtp_1"])
+    assert set(results) == {NAME, "sky130_fd_sc_hd__dfrtp_1"}
+    for released in results.values():
+        assert " run: fresh %s, " % CORNER in released.run
+        assert len(released.tables) == 4
+
+
+def test_liberty_without_its_run_line(tmp_path):
+    text = liberty().split("\n", 1)[1]
+    with pytest.raises(VerifyError, match="names the run"):
+        read_released(write(tmp_path, text), NAME)
+
+
+def test_merged_liberty_names_no_run(tmp_path):
+    body = liberty().split("\n", 1)[1]
+    text = "/* generated by fidal (python -m fidal merge) from %s.lib */\n%s" % (NAME, body)
+    with pytest.raises(VerifyError, match="names the run"):
+        read_released(write(tmp_path, text), NAME)
+
+
+@pytest.mark.parametrize("groups, message", [
+    (timing("setup_rising"), "no hold_rising arc"),
+    (timing("setup_rising") + timing("hold_rising", ("rise",)), "no fall_constraint table"),
+    (timing("setup_rising", ("fall",)) + timing("hold_rising"), "no rise_constraint table"),
+])
+def test_missing_table(tmp_path, groups, message):
+    with pytest.raises(VerifyError, match=message):
+        read_released(write(tmp_path, liberty(groups)), NAME)
+
+
+def test_swapped_axes(tmp_path):
+    text = liberty(axes=('variable_1 : "constrained_pin_transition";',
+                         'variable_2 : "related_pin_transition";'))
+    with pytest.raises(VerifyError, match="axes"):
+        read_released(write(tmp_path, text), NAME)
+
+
+def test_one_index_table(tmp_path):
+    text = liberty().replace(' index_2 ("%s");\n' % ", ".join(map(str, INDEX_2)), "")
+    with pytest.raises(VerifyError, match="one index"):
+        read_released(write(tmp_path, text), NAME)
+
+
+def test_garbled_liberty(tmp_path):
+    text = liberty().replace("values (", "values ((", 1)
+    with pytest.raises(VerifyError, match="cannot parse"):
+        read_released(write(tmp_path, text), NAME)
+
+
+def test_other_cell(tmp_path):
+    with pytest.raises(VerifyError, match="cells named"):
+        read_released(write(tmp_path, liberty()), "sky130_fd_sc_hd__dfrtp_1")
+
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(VerifyError, match="missing"):
+        read_released(tmp_path / "sky130_fd_sc_hd__dfxtp_4.lib", NAME)
+
+
+def test_missing_corner():
+    with pytest.raises(VerifyError, match="missing"):
+        read_results("nokit_025C_1v80", ["dfxtp_4"])
+
+
+def test_unknown_cell():
+    with pytest.raises(VerifyError):
+        read_results(CORNER, ["nokit_1"])
+
+
+# the run against a stand-in pool
+
+class Pool:
+    """Answers each bisection with the table's own value moved by the next of misses."""
+
+    def __init__(self, results, misses):
+        self.kit = kit()
+        self.corner = CORNER
+        self.results = results
+        self.misses = list(misses)
+        self.jobs = []
+
+    def map(self, function, jobs):
+        assert function is verify._bisect
+        answers = []
+        for cell_key, index, edge, related, own, load in jobs:
+            self.jobs.append((cell_key, index, edge, related, own, load))
+            miss = self.misses.pop(0)
+            if miss is None:
+                answers.append((None, "no bracket"))
+                continue
+            timing_type = ("setup_rising", "hold_rising")[index]
+            table = self.results[NAME].tables[(timing_type, edge)]
+            answers.append((compare(table, related, own, 0.0)[0] - miss * PS, None))
+        return answers
+
+
+def test_run_lists_every_miss():
+    results = read_results(CORNER, ["dfxtp_4"])
+    misses = [0.0, 2.99, -2.99, 3.01, -3.01, None] + [0.5] * 6
+    pool = Pool(results, misses)
+    lines, failed = run(pool, results, ["dfxtp_4"], settings=(130, 3))
+
+    assert failed == 3
+    assert lines[0].startswith(NAME + " at the constraint load ")
+    assert lines[-1] == "9 of 12 within the bound"
+    rows = lines[1:-1]
+    assert [row[:4] for row in rows] == ["pass"] * 3 + ["FAIL"] * 3 + ["pass"] * 6
+    assert "no bisection: no bracket" in rows[5]
+    assert "error  +3.01 ps" in rows[3] and "error  -3.01 ps" in rows[4]
+
+    load = constraint_load(kit(), CORNER, cell("dfxtp_4"))
+    assert {job[5] for job in pool.jobs} == {load}
+    tables = [(job[1], job[2]) for job in pool.jobs[::3]]
+    assert tables == [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")]
+    for _, index, edge, related, own, _ in pool.jobs:
+        found = results[NAME].tables[(("setup_rising", "hold_rising")[index], edge)]
+        off_indices(related, own, found["index_1"], found["index_2"])
