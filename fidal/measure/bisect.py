@@ -30,12 +30,14 @@ def bisect(passes, relaxed, tight, resolution=RESOLUTION):
     return relaxed, tight
 
 
-def search(passes, seed, delta, low, high, resolution=RESOLUTION, floor_passes=False):
+def search(passes, seed, delta, low, high, resolution=RESOLUTION, floor_passes=False, known=None):
     """Bisection seeded at seed +- delta, widening each end up to EXPANSIONS times within
-    [low, high]. With floor_passes, a pass at low is the answer (a pulse can be no shorter)."""
+    [low, high]. With floor_passes, a pass at low is the answer (a pulse can be no shorter).
+    known holds verdicts already run, by offset; a known failure below the passing end serves
+    as the tight end, and known runs inside the bracket narrow it."""
     if not low < high:
         raise BracketError("empty search range %.4g to %.4g" % (low, high))
-    memo = {}
+    memo = dict(known or {})
     evaluate = passes
 
     def passes(offset):
@@ -55,6 +57,9 @@ def search(passes, seed, delta, low, high, resolution=RESOLUTION, floor_passes=F
             raise BracketError("no passing offset up to %.4g" % relaxed)
         step *= 2
         relaxed = min(seed + step, high)
+    failed = [offset for offset, passed in memo.items() if not passed and offset < relaxed]
+    if tight is None and failed:
+        tight = max(failed)
     if tight is None:
         step = delta
         tight = max(seed - step, low)
@@ -68,6 +73,10 @@ def search(passes, seed, delta, low, high, resolution=RESOLUTION, floor_passes=F
                 raise BracketError("tight end %.4g passes" % tight)
             step *= 2
             tight = max(seed - step, low)
+
+    # runs already made inside the bracket narrow it
+    tight = max([tight] + [o for o, passed in memo.items() if not passed and tight < o < relaxed])
+    relaxed = min([relaxed] + [o for o, passed in memo.items() if passed and tight < o < relaxed])
     return bisect(passes, relaxed, tight, resolution)
 
 
@@ -80,3 +89,15 @@ def greatest(values):
         if value > best:
             best = value
     return best
+
+
+def verdict(levels, value, margin, floor=None):
+    """True where the least passing offset lies within margin of value: every level passes at
+    value + margin and some level fails at value - margin. Below a floor no run can be made,
+    and at most margin above it either outcome holds (a pass there means the floor itself),
+    so the lower run is not made."""
+    if not all(passes(value + margin) for passes in levels):
+        return False
+    if floor is not None and value - margin <= floor:
+        return True
+    return any(not passes(value - margin) for passes in levels)

@@ -1,7 +1,7 @@
 from dataclasses import replace
 
 from fidal.cells import cell as describe
-from fidal.measure.bisect import BracketError, greatest, search
+from fidal.measure.bisect import BracketError, greatest, search, verdict
 from fidal.measure.rules import Expect, judge
 from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_time
 from fidal.spice.sim import PointError, Run, sized_step
@@ -165,52 +165,107 @@ STIMULI = {"setup": _setup, "hold": _hold, "recovery": _recovery, "removal": _re
            "pulse": _clock_pulse}
 
 
-def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None,
-                     tail=0.0):
-    """Least passing offset of one constraint table entry, in seconds. A clock pulse width
-    is the greatest over the two levels that it can store, a clear pulse width the greatest
-    over the four states of CLK and D. tail lengthens every run past its usual end."""
+def _levels(description, check):
+    # a clock pulse stores either level; a clear pulse meets four states of CLK and D
+    if check.kind != "pulse":
+        return (1,)
+    return (1, 0) if check.pin == description.clock else (3, 2, 1, 0)
+
+
+class Boundary:
+    """Pass and fail of one constraint entry at one stored level, every run remembered."""
+
+    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail=0.0,
+                 reference=None):
+        self.sim = sim
+        self.scenario = Scenario(sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail)
+        self.reference = reference
+        self.known = {}
+
+    def run(self, offset):
+        built, expect = self.scenario.build(offset)
+        return self.sim.simulate(built), expect, built
+
+    def relaxed(self):
+        """Delay of the relaxed run, against which the output-edge rule judges a degrade; None
+        under the no-edge rule."""
+        if self.scenario.check.rule != "output_edge":
+            return None
+        values, expect, built = self.run(self.scenario.relaxed)
+        if not judge(expect, values, self.scenario.vdd):
+            raise PointError("%s %s: the relaxed run fails" % (built.cell, built.point))
+        return values[2] - values[0]
+
+    def passes(self, offset):
+        if offset not in self.known:
+            if self.reference is None and self.scenario.check.rule == "output_edge":
+                self.reference = self.relaxed()
+            values, expect, built = self.run(offset)
+            verdict_now = judge(expect, values, self.scenario.vdd, self.reference)
+            if verdict_now is None:
+                raise PointError("%s %s: the output did not start from the expected state"
+                                 % (built.cell, built.point))
+            self.known[offset] = verdict_now
+        return self.known[offset]
+
+    def least(self, seed=None, delta=None):
+        scenario = self.scenario
+        if seed is None:
+            seed, delta = 0.0 if scenario.check.kind != "pulse" else scenario.low, 50e-12
+        try:
+            relaxed, _ = search(self.passes, seed, delta or 20e-12, scenario.low, scenario.high,
+                                floor_passes=scenario.check.kind == "pulse", known=self.known)
+        except BracketError as error:
+            raise PointError("%s %s %s slews %.4g/%.4g ns: %s" % (
+                scenario.circuit.cell, scenario.check.timing_type, scenario.edge,
+                scenario.related_slew * 1e9, scenario.pin_slew * 1e9, error)) from None
+        return relaxed
+
+
+def _boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail, references):
     description = describe(cell_key)
     check = description.constraints[index]
-    levels = (1,)
-    if check.kind == "pulse":
-        levels = (1, 0) if check.pin == description.clock else (3, 2, 1, 0)
-    return greatest([_least_passing(sim, cell_key, index, edge, related_slew, pin_slew, load,
-                                    seed, delta, level, tail) for level in levels])
+    references = references or {}
+    return [Boundary(sim, cell_key, index, edge, related_slew, pin_slew, load, level, tail,
+                     references.get(level)) for level in _levels(description, check)]
 
 
-def _least_passing(sim, cell_key, index, edge, related_slew, pin_slew, load, seed, delta, stored, tail):
-    scenario = Scenario(sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail)
-    vdd = scenario.vdd
+def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None,
+                     tail=0.0, references=None):
+    """Least passing offset of one constraint table entry, in seconds. A clock pulse width
+    is the greatest over the two levels that it can store, a clear pulse width the greatest
+    over the four states of CLK and D. tail lengthens every run past its usual end, and
+    references, by stored level, stand in for the relaxed runs."""
+    return _greatest_least(_boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load,
+                                       tail, references), seed, delta)
 
-    def run(offset):
-        built, expect = scenario.build(offset)
-        values = sim.simulate(built)
-        return values, expect, built
 
-    reference = None
-    if scenario.check.rule == "output_edge":
-        values, expect, built = run(scenario.relaxed)
-        verdict = judge(expect, values, vdd)
-        if not verdict:
-            raise PointError("%s %s: the relaxed run fails" % (built.cell, built.point))
-        reference = values[2] - values[0]
+def _greatest_least(boundaries, seed, delta):
+    """Greatest least passing offset over the levels. A level that passes at the greatest
+    found so far lies at or below it and needs no search of its own."""
+    found = [boundaries[0].least(seed, delta)]
+    step = delta or 20e-12
+    for boundary in boundaries[1:]:
+        # a failure there is the tight end of the bracket
+        if not boundary.passes(max(found)):
+            found.append(boundary.least(max(found) + step, step))
+    return greatest(found)
 
-    def passes(offset):
-        values, expect, built = run(offset)
-        verdict = judge(expect, values, vdd, reference)
-        if verdict is None:
-            raise PointError("%s %s: the output did not start from the expected state"
-                             % (built.cell, built.point))
-        return verdict
 
-    if seed is None:
-        seed, delta = 0.0 if scenario.check.kind != "pulse" else scenario.low, 50e-12
-    try:
-        relaxed, _ = search(passes, seed, delta or 20e-12, scenario.low, scenario.high,
-                            floor_passes=scenario.check.kind == "pulse")
-    except BracketError as error:
-        raise PointError("%s %s %s slews %.4g/%.4g ns: %s" % (
-            scenario.circuit.cell, scenario.check.timing_type, edge, related_slew * 1e9,
-            pin_slew * 1e9, error)) from None
-    return relaxed
+def constraint_references(sim, cell_key, index, edge, related_slew, pin_slew, load, tail=0.0):
+    """Delays of the relaxed runs by stored level. They do not depend on the constrained
+    pin's slew, so one set serves every entry with the same related slew."""
+    return {boundary.scenario.stored: boundary.relaxed() for boundary in _boundaries(
+        sim, cell_key, index, edge, related_slew, pin_slew, load, tail, None)}
+
+
+def constraint_verdict(sim, cell_key, index, edge, related_slew, pin_slew, load, value, margin,
+                       references=None, tail=0.0):
+    """None where the entry lies within margin of value, by one run each side (the lower one
+    not made within margin of a pulse's floor), else the entry searched from those runs."""
+    boundaries = _boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail, references)
+    pulse = boundaries[0].scenario.check.kind == "pulse"
+    floor = boundaries[0].scenario.low if pulse else None
+    if verdict([boundary.passes for boundary in boundaries], value, margin, floor):
+        return None
+    return _greatest_least(boundaries, value, margin)

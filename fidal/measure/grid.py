@@ -48,19 +48,28 @@ def _segment(index, value):
 
 
 class Refiner:
-    """Adds index points on either axis until linear interpolation at every midpoint is
-    within bound(value). measure takes a list of (x, y, seed) and returns values; the seed
-    is None or (value, spread): the interpolated value at a midpoint with spread middle,
-    else the nearest known value with spread near."""
+    """Adds index points on either axis until linear interpolation at every edge midpoint and
+    every cell centre is within bound(name, value).
+
+    measure takes a list of (x, y, seed) and returns values; the seed is None or (value,
+    spread), the nearest known value with spread near, or the interpolated value with spread
+    middle at a midpoint that joins the index. Without decide, every midpoint and centre is
+    measured. With decide, which takes a list of (x, y, interpolated), each is decided by
+    verdict instead: decide returns None where the interpolated value holds within the bound,
+    else the measured value."""
 
     def __init__(self, measure, index_1, index_2, bound, name="table", limit=13, log=None,
-                 near=None, middle=None):
+                 near=None, middle=None, decide=None):
         self.measure = measure
+        self.decide = decide
         self.index = [sorted(index_1), sorted(index_2)]
         self.bound = bound
         self.limit = limit
         self.values = {}
+        self.decided = set()
         self.worst = 0.0
+        self.hits = 0
+        self.searched = 0
         self.name = name
         self.log = log
         self.near = near
@@ -87,62 +96,134 @@ class Refiner:
     def table(self):
         return np.array([[self.values[(x, y)] for y in self.index[1]] for x in self.index[0]])
 
+    def checks(self):
+        """Every edge midpoint and cell centre of the index, each with the points whose mean
+        is its interpolated value, its axis (2 for a centre) and its cell."""
+        index_1, index_2 = self.index
+        found = []
+        for k in range(len(index_1) - 1):
+            middle = (index_1[k] + index_1[k + 1]) / 2
+            for l, y in enumerate(index_2):
+                found.append(((middle, y), ((index_1[k], y), (index_1[k + 1], y)), 0, (k, l)))
+        for l in range(len(index_2) - 1):
+            middle = (index_2[l] + index_2[l + 1]) / 2
+            for k, x in enumerate(index_1):
+                found.append(((x, middle), ((x, index_2[l]), (x, index_2[l + 1])), 1, (k, l)))
+        for k in range(len(index_1) - 1):
+            for l in range(len(index_2) - 1):
+                x = (index_1[k] + index_1[k + 1]) / 2
+                y = (index_2[l] + index_2[l + 1]) / 2
+                corners = tuple((index_1[a], index_2[b]) for a in (k, k + 1) for b in (l, l + 1))
+                found.append(((x, y), corners, 2, (k, l)))
+        return found
+
+    def _interpolated(self, corners):
+        return self._interpolated_values([self.values[c] for c in corners])
+
+    @staticmethod
+    def _interpolated_values(known):
+        if isinstance(known[0], dict):
+            return {n: sum(v[n] for v in known) / len(known) for n in known[0]}
+        return sum(known) / len(known)
+
+    def _settle(self, checks):
+        """Values or verdicts at every check point; returns {point: error ratio or None}."""
+        wanted = {point: self._interpolated(corners) for point, corners, _, _ in checks}
+        if self.decide is None:
+            self._fill(list(wanted), {p: self._middle_seed(v) for p, v in wanted.items()})
+        else:
+            todo = [(p, v) for p, v in wanted.items()
+                    if p not in self.values and (p, v) not in self.decided]
+            if todo:
+                results = self.decide([(x, y, v) for (x, y), v in todo])
+                if len(results) != len(todo):
+                    raise GridError("decided %d of %d points" % (len(results), len(todo)))
+                for (point, value), result in zip(todo, results):
+                    if result is None:
+                        self.decided.add((point, value))
+                        self.hits += 1
+                    else:
+                        self.values[point] = result
+                        self.searched += 1
+        errors = {}
+        for point, value in wanted.items():
+            if point in self.values:
+                errors[point] = self._error(self.values[point], value)
+            elif (point, value) in self.decided:
+                errors[point] = None
+            else:
+                raise GridError("%s: point %r was neither measured nor decided" % (self.name, point))
+        return errors, wanted
+
     def run(self):
         first = (self.index[0][0], self.index[1][0])
         self._fill([first])
         self._fill([(x, y) for x in self.index[0] for y in self.index[1]])
         while True:
-            added = [[], []]
-            worst = 0.0
-            for axis in (0, 1):
-                index = self.index[axis]
-                other = self.index[1 - axis]
-                checks = []
-                for k in range(len(index) - 1):
-                    middle = (index[k] + index[k + 1]) / 2
-                    for value in other:
-                        checks.append(((middle, value) if axis == 0 else (value, middle), k))
-                seeds = {}
-                for point, k in checks:
-                    a, b = self._ends(axis, index, point, k)
-                    seeds[point] = self._middle_seed(a, b)
-                self._fill([point for point, _ in checks], seeds)
-                failing = set()
-                for point, k in checks:
-                    a, b = self._ends(axis, index, point, k)
-                    error = self._error(self.values[point], self.values[a], self.values[b])
-                    worst = max(worst, error)
-                    if error > 1.0:
-                        failing.add(k)
-                added[axis] = [(index[k] + index[k + 1]) / 2 for k in sorted(failing)]
-            self.worst = worst
+            checks = self.checks()
+            added = [set(), set()]
+
+            # edge midpoints first: a centre in a cell that is split anyway is not run
+            edges = [check for check in checks if check[2] < 2]
+            errors, wanted = self._settle(edges)
+            for point, _, axis, cell in edges:
+                if errors[point] is not None and errors[point] > 1.0:
+                    added[axis].add(cell[axis])
+            centres = [check for check in checks if check[2] == 2
+                       and check[3][0] not in added[0] and check[3][1] not in added[1]]
+            centre_errors, centre_wanted = self._settle(centres)
+            errors.update(centre_errors)
+            wanted.update(centre_wanted)
+            for point, _, _, cell in centres:
+                if errors[point] is not None and errors[point] > 1.0:
+                    for axis in self._split(point, cell, wanted):
+                        added[axis].add(cell[axis])
+            self.worst = max([e for e in errors.values() if e is not None], default=0.0)
+            added = [[(self.index[a][k] + self.index[a][k + 1]) / 2 for k in sorted(added[a])]
+                     for a in (0, 1)]
             if self.log:
-                self.log("%s: %d by %d, worst midpoint %.2f of its bound, adding %d and %d"
-                         % (self.name, len(self.index[0]), len(self.index[1]), worst,
-                            len(added[0]), len(added[1])))
+                self.log("%s: %d by %d, worst measured midpoint %.2f of its bound, %d verdict "
+                         "hits, %d searched, adding %d and %d"
+                         % (self.name, len(self.index[0]), len(self.index[1]), self.worst,
+                            self.hits, self.searched, len(added[0]), len(added[1])))
             if not added[0] and not added[1]:
                 return self.table()
             for axis in (0, 1):
                 self.index[axis] = sorted(self.index[axis] + added[axis])
                 if len(self.index[axis]) > self.limit:
-                    raise GridError("index %d needs more than %d points (worst midpoint at %.2f "
-                                    "times its bound)" % (axis + 1, self.limit, worst))
-            self._fill([(x, y) for x in self.index[0] for y in self.index[1]])
+                    raise GridError("%s: index %d needs more than %d points (worst measured "
+                                    "midpoint at %.2f times its bound)"
+                                    % (self.name, axis + 1, self.limit, self.worst))
+            grid = [(x, y) for x in self.index[0] for y in self.index[1]]
+            self._fill(grid, {p: self._middle_seed(self._interpolated(c))
+                              for p, c, _, _ in checks if p in grid})
 
-    @staticmethod
-    def _ends(axis, index, point, k):
-        if axis == 0:
-            return (index[k], point[1]), (index[k + 1], point[1])
-        return (point[0], index[k]), (point[0], index[k + 1])
+    def _split(self, centre, cell, wanted):
+        """Axes to split at a failing centre. Splitting an axis makes the centre a midpoint
+        between the two edge midpoints across it, so the axis that leaves the smaller error
+        there is split, or both where they tie. An edge midpoint decided by verdict counts at
+        its interpolated value."""
+        k, l = cell
+        index_1, index_2 = self.index
+        x, y = centre
 
-    def _middle_seed(self, a, b):
-        first, second = self.values[a], self.values[b]
-        if isinstance(first, dict):
+        def value(point):
+            return self.values[point] if point in self.values else wanted[point]
+
+        across = ([(x, index_2[l]), (x, index_2[l + 1])], [(index_1[k], y), (index_1[k + 1], y)])
+        left = [self._error(self.values[centre], self._interpolated_values([value(p) for p in points]))
+                for points in across]
+        if abs(left[0] - left[1]) <= 1e-9 * max(left):
+            return (0, 1)
+        return (0,) if left[0] < left[1] else (1,)
+
+    def _middle_seed(self, value):
+        if isinstance(value, dict):
             return None
-        return (first + second) / 2, self.middle
+        return value, self.middle
 
-    def _error(self, middle, a, b):
-        """Largest ratio of midpoint error to its bound over the figures of a point."""
-        if isinstance(middle, dict):
-            return max(abs(middle[n] - (a[n] + b[n]) / 2) / self.bound(n, middle[n]) for n in middle)
-        return abs(middle - (a + b) / 2) / self.bound(None, middle)
+    def _error(self, measured, interpolated):
+        """Largest ratio of the interpolation error to its bound over the figures of a point."""
+        if isinstance(measured, dict):
+            return max(abs(measured[n] - interpolated[n]) / self.bound(n, measured[n]) for n in measured)
+        return abs(measured - interpolated) / self.bound(None, measured)

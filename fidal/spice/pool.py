@@ -29,13 +29,14 @@ def _serve(connection, kit_args, corner, options, target, cache_path, folder):
         if job is None:
             break
         function, args = job
-        before = sim.transients, sim.hits
+        before = sim.transients, sim.hits, len(sim.loads)
         try:
             value = function(sim, *args)
         except Exception as error:
             connection.send(("error", _portable(error)))
             continue
-        connection.send(("value", (value, sim.transients - before[0], sim.hits - before[1])))
+        connection.send(("value", (value, sim.transients - before[0], sim.hits - before[1],
+                                   sim.loads[before[2]:])))
     connection.close()
 
 
@@ -77,11 +78,19 @@ class _Worker:
         return self.target.name if isinstance(self.target, Fixture) else kit.full_name(self.target)
 
 
+class Tally:
+    """Transients and cache hits of one part of a run."""
+
+    def __init__(self):
+        self.transients = 0
+        self.hits = 0
+
+
 class Pool:
     """Worker processes, each with its own run folder, one libngspice and one circuit for its
     whole life. The first argument of every job names its circuit, a cell or a Fixture. A job
     whose circuit no worker holds starts a new process, in a free slot or in place of the
-    idle worker used least recently."""
+    idle worker used least recently. loads holds (circuit, seconds) of every circuit load."""
 
     def __init__(self, kit, corner, workers=1, cache_path=None, run_root=None, options=None):
         if workers < 1:
@@ -104,6 +113,7 @@ class Pool:
         self.closing = False
         self.transients = 0
         self.hits = 0
+        self.loads = []
         self.started = 0
         self.clock = 0
         self.thread = threading.Thread(target=self._dispatch, name="fidal-pool", daemon=True)
@@ -115,8 +125,9 @@ class Pool:
     def __exit__(self, *exc):
         self.close()
 
-    def map(self, function, argument_lists):
-        """function(sim, *args) for every argument list, in order; raises the first error."""
+    def map(self, function, argument_lists, tally=None):
+        """function(sim, *args) for every argument list, in order; raises the first error.
+        tally, if given, counts the transients and cache hits of these jobs alone."""
         futures = []
         with self.lock:
             if self.failure:
@@ -131,8 +142,9 @@ class Pool:
             self._wake()
         counted = [future.result() for future in futures]
         with self.lock:
-            self.transients += sum(count for _, count, _ in counted)
-            self.hits += sum(hits for _, _, hits in counted)
+            for counter in (self, tally) if tally is not None else (self,):
+                counter.transients += sum(count for _, count, _ in counted)
+                counter.hits += sum(hits for _, _, hits in counted)
         return [value for value, _, _ in counted]
 
     def close(self):
@@ -246,7 +258,9 @@ class Pool:
         future = worker.job[3]
         worker.job = None
         if kind == "value":
-            future.set_result(value)
+            value, count, hits, loads = value
+            self.loads += [(worker.name(self.kit), seconds) for seconds in loads]
+            future.set_result((value, count, hits))
             return
         future.set_exception(value)
         # a job that raised may leave libngspice in any state, so its process serves no other

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -145,6 +146,7 @@ class Simulator:
         self.kit_delvto = {}
         self.transients = 0
         self.hits = 0
+        self.loads = []
         self.code = code_digest(FIGURE_CODE)
         self._circuit = None
         self._version = None
@@ -208,7 +210,9 @@ class Simulator:
         engine = self._start()
         try:
             if engine.circuit != circuit.key:
+                began = time.perf_counter()
                 engine.load(circuit.deck, circuit.key)
+                self.loads.append(time.perf_counter() - began)
                 self.kit_delvto = {d.path: engine.parameter(d.path + "[delvto]") for d in circuit.devices}
             for line in run.commands(circuit.devices, self.kit_delvto):
                 engine.command(line)
