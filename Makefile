@@ -18,7 +18,7 @@ $(VENV)/done: requirements.txt
 venv: $(VENV)/done
 
 fresh: venv
-	$(PYTHON) -m fidal fresh --corner $(CORNER) --workers $(WORKERS) $(CELLS)
+	$(PYTHON) -m fidal fresh --corner $(CORNER) --workers $(WORKERS) --log reports/run_$(CORNER).txt $(CELLS)
 
 merge: venv
 	$(PYTHON) -m fidal merge --corner $(CORNER)
@@ -40,7 +40,7 @@ review: venv
 	$(PYTHON) -m fidal.report.review --corner $(CORNER) --workers $(WORKERS) --out reports/review_$(CORNER).txt
 
 bench: venv
-	$(PYTHON) -m fidal.report.bench --out reports/benchmark.md $(BENCH_ARGS)
+	$(PYTHON) -m fidal.report.bench --corner $(CORNER) --run-log reports/run_$(CORNER).txt --out reports/benchmark.md
 
 test: venv
 	$(PYTHON) -m pytest -q tests

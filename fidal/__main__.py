@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 from fidal import ROOT, revision, stamp
@@ -11,6 +12,7 @@ def fresh(args):
     from fidal.fresh import characterise
     from fidal.kit import Kit
     from fidal.liberty.writer import cell_text, library_text
+    from fidal.report.bench import RunLog
     from fidal.spice.pool import Pool
 
     kit = Kit()
@@ -21,6 +23,8 @@ def fresh(args):
     results.mkdir(parents=True, exist_ok=True)
     run = "fresh %s, %s workers, revision %s, %s" % (
         args.corner, args.workers, revision(), stamp())
+    record = RunLog(args.log, run) if args.log else None
+    started = time.perf_counter()
     pool = Pool(kit, args.corner, args.workers, cache_path=None if args.no_cache else ROOT / "build/cache/fidal.sqlite")
     try:
         for cell_key in args.cells:
@@ -33,8 +37,14 @@ def fresh(args):
             library = library_text(header, "fidal_%s_%s" % (cell_key, args.corner), [(text, templates)], comment)
             (out / ("%s.lib" % result["cell"])).write_text(library)
             print("wrote %s" % (out / ("%s.lib" % result["cell"])), flush=True)
+            if record:
+                record.cell(result)
+        if record:
+            record.end(len(args.cells), pool.transients, pool.hits, time.perf_counter() - started)
     finally:
         pool.close()
+        if record:
+            record.close()
 
 
 def merge(args):
@@ -60,6 +70,7 @@ def main(argv=None):
     command.add_argument("--out")
     command.add_argument("--results", help="folder of the result files (default build/results/CORNER)")
     command.add_argument("--no-cache", action="store_true")
+    command.add_argument("--log", help="plain-text record of the run, written as it goes")
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=fresh)
     command = commands.add_parser("merge", help="merge a corner's per-cell files")
