@@ -56,18 +56,25 @@ Measurements
        20% to 80% of Q.
    * - RESET_B to Q (clear)
      - Q is stored high, CLK and D are set to one of their four states, and RESET_B falls. Each
-       state is its own timing group with ``when``. No ``sdf_cond`` is written, because Icarus
-       does not annotate conditional IOPATHs.
+       state is its own timing group with ``when``, and the four share one index. An
+       unconditional group ahead of them holds the slowest state at every entry, for tools that
+       ignore ``when``. No ``sdf_cond`` is written, because Icarus does not annotate
+       conditional IOPATHs.
    * - setup, hold, recovery, removal
      - Bisection on the offset between the data and clock edges, larger offsets being more
        relaxed. The bracket is seeded from the nearest entry already measured (20 ps each way)
-       or, at a midpoint, from the interpolated value (3 ps each way), and widened up to eight
-       times by doubling. Its relaxed end must pass and its tight end fail, else the point
-       raises. The search ends when the bracket is 0.25 ps or less and returns its passing end.
+       or from the runs of a verdict (below), and widened up to eight times by doubling. Its
+       relaxed end must pass and its tight end fail, else the point raises. Runs already made
+       inside the bracket narrow it. The search ends when the bracket is 0.25 ps or less and
+       returns its passing end. The relaxed run, whose delay sets the 10% degrade, is made once
+       for every related slew and stored level of a table, because it does not depend on the
+       constrained pin's slew.
    * - min_pulse_width
      - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
-       table keeps the wider. A clear pulse must clear Q in all four states of CLK and D. A
-       pulse is never shorter than its own full-swing ramp.
+       table keeps the wider. A clear pulse must clear Q in all four states of CLK and D. Only
+       the first level is searched in full; another is run once at the width found so far and
+       searched only if it fails there. A pulse is never shorter than its own full-swing ramp:
+       no run is made below it, and a pass there is the entry.
    * - pin capacitance
      - Charge drawn from the input's source over each 50 ps edge divided by the supply, the
        greatest over every state of the other inputs. ``capacitance`` is the mean of rise and
@@ -99,15 +106,51 @@ Grids
 
 Delay and slew tables start from the kit's grid of each cell, constraint tables from the kit's
 3 by 3 grids and pulse widths from its three slews. Each table gains index points on either
-axis until linear interpolation at every midpoint lies within 2.5% or 1 ps (delays and slews)
-or 1.5 ps (constraints), and an index may hold at most 13 points. The load of constraint runs
-is the smallest load of the cell's delay grid.
+axis until linear interpolation at every edge midpoint and every cell centre lies within 2.5%
+or 1 ps (delays and slews) or 1.5 ps (constraints), and an index may hold at most 13 points.
+A bilinear centre error can be the sum of the two edge errors, so centres are checked as well.
+The edge midpoints of a round are settled first, and only the centres of cells that no failing
+edge splits are checked. A failing edge midpoint adds its own midpoint to its axis. At a
+failing centre the four edge midpoints of its cell are measured (a verdict gives them no
+value), and the axis that leaves the smaller error at the centre is split (the centre then lies
+between the two edge midpoints across that axis), or both where they tie. The states of a
+clear arc share one index, and the slowest state at each entry, which the unconditional group
+holds, is held to the same bound. The load of constraint runs is the smallest load of the
+cell's delay grid.
+
+Delay midpoints and centres are measured. A constraint midpoint or centre is decided by its
+verdict: one run at the interpolated value plus 1.5 ps must pass and one at minus 1.5 ps must
+fail. A point that misses either is searched from those runs, and joins the index only when
+the search lies more than 1.5 ps from the interpolation. A pulse width whose interpolated value
+lies within 1.5 ps of the input ramp's floor makes no lower run, since a run below the floor
+cannot be built and a pass at the floor means the floor itself, so either outcome holds. The
+run's log and its result file give the transients of every table by kind (relaxed runs, grid
+points, verdicts with their searches).
+
+Output limits
+-------------
+
+An output's ``max_capacitance`` is the least load at which one of its transition tables, at
+any input slew of its index, reaches the largest slew of the cell's input indices (1.5 ns),
+by linear interpolation along the load axis. A cell driven from that output therefore never
+reads its tables past their last slew. Where no table reaches it, ``max_capacitance`` is the
+largest load of the tables. ``max_transition`` is the greatest slew that the tables reach up to
+that load.
 
 Checks of the project's own
 ---------------------------
 
-``python -m fidal.report.verify CELL`` bisects setup and hold directly, with no cache, at four
-pairs of slews that no index holds, and fails when a table is more than 3 ps from the
-bisection. CI runs it on the sample of ``config/sample.toml``. ``make histogram`` prints the
-error histograms against the kit's tables from signoff's reference data. ``make review``
-measures the figures that the design review cites (``reports/review_tt_025C_1v80.txt``).
+``python -m fidal.report.verify CELL ...`` reads the setup and hold tables of D from the
+released Liberty in ``lib/``, draws points for each table with the seed of
+``config/verify.toml`` (a cell centre, one in the last interval of both indices and one
+anywhere), refuses any point that lies on an index, and bisects each directly with no cache. It
+fails when a table is more than 3 ps from the bisection. Its report names the run that made
+each file (the file's first line). CI runs it on both released cells. ``python -m
+fidal.pending signoff/pending`` prints the pending list and fails on a row that would excuse an
+accuracy check: signoff's reference check, a delay, slew, setup or hold item of its arcs check
+(or a pattern that could match one), or the project's own check above. ``make histogram``
+prints the error histograms against the kit's tables from signoff's reference data. ``make
+review`` measures the figures that the design review cites (``reports/review_tt_025C_1v80.txt``).
+``make bench`` runs the dfxtp_4 CLK to Q table and its two setup tables afresh with 1, 2 and all
+workers and writes ``reports/benchmark.md``, with the whole-library figures of the run log that
+``make fresh`` writes (``reports/run_tt_025C_1v80.txt``).

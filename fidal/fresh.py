@@ -68,6 +68,15 @@ def _arc_groups(description):
     return list(groups.values())
 
 
+def with_slowest(figures, group):
+    """Figures of one point of an arc's states, keyed (state, name), with the slowest state
+    of each name, so that the unconditional arc's own interpolation is held to the bound."""
+    if len(group) > 1:
+        for name in sorted({name for _, name in figures}):
+            figures[("slowest", name)] = max(figures[(arc_index, name)] for arc_index in group)
+    return figures
+
+
 class ConstraintTable:
     """Grid points, verdicts and the shared relaxed runs of one constraint table."""
 
@@ -129,8 +138,8 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None):
         def measure(points, group=group, tally=tally):
             jobs = [(cell_key, arc_index, x, y) for x, y, _ in points for arc_index in group]
             found = iter(pool.map(_delay_task, jobs, tally))
-            return [{(arc_index, name): value for arc_index in group
-                     for name, value in next(found).items()} for _ in points]
+            return [with_slowest({(arc_index, name): value for arc_index in group
+                                  for name, value in next(found).items()}, group) for _ in points]
 
         jobs[("arc", group[0])] = Refiner(
             measure, slews, loads, delay_bound,

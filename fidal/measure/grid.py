@@ -118,10 +118,7 @@ class Refiner:
         return found
 
     def _interpolated(self, corners):
-        return self._interpolated_values([self.values[c] for c in corners])
-
-    @staticmethod
-    def _interpolated_values(known):
+        known = [self.values[c] for c in corners]
         if isinstance(known[0], dict):
             return {n: sum(v[n] for v in known) / len(known) for n in known[0]}
         return sum(known) / len(known)
@@ -174,10 +171,16 @@ class Refiner:
             centre_errors, centre_wanted = self._settle(centres)
             errors.update(centre_errors)
             wanted.update(centre_wanted)
-            for point, _, _, cell in centres:
-                if errors[point] is not None and errors[point] > 1.0:
-                    for axis in self._split(point, cell, wanted):
-                        added[axis].add(cell[axis])
+            failing = [(point, cell) for point, _, _, cell in centres
+                       if errors[point] is not None and errors[point] > 1.0]
+
+            # a verdict gives an edge midpoint no value, so those across a failing centre
+            # are measured before an axis is chosen
+            across = [p for point, cell in failing for points in self._across(point, cell) for p in points]
+            self._fill(across, {p: self._middle_seed(wanted[p]) for p in across})
+            for point, cell in failing:
+                for axis in self._split(point, cell):
+                    added[axis].add(cell[axis])
             self.worst = max([e for e in errors.values() if e is not None], default=0.0)
             added = [[(self.index[a][k] + self.index[a][k + 1]) / 2 for k in sorted(added[a])]
                      for a in (0, 1)]
@@ -198,21 +201,19 @@ class Refiner:
             self._fill(grid, {p: self._middle_seed(self._interpolated(c))
                               for p, c, _, _ in checks if p in grid})
 
-    def _split(self, centre, cell, wanted):
-        """Axes to split at a failing centre. Splitting an axis makes the centre a midpoint
-        between the two edge midpoints across it, so the axis that leaves the smaller error
-        there is split, or both where they tie. An edge midpoint decided by verdict counts at
-        its interpolated value."""
+    def _across(self, centre, cell):
+        """The two edge midpoints across each axis of a centre's cell."""
         k, l = cell
         index_1, index_2 = self.index
         x, y = centre
+        return ([(x, index_2[l]), (x, index_2[l + 1])], [(index_1[k], y), (index_1[k + 1], y)])
 
-        def value(point):
-            return self.values[point] if point in self.values else wanted[point]
-
-        across = ([(x, index_2[l]), (x, index_2[l + 1])], [(index_1[k], y), (index_1[k + 1], y)])
-        left = [self._error(self.values[centre], self._interpolated_values([value(p) for p in points]))
-                for points in across]
+    def _split(self, centre, cell):
+        """Axes to split at a failing centre. Splitting an axis makes the centre a midpoint
+        between the two edge midpoints across it, so the axis that leaves the smaller error
+        there is split, or both where they tie."""
+        left = [self._error(self.values[centre], self._interpolated(points))
+                for points in self._across(centre, cell)]
         if abs(left[0] - left[1]) <= 1e-9 * max(left):
             return (0, 1)
         return (0,) if left[0] < left[1] else (1,)

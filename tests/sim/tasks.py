@@ -7,7 +7,7 @@ import numpy as np
 from fidal.kit import POWER
 from fidal.measure.bisect import RESOLUTION
 from fidal.measure.capacitance import pin_capacitance
-from fidal.measure.constraint import Scenario, constraint_point
+from fidal.measure.constraint import Scenario, constraint_point, constraint_references
 from fidal.measure.delay import clock_to_output
 from fidal.measure.rules import judge
 from fidal.measure.waveform import evaluate
@@ -154,3 +154,7 @@ def second_figures(process, runs, folder):
                 own[name[:-len("_%d)" % copy)] + ")"] = vectors[name]
         figures.append([evaluate(probe, own) for probe in run.probes])
     return figures
+
+
+def relaxed_at_data_slews(sim, cell, index, edge, related, slews):
+    return [constraint_references(sim, cell, index, edge, related, slew, LOAD)[1] for slew in slews]

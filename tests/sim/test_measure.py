@@ -103,3 +103,11 @@ def test_failing_load_names_the_point(pool):
     broken = Fixture("bad_fixture", netlist, ("Y",))
     with pytest.raises(PointError, match="bad_fixture A capacitance state .*circuit: .*Error on line"):
         pool.map(tasks.capacitance, [(broken, "A")])
+
+
+@pytest.mark.parametrize("index, edge", [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")])
+def test_relaxed_run_ignores_the_data_slew(pool, index, edge):
+    # one relaxed run serves a whole row of a table, so its delay must not move with the
+    # data slew, from the least to the greatest of the index
+    fast, slow = pool.map(tasks.relaxed_at_data_slews, [("dfxtp_4", index, edge, 0.5e-9, (0.01e-9, 1.5e-9))])[0]
+    assert abs(fast - slow) <= 0.05e-12, (fast, slow)

@@ -59,20 +59,33 @@ def test_centre_splits_the_axis_with_the_larger_edge_error():
 
 
 def test_centre_split_leaves_the_smaller_error():
-    # splitting index_1 at 0.5 leaves the centre (1.9) between (0.5, 0) and (0.5, 1), whose
-    # verdicts put them at their interpolations 0.5 and 2.5 (error 0.4); splitting index_2
-    # leaves it between (0, 0.5) and (1, 0.5), measured at 1.0 and 2.6 (error 0.1)
+    # splitting index_1 at 0.5 leaves the centre (1.9) between (0.5, 0) and (0.5, 1), at 0.5
+    # and 2.5 (error 0.4); splitting index_2 leaves it between (0, 0.5) and (1, 0.5), at 1.0
+    # and 2.6 (error 0.1)
     refiner = Refiner(None, [0.0, 1.0], [0.0, 1.0], absolute(0.3))
     refiner.values = {(0.0, 0.0): 0.0, (1.0, 0.0): 1.0, (0.0, 1.0): 2.0, (1.0, 1.0): 3.0,
-                      (0.5, 0.5): 1.9, (0.0, 0.5): 1.0, (1.0, 0.5): 2.6}
-    wanted = {(0.5, 0.0): 0.5, (0.5, 1.0): 2.5}
-    assert refiner._split((0.5, 0.5), (0, 0), wanted) == (1,)
-    # with (0.5, 0) and (0.5, 1) measured at 1.0 and 2.6 and (1, 0.5) at 1.6, index_1 leaves
-    # 0.1 and index_2 0.6; with (1, 0.5) at 2.6 both leave 0.1
-    refiner.values.update({(0.5, 0.0): 1.0, (0.5, 1.0): 2.6, (0.0, 0.5): 1.0, (1.0, 0.5): 1.6})
-    assert refiner._split((0.5, 0.5), (0, 0), wanted) == (0,)
+                      (0.5, 0.5): 1.9, (0.0, 0.5): 1.0, (1.0, 0.5): 2.6, (0.5, 0.0): 0.5,
+                      (0.5, 1.0): 2.5}
+    assert refiner._split((0.5, 0.5), (0, 0)) == (1,)
+    # with (0.5, 0) and (0.5, 1) at 1.0 and 2.6 and (1, 0.5) at 1.6, index_1 leaves 0.1 and
+    # index_2 0.6; with (1, 0.5) at 2.6 both leave 0.1
+    refiner.values.update({(0.5, 0.0): 1.0, (0.5, 1.0): 2.6, (1.0, 0.5): 1.6})
+    assert refiner._split((0.5, 0.5), (0, 0)) == (0,)
     refiner.values.update({(1.0, 0.5): 2.6})
-    assert refiner._split((0.5, 0.5), (0, 0), wanted) == (0, 1)
+    assert refiner._split((0.5, 0.5), (0, 0)) == (0, 1)
+
+
+def test_centre_split_measures_edges_decided_by_verdict():
+    # 5.6 x^2 + 0.8 y^2 on the unit square: edges err 1.4 and 0.2 and hold their verdicts,
+    # the centre errs 1.6; only their values show that splitting x leaves 0.2 and y 1.4
+    def surface(x, y):
+        return 5.6 * x * x + 0.8 * y * y
+
+    boundary = Boundary(surface)
+    refiner = Refiner(boundary.measure, [0.0, 1.0], [0.0, 1.0], absolute(MARGIN), decide=boundary.decide,
+                      near=5.0, middle=MARGIN)
+    refiner.run()
+    assert refiner.index == [[0.0, 0.5, 1.0], [0.0, 1.0]]
 
 
 def test_one_dimensional_table_has_no_centres():
@@ -309,3 +322,20 @@ def test_search_takes_a_known_failure_as_its_tight_end():
     calls.clear()
     search(passes, 0.0, 8.0, -100, 100, resolution=0.25, known={1.5: False, 3.5: True})
     assert all(1.5 < offset < 3.5 for offset in calls[1:])
+
+
+def test_slowest_state_interpolation_is_bounded():
+    # two states cross: each is linear, their slowest is not, and 3.1% off at the middle
+    from fidal.fresh import delay_bound, with_slowest
+
+    def measure(points):
+        return [with_slowest({(0, "cell_fall"): (300 + 40 * x) * 1e-12,
+                              (1, "cell_fall"): (320 - 20 * x) * 1e-12}, [0, 1]) for x, y, _ in points]
+
+    refiner = Refiner(measure, [0.0, 1.0], [1.0], delay_bound)
+    table = refiner.run()
+    assert refiner.index[0] == [0.0, 0.5, 1.0]
+    assert table[1, 0][("slowest", "cell_fall")] == pytest.approx(320e-12)
+    assert with_slowest({(0, "a"): 1.0}, [0]) == {(0, "a"): 1.0}
+    assert with_slowest({(0, "a"): 1.0, (1, "a"): 2.0}, [0, 1])[("slowest", "a")] == 2.0
+    assert with_slowest({(0, "a"): 2.0, (1, "a"): 1.0}, [0, 1])[("slowest", "a")] == 2.0

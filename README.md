@@ -13,12 +13,14 @@ On a fresh machine with the tools below, two commands are all that is needed:
     make all     # sets up .venv, characterises and merges the fresh tt library
     make test    # sets up .venv and passes the tests
 
-`make all` writes one whole library per cell to `build/lib/tt_025C_1v80/` and the merged
-library `build/lib/tt_025C_1v80/fidal_tt_025C_1v80.lib`. `make release` copies the per-cell
-files to `lib/tt_025C_1v80/`, where they are committed. CI (`.ci/run`) runs `make test`,
-characterises the sample of `config/sample.toml` afresh, runs the sign-off and
-`python -m fidal.report.verify`, prints the error histograms of `make histogram` and the pending
-list, and gives the time of every stage.
+`make all` writes one whole library per cell to `build/lib/tt_025C_1v80/`, the merged
+library `build/lib/tt_025C_1v80/fidal_tt_025C_1v80.lib` and the run's log,
+`reports/run_tt_025C_1v80.txt`, with the transients of every table. `make release` copies the
+per-cell files to `lib/tt_025C_1v80/`, where they are committed. CI (`.ci/run`) runs
+`make test`, characterises the sample of `config/sample.toml` afresh, runs the sign-off and
+`python -m fidal.report.verify` on the released files, prints the error histograms of
+`make histogram`, checks and prints the pending list with `python -m fidal.pending`, and gives
+the time of every stage.
 
 | target | does |
 |---|---|
@@ -27,7 +29,7 @@ list, and gives the time of every stage.
 | `make signoff` | `signoff run signoff/fidal.toml` |
 | `make histogram` | error histograms against the kit's tables, from signoff's report |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
-| `make bench` | the benchmark in `reports/benchmark.md` |
+| `make bench` | the dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md` |
 
 ## Tools
 
@@ -58,7 +60,8 @@ which CI prints.
 | fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance |
 | fidal/liberty/ | header reader, writer and merge |
 | fidal/report/ | error histograms against the kit, setup and hold against direct bisections, the benchmark |
-| config/ | simulator options and the fixed CI sample |
+| fidal/pending.py | the check that no row of `signoff/pending` excuses an accuracy check |
+| config/ | simulator options, the fixed CI sample and the seed of the verify points |
 | signoff/ | sign-off configuration, copies of the locked limits, the pending list |
 | lib/ | released Liberty, one file per cell and corner |
 | doc/ | reference manual, including the design review table |
