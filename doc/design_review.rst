@@ -386,3 +386,211 @@ its own stage (40 s).
        ``fidal/measure/constraint.py``. The unused code is gone.
      - ``tests/unit/test_scenario.py`` places each kind's edges against a hand calculation of
        their 50% crossings; the moved functions keep their tests.
+
+Repairs of the grids and checks
+-------------------------------
+
+The tables of the released two-cell library agreed with independent ngspice runs at points
+that no index holds (worst 1.8% for delays and slews, 1.6 ps for setup and hold), but the
+checks and grids that should guarantee this had holes, and most transients went to grid points
+that were then discarded. Each finding below was repaired at its cause, and both cells were
+rewritten from one run with an empty cache at revision fa497f3 (``reports/run_tt_025C_1v80.txt``
+is that run's own log).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - repair
+     - test
+   * - G1
+     - Refinement checked edge midpoints only. At a cell centre the bilinear error can be the
+       sum of the two edge errors: x² + y² on the unit square errs 0.25 at every edge midpoint
+       and 0.5 at the centre, so a delay table within 2.5% at every edge midpoint can be 5%
+       off at a centre.
+     - serious
+     - Centres are checked as well as edges. The edge midpoints of a round are settled
+       first, and only the centres of cells that no failing edge splits are checked. At a
+       failing centre the four edge midpoints of its cell are measured, and the axis that
+       leaves the smaller error at the centre is split, or both where they tie.
+     - ``tests/unit/test_refiner.py``: ``test_centre_error_is_the_sum_of_the_edges``,
+       ``test_centre_splits_the_axis_with_the_larger_edge_error`` (a table whose corners all
+       differ), ``test_centre_split_leaves_the_smaller_error``,
+       ``test_centre_split_measures_edges_decided_by_verdict`` and
+       ``test_centre_of_a_split_cell_is_not_run``.
+   * - G2
+     - Midpoints cost full searches that were then thrown away: 85% of the 23,141 transients
+       of the released library went to midpoint searches, and 1,620 of the 2,297 constraint
+       midpoints were discarded after a full search.
+     - serious
+     - A constraint midpoint or centre is decided by one run at the interpolated value plus
+       1.5 ps (must pass for every stored level) and one at minus 1.5 ps (must fail for one).
+       A point that misses is searched from those runs and joins the index only when it lies
+       more than 1.5 ps from the interpolation. The relaxed run is made once per related slew
+       and stored level of a table. A second pulse level is run once at the width found for
+       the first and searched only if it fails there. Runs already made narrow a search's
+       bracket. The run log gives the transients of every table by kind.
+     - ``tests/unit/test_refiner.py``: ``test_verdict_pair``,
+       ``test_plus_run_failing_is_searched_and_added``,
+       ``test_minus_run_passing_is_searched_and_added``, ``test_verdict_hit_is_not_searched``,
+       ``test_searched_midpoint_within_the_bound_is_not_added``, ``test_greatest_over_levels``
+       (both orders), ``test_search_takes_a_known_failure_as_its_tight_end``.
+       ``tests/sim/test_measure.py::test_relaxed_run_ignores_the_data_slew``: the relaxed
+       delays of the four dfxtp_4 setup and hold tables at 0.5 ns clock slew differ by at most
+       0.037 ps between 0.01 and 1.5 ns data slew. The release run took 5,879 transients for
+       dfxtp_4, above the 5,500 that the architecture estimated; the miss stands on
+       ``signoff/pending`` (``budget:transients:dfxtp_4``).
+   * - D2
+     - The verdict rule broke on pulse widths at the input ramp's floor: in the dfxtp_4 CLK
+       min_pulse_width fall table every entry from 0.13 ns slew up is the ramp itself, so the
+       run 1.5 ps below raised "edges overlap", and a clamped run passed, adding a point past
+       the 13-point limit.
+     - serious
+     - Where the interpolated value lies within 1.5 ps of the floor no lower run is made,
+       because a pass at the floor means the floor itself and a failure bounds the entry
+       above it, so either outcome is a hit. No search runs below the floor, and a pass there
+       is the entry.
+     - ``tests/unit/test_refiner.py``: ``test_floored_pulse_table_adds_no_point`` (its
+       boundary raises on any run below the floor) and
+       ``test_verdict_at_the_floor_makes_no_run_below_it``. In the release run the dfxtp_4
+       CLK pulse tables hold 10 (rise) and 11 (fall) points.
+   * - G3
+     - The unseen-point check of setup and hold mostly sat on the grid: (0.01, 1.0) ns was an
+       entry of all eight tables and (1.0, 0.25) ns lay on index_1, so half of its 32 rows
+       tested no interpolation and none lay in a last interval. It also read
+       ``build/results``, not the released Liberty.
+     - serious
+     - ``fidal.report.verify`` reads the tables from ``lib/``, draws three points a table with
+       the seed of ``config/verify.toml`` (a cell centre, one in the last interval of both
+       indices, one anywhere), refuses any point on an index, and names the run of each file.
+       CI runs it on both released cells.
+     - ``tests/unit/test_verify.py``: a point on index_1 or index_2 is refused, the drawn
+       points lie off both indices on a table whose corners all differ, the same seed gives
+       the same draw, a file without its run line fails. ``reports/constraints_tt_025C_1v80.txt``:
+       24 of 24 points within 3 ps, the worst 1.20 ps (dfxtp_4 setup fall).
+   * - G4
+     - Thresholds and edges were untested, and every threshold the tests saw was symmetric:
+       a patch that swaps rise with fall and lower with upper in ``Levels`` gave negative
+       slews, and all 232 unit tests passed.
+     - serious
+     - Tests on straight ramps of each edge against hand calculations, with a header whose
+       eight thresholds all differ and a derate of 0.6. The header reader now refuses a
+       derate outside (0, 1] and slew thresholds out of order, and a slew whose upper crossing
+       comes first raises. The swap is the planted fault ``threshold_swap``.
+     - ``tests/unit/test_levels.py``; ``tests/faults/threshold_swap.patch`` fails ten of its
+       tests, and signoff's faults check reports ``threshold_swap`` caught.
+   * - G5
+     - The pending guard of ``.ci/run`` let accuracy rows through: ``fidal:arcs:*``,
+       ``fidal:arcs``, ``*:reference`` and an item ending in ``/setup_rising/rise`` all passed
+       its regular expression.
+     - serious
+     - ``python -m fidal.pending signoff/pending`` refuses signoff's reference check and any
+       arcs row that could cover a delay, slew, setup or hold item, under any configuration
+       name or pattern, the project's own check of setup and hold (``verify``), and any row it
+       cannot read.
+     - ``tests/unit/test_pending.py``: one test for each of those rows, an allowed
+       ``fidal:liberty:CELL/CORNER/present`` row, a garbled row, a missing file and the real
+       list.
+   * - G6
+     - The dfrtp_1 clear arc existed only as four ``when`` groups, so a tool or SDF flow that
+       ignores ``when`` had nothing to fall back on. Its Q ``max_transition`` was 1.8439 ns,
+       above 1.5 ns, the largest slew of every input index: an output at ``max_capacitance``
+       drove the next cell's lookup into extrapolation.
+     - moderate
+     - An unconditional clear group holds the slowest state at every entry, and the four
+       states share one index with the slowest held to the bound. ``max_capacitance`` is the
+       least load at which a transition table reaches 1.5 ns. The released dfrtp_1 Q has
+       ``max_capacitance`` 0.1420362 pF (the kit's is 0.174876 pF) and ``max_transition`` 1.4999998 ns.
+     - ``tests/unit/test_writer.py`` (a crossing worked by hand, no crossing, two tables in
+       both orders, a table past the limit at its least load, garbled tables, states whose
+       indices differ); ``tests/unit/test_released.py`` holds the committed files to their own
+       tables; ``test_slowest_state_interpolation_is_bounded``. OpenSTA and Yosys read the
+       written library in signoff's liberty check.
+   * - G7
+     - The benchmark typed in its figures: ``reports/benchmark.md`` took its wall times and
+       transient counts from ``BENCH_ARGS``, and its probe line named no revision.
+     - moderate
+     - ``make bench`` runs the dfxtp_4 CLK to Q table and its two setup tables afresh with 1,
+       2 and all workers, counts its own transients, records every circuit load, names the
+       revision and takes the whole-library figures from the run log that ``make fresh``
+       writes.
+     - ``tests/unit/test_bench.py``; ``reports/benchmark.md``.
+   * - G8
+     - The released files and reports came from runs at earlier revisions and from the
+       cache.
+     - minor
+     - Both cells were rewritten from one run with an empty cache at revision fa497f3, and the
+       histogram, constraint, review and benchmark reports were made again from it.
+     - The first line of each file in ``lib/tt_025C_1v80`` names that run; signoff's rebuilt
+       check holds the dfxtp_4 file to CI's own run.
+
+Review of the grid rules
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Concrete cases were worked against the findings and the rules above, from those two texts
+alone and not from the code, on numpy models of the rules (no ngspice). Each case is kept with
+what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - case
+     - severity
+     - outcome
+   * - V1
+     - A pulse midpoint between an entry above the floor and one on it, 88 ps above the
+       floor: the lower verdict run passes and the search must not step below the floor.
+     - serious
+     - Holds: every search of a pulse is bounded below by the floor and a pass there is the
+       entry, as ``test_floored_pulse_table_adds_no_point`` shows with a boundary that raises
+       below the floor.
+   * - V2
+     - A kink where a pulse meets its ramp floor, between checked points: with
+       max(0.371 + 0.2 s, s / 0.6) ns every midpoint holds 1.5 ps while the table is 2.97 ps
+       off at the kink.
+     - moderate
+     - Open. Pulse widths are not among the points that ``fidal.report.verify`` checks, and
+       the error at a knee can reach twice the midpoint bound; the row
+       ``plan:rules:pulse_floor_kink`` stands on ``signoff/pending``.
+   * - V3
+     - A table that needs more than 13 points (400 s² ps) leaves a table 6.25 ps off if the
+       cap is only noted.
+     - moderate
+     - Holds: the table raises, and no Liberty is written for that cell.
+   * - V4
+     - A failing centre whose edge midpoints were decided by verdict has no values for the
+       split rule: both choices leave the same error, and floating-point noise or a tie
+       splits both axes (5.6 x² + 0.8 y² ps: x should be split).
+     - moderate
+     - Fixed: the four edge midpoints of a failing centre are measured first
+       (``test_centre_split_measures_edges_decided_by_verdict``).
+   * - V5
+     - A pulse verdict that tests only the first level accepts an 8 ps error when the second
+       level is slower.
+     - moderate
+     - Holds: the plus run must pass for every level and the minus run fail for one
+       (``test_verdict_pair``, both orders).
+   * - V6
+     - Centres may cost more than the 615 transients left by the 4,885 of the replay.
+     - moderate
+     - Measured: the release run took 5,879 transients for dfxtp_4
+       (``budget:transients:dfxtp_4``).
+   * - V7
+     - The slowest of two crossing linear states is not linear: 300 + 40 s and 320 - 20 s ps
+       interpolate to 330 ps at the middle, where the slowest is 320 ps (3.1%).
+     - minor
+     - Fixed: the slowest state at each entry is held to the bound with the states
+       (``test_slowest_state_interpolation_is_bounded``).
+   * - V8
+     - A midpoint whose search lands exactly 1.5 ps from the interpolation, and a midpoint
+       whose plus run fails while its minus run would pass, and the relaxed hold run at the
+       slowest data ramp.
+     - minor
+     - The search starts from the failing verdict run, so no inverted bracket is formed; the
+       relaxed delays at 0.01 and 1.5 ns data slew differ by at most 0.037 ps
+       (``test_relaxed_run_ignores_the_data_slew``).

@@ -10,7 +10,7 @@ from kit_once import CORNER, kit
 
 FOLDER = ROOT / "lib" / "tt_025C_1v80"
 LIBRARIES = sorted(FOLDER.glob("*.lib"))
-STALE = "sky130_fd_sc_hd__dfrtp_1.lib"
+CLEARED = "sky130_fd_sc_hd__dfrtp_1.lib"
 
 # the writer finds both limits from the loads and slews as printed; max_transition is then
 # rounded to its seventh decimal
@@ -51,7 +51,7 @@ def output_pin(cell, name):
 
 
 def test_libraries_committed():
-    assert {path.name for path in LIBRARIES} >= {"sky130_fd_sc_hd__dfxtp_4.lib", STALE}
+    assert {path.name for path in LIBRARIES} >= {"sky130_fd_sc_hd__dfxtp_4.lib", CLEARED}
 
 
 def check_output_limits(text, name):
@@ -74,29 +74,40 @@ def check_output_limits(text, name):
             assert written_transition == pytest.approx(transition, abs=HALF_DIGIT * header.time_unit)
 
 
-@pytest.mark.parametrize("path", [
-    pytest.param(path, marks=pytest.mark.xfail(
-        strict=True, reason="committed before max_capacitance was limited; rebuilt at the release of this change"))
-    if path.name == STALE else path for path in LIBRARIES], ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_output_limits_against_own_tables(path):
     check_output_limits(path.read_text(), str(path))
 
 
 @pytest.fixture(scope="module")
 def rewritten():
-    """The committed dfrtp_1 arcs whose states share the kit's loads, written again."""
-    path = FOLDER / STALE
+    """The committed dfrtp_1 arcs, less the unconditional clear group, written again."""
+    path = FOLDER / CLEARED
     text = path.read_text()
     header = read_header(str(path), text)
     q = output_pin(parse(text, str(path)).get_groups("cell")[0], "Q")
-    arcs = [arc for arc in output_arcs(q, header) if len(arc["index_2"]) == 7]
-    assert [arc["when"] for arc in arcs] == [None, "CLK&D", "CLK&!D"]
+    arcs = [arc for arc in output_arcs(q, header) if arc["when"] or arc["timing_type"] != "clear"]
+    assert [arc["when"] for arc in arcs] == [None, "CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D"]
     result = {"cell": "sky130_fd_sc_hd__dfrtp_1", "arcs": arcs, "constraints": [],
               "capacitance": {"CLK": {"rise": 1.7e-15, "fall": 1.8e-15},
                               "RESET_B": {"rise": 3.5e-15, "fall": 3.3e-15}}}
     kit_header = kit().header(CORNER)
     written, templates = cell_text(result, kit().cell_group(CORNER, "dfrtp_1"), kit_header, 25.024)
     return library_text(kit_header, "fidal_test", [(written, templates)], "written again for a test")
+
+
+def test_rewritten_keeps_the_committed_clear_group_and_limits(rewritten):
+    path = FOLDER / CLEARED
+    text = path.read_text()
+    header = read_header(str(path), text)
+    committed = output_pin(parse(text, str(path)).get_groups("cell")[0], "Q")
+    again = output_pin(parse(rewritten, "rewritten").get_groups("cell")[0], "Q")
+    for name in ("max_capacitance", "max_transition"):
+        assert float(again[name]) == float(committed[name])
+    first, second = ([arc for arc in output_arcs(q, header) if arc["timing_type"] == "clear" and not arc["when"]]
+                     for q in (committed, again))
+    assert len(first) == len(second) == 1
+    assert first[0]["tables"] == second[0]["tables"]
 
 
 def test_rewritten_from_committed_tables(rewritten):
@@ -123,10 +134,11 @@ def test_check_finds_an_edited_limit(rewritten, name, step):
 
 
 def test_check_finds_a_transition_past_the_limit(rewritten):
-    # 1.5 ns less a digit, where the written value floors its load: not the slew at that load
+    # just past 1.5 ns, where the written value floors its load: not the slew at that load
+    past = re.sub(r"max_transition : 1\.4999\d+;", "max_transition : 1.5000001;", rewritten, count=1)
+    assert past != rewritten
     with pytest.raises(AssertionError):
-        check_output_limits(rewritten.replace("max_transition : 1.4999991;", "max_transition : 1.5000001;"),
-                            "edited")
+        check_output_limits(past, "edited")
 
 
 @pytest.mark.parametrize("pattern, replacement", [
