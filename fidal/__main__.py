@@ -13,6 +13,7 @@ def fresh(args):
     from fidal.kit import Kit
     from fidal.liberty.writer import cell_text, library_text
     from fidal.report.bench import RunLog
+    from fidal.spice.cache import Cache
     from fidal.spice.pool import Pool
 
     kit = Kit()
@@ -23,9 +24,10 @@ def fresh(args):
     results.mkdir(parents=True, exist_ok=True)
     run = "fresh %s, %s workers, revision %s, %s" % (
         args.corner, args.workers, revision(), stamp())
-    record = RunLog(args.log, run) if args.log else None
+    cache_path = None if args.no_cache else ROOT / "build/cache/fidal.sqlite"
+    record = RunLog(args.log, run, len(Cache(cache_path)) if cache_path else None) if args.log else None
     started = time.perf_counter()
-    pool = Pool(kit, args.corner, args.workers, cache_path=None if args.no_cache else ROOT / "build/cache/fidal.sqlite")
+    pool = Pool(kit, args.corner, args.workers, cache_path=cache_path)
     try:
         for cell_key in args.cells:
             result = characterise(pool, kit, args.corner, cell_key, log=lambda text: print(text, flush=True))

@@ -3,7 +3,6 @@ import os
 import platform
 import re
 import statistics
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -24,11 +23,12 @@ class BenchError(RuntimeError):
 class RunLog:
     """Plain-text record of one fresh run, written cell by cell as the run goes."""
 
-    def __init__(self, path, run):
+    def __init__(self, path, run, cached):
         self.path = Path(path)
         self.path.parent.mkdir(parents=True, exist_ok=True)
         self.handle = self.path.open("w")
-        self._write([GENERATED, "run: %s" % run])
+        self._write([GENERATED, "run: %s" % run,
+                     "cache: none" if cached is None else "cache: %d entries at the start" % cached])
 
     def _write(self, lines):
         self.handle.write("".join(line + "\n" for line in lines))
@@ -55,6 +55,7 @@ TABLE = re.compile(r"table (.+): (\d+) by (\d+), (\d+) transients, (\d+) from th
                    r"(\d+) verdict hits, (\d+) searched$")
 CELL_LINE = re.compile(r"cell (\S+): (\d+) transients, (\d+) from the cache, (\d+\.\d) s$")
 END = re.compile(r"end: (\d+) cells?, (\d+) transients, (\d+) from the cache, (\d+\.\d) s$")
+CACHE = re.compile(r"cache: (?:none|(\d+) entries at the start)$")
 
 
 def read_run_log(path, corner):
@@ -71,11 +72,15 @@ def read_run_log(path, corner):
         raise BenchError("%s has no run line after line 1" % path)
     if run.group(2) != corner:
         raise BenchError("%s is a run at %s, not %s" % (path, run.group(2), corner))
+    cache = CACHE.match(lines[2]) if len(lines) > 2 else None
+    if cache is None:
+        raise BenchError("%s line 3: not the cache line" % path)
     log = {"path": str(path), "run": run.group(1), "workers": int(run.group(3)),
-           "revision": run.group(4), "cells": [], "end": None}
+           "revision": run.group(4), "cells": [], "end": None,
+           "cache_at_start": None if cache.group(1) is None else int(cache.group(1))}
     tables = []
 
-    for number, line in enumerate(lines[2:], 3):
+    for number, line in enumerate(lines[3:], 4):
         where = "%s line %d" % (path, number)
         if log["end"] is not None:
             raise BenchError("%s: a line after the end line" % where)
@@ -267,9 +272,12 @@ def report_text(measured, probed, library, names, where, at, when, corner=CORNER
             cell["cell"], cell["transients"], cell["cached"], cell["seconds"] / 60))
     lines.append("| the run, %s | %d | %d | %.1f min |" % (
         _workers(library["workers"]), end["transients"], end["cached"], end["seconds"] / 60))
-    if end["cached"]:
-        lines += ["", "%d points of that run came from the cache, so its wall time is not that of an "
-                  "empty cache." % end["cached"]]
+    if library["cache_at_start"]:
+        lines += ["", "That run started with %d entries in its cache, so its wall time is not that "
+                  "of an empty cache." % library["cache_at_start"]]
+    elif library["cache_at_start"] == 0 and end["cached"]:
+        lines += ["", "That run started with an empty cache; its %d points from the cache repeat "
+                  "runs made earlier in the same run." % end["cached"]]
     return "\n".join(lines) + "\n"
 
 

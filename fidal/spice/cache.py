@@ -22,3 +22,6 @@ class Cache:
     def put(self, key, figures):
         self.db.execute("insert or replace into figures values (?, ?)", (key, json.dumps(figures)))
         self.db.commit()
+
+    def __len__(self):
+        return self.db.execute("select count(*) from figures").fetchone()[0]

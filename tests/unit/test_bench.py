@@ -14,8 +14,8 @@ CLEAR = {"cell": "sky130_fd_sc_hd__dfrtp_1", "transients": 1400, "cached": 0, "s
      "verdict_hits": 3, "searched": 2}]}
 
 
-def write_log(path, cells=(FLOP, CLEAR), end=True):
-    record = RunLog(path, RUN)
+def write_log(path, cells=(FLOP, CLEAR), end=True, cached=0):
+    record = RunLog(path, RUN, cached)
     for result in cells:
         record.cell(result)
     if end:
@@ -61,7 +61,7 @@ def test_round_trip(tmp_path):
 
 
 def test_log_written_as_the_run_goes(tmp_path):
-    record = RunLog(tmp_path / "run.txt", RUN)
+    record = RunLog(tmp_path / "run.txt", RUN, 0)
     record.cell(FLOP)
     lines = (tmp_path / "run.txt").read_text().splitlines()
     record.close()
@@ -95,7 +95,7 @@ def test_garbled_line(tmp_path, old, new):
 
 def test_stray_line(tmp_path):
     path = edit(write_log(tmp_path / "run.txt"), "cell sky130_fd_sc_hd__dfxtp_4", "wrote it\ncell sky130_fd_sc_hd__dfxtp_4")
-    with pytest.raises(BenchError, match="line 5: unreadable"):
+    with pytest.raises(BenchError, match="line 6: unreadable"):
         read_run_log(path, "tt_025C_1v80")
 
 
@@ -143,7 +143,22 @@ def test_report_prints_its_figures(tmp_path):
     assert "the run `%s`" % RUN in text
     assert "| sky130_fd_sc_hd__dfxtp_4 | 900 | 12 | 24.8 min |" in text
     assert "| the run, 8 workers | 2300 | 12 | 58.2 min |" in text
-    assert "12 points of that run came from the cache" in text
+    assert "started with an empty cache; its 12 points from the cache repeat runs" in text
+
+
+def test_report_names_a_cache_that_was_not_empty(tmp_path):
+    path = write_log(tmp_path / "run.txt", cached=4000)
+    assert path.read_text().splitlines()[2] == "cache: 4000 entries at the start"
+    library = read_run_log(path, "tt_025C_1v80")
+    text = report_text([part(1, COUNTS)], PROBED, library, list(COUNTS), "host (cpu, 8 cores)", "def5678",
+                       "2026-12-20 05:00 UTC", "tt_025C_1v80")
+    assert "started with 4000 entries in its cache, so its wall time is not that of an empty cache" in text
+
+
+def test_log_without_its_cache_line(tmp_path):
+    path = edit(write_log(tmp_path / "run.txt"), "cache: 0 entries at the start\n", "")
+    with pytest.raises(BenchError, match="line 3: not the cache line"):
+        read_run_log(path, "tt_025C_1v80")
 
 
 @pytest.mark.parametrize("first, second", [(392, 393), (393, 392)])

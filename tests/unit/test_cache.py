@@ -35,3 +35,12 @@ def test_cache_from_another_thread(tmp_path):
     thread.start()
     thread.join()
     assert found == [[1.0]]
+
+
+def test_entries_counted(tmp_path):
+    cache = Cache(tmp_path / "figures.sqlite")
+    assert len(cache) == 0
+    cache.put("a", [1.0])
+    cache.put("b", [2.0])
+    cache.put("a", [3.0])
+    assert len(cache) == 2

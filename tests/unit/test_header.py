@@ -55,14 +55,18 @@ def test_derate_string(text):
         read_header("tt", change(text, "slew_derate_from_library", '"one"'))
 
 
-@pytest.mark.parametrize("value, good", [(99.9, True), (100.0, False), (0.1, True), (0.0, False)])
-def test_threshold_percentage(text, value, good):
-    edited = change(text, "input_threshold_pct_rise", value)
+def accepted(text, name, value, good):
+    edited = change(text, name, value)
     if good:
-        assert read_header("tt", edited)["input_threshold_pct_rise"] == value
+        assert read_header("tt", edited)[name] == value
     else:
         with pytest.raises(LibertyError):
             read_header("tt", edited)
+
+
+@pytest.mark.parametrize("value, good", [(99.9, True), (100.0, False), (0.1, True), (0.0, False)])
+def test_threshold_percentage(text, value, good):
+    accepted(text, "input_threshold_pct_rise", value, good)
 
 
 def test_fall_threshold_percentage(text):
@@ -133,12 +137,7 @@ def test_not_liberty(garbage):
 
 @pytest.mark.parametrize("value, good", [(1.0, True), (1.001, False), (0.001, True), (0.0, False), (-1.0, False)])
 def test_derate_range(text, value, good):
-    edited = change(text, "slew_derate_from_library", value)
-    if good:
-        assert read_header("tt", edited)["slew_derate_from_library"] == value
-    else:
-        with pytest.raises(LibertyError):
-            read_header("tt", edited)
+    accepted(text, "slew_derate_from_library", value, good)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

@@ -1,24 +1,14 @@
-import numpy as np
 import pytest
 
 from fidal.measure.bisect import BracketError, search, verdict
 from fidal.measure.grid import GridError, Refiner, interpolate
+from test_grid import Measure
 
 MARGIN = 1.5
 
 
 def absolute(limit):
     return lambda name, value: limit
-
-
-class Measure:
-    def __init__(self, function):
-        self.function = function
-        self.points = []
-
-    def __call__(self, points):
-        self.points += [(x, y) for x, y, _ in points]
-        return [self.function(x, y) for x, y, _ in points]
 
 
 def centres(refiner, table, function):
