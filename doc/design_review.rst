@@ -68,16 +68,16 @@ Findings of the first review
      - Not built yet: stress extraction.
    * - R7
      - The kit's 3 by 3 constraint grids miss the released setup and hold tables by up to
-       24.8 ps between their points, and by 9.2 ps (rise) and 14.1 ps (fall) for dfxtp_4 setup
+       23.7 ps between their points, and by 9.2 ps (rise) and 14.1 ps (fall) for dfxtp_4 setup
        at CLK 0.01 ns and D 1.0 ns (``python -m fidal.report.review``,
        ``reports/review_tt_025C_1v80.txt``).
      - serious
-     - Points are added on both axes until linear interpolation at every midpoint is within
-       1.5 ps. Bisection is seeded from the nearest entry (or from the interpolated value at a
-       midpoint) and ends at 0.25 ps.
-     - ``python -m fidal.report.verify`` in CI: direct bisections of setup and hold at (CLK
-       0.01, D 1.0), (1.0, 0.25), (0.043, 0.917) and (0.61, 0.187) ns against the tables, within 3 ps,
-       with no cache. On the released tables of both cells all 32 lie within 0.82 ps
+     - Points are added on both axes until linear interpolation at every edge midpoint and
+       cell centre is within 1.5 ps (G1 and G2 below). Bisection is seeded from the nearest
+       entry (or from the verdict runs at a midpoint) and ends at 0.25 ps.
+     - ``python -m fidal.report.verify`` in CI: direct bisections of setup and hold with no
+       cache at three points a table drawn off both indices (G3), within 3 ps. On the released
+       tables of both cells 24 of 24 lie within 1.20 ps
        (``reports/constraints_tt_025C_1v80.txt`` names the run). ``tests/unit/test_verify.py``
        has the cases at 2.99 and 3.01 ps. dlxtn_1 and the aged corners are not built yet.
    * - R8
@@ -198,22 +198,24 @@ against the requirements and the architecture with these changes, with OpenSTA 3
      - ``sdf_cond`` "CLK & D" is legal SDF, but Icarus reports a malformed COND and stops
        annotating the rest of the file; with "&&" it parses and is not annotated.
      - serious
-     - ``sdf_cond`` is no longer written. The four clear groups still give four IOPATHs, which
-       the counter's SDF for Icarus must reduce to one (``plan:views:counter``).
+     - ``sdf_cond`` is no longer written. The clear arc is written unconditionally and in four
+       ``when`` groups, and the counter's SDF for Icarus must keep the unconditional IOPATH
+       alone (``plan:views:counter``).
    * - C2
      - OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set. With it,
        the max and min paths from RESET_B to Q of the released dfrtp_1 take the slowest and
        the fastest of the four ``when`` groups (0.3711 and 0.3663 ns at 0.5 ns and 9.35 fF,
-       as the groups interpolate there), with no warning.
+       as the groups interpolate there; the unconditional group gives 0.3711 ns), with no
+       warning.
      - minor
      - The STA scripts of the counter set it (``plan:views:counter``).
    * - C3
-     - signoff's kit median counts table entries, so the four clear groups are 420 of the 812
-       entries. The pooled median is 21.33%; with one clear group alone it would be 23.19 to
-       23.55% (by group), with no clear arc 25.25%. dfxtp_4 alone is at 25.3%, and CLK to Q
-       delays are 32.7% below the kit at the median.
+     - signoff's kit median counts table entries, so the unconditional clear group and the
+       four ``when`` groups are 720 of the 1,112 entries. The pooled median is 19.63%; with one
+       clear group alone it would be 22.83 to 22.87% (by group), with no clear arc 25.23%.
+       dfxtp_4 alone is at 25.3%, and CLK to Q delays are 32.7% below the kit at the median.
      - moderate
-     - The library median is the specification's bar and passes with one group as with four.
+     - The library median is the specification's bar and passes with one group as with five.
        The per-class and per-cell medians and the medians with each clear group alone are
        printed by ``make histogram``.
    * - C4
