@@ -25,7 +25,7 @@ def fresh(args):
     run = "fresh %s, %s workers, revision %s, %s" % (
         args.corner, args.workers, revision(), stamp())
     cache_path = None if args.no_cache else ROOT / "build/cache/fidal.sqlite"
-    record = RunLog(args.log, run, len(Cache(cache_path)) if cache_path else None) if args.log else None
+    record = RunLog(args.log, run, Cache(cache_path).entries() if cache_path else None) if args.log else None
     started = time.perf_counter()
     pool = Pool(kit, args.corner, args.workers, cache_path=cache_path)
     try:

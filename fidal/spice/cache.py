@@ -23,5 +23,5 @@ class Cache:
         self.db.execute("insert or replace into figures values (?, ?)", (key, json.dumps(figures)))
         self.db.commit()
 
-    def __len__(self):
+    def entries(self):
         return self.db.execute("select count(*) from figures").fetchone()[0]

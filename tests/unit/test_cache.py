@@ -38,9 +38,10 @@ def test_cache_from_another_thread(tmp_path):
 
 
 def test_entries_counted(tmp_path):
+    # an empty cache is still a cache: the simulator tests it against None
     cache = Cache(tmp_path / "figures.sqlite")
-    assert len(cache) == 0
+    assert cache.entries() == 0 and cache
     cache.put("a", [1.0])
     cache.put("b", [2.0])
     cache.put("a", [3.0])
-    assert len(cache) == 2
+    assert cache.entries() == 2
