@@ -67,3 +67,13 @@ def test_verify_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
     assert os.getcwd() == str(tmp_path)
     assert "pass" in (tmp_path / "reports/c.txt").read_text()
     assert served[0][1] != str(tmp_path)
+
+
+def test_repeated_run_comes_from_the_cache(kit, tmp_path):
+    with Pool(kit, tasks.CORNER, 1, tmp_path / "cache.sqlite", tmp_path / "run") as pool:
+        (first, simulated, hits), = pool.map(tasks.fresh_alone, [("dfxtp_4",)])
+        (again, simulated_again, hits_again), = pool.map(tasks.fresh_alone, [("dfxtp_4",)])
+
+    assert first == again
+    assert (simulated, hits) == (1, 0) and (simulated_again, hits_again) == (1, 1)
+    assert (pool.transients, pool.hits) == (1, 1)
