@@ -85,14 +85,14 @@ Findings of the first review
      - serious
      - CI characterises the fixed sample of ``config/sample.toml`` and judges the committed
        per-cell files; ``.ci/run`` prints every stage's time.
-     - The sample is dfxtp_4 alone: with both cells on 2 workers the library took 57.6 minutes
-       (``reports/benchmark.md``), over the budget with the tests. A clean clone of revision
-       8030228 ran ``.ci/run`` under ``taskset -c 0,1`` with an empty cache and an empty HOME
-       in 29.1 minutes and ended SIGNOFF PASS. Its stages: tools 1 s, venv 40 s, libngspice
-       1 s, test 146 s, sample 1489 s (9031 transients), merge 2 s, signoff 17 s, verify 48 s
-       (16 of 16 within 3 ps), histogram 1 s, pending 0 s. Other runs used cores 4 to 7
-       meanwhile. Before the engine repairs the test stage took 910 s with the virtual
-       environment (revision 6bee69c, 40.2 minutes in all).
+     - The sample is dfxtp_4 alone. A clean clone of revision af51afb ran ``.ci/run`` under
+       ``taskset -c 0,1`` with an empty cache and an empty HOME in 13.5 minutes and ended
+       SIGNOFF PASS. Its stages: tools 0 s, venv 30 s, libngspice 0 s, test 95 s, sample 601 s
+       (5,879 transients), merge 2 s, signoff 21 s, verify 59 s (24 of 24 within 3 ps),
+       histogram 0 s, pending 0 s. A second clone of the same revision ran on cores 2 to 7
+       meanwhile (351 s in all). Before the verdict rule the sample took 1489 s (9,031
+       transients, revision 8030228, 29.1 minutes in all), and before the engine repairs the
+       test stage took 910 s with the virtual environment (revision 6bee69c, 40.2 minutes).
    * - R9
      - A two-cell CI sample cannot satisfy a configuration written for a merged library.
      - serious
@@ -261,8 +261,8 @@ libngspice, and the faults below were found in the engine and the test harness. 
 repaired at its cause. Each failing case was reproduced on revision 7812e9f before its repair,
 as the last column says, and each test named there passes after it.
 
-The test stage must take at most 3 minutes on 2 cores. In the run of R8 above (revision
-8030228 under ``taskset -c 0,1``) it took 146 s: 320 tests passed and the one listed miss
+The test stage must take at most 3 minutes on 2 cores. In a run of ``.ci/run`` on a clean clone
+of revision 8030228 under ``taskset -c 0,1`` it took 146 s: 320 tests passed and the one listed miss
 (``tests:second_simulation:dfxtp_4_hold_fall``) failed as expected. The virtual environment is
 its own stage (40 s).
 
@@ -397,7 +397,8 @@ that no index holds (worst 1.8% for delays and slews, 1.6 ps for setup and hold)
 checks and grids that should guarantee this had holes, and most transients went to grid points
 that were then discarded. Each finding below was repaired at its cause, and both cells were
 rewritten from one run with an empty cache at revision b90a59e (``reports/run_tt_025C_1v80.txt``
-is that run's own log).
+is that run's own log). The stage times of ``.ci/run`` on 2 cores after these repairs are in R8
+above: 13.5 minutes on a clean clone of af51afb.
 
 .. list-table::
    :header-rows: 1
