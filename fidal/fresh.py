@@ -96,6 +96,8 @@ class ConstraintTable:
 
     def _share(self, relateds):
         todo = sorted(set(relateds) - set(self.references))
+        if not todo:
+            return
         found = self.pool.map(_reference_task, [
             (self.cell_key, self.index, self.edge, x, self._pin_slew(x, self.first_own), self.load)
             for x in todo], self.tallies["reference"])
@@ -133,7 +135,8 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None):
         slews, loads = table_index(timing, table)
         slews = [s * unit for s in slews]
         loads = [c * cap_unit for c in loads]
-        tally = tallies[("arc", group[0])] = Tally()
+        tallies[("arc", group[0])] = {"delay": Tally()}
+        tally = tallies[("arc", group[0])]["delay"]
 
         def measure(points, group=group, tally=tally):
             jobs = [(cell_key, arc_index, x, y) for x, y, _ in points for arc_index in group]
@@ -208,7 +211,7 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None):
     # transients of each table, for the run's own log
     result["runs"] = []
     for key, refiner in jobs.items():
-        kinds = tallies[key] if isinstance(tallies[key], dict) else {"delay": tallies[key]}
+        kinds = tallies[key]
         simulated = sum(tally.transients for tally in kinds.values())
         cached = sum(tally.hits for tally in kinds.values())
         result["runs"].append({

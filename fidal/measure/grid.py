@@ -124,7 +124,8 @@ class Refiner:
         return sum(known) / len(known)
 
     def _settle(self, checks):
-        """Values or verdicts at every check point; returns {point: error ratio or None}."""
+        """Values or verdicts at every check point. Returns the error ratio of each point to
+        its bound (None where a verdict held) and its interpolated value."""
         wanted = {point: self._interpolated(corners) for point, corners, _, _ in checks}
         if self.decide is None:
             self._fill(list(wanted), {p: self._middle_seed(v) for p, v in wanted.items()})
@@ -198,8 +199,9 @@ class Refiner:
                                     "midpoint at %.2f times its bound)"
                                     % (self.name, axis + 1, self.limit, self.worst))
             grid = [(x, y) for x in self.index[0] for y in self.index[1]]
+            entries = set(grid)
             self._fill(grid, {p: self._middle_seed(self._interpolated(c))
-                              for p, c, _, _ in checks if p in grid})
+                              for p, c, _, _ in checks if p in entries})
 
     def _across(self, centre, cell):
         """The two edge midpoints across each axis of a centre's cell."""

@@ -229,7 +229,7 @@ def main(argv=None):
     kit = Kit()
     pool = Pool(kit, args.corner, args.workers, cache_path=None)
     try:
-        lines, failed = run(pool, results, args.cells)
+        lines, failed = run(pool, results, args.cells, (seed, count))
     finally:
         pool.close()
 

@@ -56,7 +56,7 @@ def test_verify_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
     (tmp_path / "reports").mkdir()
     served = []
 
-    def run(pool, results, cells):
+    def run(pool, results, cells, settings):
         served.extend(pool.map(tasks.engine_version, [(cell,) for cell in cells]))
         return ["pass"], 0
 
