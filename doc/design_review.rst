@@ -396,7 +396,7 @@ The tables of the released two-cell library agreed with independent ngspice runs
 that no index holds (worst 1.8% for delays and slews, 1.6 ps for setup and hold), but the
 checks and grids that should guarantee this had holes, and most transients went to grid points
 that were then discarded. Each finding below was repaired at its cause, and both cells were
-rewritten from one run with an empty cache at revision b90a59e (``reports/run_tt_025C_1v80.txt``
+rewritten from one run with an empty cache at revision 59d5a30 (``reports/run_tt_025C_1v80.txt``
 is that run's own log). The stage times of ``.ci/run`` on 2 cores after these repairs are in R8
 above: 13.5 minutes on a clean clone of af51afb.
 
@@ -525,7 +525,7 @@ above: 13.5 minutes on a clean clone of af51afb.
      - The released files and reports came from runs at earlier revisions and from the
        cache.
      - minor
-     - Both cells were rewritten from one run with an empty cache at revision b90a59e, and the
+     - Both cells were rewritten from one run with an empty cache at revision 59d5a30, and the
        histogram, constraint, review and benchmark reports were made again from it.
      - The first line of each file in ``lib/tt_025C_1v80`` names that run; signoff's rebuilt
        check holds the dfxtp_4 file to CI's own run.
