@@ -3,10 +3,16 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dfrtp_1
+FLAVOURS := plain extracted
 WORKERS ?= $(shell nproc)
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr -d '",')
 
-.PHONY: all venv fresh merge release sample signoff histogram review bench test clean
+# report and release names: the plain flavour keeps the names of the first releases
+tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
+released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
+
+.PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean \
+	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) bench-$(f))
 
 all: fresh merge
 
@@ -17,30 +23,50 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
-fresh: venv
-	$(PYTHON) -m fidal fresh --corner $(CORNER) --workers $(WORKERS) --log reports/run_$(CORNER).txt $(CELLS)
+netlists: venv
+	$(PYTHON) -m fidal kit $(CELLS)
 
-merge: venv
-	$(PYTHON) -m fidal merge --corner $(CORNER)
+fresh: $(foreach f,$(FLAVOURS),fresh-$(f))
+merge: $(foreach f,$(FLAVOURS),merge-$(f))
+release: $(foreach f,$(FLAVOURS),release-$(f))
+sample: $(foreach f,$(FLAVOURS),sample-$(f))
+signoff: $(foreach f,$(FLAVOURS),signoff-$(f))
+
+$(foreach f,$(FLAVOURS),fresh-$(f)): fresh-%: netlists
+	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) \
+		--log reports/run_$(call tag,$*).txt $(CELLS)
+
+$(foreach f,$(FLAVOURS),merge-$(f)): merge-%: venv
+	$(PYTHON) -m fidal merge --flavour $* --corner $(CORNER)
 
 # copies the built per-cell files into lib/ for committing
-release:
-	cp $(foreach cell,$(CELLS),build/lib/$(CORNER)/sky130_fd_sc_hd__$(cell).lib) lib/$(CORNER)/
+$(foreach f,$(FLAVOURS),release-$(f)): release-%:
+	mkdir -p $(call released,$*)
+	cp $(foreach cell,$(CELLS),build/lib/$*/$(CORNER)/sky130_fd_sc_hd__$(cell).lib) $(call released,$*)/
 
-sample: venv
-	$(PYTHON) -m fidal fresh --corner $(CORNER) --workers $(WORKERS) $(SAMPLE)
+$(foreach f,$(FLAVOURS),sample-$(f)): sample-%: netlists
+	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) $(SAMPLE)
 
-signoff:
+signoff-plain:
 	signoff run signoff/fidal.toml
+
+signoff-extracted:
+	signoff run signoff/fidal_extracted.toml
+
+$(foreach f,$(FLAVOURS),verify-$(f)): verify-%: netlists
+	$(PYTHON) -m fidal.report.verify --flavour $* --corner $(CORNER) --workers $(WORKERS) $(CELLS)
 
 histogram: venv
 	$(PYTHON) -m fidal.report.histogram --corner $(CORNER) --out reports/histogram_$(CORNER).txt
 
-review: venv
+review: netlists
 	$(PYTHON) -m fidal.report.review --corner $(CORNER) --workers $(WORKERS) --out reports/review_$(CORNER).txt
 
-bench: venv
-	$(PYTHON) -m fidal.report.bench --corner $(CORNER) --run-log reports/run_$(CORNER).txt --out reports/benchmark.md
+bench: bench-plain
+
+$(foreach f,$(FLAVOURS),bench-$(f)): bench-%: netlists
+	$(PYTHON) -m fidal.report.bench --flavour $* --corner $(CORNER) \
+		--run-log reports/run_$(call tag,$*).txt --out reports/benchmark$(if $(filter plain,$*),,_$*).md
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,18 +1,18 @@
 Fresh characterisation
 ======================
 
-FIDAL simulates the kit's plain cell netlists (``libs.ref/sky130_fd_sc_hd/spice``) with the
-tt section of ``libs.tech/combined/sky130.lib.spice`` at the corner's temperature and supply.
+FIDAL simulates two netlists of every cell, in the flavours below, with the tt section of
+``libs.tech/combined/sky130.lib.spice`` at the corner's temperature and supply.
 libngspice runs in worker processes through ctypes, one instance and one run folder
-(``build/run/wN``) each. A worker loads one deck (``fidal/spice/decks/cell.sp``) and holds that
+(``build/run/FLAVOUR/wN``) each. A worker loads one deck (``fidal/spice/decks/cell.sp``) and holds that
 circuit for its whole life, because libngspice slows down with every circuit loaded into one
 process. A job for another cell or fixture starts a new process, in a free slot or in place of
 the idle worker used least recently. The worker serves every point by ``alter`` of the input
 sources, the load capacitor and the delvto of every device, which is the kit's value read at
 load plus the point's shift. Every run must drive each input of the circuit and load each
 output, because ``alter`` leaves an unnamed source with the waveform of the previous point.
-The options and the init lines are those of ``config/sim.toml``, and ``signoff/fidal.toml``
-gives signoff the same options.
+The options and the init lines are those of ``config/sim.toml``, and both sign-off
+configurations give signoff the same options.
 
 Every line that libngspice prints is held to a list of lines known to be harmless (the
 compatibility note, the circuit title, the scale option, the analysis and solver lines and the
@@ -30,6 +30,45 @@ vectors into figures (``fidal/spice/sim.py``, ``fidal/spice/engine.py`` and
 ``.spiceinit`` in the home folder is an error, since libngspice would read either. A run that
 fails to converge, cannot be parsed or does not settle in its window raises an error naming the
 cell, arc, point and deck hash, and no table is written for that cell.
+
+Netlists
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 22 24
+
+   * - flavour
+     - netlist
+     - released Liberty
+     - sign-off
+   * - extracted
+     - Magic's capacitance-only extraction of the kit's layout
+       (``libs.ref/sky130_fd_sc_hd/mag``)
+     - ``lib/extracted/CORNER/``
+     - ``signoff/fidal_extracted.toml``, ``parasitics = "c"``, kit median within 10%
+   * - plain
+     - the kit's SPICE netlist (``libs.ref/sky130_fd_sc_hd/spice``)
+     - ``lib/CORNER/``
+     - ``signoff/fidal.toml``, kit median within 25%
+
+The kit stage (``python -m fidal kit CELL ...``, ``make netlists``) writes both flavours of
+every cell to ``build/netlists/FLAVOUR/CELL.sp``. The extraction runs Magic with the kit's
+``sky130A.magicrc`` on ``fidal/magic/extract.tcl`` and keeps every capacitor that Magic writes,
+with no resistor. Magic's own files (``.ext``, its netlist and log) stay in
+``build/netlists/extracted/magic/CELL/``. The extracted subcircuit must have the kit netlist's
+ports in the same order and its transistors, compared as a multiset of model, gate, drain and
+source pair, bulk, width and length, because the two netlists number their devices
+differently. A missing layout, a Magic run that fails or does not finish its script, a port
+list in another order and any device that differs stop the stage with an error naming the
+cell. Nothing extracted is committed.
+
+Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the
+subcircuit of one flavour, so the two flavours never share a cache entry. Every built path
+carries the flavour: ``build/netlists/FLAVOUR``, ``build/lib/FLAVOUR/CORNER``,
+``build/results/FLAVOUR/CORNER`` and the merged library of each flavour. The Liberty library of
+an extracted file is named ``fidal_extracted_...``, and the first line of every file names the
+flavour of its run. ``fidal.report.verify`` refuses a file whose run was of another flavour.
 
 Stimulus and thresholds
 -----------------------
@@ -140,17 +179,19 @@ that load.
 Checks of the project's own
 ---------------------------
 
-``python -m fidal.report.verify CELL ...`` reads the setup and hold tables of D from the
-released Liberty in ``lib/``, draws points for each table with the seed of
+``python -m fidal.report.verify --flavour FLAVOUR CELL ...`` reads the setup and hold tables
+of D from the released Liberty of that flavour, draws points for each table with the seed of
 ``config/verify.toml`` (a cell centre, one in the last interval of both indices and one
 anywhere), refuses any point that lies on an index, and bisects each directly with no cache. It
 fails when a table is more than 3 ps from the bisection. Its report names the run that made
-each file (the file's first line). CI runs it on both released cells. ``python -m
+each file (the file's first line). CI runs it on both released cells in both flavours. ``python -m
 fidal.pending signoff/pending`` prints the pending list and fails on a row that would excuse an
 accuracy check: signoff's reference check, a delay, slew, setup or hold item of its arcs check
 (or a pattern that could match one), or the project's own check above. ``make histogram``
-prints the error histograms against the kit's tables from signoff's reference data. ``make
-review`` measures the figures that the design review cites (``reports/review_tt_025C_1v80.txt``).
-``make bench`` runs the dfxtp_4 CLK to Q table and its two setup tables afresh with 1, 2 and all
-workers and writes ``reports/benchmark.md``, with the whole-library figures of the run log that
-``make fresh`` writes (``reports/run_tt_025C_1v80.txt``).
+prints the error histograms of both flavours against the kit's tables from the reference data
+of both sign-off runs, and each input pin's capacitance against the kit's. ``make
+review`` measures the figures that the design review cites on the plain flavour
+(``reports/review_tt_025C_1v80.txt``). ``make bench`` runs the plain dfxtp_4 CLK to Q table and
+its two setup tables afresh with 1, 2 and all workers and writes ``reports/benchmark.md``, with
+the whole-library figures of the run log that ``make fresh-plain`` writes
+(``reports/run_tt_025C_1v80.txt``).

@@ -597,3 +597,43 @@ what was done.
      - The search starts from the failing verdict run, so no inverted bracket is formed; the
        relaxed delays at 0.01 and 1.5 ns data slew differ by at most 0.037 ps
        (``test_relaxed_run_ignores_the_data_slew``).
+
+Netlist flavours
+----------------
+
+Every cell is now characterised on the kit's plain netlist and on Magic's capacitance-only
+extraction of its layout (``doc/characterisation.rst``, Netlists). The findings of the design
+review that bear on the two flavours are held here with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The two flavours of one cell were written to one build path: CI builds the plain and
+       the extracted dfxtp_4 at tt_025C_1v80, the files differ by 30 to 40%, so one
+       ``[[rebuilt]]`` pair fails on every run, and an aged stage could seed from the plain
+       file.
+     - serious
+     - Every built path carries the flavour (``build/netlists/FLAVOUR``,
+       ``build/lib/FLAVOUR/CORNER``, ``build/results/FLAVOUR/CORNER``, ``build/run/FLAVOUR``,
+       the merged library of each flavour), the released extracted files are in
+       ``lib/extracted/CORNER``, and each sign-off configuration pairs its own files.
+     - ``tests/unit/test_netlists.py::test_flavours_have_their_own_keys_and_paths``: one point
+       has two cache keys and every path differs.
+       ``tests/sim/test_pool.py::test_extracted_flavour_is_slower``: one CLK to Q point on
+       each flavour, the extracted one over 10% slower in both edges. ``tests/unit/test_config.py`` holds each ``[[rebuilt]]`` pair to its
+       flavour's folders. RUN_D1
+   * - D3
+     - An aged corner costs about a whole fresh run, not a third, so three characterisation
+       stages of dfxtp_4 would take about 39 minutes of CI on 2 cores.
+     - serious
+     - The aged corner is budgeted at a whole fresh run. The whole ``.ci/run`` is timed on 2
+       cores with an empty cache with each issue that adds a stage, and where it overruns a
+       smaller cell is rebuilt in that flavour; no grid is coarsened.
+     - RUN_D3

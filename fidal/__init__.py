@@ -20,3 +20,34 @@ def revision():
 
 def stamp():
     return time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
+
+
+# netlist flavours: the kit's SPICE netlist, and Magic's C-only extraction of its layout
+FLAVOURS = ("plain", "extracted")
+
+
+def check_flavour(flavour):
+    if flavour not in FLAVOURS:
+        raise ValueError("no netlist flavour %r (known: %s)" % (flavour, ", ".join(FLAVOURS)))
+    return flavour
+
+
+def built_lib(flavour, corner):
+    return ROOT / "build" / "lib" / check_flavour(flavour) / corner
+
+
+def released_lib(flavour, corner):
+    # the plain files stay where the first releases put them
+    if check_flavour(flavour) == "plain":
+        return ROOT / "lib" / corner
+    return ROOT / "lib" / flavour / corner
+
+
+def library_name(flavour, *parts):
+    prefix = "fidal" if check_flavour(flavour) == "plain" else "fidal_" + flavour
+    return "_".join((prefix,) + parts)
+
+
+def corner_tag(flavour, corner):
+    """A corner's name in report file names, led by the flavour unless it is plain."""
+    return corner if check_flavour(flavour) == "plain" else "%s_%s" % (flavour, corner)

@@ -114,17 +114,10 @@ class Kit:
         return self.netlist(cell).splitlines()[0].split()[2:]
 
     def devices(self, cell):
-        devices = []
-        for line in self.netlist(cell).splitlines()[1:]:
-            fields = line.split()
-            if not fields or not fields[0].upper().startswith("X"):
-                continue
-            params = dict(item.split("=") for item in fields[6:])
-            devices.append(Device(fields[0], fields[5], fields[1], fields[2], fields[3], fields[4],
-                                  _length(params["w"]), _length(params["l"])))
-        if not devices:
-            raise KitError("cell %s has no devices" % cell)
-        return devices
+        return parse_devices(self.netlist(cell), self.full_name(cell))
+
+    def layout(self, cell):
+        return self.root / "libs.ref" / self.library / "mag" / ("%s.mag" % self.full_name(cell))
 
     # liberty
     def liberty_path(self, corner):
@@ -173,6 +166,24 @@ class Kit:
         if not match:
             raise KeyError("no SIZE for %s in %s" % (name, path))
         return float(match.group(1)) * float(match.group(2))
+
+
+def parse_devices(text, cell):
+    """The transistors of one subcircuit, as the kit writes them: Xname d g s b model w= l= ..."""
+    devices = []
+    for line in text.splitlines()[1:]:
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        try:
+            params = dict(item.split("=") for item in fields[6:])
+            devices.append(Device(fields[0], fields[5], fields[1], fields[2], fields[3], fields[4],
+                                  _length(params["w"]), _length(params["l"])))
+        except (IndexError, KeyError, ValueError):
+            raise KitError("cell %s: unparsed device line %r" % (cell, line)) from None
+    if not devices:
+        raise KitError("cell %s has no devices" % cell)
+    return devices
 
 
 def _included(text, folder, found):

@@ -7,7 +7,7 @@ import sys
 import time
 from pathlib import Path
 
-from fidal import ROOT, revision, stamp
+from fidal import FLAVOURS, ROOT, corner_tag, revision, stamp
 
 CORNER = "tt_025C_1v80"
 CELL = "dfxtp_4"
@@ -50,7 +50,7 @@ class RunLog:
         self.handle.close()
 
 
-RUN = re.compile(r"run: (fresh (\S+), (\d+) workers, revision (\S+), (.+))$")
+RUN = re.compile(r"run: (fresh (\S+) (\S+), (\d+) workers, revision (\S+), (.+))$")
 TABLE = re.compile(r"table (.+): (\d+) by (\d+), (\d+) transients, (\d+) from the cache, "
                    r"(\d+) verdict hits, (\d+) searched$")
 CELL_LINE = re.compile(r"cell (\S+): (\d+) transients, (\d+) from the cache, (\d+\.\d) s$")
@@ -58,8 +58,8 @@ END = re.compile(r"end: (\d+) cells?, (\d+) transients, (\d+) from the cache, (\
 CACHE = re.compile(r"cache: (?:none|(\d+) entries at the start)$")
 
 
-def read_run_log(path, corner):
-    """Figures of one finished fresh run at this corner, from the log it wrote."""
+def read_run_log(path, corner, flavour):
+    """Figures of one finished fresh run of this flavour and corner, from the log it wrote."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -70,13 +70,14 @@ def read_run_log(path, corner):
     run = RUN.match(lines[1]) if len(lines) > 1 else None
     if run is None:
         raise BenchError("%s has no run line after line 1" % path)
-    if run.group(2) != corner:
-        raise BenchError("%s is a run at %s, not %s" % (path, run.group(2), corner))
+    if (run.group(2), run.group(3)) != (flavour, corner):
+        raise BenchError("%s is a run of %s netlists at %s, not %s at %s" % (
+            path, run.group(2), run.group(3), flavour, corner))
     cache = CACHE.match(lines[2]) if len(lines) > 2 else None
     if cache is None:
         raise BenchError("%s line 3: not the cache line" % path)
-    log = {"path": str(path), "run": run.group(1), "workers": int(run.group(3)),
-           "revision": run.group(4), "cells": [], "end": None,
+    log = {"path": str(path), "run": run.group(1), "workers": int(run.group(4)),
+           "revision": run.group(5), "cells": [], "end": None,
            "cache_at_start": None if cache.group(1) is None else int(cache.group(1))}
     tables = []
 
@@ -134,13 +135,13 @@ def check_selection(names, runs):
         raise BenchError("no table of %s is named %s" % (CELL, ", ".join(missing)))
 
 
-def measure_part(kit, corner, workers, names, log=print):
+def measure_part(kit, corner, workers, names, netlists, log=print):
     from fidal.fresh import characterise
     from fidal.spice.pool import Pool
 
-    root = ROOT / "build/run" / ("bench-%d" % workers)
+    root = ROOT / "build/run" / ("bench-%s-%d" % (netlists.flavour, workers))
     started = time.perf_counter()
-    with Pool(kit, corner, workers, cache_path=None, run_root=root) as pool:
+    with Pool(kit, corner, workers, cache_path=None, run_root=root, netlists=netlists) as pool:
         result = characterise(pool, kit, corner, CELL, log=log, select=lambda name: name in names)
         seconds = time.perf_counter() - started
         transients, hits, loads = pool.transients, pool.hits, [s for _, s in pool.loads]
@@ -169,10 +170,11 @@ def _probe_task(sim, cell_key, repeats):
     return figures
 
 
-def probe(kit, corner, repeats):
+def probe(kit, corner, repeats, netlists):
     from fidal.spice.pool import Pool
 
-    with Pool(kit, corner, 1, cache_path=None, run_root=ROOT / "build/run/bench-probe") as pool:
+    with Pool(kit, corner, 1, cache_path=None, run_root=ROOT / "build/run/bench-probe",
+              netlists=netlists) as pool:
         figures = pool.map(_probe_task, [(CELL, repeats)])[0]
         loads = [s for _, s in pool.loads]
     if len(loads) != 1:
@@ -206,7 +208,7 @@ def faults(measured):
     return found
 
 
-def report_text(measured, probed, library, names, where, at, when, corner=CORNER):
+def report_text(measured, probed, library, names, where, at, when, corner=CORNER, flavour="plain"):
     if not measured:
         raise BenchError("no measured run to report")
     for part in measured:
@@ -220,8 +222,8 @@ def report_text(measured, probed, library, names, where, at, when, corner=CORNER
         "",
         "## Part of %s" % CELL,
         "",
-        "%s at %s, run with each worker count in a new pool without a cache. The wall time runs "
-        "from the pool's start to the return of the last table." % (_names(names), corner),
+        "%s at %s on the %s netlist, run with each worker count in a new pool without a cache. The "
+        "wall time runs from the pool's start to the return of the last table." % (_names(names), corner, flavour),
         "",
         "| workers | wall time | transients | transients per second | circuit loads "
         "| least load | median load | greatest load |",
@@ -292,6 +294,7 @@ def _names(names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="fidal.report.bench")
+    parser.add_argument("--flavour", required=True, choices=FLAVOURS)
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--workers", type=int, nargs="+",
                         help="worker counts (default 1, 2 and every core)")
@@ -308,21 +311,24 @@ def main(argv=None):
 
     # the log is read first, so that a missing one fails before minutes of runs
     try:
-        library = read_run_log(args.run_log or ROOT / "reports" / ("run_%s.txt" % args.corner), args.corner)
+        library = read_run_log(args.run_log or ROOT / "reports" / ("run_%s.txt" % corner_tag(args.flavour, args.corner)),
+                               args.corner, args.flavour)
     except BenchError as error:
         sys.exit("bench: %s" % error)
 
     from fidal.kit import Kit
+    from fidal.netlists import Netlists
 
     kit = Kit()
+    netlists = Netlists(args.flavour)
     at, where = revision(), machine()
     measured = []
     for count in workers:
         print("bench: %s" % _workers(count), flush=True)
-        measured.append(measure_part(kit, args.corner, count, names,
+        measured.append(measure_part(kit, args.corner, count, names, netlists,
                                      log=lambda text, count=count: print("[%d] %s" % (count, text), flush=True)))
-    probed = probe(kit, args.corner, args.repeats)
-    text = report_text(measured, probed, library, names, where, at, stamp(), args.corner)
+    probed = probe(kit, args.corner, args.repeats, netlists)
+    text = report_text(measured, probed, library, names, where, at, stamp(), args.corner, args.flavour)
     print(text, end="")
     if args.out:
         Path(args.out).write_text(text)

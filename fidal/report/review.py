@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fidal import ROOT, revision, stamp
+from fidal import ROOT, released_lib, revision, stamp
 from fidal.cells import cell as describe
 from fidal.liberty.header import parse
 from fidal.liberty.tables import find_timing, table_index, table_values, unquote
@@ -26,7 +26,7 @@ class ReviewError(RuntimeError):
 
 
 def released(corner, cell_key):
-    path = ROOT / "lib" / corner / ("%s.lib" % describe(cell_key).name)
+    path = released_lib("plain", corner) / ("%s.lib" % describe(cell_key).name)
     if not path.is_file():
         raise ReviewError("missing %s" % path)
     text = path.read_text()
@@ -202,6 +202,7 @@ def simulated(pool, corner, lines, window_tail=4e-9, pulse_tail=10e-9,
 
 def main(argv=None):
     from fidal.kit import Kit
+    from fidal.netlists import Netlists
     from fidal.spice.pool import Pool
 
     parser = argparse.ArgumentParser(prog="fidal.report.review")
@@ -210,14 +211,15 @@ def main(argv=None):
     parser.add_argument("--out")
     args = parser.parse_args(argv)
     kit = Kit()
-    lines = ["figures of doc/design_review.rst, measured on the released Liberty of lib/%s and by "
-             "fresh ngspice runs with no cache" % args.corner,
+    lines = ["figures of doc/design_review.rst, measured on the released plain Liberty of lib/%s and by "
+             "fresh ngspice runs on the plain netlists with no cache" % args.corner,
              "run: python -m fidal.report.review, revision %s, %s" % (revision(), stamp()), ""]
     coarse_grid(kit, args.corner, lines)
     lines.append("")
     clear_arcs(args.corner, lines)
     lines.append("")
-    with Pool(kit, args.corner, args.workers) as pool:
+    with Pool(kit, args.corner, args.workers, run_root=ROOT / "build/run/review",
+              netlists=Netlists("plain")) as pool:
         simulated(pool, args.corner, lines)
     text = "\n".join(lines) + "\n"
     print(text, end="")

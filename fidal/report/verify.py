@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fidal import ROOT, revision, stamp
+from fidal import FLAVOURS, ROOT, released_lib, revision, stamp
 from fidal.cells import cell as describe
 from fidal.fresh import constraint_load
 from fidal.liberty.header import LibertyError, parse, read_header
@@ -117,7 +117,7 @@ def _axes(templates, timing, table):
         raise VerifyError("%s template %s has the axes %s, not %s" % (table, name, axes, AXES))
 
 
-def read_released(path, name):
+def read_released(path, name, flavour):
     """The run line and the setup and hold tables of D of one released cell, in seconds."""
     path = Path(path)
     if not path.is_file():
@@ -126,6 +126,8 @@ def read_released(path, name):
     match = RUN_LINE.fullmatch(text.split("\n", 1)[0])
     if not match:
         raise VerifyError("%s does not open with the comment that names the run that made it" % path)
+    if " run: fresh %s " % flavour not in match.group(1):
+        raise VerifyError("%s was not made from %s netlists: %s" % (path, flavour, match.group(1)))
     try:
         unit = read_header(str(path), text).time_unit
         library = parse(text, str(path))
@@ -150,7 +152,7 @@ def read_released(path, name):
     return Released(path, match.group(1), tables)
 
 
-def read_results(corner, cells):
+def read_results(corner, cells, flavour):
     """Released tables of each cell named, by cell name."""
     results = {}
     for cell_key in cells:
@@ -158,7 +160,7 @@ def read_results(corner, cells):
             name = describe(cell_key).name
         except KeyError as error:
             raise VerifyError(error.args[0]) from None
-        results[name] = read_released(ROOT / "lib" / corner / ("%s.lib" % name), name)
+        results[name] = read_released(released_lib(flavour, corner) / ("%s.lib" % name), name, flavour)
     return results
 
 
@@ -216,27 +218,31 @@ def run(pool, results, cells, settings=None):
 
 def main(argv=None):
     from fidal.kit import Kit
+    from fidal.netlists import Netlists
     from fidal.spice.pool import Pool
 
     parser = argparse.ArgumentParser(prog="fidal.report.verify")
+    parser.add_argument("--flavour", required=True, choices=FLAVOURS)
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--out")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     seed, count = read_settings()
-    results = read_results(args.corner, args.cells)
+    results = read_results(args.corner, args.cells, args.flavour)
     kit = Kit()
-    pool = Pool(kit, args.corner, args.workers, cache_path=None)
+    pool = Pool(kit, args.corner, args.workers, cache_path=None,
+                run_root=ROOT / "build/run" / ("verify-%s" % args.flavour), netlists=Netlists(args.flavour))
     try:
         lines, failed = run(pool, results, args.cells, (seed, count))
     finally:
         pool.close()
 
-    head = ["setup and hold of D in the released Liberty of lib/%s against direct bisections at points "
-            "off both indices, bound %.1f ps, no cache" % (args.corner, CONSTRAINT_PS),
-            "run: python -m fidal.report.verify %s, revision %s, %s; seed %d, %d points a table" % (
-                " ".join(args.cells), revision(), stamp(), seed, count)]
+    head = ["setup and hold of D in the released Liberty of %s against direct bisections on the %s "
+            "netlists at points off both indices, bound %.1f ps, no cache" % (
+                released_lib(args.flavour, args.corner).relative_to(ROOT), args.flavour, CONSTRAINT_PS),
+            "run: python -m fidal.report.verify --flavour %s %s, revision %s, %s; seed %d, %d points a table" % (
+                args.flavour, " ".join(args.cells), revision(), stamp(), seed, count)]
     for released in results.values():
         head.append("tables of %s: %s" % (released.path.relative_to(ROOT), released.run))
     text = "\n".join(head + lines) + "\n"

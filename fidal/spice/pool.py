@@ -15,7 +15,7 @@ class WorkerError(RuntimeError):
     """A worker process that ended on its own; names its circuit and the job it held."""
 
 
-def _serve(connection, kit_args, corner, options, target, cache_path, folder):
+def _serve(connection, kit_args, corner, options, target, cache_path, folder, netlists):
     from fidal.kit import Kit
 
     folder = Path(folder)
@@ -23,7 +23,7 @@ def _serve(connection, kit_args, corner, options, target, cache_path, folder):
     # libngspice reads .spiceinit from its working folder before the home folder
     (folder / ".spiceinit").write_text("")
     os.chdir(folder)
-    sim = Simulator(Kit(*kit_args), corner, options, target, cache_path)
+    sim = Simulator(Kit(*kit_args), corner, options, target, cache_path, netlists)
     while True:
         job = connection.recv()
         if job is None:
@@ -65,7 +65,7 @@ class _Worker:
         self.process = pool.context.Process(
             target=_serve, name="fidal-w%d" % slot, daemon=True,
             args=(child, pool.kit_args, pool.corner, pool.options, target, pool.cache_path,
-                  str(pool.run_root / ("w%d" % slot))))
+                  str(pool.run_root / ("w%d" % slot)), pool.netlists))
         self.process.start()
         child.close()
         self.connection = parent
@@ -90,15 +90,18 @@ class Pool:
     """Worker processes, each with its own run folder, one libngspice and one circuit for its
     whole life. The first argument of every job names its circuit, a cell or a Fixture. A job
     whose circuit no worker holds starts a new process, in a free slot or in place of the
-    idle worker used least recently. loads holds (circuit, seconds) of every circuit load."""
+    idle worker used least recently. Cells are read from netlists, the folder of one flavour.
+    loads holds (circuit, seconds) of every circuit load."""
 
-    def __init__(self, kit, corner, workers=1, cache_path=None, run_root=None, options=None):
+    def __init__(self, kit, corner, workers=1, cache_path=None, run_root=None, options=None,
+                 netlists=None):
         if workers < 1:
             raise ValueError("a pool needs at least one worker, not %r" % workers)
         self.kit = kit
         self.corner = corner
         self.workers = workers
         self.options = options or sim_options()
+        self.netlists = netlists
         self.kit_args = (str(kit.root.parent.resolve()), kit.name, kit.library)
         self.cache_path = str(Path(cache_path).resolve()) if cache_path else None
         self.run_root = Path(run_root or ROOT / "build/run").resolve()

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from fidal import ROOT
-from fidal.kit import POWER, Corner
+from fidal.kit import POWER, Corner, parse_devices
 from fidal.measure import waveform
 from fidal.measure.waveform import MeasureError, evaluate
 from fidal.spice import engine as binding
@@ -93,9 +93,10 @@ def code_digest(paths):
 
 
 class Circuit:
-    """The deck of one cell, or of a fixture."""
+    """The deck of one cell in one netlist flavour, or of a fixture. A cell's devices come
+    from its own netlist, because the flavours number them differently."""
 
-    def __init__(self, kit, target, corner, options):
+    def __init__(self, kit, target, corner, options, netlists=None):
         self.kit = kit
         self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
         self.options = options
@@ -105,9 +106,11 @@ class Circuit:
             self.outputs = list(target.outputs)
             self.devices = []
         else:
-            netlist = kit.netlist(self.cell)
+            if netlists is None:
+                raise PointError("%s: no netlist flavour given" % self.cell)
+            netlist = netlists.subcircuit(self.cell)
             self.outputs = kit.outputs(self.corner.kit_name, self.cell)
-            self.devices = kit.devices(self.cell)
+            self.devices = parse_devices(netlist, self.cell)
         ports = netlist.split("\n", 1)[0].split()[2:]
         self.power = [p for p in ports if p in POWER]
         self.pins = [p for p in ports if p not in self.power]
@@ -136,11 +139,12 @@ class Simulator:
     holds one circuit for its whole life, because libngspice slows down with every circuit
     loaded into it."""
 
-    def __init__(self, kit, corner, options, target, cache_path=None):
+    def __init__(self, kit, corner, options, target, cache_path=None, netlists=None):
         self.kit = kit
         self.corner = corner
         self.options = options
         self.target = target
+        self.netlists = netlists
         self.cache = Cache(cache_path) if cache_path else None
         self.engine = None
         self.kit_delvto = {}
@@ -162,7 +166,7 @@ class Simulator:
             raise PointError("this process holds %s, not %s: a process holds one circuit"
                              % (circuit_name(self.kit, self.target), circuit_name(self.kit, cell)))
         if self._circuit is None:
-            self._circuit = Circuit(self.kit, self.target, self.corner, self.options)
+            self._circuit = Circuit(self.kit, self.target, self.corner, self.options, self.netlists)
         return self._circuit
 
     def _start(self):

@@ -3,6 +3,7 @@ import os
 import pytest
 
 from fidal.kit import Kit
+from fidal.netlists import Netlists, write
 from fidal.spice.pool import Pool
 
 from tasks import CORNER
@@ -14,7 +15,20 @@ def kit():
 
 
 @pytest.fixture(scope="session")
-def pool(kit, tmp_path_factory):
+def netlist_root(kit, tmp_path_factory):
+    root = tmp_path_factory.mktemp("netlists")
+    write(kit, ["dfxtp_4", "dfrtp_1"], root)
+    return root
+
+
+@pytest.fixture(scope="session")
+def netlists(netlist_root):
+    return Netlists("plain", netlist_root)
+
+
+@pytest.fixture(scope="session")
+def pool(kit, netlists, tmp_path_factory):
     # each circuit in a process of its own, shared by the session's tests; no cache
-    with Pool(kit, CORNER, max(2, os.cpu_count() or 1), None, tmp_path_factory.mktemp("run")) as shared:
+    with Pool(kit, CORNER, max(2, os.cpu_count() or 1), None, tmp_path_factory.mktemp("run"),
+              netlists=netlists) as shared:
         yield shared

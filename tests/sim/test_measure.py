@@ -73,9 +73,9 @@ def test_second_simulation_passes_at_the_value(second_runs, case):
     assert verdicts(second_runs, case)[1]
 
 
-def test_aged_point_does_not_persist(pool, kit, tmp_path):
+def test_aged_point_does_not_persist(pool, kit, netlists, tmp_path):
     (aged, fresh, transients), = pool.map(tasks.aged_then_fresh, [("dfxtp_4", 0.05)])
-    with Pool(kit, tasks.CORNER, 1, None, tmp_path) as alone:
+    with Pool(kit, tasks.CORNER, 1, None, tmp_path, netlists=netlists) as alone:
         (again, simulated, hits), = alone.map(tasks.fresh_alone, [("dfxtp_4",)])
 
     assert aged["cell_rise"] > fresh["cell_rise"] * 1.05

@@ -1,4 +1,5 @@
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -6,12 +7,13 @@ import tasks
 from fidal import __main__ as command
 from fidal import fresh
 from fidal.liberty import writer
+from fidal.netlists import Netlists
 from fidal.report import verify
 from fidal.spice.pool import Pool, WorkerError
 
 
-def test_two_cells_run_in_two_processes(kit, tmp_path):
-    with Pool(kit, tasks.CORNER, 1, None, tmp_path) as pool:
+def test_two_cells_run_in_two_processes(kit, netlists, tmp_path):
+    with Pool(kit, tasks.CORNER, 1, None, tmp_path, netlists=netlists) as pool:
         first = pool.map(tasks.process_id, [("dfxtp_4",), ("dfxtp_4",)])
         second = pool.map(tasks.process_id, [("dfrtp_1",)])
         started = pool.started
@@ -22,8 +24,8 @@ def test_two_cells_run_in_two_processes(kit, tmp_path):
     assert started == 2
 
 
-def test_dead_worker_fails_the_run(kit, tmp_path):
-    with Pool(kit, tasks.CORNER, 2, None, tmp_path) as pool:
+def test_dead_worker_fails_the_run(kit, netlists, tmp_path):
+    with Pool(kit, tasks.CORNER, 2, None, tmp_path, netlists=netlists) as pool:
         with pytest.raises(WorkerError, match=r"holding sky130_fd_sc_hd__dfxtp_4 ended with exit code 1 "
                                               r"during end_worker\(dfxtp_4\)"):
             pool.map(tasks.end_worker, [("dfxtp_4",), ("dfxtp_4",)])
@@ -31,7 +33,7 @@ def test_dead_worker_fails_the_run(kit, tmp_path):
             pool.map(tasks.process_id, [("dfxtp_4",)])
 
 
-def test_fresh_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
+def test_fresh_with_one_worker_writes_where_asked(netlist_root, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     served = []
 
@@ -43,7 +45,8 @@ def test_fresh_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
     monkeypatch.setattr(fresh, "characterise", characterise)
     monkeypatch.setattr(writer, "cell_text", lambda result, kit_cell, header, area: ("", set()))
     monkeypatch.setattr(writer, "library_text", lambda header, name, cells, comment: "/* %s */\n" % name)
-    command.main(["fresh", "--workers", "1", "--no-cache", "--out", "out", "--results", "results", "dfxtp_4"])
+    command.main(["fresh", "--flavour", "plain", "--netlists", str(netlist_root), "--workers", "1", "--no-cache",
+                  "--out", "out", "--results", "results", "dfxtp_4"])
 
     assert os.getcwd() == str(tmp_path)
     assert (tmp_path / "out/sky130_fd_sc_hd__dfxtp_4.lib").is_file()
@@ -60,20 +63,37 @@ def test_verify_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
         served.extend(pool.map(tasks.engine_version, [(cell,) for cell in cells]))
         return ["pass"], 0
 
-    monkeypatch.setattr(verify, "read_results", lambda corner, cells: {})
+    monkeypatch.setattr(verify, "read_results", lambda corner, cells, flavour: {})
     monkeypatch.setattr(verify, "run", run)
-    assert verify.main(["--out", "reports/c.txt", "dfxtp_4"]) == 0
+    assert verify.main(["--flavour", "plain", "--out", "reports/c.txt", "dfxtp_4"]) == 0
 
     assert os.getcwd() == str(tmp_path)
     assert "pass" in (tmp_path / "reports/c.txt").read_text()
     assert served[0][1] != str(tmp_path)
 
 
-def test_repeated_run_comes_from_the_cache(kit, tmp_path):
-    with Pool(kit, tasks.CORNER, 1, tmp_path / "cache.sqlite", tmp_path / "run") as pool:
+def test_repeated_run_comes_from_the_cache(kit, netlists, tmp_path):
+    with Pool(kit, tasks.CORNER, 1, tmp_path / "cache.sqlite", tmp_path / "run", netlists=netlists) as pool:
         (first, simulated, hits), = pool.map(tasks.fresh_alone, [("dfxtp_4",)])
         (again, simulated_again, hits_again), = pool.map(tasks.fresh_alone, [("dfxtp_4",)])
 
     assert first == again
     assert (simulated, hits) == (1, 0) and (simulated_again, hits_again) == (1, 1)
     assert (pool.transients, pool.hits) == (1, 1)
+
+
+def test_extracted_flavour_is_slower(kit, netlist_root, tmp_path):
+    # one CLK to Q point on each flavour: the extracted netlist's junction and wiring
+    # capacitance slows the flop
+    def point(flavour):
+        with Pool(kit, tasks.CORNER, 1, None, tmp_path / flavour, netlists=Netlists(flavour, netlist_root)) as pool:
+            return pool.map(tasks.fresh_alone, [("dfxtp_4",)])[0]
+
+    # both circuits load at once
+    with ThreadPoolExecutor(2) as threads:
+        found = dict(zip(("plain", "extracted"), threads.map(point, ("plain", "extracted"))))
+
+    for figures, simulated, hits in found.values():
+        assert (simulated, hits) == (1, 0)
+    for name in ("cell_rise", "cell_fall"):
+        assert found["extracted"][0][name] > 1.1 * found["plain"][0][name]

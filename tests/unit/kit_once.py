@@ -1,4 +1,7 @@
+import atexit
 import functools
+import shutil
+import tempfile
 
 from fidal.kit import Kit
 
@@ -10,3 +13,20 @@ CORNER = "tt_025C_1v80"
 @functools.cache
 def kit():
     return Kit()
+
+
+@functools.cache
+def netlist_root():
+    """Both flavours of the two released cells, written once by the kit stage."""
+    from fidal.netlists import write
+
+    root = tempfile.mkdtemp(prefix="fidal-netlists-")
+    atexit.register(shutil.rmtree, root, True)
+    write(kit(), ["dfxtp_4", "dfrtp_1"], root)
+    return root
+
+
+def netlists(flavour="plain"):
+    from fidal.netlists import Netlists
+
+    return Netlists(flavour, netlist_root())

@@ -3,7 +3,7 @@ import pytest
 from fidal.report import bench
 from fidal.report.bench import BenchError, RunLog, check_selection, faults, main, read_run_log, report_text
 
-RUN = "fresh tt_025C_1v80, 8 workers, revision abc1234, 2026-12-20 04:00 UTC"
+RUN = "fresh extracted tt_025C_1v80, 8 workers, revision abc1234, 2026-12-20 04:00 UTC"
 FLOP = {"cell": "sky130_fd_sc_hd__dfxtp_4", "transients": 900, "cached": 12, "seconds": 1489.24, "runs": [
     {"table": "dfxtp_4 CLK-Q rising_edge", "size": [7, 7], "transients": 400, "cached": 2,
      "verdict_hits": 0, "searched": 0},
@@ -44,13 +44,13 @@ PROBED = {"load": 8.7, "repeats": 10, "delay": 0.439, "delay_transients": 1.0, "
 
 
 def text_of(measured, tmp_path):
-    library = read_run_log(write_log(tmp_path / "run.txt"), "tt_025C_1v80")
+    library = read_run_log(write_log(tmp_path / "run.txt"), "tt_025C_1v80", "extracted")
     return report_text(measured, PROBED, library, list(COUNTS), "host (cpu, 8 cores)", "def5678",
                        "2026-12-20 05:00 UTC")
 
 
 def test_round_trip(tmp_path):
-    log = read_run_log(write_log(tmp_path / "run.txt"), "tt_025C_1v80")
+    log = read_run_log(write_log(tmp_path / "run.txt"), "tt_025C_1v80", "extracted")
 
     assert (log["run"], log["workers"], log["revision"]) == (RUN, 8, "abc1234")
     assert [c["cell"] for c in log["cells"]] == ["sky130_fd_sc_hd__dfxtp_4", "sky130_fd_sc_hd__dfrtp_1"]
@@ -73,12 +73,12 @@ def test_log_written_as_the_run_goes(tmp_path):
 def test_one_cell_run(tmp_path):
     path = write_log(tmp_path / "run.txt", cells=(FLOP,))
     assert path.read_text().splitlines()[-1] == "end: 1 cell, 900 transients, 12 from the cache, 3490.5 s"
-    assert read_run_log(path, "tt_025C_1v80")["end"]["cells"] == 1
+    assert read_run_log(path, "tt_025C_1v80", "extracted")["end"]["cells"] == 1
 
 
 def test_missing_log(tmp_path):
     with pytest.raises(BenchError, match="run_tt.txt"):
-        read_run_log(tmp_path / "run_tt.txt", "tt_025C_1v80")
+        read_run_log(tmp_path / "run_tt.txt", "tt_025C_1v80", "extracted")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -90,42 +90,47 @@ def test_missing_log(tmp_path):
 def test_garbled_line(tmp_path, old, new):
     path = edit(write_log(tmp_path / "run.txt"), old, new)
     with pytest.raises(BenchError, match="run.txt line"):
-        read_run_log(path, "tt_025C_1v80")
+        read_run_log(path, "tt_025C_1v80", "extracted")
 
 
 def test_stray_line(tmp_path):
     path = edit(write_log(tmp_path / "run.txt"), "cell sky130_fd_sc_hd__dfxtp_4", "wrote it\ncell sky130_fd_sc_hd__dfxtp_4")
     with pytest.raises(BenchError, match="line 6: unreadable"):
-        read_run_log(path, "tt_025C_1v80")
+        read_run_log(path, "tt_025C_1v80", "extracted")
 
 
 def test_no_run_line(tmp_path):
     path = edit(write_log(tmp_path / "run.txt"), "run: %s\n" % RUN, "")
     with pytest.raises(BenchError, match="no run line"):
-        read_run_log(path, "tt_025C_1v80")
+        read_run_log(path, "tt_025C_1v80", "extracted")
 
 
 def test_not_a_run_log(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("")
     with pytest.raises(BenchError, match="line 1"):
-        read_run_log(path, "tt_025C_1v80")
+        read_run_log(path, "tt_025C_1v80", "extracted")
 
 
 def test_unfinished_run(tmp_path):
     with pytest.raises(BenchError, match="did not finish"):
-        read_run_log(write_log(tmp_path / "run.txt", end=False), "tt_025C_1v80")
+        read_run_log(write_log(tmp_path / "run.txt", end=False), "tt_025C_1v80", "extracted")
 
 
 def test_end_line_disagrees(tmp_path):
     path = edit(write_log(tmp_path / "run.txt"), "2300 transients", "2301 transients")
     with pytest.raises(BenchError, match="end line does not match"):
-        read_run_log(path, "tt_025C_1v80")
+        read_run_log(path, "tt_025C_1v80", "extracted")
 
 
 def test_other_corner(tmp_path):
     with pytest.raises(BenchError, match="ss_100C_1v60"):
-        read_run_log(write_log(tmp_path / "run.txt"), "ss_100C_1v60")
+        read_run_log(write_log(tmp_path / "run.txt"), "ss_100C_1v60", "extracted")
+
+
+def test_other_flavour(tmp_path):
+    with pytest.raises(BenchError, match="of extracted netlists at tt_025C_1v80, not plain"):
+        read_run_log(write_log(tmp_path / "run.txt"), "tt_025C_1v80", "plain")
 
 
 def test_report_prints_its_figures(tmp_path):
@@ -149,7 +154,7 @@ def test_report_prints_its_figures(tmp_path):
 def test_report_names_a_cache_that_was_not_empty(tmp_path):
     path = write_log(tmp_path / "run.txt", cached=4000)
     assert path.read_text().splitlines()[2] == "cache: 4000 entries at the start"
-    library = read_run_log(path, "tt_025C_1v80")
+    library = read_run_log(path, "tt_025C_1v80", "extracted")
     text = report_text([part(1, COUNTS)], PROBED, library, list(COUNTS), "host (cpu, 8 cores)", "def5678",
                        "2026-12-20 05:00 UTC", "tt_025C_1v80")
     assert "started with 4000 entries in its cache, so its wall time is not that of an empty cache" in text
@@ -158,7 +163,7 @@ def test_report_names_a_cache_that_was_not_empty(tmp_path):
 def test_log_without_its_cache_line(tmp_path):
     path = edit(write_log(tmp_path / "run.txt"), "cache: 0 entries at the start\n", "")
     with pytest.raises(BenchError, match="line 3: not the cache line"):
-        read_run_log(path, "tt_025C_1v80")
+        read_run_log(path, "tt_025C_1v80", "extracted")
 
 
 @pytest.mark.parametrize("first, second", [(392, 393), (393, 392)])
@@ -203,5 +208,5 @@ def test_missing_log_fails_before_any_run(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "measure_part", never)
     monkeypatch.setattr(bench, "probe", never)
     with pytest.raises(SystemExit, match="absent.txt"):
-        main(["--run-log", str(tmp_path / "absent.txt"), "--out", str(tmp_path / "bench.md")])
+        main(["--flavour", "plain", "--run-log", str(tmp_path / "absent.txt"), "--out", str(tmp_path / "bench.md")])
     assert not (tmp_path / "bench.md").exists()

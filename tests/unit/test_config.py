@@ -1,8 +1,12 @@
 import tomllib
 
+import pytest
+
 from fidal import ROOT
 from fidal.cells import cell
 from fidal.spice.sim import sim_options
+
+CONFIGURATIONS = {"plain": "signoff/fidal.toml", "extracted": "signoff/fidal_extracted.toml"}
 
 
 def load(path):
@@ -10,21 +14,32 @@ def load(path):
         return tomllib.load(handle)
 
 
-def test_signoff_simulates_with_fidal_options():
-    assert load("signoff/fidal.toml")["spice"]["options"] == sim_options()["options"]
+@pytest.mark.parametrize("flavour", CONFIGURATIONS)
+def test_signoff_simulates_with_fidal_options(flavour):
+    assert load(CONFIGURATIONS[flavour])["spice"]["options"] == sim_options()["options"]
 
 
-def test_rebuilt_pairs_are_the_sample():
+@pytest.mark.parametrize("flavour, released", [("plain", "lib/{corner}"), ("extracted", "lib/extracted/{corner}")])
+def test_rebuilt_pairs_are_the_sample(flavour, released):
     sample = load("config/sample.toml")
     names = {cell(name).name for name in sample["cells"]}
-    pairs = load("signoff/fidal.toml")["rebuilt"]
+    configuration = load(CONFIGURATIONS[flavour])
+    pairs = configuration["rebuilt"]
     committed = {pair["committed"] for pair in pairs}
     built = {pair["built"] for pair in pairs}
+    folder = released.format(corner=sample["corner"])
 
-    assert committed == {"lib/%s/%s.lib" % (sample["corner"], name) for name in names}
-    assert built == {"build/lib/%s/%s.lib" % (sample["corner"], name) for name in names}
+    assert committed == {"%s/%s.lib" % (folder, name) for name in names}
+    assert built == {"build/lib/%s/%s/%s.lib" % (flavour, sample["corner"], name) for name in names}
+    assert configuration["corner"][0]["lib"] == ["%s/*.lib" % folder]
 
 
-def test_signoff_lists_every_described_cell():
-    listed = set(load("signoff/fidal.toml")["library"]["cells"])
+def test_only_the_extracted_configuration_takes_parasitics():
+    assert "parasitics" not in load(CONFIGURATIONS["plain"])["library"]
+    assert load(CONFIGURATIONS["extracted"])["library"]["parasitics"] == "c"
+
+
+@pytest.mark.parametrize("flavour", CONFIGURATIONS)
+def test_signoff_lists_every_described_cell(flavour):
+    listed = set(load(CONFIGURATIONS[flavour])["library"]["cells"])
     assert listed == {cell(name).name for name in ("dfxtp_4", "dfrtp_1")}

@@ -2,14 +2,14 @@ import re
 
 import pytest
 
-from fidal import ROOT
+from fidal import FLAVOURS, released_lib
 from fidal.liberty.header import parse, read_header
 from fidal.liberty.tables import table_index, table_values, unquote
 from fidal.liberty.writer import cell_text, library_text, output_limits
 from kit_once import CORNER, kit
 
-FOLDER = ROOT / "lib" / "tt_025C_1v80"
-LIBRARIES = sorted(FOLDER.glob("*.lib"))
+FOLDER = released_lib("plain", CORNER)
+LIBRARIES = sorted(path for flavour in FLAVOURS for path in released_lib(flavour, CORNER).glob("*.lib"))
 CLEARED = "sky130_fd_sc_hd__dfrtp_1.lib"
 
 # the writer finds both limits from the loads and slews as printed; max_transition is then
@@ -50,8 +50,10 @@ def output_pin(cell, name):
     return next(p for p in cell.get_groups("pin") if unquote(p.args[0]) == name)
 
 
-def test_libraries_committed():
-    assert {path.name for path in LIBRARIES} >= {"sky130_fd_sc_hd__dfxtp_4.lib", CLEARED}
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_libraries_committed(flavour):
+    found = {path.name for path in released_lib(flavour, CORNER).glob("*.lib")}
+    assert found >= {"sky130_fd_sc_hd__dfxtp_4.lib", CLEARED}
 
 
 def check_output_limits(text, name):
@@ -74,7 +76,7 @@ def check_output_limits(text, name):
             assert written_transition == pytest.approx(transition, abs=HALF_DIGIT * header.time_unit)
 
 
-@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: "%s-%s" % (path.parent.parent.name, path.stem))
 def test_output_limits_against_own_tables(path):
     check_output_limits(path.read_text(), str(path))
 

@@ -135,8 +135,8 @@ def test_sim_options_missing_file(tmp_path):
 
 @pytest.fixture(scope="module")
 def dfxtp():
-    from kit_once import CORNER, kit
-    return Simulator(kit(), CORNER, sim_options(), "dfxtp_4")
+    from kit_once import CORNER, kit, netlists
+    return Simulator(kit(), CORNER, sim_options(), "dfxtp_4", netlists=netlists())
 
 
 @pytest.mark.parametrize("sources, loads", [

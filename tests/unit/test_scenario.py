@@ -3,7 +3,7 @@ import pytest
 
 from fidal.measure.constraint import Scenario
 from fidal.spice.sim import Simulator, sim_options
-from kit_once import CORNER, kit
+from kit_once import CORNER, kit, netlists
 
 NS, PS = 1e-9, 1e-12
 VDD = 1.8
@@ -12,7 +12,8 @@ VDD = 1.8
 @pytest.fixture(scope="module")
 def sims():
     # circuits only: no libngspice is started to build a stimulus
-    return {cell: Simulator(kit(), CORNER, sim_options(), cell) for cell in ("dfxtp_4", "dfrtp_1")}
+    return {cell: Simulator(kit(), CORNER, sim_options(), cell, netlists=netlists())
+            for cell in ("dfxtp_4", "dfrtp_1")}
 
 
 def crossings(points, edge):

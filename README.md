@@ -6,30 +6,47 @@ netlists, and writes Liberty that OpenSTA and Yosys read. Hot-carrier ageing, de
 Verilog specify blocks and datasheets are planned; what is not built yet stands in
 `signoff/pending`.
 
+Every cell is characterised on two netlists by the same code:
+
+| flavour | netlist | released Liberty | sign-off | kit median bound |
+|---|---|---|---|---|
+| extracted | Magic's capacitance-only extraction of the kit's layout | `lib/extracted/tt_025C_1v80/` | `signoff/fidal_extracted.toml` | 10% |
+| plain | the kit's SPICE netlist | `lib/tt_025C_1v80/` | `signoff/fidal.toml` | 25% |
+
+Take the extracted library for timing sign-off. The plain netlists lack every junction and
+wiring capacitance, so their library is fast (CLK to Q about a third below the kit's tables)
+and serves only as the specification's acceptance of the method.
+
 ## Commands
 
 On a fresh machine with the tools below, two commands are all that is needed:
 
-    make all     # sets up .venv, characterises and merges the fresh tt library
+    make all     # sets up .venv, writes both netlists, characterises and merges both fresh tt libraries
     make test    # sets up .venv and passes the tests
 
-`make all` writes one whole library per cell to `build/lib/tt_025C_1v80/`, the merged
-library `build/lib/tt_025C_1v80/fidal_tt_025C_1v80.lib` and the run's log,
-`reports/run_tt_025C_1v80.txt`, with the transients of every table. `make release` copies the
-per-cell files to `lib/tt_025C_1v80/`, where they are committed. CI (`.ci/run`) runs
-`make test`, characterises the sample of `config/sample.toml` afresh, runs the sign-off and
-`python -m fidal.report.verify` on the released files, prints the error histograms of
-`make histogram`, checks and prints the pending list with `python -m fidal.pending`, and gives
-the time of every stage.
+`make all` first writes the netlists of every cell (`python -m fidal kit`) to
+`build/netlists/plain/` and `build/netlists/extracted/`. It then writes one whole library per
+cell and flavour to `build/lib/FLAVOUR/tt_025C_1v80/`, the merged libraries
+`fidal_tt_025C_1v80.lib` (plain) and `fidal_extracted_tt_025C_1v80.lib` beside them, and the
+runs' logs, `reports/run_tt_025C_1v80.txt` and `reports/run_extracted_tt_025C_1v80.txt`, with
+the transients of every table. `make release` copies the per-cell files to
+`lib/tt_025C_1v80/` and `lib/extracted/tt_025C_1v80/`, where they are committed. Each flavour
+has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
+runs `make test`, characterises the sample of `config/sample.toml` afresh in both flavours,
+runs both sign-off configurations and `python -m fidal.report.verify` on the released files of
+both flavours, prints the error histograms of `make histogram`, checks and prints the pending
+list with `python -m fidal.pending`, and gives the time of every stage.
 
 | target | does |
 |---|---|
-| `make sample` | characterises the CI sample |
-| `make merge` | merges a corner's per-cell files |
-| `make signoff` | `signoff run signoff/fidal.toml` |
-| `make histogram` | error histograms against the kit's tables, from signoff's report |
+| `make netlists` | the plain and extracted netlists of every cell |
+| `make sample` | characterises the CI sample in both flavours |
+| `make merge` | merges a corner's per-cell files of each flavour |
+| `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
+| `make verify-extracted` | setup and hold of the released extracted tables against direct bisections |
+| `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
-| `make bench` | the dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md` |
+| `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md` |
 
 ## Tools
 
@@ -38,23 +55,25 @@ the time of every stage.
 | Python 3.11 | FIDAL itself, in `.venv` from `requirements.txt` |
 | libngspice (ngspice 45) | every simulation, loaded through ctypes in each worker process |
 | ngspice 45 | the second simulations of the tests |
-| Magic 8.3 | checked by CI for the extracted netlists, which are not built yet |
-| $PDK_ROOT with sky130A | device models, cell netlists, the shipped tt Liberty header and grids, LEF sizes |
+| Magic 8.3 | the extracted netlists, from the kit's layouts in `libs.ref/sky130_fd_sc_hd/mag` |
+| $PDK_ROOT with sky130A | device models, cell netlists and layouts, Magic's set-up, the shipped tt Liberty header and grids, LEF sizes |
 | `signoff` | the project's sign-off of the written Liberty |
 
 libngspice reads a `.spiceinit` from its working folder, else from the home folder, and its
 lines would change figures without changing the cache key. Each worker therefore writes an
 empty one in its own run folder, and a `.spiceinit` in the home folder is an error.
 
-The sign-off is `signoff run signoff/fidal.toml`. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`,
-which CI prints.
+`signoff` is a tool that the project needs: it is the project's sign-off, run as
+`signoff run signoff/fidal_extracted.toml` and `signoff run signoff/fidal.toml`. Only a last
+line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands
+on `signoff/pending`, which CI prints.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| fidal/kit.py | kit paths, model files, cell netlists, the shipped Liberty header, pins, timing groups and index grids, LEF areas |
+| fidal/kit.py | kit paths, model files, cell netlists and layouts, the shipped Liberty header, pins, timing groups and index grids, LEF areas |
+| fidal/netlists.py, fidal/magic/ | the kit stage: both netlist flavours, Magic's extraction and its checks against the kit's netlist |
 | fidal/cells.py | cell descriptions: pins, function, arcs, constraints and their pass rules |
 | fidal/spice/ | libngspice binding, worker pool (one circuit per process), result cache, deck templates |
 | fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance |
@@ -62,6 +81,6 @@ which CI prints.
 | fidal/report/ | error histograms against the kit, setup and hold against direct bisections, the benchmark |
 | fidal/pending.py | the check that no row of `signoff/pending` excuses an accuracy check |
 | config/ | simulator options, the fixed CI sample and the seed of the verify points |
-| signoff/ | sign-off configuration, copies of the locked limits, the pending list |
-| lib/ | released Liberty, one file per cell and corner |
+| signoff/ | sign-off configurations, copies of the locked limits, the pending list |
+| lib/ | released Liberty, one file per cell and corner: `lib/CORNER/` plain, `lib/extracted/CORNER/` extracted |
 | doc/ | reference manual, including the design review table |
