@@ -445,7 +445,7 @@ above: 13.5 minutes on a clean clone of af51afb.
        delays of the four dfxtp_4 setup and hold tables at 0.5 ns clock slew differ by at most
        0.037 ps between 0.01 and 1.5 ns data slew. The release run took 5,879 transients for
        dfxtp_4, above the 5,500 that the architecture estimated; the miss stands on
-       ``signoff/pending`` (``budget:transients:dfxtp_4``).
+       ``signoff/pending`` (``budget:transients:plain:dfxtp_4``).
    * - D2
      - The verdict rule broke on pulse widths at the input ramp's floor: in the dfxtp_4 CLK
        min_pulse_width fall table every entry from 0.13 ns slew up is the ramp itself, so the
@@ -582,7 +582,7 @@ what was done.
      - Centres may cost more than the 615 transients left by the 4,885 of the replay.
      - moderate
      - Measured: the release run took 5,879 transients for dfxtp_4
-       (``budget:transients:dfxtp_4``).
+       (``budget:transients:plain:dfxtp_4``).
    * - V7
      - The slowest of two crossing linear states is not linear: 300 + 40 s and 320 - 20 s ps
        interpolate to 330 ps at the middle, where the slowest is 320 ps (3.1%).

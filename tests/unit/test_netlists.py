@@ -154,34 +154,15 @@ def test_port_mismatch_either_way():
         compare(swapped, extracted, NAME)
 
 
-def test_device_size_mismatch():
-    plain = kit().netlist(NAME)
+@pytest.mark.parametrize("pattern, replacement, error, message", [
+    (r"^(X0 .* w=)1 ", r"\g<1>0.99 ", ExtractionError, "1 missing .*w=1 .* 1 extra .*w=0.99"),
+    (r"sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__nfet_01v8", ExtractionError, "the extracted devices differ"),
+    (r"^X29 .*\n", "", ExtractionError, "1 missing .* 0 extra"),
+    (r"^X3 .*$", "X3 a_1 a_2", KitError, "unparsed device line"),
+], ids=["narrower", "other_model", "missing", "garbled"])
+def test_device_mismatch(pattern, replacement, error, message):
     extracted = netlists("extracted").subcircuit(NAME)
-    narrower = re.sub(r"^(X0 .* w=)1 ", r"\g<1>0.99 ", extracted, count=1, flags=re.MULTILINE)
-    assert narrower != extracted
-    with pytest.raises(ExtractionError, match="%s: .* 1 missing .*w=1 .* 1 extra .*w=0.99" % NAME):
-        compare(plain, narrower, NAME)
-
-
-def test_device_type_mismatch():
-    plain = kit().netlist(NAME)
-    extracted = netlists("extracted").subcircuit(NAME)
-    other = extracted.replace("sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__nfet_01v8", 1)
-    with pytest.raises(ExtractionError, match="%s: the extracted devices differ" % NAME):
-        compare(plain, other, NAME)
-
-
-def test_device_missing():
-    plain = kit().netlist(NAME)
-    extracted = netlists("extracted").subcircuit(NAME)
-    fewer = re.sub(r"^X29 .*\n", "", extracted, flags=re.MULTILINE)
-    with pytest.raises(ExtractionError, match="1 missing .* 0 extra"):
-        compare(plain, fewer, NAME)
-
-
-def test_garbled_device_line():
-    plain = kit().netlist(NAME)
-    extracted = netlists("extracted").subcircuit(NAME)
-    garbled = re.sub(r"^X3 .*$", "X3 a_1 a_2", extracted, flags=re.MULTILINE)
-    with pytest.raises(KitError, match="unparsed device line"):
-        compare(plain, garbled, NAME)
+    edited = re.sub(pattern, replacement, extracted, count=1, flags=re.MULTILINE)
+    assert edited != extracted
+    with pytest.raises(error, match="%s: .*%s" % (NAME, message)):
+        compare(kit().netlist(NAME), edited, NAME)

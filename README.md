@@ -14,8 +14,9 @@ Every cell is characterised on two netlists by the same code:
 | plain | the kit's SPICE netlist | `lib/tt_025C_1v80/` | `signoff/fidal.toml` | 25% |
 
 Take the extracted library for timing sign-off. The plain netlists lack every junction and
-wiring capacitance, so their library is fast (CLK to Q about a third below the kit's tables)
-and serves only as the specification's acceptance of the method.
+wiring capacitance, so their library is fast and serves only as the specification's acceptance
+of the method. `reports/histogram_tt_025C_1v80.txt` gives both flavours against the kit's
+tables and pin capacitances, from the sign-off runs that it names.
 
 ## Commands
 
