@@ -88,7 +88,7 @@ def main(argv=None):
     command.add_argument("--flavour", required=True, choices=FLAVOURS)
     command.add_argument("--netlists", help="folder of the flavours' folders (default build/netlists)")
     command.add_argument("--corner", default="tt_025C_1v80")
-    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     command.add_argument("--out")
     command.add_argument("--results", help="folder of the result files (default build/results/FLAVOUR/CORNER)")
     command.add_argument("--no-cache", action="store_true")

@@ -304,7 +304,7 @@ def main(argv=None):
     parser.add_argument("--run-log", help="log of the library run (default reports/run_CORNER.txt)")
     parser.add_argument("--out")
     args = parser.parse_args(argv)
-    workers = sorted(set(args.workers or [1, 2, os.cpu_count()]))
+    workers = sorted(set(args.workers or [1, 2, len(os.sched_getaffinity(0))]))
     if workers[0] < 1 or args.repeats < 1:
         parser.error("worker counts and repeats must be positive")
     names = args.select or list(TABLES)
