@@ -51,6 +51,9 @@ class Header:
         return times - half, self.driver_volts.copy()
 
 
+BRACES = re.compile(r"[{}]")
+
+
 def split_cells(text):
     """Header text before the first cell, and a dict of cell name to its group text."""
     match = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
@@ -59,20 +62,15 @@ def split_cells(text):
     head = text[:match.start()]
     cells = {}
     for found in re.finditer(r"^\s*cell\s*\(\s*\"?([\w]+)\"?\s*\)\s*\{", text, re.MULTILINE):
+        # braces alone are walked, since a character walk of the kit's 13 MB takes seconds
         depth = 0
-        position = found.end() - 1
-        while True:
-            char = text[position]
-            if char == "{":
-                depth += 1
-            elif char == "}":
-                depth -= 1
-                if depth == 0:
-                    break
-            position += 1
-            if position >= len(text):
-                raise LibertyError("cell %s is not closed" % found.group(1))
-        cells[found.group(1)] = text[found.start():position + 1]
+        for brace in BRACES.finditer(text, found.end() - 1):
+            depth += 1 if brace.group() == "{" else -1
+            if depth == 0:
+                break
+        else:
+            raise LibertyError("cell %s is not closed" % found.group(1))
+        cells[found.group(1)] = text[found.start():brace.end()]
     return head, cells
 
 

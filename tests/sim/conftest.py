@@ -1,5 +1,3 @@
-import os
-
 import pytest
 
 from fidal.kit import Kit
@@ -28,8 +26,8 @@ def netlists(netlist_root):
 
 @pytest.fixture(scope="session")
 def pool(kit, netlists, tmp_path_factory):
-    # each circuit in a process of its own, shared by the session's tests; no cache. Sized
-    # to the cores this process may use, since every extra worker loads its circuit again
-    with Pool(kit, CORNER, max(2, len(os.sched_getaffinity(0))), None, tmp_path_factory.mktemp("run"),
+    # each circuit in a process of its own, shared by the session's tests; no cache. Eight
+    # workers on any machine: with fewer, the suite's circuits evict each other and reload
+    with Pool(kit, CORNER, 8, None, tmp_path_factory.mktemp("run"),
               netlists=netlists) as shared:
         yield shared

@@ -82,18 +82,18 @@ def test_repeated_run_comes_from_the_cache(kit, netlists, tmp_path):
     assert (pool.transients, pool.hits) == (1, 1)
 
 
-def test_extracted_flavour_is_slower(kit, netlist_root, tmp_path):
-    # one CLK to Q point on each flavour: the extracted netlist's junction and wiring
-    # capacitance slows the flop
-    def point(flavour):
-        with Pool(kit, tasks.CORNER, 1, None, tmp_path / flavour, netlists=Netlists(flavour, netlist_root)) as pool:
-            return pool.map(tasks.fresh_alone, [("dfxtp_4",)])[0]
+def test_extracted_flavour_is_slower(pool, kit, netlist_root, tmp_path):
+    # one CLK to Q point on each flavour, the plain one on the session's pool: the extracted
+    # netlist's junction and wiring capacitance slows the flop
+    def extracted():
+        with Pool(kit, tasks.CORNER, 1, None, tmp_path, netlists=Netlists("extracted", netlist_root)) as alone:
+            return alone.map(tasks.fresh_alone, [("dfxtp_4",)])[0]
 
-    # both circuits load at once
-    with ThreadPoolExecutor(2) as threads:
-        found = dict(zip(("plain", "extracted"), threads.map(point, ("plain", "extracted"))))
+    with ThreadPoolExecutor(1) as thread:
+        slow = thread.submit(extracted)
+        (plain, _, _), = pool.map(tasks.fresh_alone, [("dfxtp_4",)])
+        figures, simulated, hits = slow.result()
 
-    for figures, simulated, hits in found.values():
-        assert (simulated, hits) == (1, 0)
+    assert (simulated, hits) == (1, 0)
     for name in ("cell_rise", "cell_fall"):
-        assert found["extracted"][0][name] > 1.1 * found["plain"][0][name]
+        assert figures[name] > 1.1 * plain[name]

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from fidal.liberty.header import LibertyError, read_header
+from fidal.liberty.header import LibertyError, read_header, split_cells
 
 
 @pytest.fixture
@@ -149,3 +149,34 @@ def test_slew_thresholds_in_order(text, edge):
     with pytest.raises(LibertyError):
         read_header("tt", change(change(text, "slew_lower_threshold_pct_" + edge, 80.0),
                                  "slew_upper_threshold_pct_" + edge, 20.0))
+
+
+LIBRARY = '''library (x) {
+  time_unit : "1ns";
+  cell ("a_1") {
+    pin ("A") { timing () { cell_rise ("t") { values ("1, 2"); } } }
+  }
+  cell (b_2) {
+    area : 1.0;
+  }
+}
+'''
+
+
+def test_split_cells_keeps_nested_groups_and_leaves_the_library_brace():
+    head, cells = split_cells(LIBRARY)
+
+    assert head == 'library (x) {\n  time_unit : "1ns";\n'
+    assert list(cells) == ["a_1", "b_2"]
+    assert cells["a_1"].startswith('  cell ("a_1") {') and cells["a_1"].endswith("} } }\n  }")
+    assert cells["b_2"] == "  cell (b_2) {\n    area : 1.0;\n  }"
+
+
+def test_split_cells_unclosed_cell():
+    with pytest.raises(LibertyError, match="cell b_2 is not closed"):
+        split_cells(LIBRARY.replace("area : 1.0;\n  }\n}", "area : 1.0;\n"))
+
+
+def test_split_cells_without_a_cell():
+    with pytest.raises(LibertyError, match="no cell group"):
+        split_cells('library (x) {\n  time_unit : "1ns";\n}\n')
