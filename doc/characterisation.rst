@@ -63,6 +63,14 @@ differently. A missing layout, a Magic run that fails or does not finish its scr
 list in another order and any device that differs stop the stage with an error naming the
 cell. Nothing extracted is committed.
 
+The extracted netlist of dfxtp_4 has the same 18 nets and 30 transistors as the kit's, with
+device areas and perimeters and 92 capacitors (12.81 fF, 12 of them rounded to zero). A
+transient costs about the same on either netlist, but the extracted tables need more points
+(6,159 transients for dfxtp_4 and 10,804 for dfrtp_1 in the release run at 7d5b2fb, against
+5,879 and 9,635 plain at 2c4458b). Against the kit's tables the pooled median error of delays
+and slews is 2.6% extracted and 19.6% plain, and the plain pin capacitances are 22 to 48% below
+the kit's where the extracted ones are 4 to 21% above (``reports/histogram_tt_025C_1v80.txt``).
+
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the
 subcircuit of one flavour, so the two flavours never share a cache entry. Every built path
 carries the flavour: ``build/netlists/FLAVOUR``, ``build/lib/FLAVOUR/CORNER``,

@@ -101,7 +101,12 @@ def main(argv=None):
     command.add_argument("--folder")
     command.set_defaults(run=merge)
     args = parser.parse_args(argv)
-    args.run(args)
+    from fidal.kit import KitError
+
+    try:
+        args.run(args)
+    except KitError as error:
+        sys.exit("fidal: %s" % error)
 
 
 if __name__ == "__main__":

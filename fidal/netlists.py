@@ -15,17 +15,13 @@ class ExtractionError(KitError):
     pass
 
 
-def check_flavour(flavour):
-    if flavour not in FLAVOURS:
-        raise KitError("no netlist flavour %r (known: %s)" % (flavour, ", ".join(FLAVOURS)))
-    return flavour
-
-
 class Netlists:
     """The cell netlists of one flavour, as the kit stage wrote them."""
 
     def __init__(self, flavour, root=None):
-        self.flavour = check_flavour(flavour)
+        if flavour not in FLAVOURS:
+            raise KitError("no netlist flavour %r (known: %s)" % (flavour, ", ".join(FLAVOURS)))
+        self.flavour = flavour
         self.folder = Path(root or BUILT) / flavour
 
     def path(self, name):

@@ -166,3 +166,9 @@ def test_device_mismatch(pattern, replacement, error, message):
     assert edited != extracted
     with pytest.raises(error, match="%s: .*%s" % (NAME, message)):
         compare(kit().netlist(NAME), edited, NAME)
+
+
+def test_paths_refuse_an_unknown_flavour():
+    for path in (built_lib, released_lib, library_name):
+        with pytest.raises(ValueError, match="parasitic"):
+            path("parasitic", CORNER)
