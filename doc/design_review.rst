@@ -93,6 +93,8 @@ Findings of the first review
        meanwhile (351 s in all). Before the verdict rule the sample took 1489 s (9,031
        transients, revision 8030228, 29.1 minutes in all), and before the engine repairs the
        test stage took 910 s with the virtual environment (revision 6bee69c, 40.2 minutes).
+       Since the extracted flavour CI characterises dfxtp_4 in both flavours; those stage
+       times are in D3 below.
    * - R9
      - A two-cell CI sample cannot satisfy a configuration written for a merged library.
      - serious
@@ -628,7 +630,10 @@ review that bear on the two flavours are held here with the test or run that cov
        has two cache keys and every path differs.
        ``tests/sim/test_pool.py::test_extracted_flavour_is_slower``: one CLK to Q point on
        each flavour, the extracted one over 10% slower in both edges. ``tests/unit/test_config.py`` holds each ``[[rebuilt]]`` pair to its
-       flavour's folders. RUN_D1
+       flavour's folders. The ``.ci/run`` of D3 built both flavours of dfxtp_4 afresh into
+       ``build/lib/plain`` and ``build/lib/extracted``, and the ``[[rebuilt]]`` pair of each
+       configuration passed; each configuration's ``committed_entry_2pct`` fault failed its
+       pair.
    * - D3
      - An aged corner costs about a whole fresh run, not a third, so three characterisation
        stages of dfxtp_4 would take about 39 minutes of CI on 2 cores.
@@ -636,4 +641,26 @@ review that bear on the two flavours are held here with the test or run that cov
      - The aged corner is budgeted at a whole fresh run. The whole ``.ci/run`` is timed on 2
        cores with an empty cache with each issue that adds a stage, and where it overruns a
        smaller cell is rebuilt in that flavour; no grid is coarsened.
-     - RUN_D3
+     - ``.ci/run`` on clean clones under ``taskset`` on 2 cores with an empty cache and an
+       empty HOME, both samples (dfxtp_4 in each flavour) and both configurations:
+
+       A clean clone of 28cd246 under ``taskset -c 2,3``, alone on the machine, took 2,913 s
+       (48.6 minutes) and ended SIGNOFF PASS in both configurations: tools 1 s, venv 35 s,
+       libngspice 0 s, test 147 s (712 passed, the one listed miss), netlists 2 s, sample-plain
+       1,127 s, sample-extracted 1,338 s, merge 3 s, signoff-plain 37 s, signoff-extracted
+       24 s, verify-plain 94 s and verify-extracted 103 s (24 of 24 within 3 ps each),
+       histogram 2 s, pending 0 s.
+
+       The clone of 7d5b2fb, whose code the final one changed only in the tests, the
+       Liberty splitter and the command's error exit, took 2,964 s with the extracted release
+       running on the other six cores: tools 1 s, venv 44 s, libngspice 1 s, test 220 s,
+       netlists 3 s, sample-plain 1,200 s, sample-extracted 1,247 s, merge 3 s, signoff 28 and
+       22 s, verify 95 and 96 s (24 of 24 within 3 ps each), histogram 4 s, pending 0 s.
+
+       The machine ran slower than in R8: the probe of ``fidal.report.bench`` on one core gave
+       0.59 s a delay point and 0.36 s a bisection step at revision 3849d7b (before this
+       change) and the same at 28cd246, against 0.335 and 0.168 s in ``reports/benchmark.md``,
+       and the plain release run took 694 s on 8 cores against 417 s at 59d5a30 for the same
+       15,514 transients. At this speed an aged corner of the dfxtp_4 sample, about a whole
+       fresh run, would add about 1,250 s and take CI past 60 minutes, so the aged stage must
+       come with a smaller sample cell, as the fix says.
