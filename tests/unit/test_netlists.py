@@ -7,8 +7,8 @@ import pytest
 
 from fidal import built_lib, library_name, released_lib
 from fidal.kit import Kit, KitError
-from fidal.netlists import ExtractionError, Netlists, compare, extract
-from fidal.spice.sim import Circuit, Run, Simulator, sim_options
+from fidal.netlists import ExtractionError, Netlists, compare, extract, replace
+from fidal.spice.sim import Circuit, PointError, Run, Simulator, sim_options
 from kit_once import CORNER, kit, netlist_root, netlists
 
 NAME = "sky130_fd_sc_hd__dfxtp_4"
@@ -92,12 +92,12 @@ def test_flavours_have_their_own_keys_and_paths(monkeypatch):
 
 
 def test_cell_circuit_needs_a_flavour():
-    with pytest.raises(Exception, match="no netlist flavour"):
+    with pytest.raises(PointError, match="no netlist flavour"):
         Circuit(kit(), "dfxtp_4", CORNER, sim_options())
 
 
 def test_unknown_flavour():
-    with pytest.raises(KitError, match="parasitic"):
+    with pytest.raises(ValueError, match="parasitic"):
         Netlists("parasitic")
 
 
@@ -166,6 +166,17 @@ def test_device_mismatch(pattern, replacement, error, message):
     assert edited != extracted
     with pytest.raises(error, match="%s: .*%s" % (NAME, message)):
         compare(kit().netlist(NAME), edited, NAME)
+
+
+def test_kit_stage_rewrites_only_a_changed_netlist(tmp_path):
+    path = tmp_path / "plain" / ("%s.sp" % NAME)
+    replace(path, "first\n")
+    before = path.stat().st_ino
+    replace(path, "first\n")
+    assert path.stat().st_ino == before
+    replace(path, "second\n")
+    assert path.read_text() == "second\n" and path.stat().st_ino != before
+    assert sorted(p.name for p in path.parent.iterdir()) == [path.name]
 
 
 def test_paths_refuse_an_unknown_flavour():
