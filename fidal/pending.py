@@ -5,11 +5,18 @@ from pathlib import Path
 
 # the project's own accuracy checks, by key family
 OWN_ACCURACY = {
-    "verify": "setup and hold at points no table saw (fidal.report.verify)",
+    "verify": "constraints at points no table saw (fidal.report.verify)",
+    "paths": "whole paths timed by OpenSTA against ngspice",
 }
 
-# arcs item kinds that are no accuracy gate
-LOOSE_KINDS = ("capacitance", "leakage", "energy", "recovery", "removal", "pulse")
+# signoff checks that a row may never excuse, whatever its item
+GATES = {
+    "reference": "signoff's reference check, the kit median of delays and slews",
+    "rebuilt": "signoff's rebuilt check, which holds the committed files to the ones just built",
+}
+
+# arcs item kinds that signoff compares only roughly
+LOOSE_KINDS = ("capacitance", "leakage", "energy")
 
 
 class PendingError(RuntimeError):
@@ -64,14 +71,15 @@ def refusal(name, check, item):
         if overlap(name, family) or overlap(name, family + "-*"):
             return "%s can stand for %s:, the project's own check of %s" % (name, family, what)
 
-    if check == "reference":
-        return "it would excuse signoff's reference check, the kit median of delays and slews"
+    if check in GATES:
+        return "it would excuse %s" % GATES[check]
 
     if check == "arcs" and not item:
         return "it would excuse every item of signoff's arcs check, delays and slews among them"
     if check == "arcs" and not confined(item):
         return ("its item is not CELL/CORNER/KIND/... with the cell and corner written out and KIND one of %s, "
-                "so it may cover a delay, slew, setup or hold" % ", ".join(LOOSE_KINDS))
+                "so it may cover a delay, slew, setup, hold, recovery, removal or pulse width"
+                % ", ".join(LOOSE_KINDS))
     return None
 
 

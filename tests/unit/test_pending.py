@@ -25,18 +25,22 @@ def run(tmp_path, capsys, text):
     return code, capsys.readouterr().out
 
 
-# reference check under any configuration name
+# reference and rebuilt checks under any configuration name
+@pytest.mark.parametrize("check", ["reference", "rebuilt"])
 @pytest.mark.parametrize("key", [
-    "fidal:reference",
-    "*:reference",
-    "fid*:reference",
-    "fidal_extracted:reference",
-    "fidal_aged:reference",
-    "fidal-x:reference",
-    "fidal:reference:tt_025C_1v80/plain",
+    "fidal:%s",
+    "*:%s",
+    "fid*:%s",
+    "fidal_extracted:%s",
+    "fidal_aged:%s",
+    "fidal_support:%s",
+    "fidal-x:%s",
+    "fidal:%s:tt_025C_1v80/plain",
+    "fidal:%s:lib/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_4.lib",
+    "fidal_extracted:%s:*",
 ])
-def test_reference_refused(key):
-    assert refused(key)
+def test_gate_refused(check, key):
+    assert refused(key % check)
 
 
 # arcs check with no item
@@ -45,16 +49,20 @@ def test_bare_arcs_refused(key):
     assert refused(key)
 
 
-# delay, slew, setup and hold items as signoff names them
+# delay, slew and constraint items as signoff names them
 @pytest.mark.parametrize("item", [
     DFXTP + "/delay/CLK-Q/fall",
     DFXTP + "/slew/CLK-Q/rise/between",
     DFXTP + "/setup/CLK-D/rise",
     DFXTP + "/hold/CLK-D/fall",
+    DFXTP + "/pulse/CLK-CLK/rise",
+    DFRTP + "/pulse/RESET_B-RESET_B/fall",
+    DFRTP + "/recovery/CLK-RESET_B/rise",
+    DFRTP + "/removal/CLK-RESET_B/rise",
     DFRTP + "/delay/RESET_B-Q@CLK&!D/fall",
     DFRTP + "/slew/RESET_B-Q@!CLK&D/fall/between",
 ])
-@pytest.mark.parametrize("name", ["fidal", "fidal_extracted", "fid*", "fidal-x"])
+@pytest.mark.parametrize("name", ["fidal", "fidal_extracted", "fidal_aged", "fid*", "fidal-x"])
 def test_accuracy_item_refused(name, item):
     assert refused("%s:arcs:%s" % (name, item))
 
@@ -67,6 +75,8 @@ def test_accuracy_item_refused(name, item):
     "*/capacitance/*",
     "sky130_fd_sc_hd__dfxtp_4/*/capacitance/CLK",
     "*/tt_025C_1v80/pulse/CLK-CLK/fall",
+    "*/tt_025C_1v80/leakage",
+    DFXTP.replace("dfxtp_4", "*") + "/energy/Q",
     DFXTP + "/*",
     DFXTP + "/capacitance*",
     DFXTP + "/*capacitance/CLK",
@@ -86,10 +96,15 @@ def test_own_accuracy_refused(family, pattern):
     assert refused(pattern.replace("%s", family))
 
 
-def test_own_family_boundary():
-    assert refused("verify:hold")
-    assert not refused("verif:hold")
-    assert not refused("verifyx:hold")
+@pytest.mark.parametrize("family", sorted(OWN_ACCURACY))
+def test_own_family_boundary(family):
+    assert refused("%s:hold" % family)
+    assert not refused("%s:hold" % family[:-1])
+    assert not refused("%sx:hold" % family)
+
+
+def test_own_families():
+    assert set(OWN_ACCURACY) == {"verify", "paths"}
 
 
 # rows that excuse no accuracy check
@@ -97,15 +112,14 @@ def test_own_family_boundary():
     "fidal:liberty:%s/present" % DFXTP,
     "fidal:arcs:%s/capacitance/CLK" % DFXTP,
     "fidal:arcs:%s/capacitance/*" % DFXTP,
-    "fidal:arcs:%s/pulse/CLK-CLK/fall" % DFRTP,
-    "fidal:arcs:%s/recovery/CLK-RESET_B/rise" % DFRTP,
-    "fidal:arcs:%s/removal/CLK-RESET_B/rise" % DFRTP,
     "fidal:arcs:%s/leakage/mean" % DFRTP,
     "fidal:arcs:%s/leakage" % DFRTP,
     "fidal:arcs:%s/energy/Q" % DFRTP,
+    "fidal_extracted:arcs:%s/energy/CLK" % DFXTP,
     "fidal*:arcs:%s/capacitance/RESET_B" % DFRTP,
-    "fidal:rebuilt",
     "plan:cells:sky130_fd_sc_hd__edfxtp_1",
+    "plan:rules:fixed_bisection_window",
+    "budget:transients:plain:dfxtp_4",
     "tests:second_simulation:dfxtp_4_hold_fall",
 ])
 def test_allowed(key):
