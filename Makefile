@@ -54,7 +54,8 @@ signoff-extracted:
 	signoff run signoff/fidal_extracted.toml
 
 $(foreach f,$(FLAVOURS),verify-$(f)): verify-%: netlists
-	$(PYTHON) -m fidal.report.verify --flavour $* --corner $(CORNER) --workers $(WORKERS) $(CELLS)
+	$(PYTHON) -m fidal.report.verify --flavour $* --corner $(CORNER) --workers $(WORKERS) \
+		--out reports/constraints_$(call tag,$*).txt $(CELLS)
 
 histogram: venv
 	$(PYTHON) -m fidal.report.histogram --corner $(CORNER) --out reports/histogram_$(CORNER).txt

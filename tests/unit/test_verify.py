@@ -7,8 +7,8 @@ from fidal.fresh import constraint_load
 from fidal.liberty.header import split_cells
 from fidal.measure.grid import GridError
 from fidal.report import verify
-from fidal.report.verify import (CONSTRAINT_PS, VerifyError, compare, draw, off_indices, read_released,
-                                 read_results, read_settings, run, table_rng)
+from fidal.report.verify import (CLEARANCE, CONSTRAINT_PS, VerifyError, clearance, compare, draw,
+                                 read_released, read_results, read_settings, run, table_rng)
 from kit_once import CORNER, kit
 
 PS = 1e-12
@@ -60,25 +60,61 @@ def test_outside_table():
         compare(TABLE, 501 * PS, OWN, EXPECTED)
 
 
-# points on an index
+# clearance from the entries and the centres
 
-@pytest.mark.parametrize("entry", INDEX_1)
-@pytest.mark.parametrize("scale", [1.0, 1 + 0.5e-9, 1 - 0.5e-9])
-def test_point_on_index_1_refused(entry, scale):
+def at(index, k, share):
+    return index[k] + share * (index[k + 1] - index[k])
+
+
+JUST = 1e-6
+
+
+@pytest.mark.parametrize("k", [0, 1])
+@pytest.mark.parametrize("share", [CLEARANCE - JUST, 1 - CLEARANCE + JUST, 0.0, 1.0])
+def test_point_near_an_index_1_entry_refused(k, share):
     with pytest.raises(VerifyError, match="index_1"):
-        off_indices(entry * scale, 0.7, INDEX_1, INDEX_2)
+        clearance(at(INDEX_1, k, share), at(INDEX_2, 1, 0.3), INDEX_1, INDEX_2)
 
 
-@pytest.mark.parametrize("entry", INDEX_2)
-@pytest.mark.parametrize("scale", [1.0, 1 + 0.5e-9, 1 - 0.5e-9])
-def test_point_on_index_2_refused(entry, scale):
+@pytest.mark.parametrize("l", [0, 2])
+@pytest.mark.parametrize("share", [CLEARANCE - JUST, 1 - CLEARANCE + JUST, 0.0, 1.0])
+def test_point_near_an_index_2_entry_refused(l, share):
     with pytest.raises(VerifyError, match="index_2"):
-        off_indices(0.7, entry * scale, INDEX_1, INDEX_2)
+        clearance(at(INDEX_1, 1, 0.3), at(INDEX_2, l, share), INDEX_1, INDEX_2)
 
 
-@pytest.mark.parametrize("scale", [1 + 2e-9, 1 - 2e-9])
-def test_point_just_off_both_indices_passes(scale):
-    off_indices(0.5 * scale, 0.3 * scale, INDEX_1, INDEX_2)
+@pytest.mark.parametrize("share", [CLEARANCE + JUST, 1 - CLEARANCE - JUST])
+def test_point_just_clear_of_the_entries_accepted(share):
+    clearance(at(INDEX_1, 1, share), at(INDEX_2, 2, 0.3), INDEX_1, INDEX_2)
+    clearance(at(INDEX_1, 0, 0.3), at(INDEX_2, 1, share), INDEX_1, INDEX_2)
+
+
+def test_exact_centre_refused():
+    with pytest.raises(VerifyError, match="centre"):
+        clearance(at(INDEX_1, 1, 0.5), at(INDEX_2, 2, 0.5), INDEX_1, INDEX_2)
+
+
+@pytest.mark.parametrize("first, second", [(0.5 + CLEARANCE - JUST, 0.5 - CLEARANCE + JUST),
+                                           (0.5 - CLEARANCE + JUST, 0.5)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_near_the_centre_on_both_axes_refused(first, second, order):
+    u, v = (first, second)[::order]
+    with pytest.raises(VerifyError, match="centre"):
+        clearance(at(INDEX_1, 0, u), at(INDEX_2, 1, v), INDEX_1, INDEX_2)
+
+
+@pytest.mark.parametrize("first", [0.5 + CLEARANCE + JUST, 0.5 - CLEARANCE - JUST])
+@pytest.mark.parametrize("order", [1, -1])
+def test_point_clear_of_the_centre_on_one_axis_accepted(first, order):
+    u, v = (first, 0.5)[::order]
+    clearance(at(INDEX_1, 0, u), at(INDEX_2, 1, v), INDEX_1, INDEX_2)
+
+
+@pytest.mark.parametrize("x, y", [(INDEX_1[0] * 0.5, 0.7), (INDEX_1[-1] * 1.01, 0.7),
+                                  (0.7, INDEX_2[-1] * 1.01), (0.7, INDEX_2[0] * 0.5)])
+def test_point_outside_the_table_refused(x, y):
+    with pytest.raises(VerifyError, match="outside"):
+        clearance(x, y, INDEX_1, INDEX_2)
 
 
 # drawn points
@@ -88,22 +124,18 @@ def within(index, value):
     return k, (value - index[k]) / (index[k + 1] - index[k])
 
 
-def test_draw_centre_last_and_anywhere():
+def test_draw_last_and_anywhere():
     points = draw(INDEX_1, INDEX_2, 5, np.random.default_rng(1))
-    assert [kind for kind, _, _ in points] == ["centre", "last", "anywhere", "anywhere", "anywhere"]
+    assert [kind for kind, _, _ in points] == ["last", "anywhere", "anywhere", "anywhere", "anywhere"]
 
     for _, x, y in points:
-        off_indices(x, y, INDEX_1, INDEX_2)
-        assert INDEX_1[0] < x < INDEX_1[-1] and INDEX_2[0] < y < INDEX_2[-1]
+        clearance(x, y, INDEX_1, INDEX_2)
 
     _, x, y = points[0]
-    assert within(INDEX_1, x)[1] == pytest.approx(0.5)
-    assert within(INDEX_2, y)[1] == pytest.approx(0.5)
-
-    _, x, y = points[1]
     (i, u), (j, v) = within(INDEX_1, x), within(INDEX_2, y)
     assert (i, j) == (len(INDEX_1) - 2, len(INDEX_2) - 2)
-    assert 0.1 <= u <= 0.9 and 0.1 <= v <= 0.9
+    assert CLEARANCE <= u <= 1 - CLEARANCE and CLEARANCE <= v <= 1 - CLEARANCE
+    assert max(abs(u - 0.5), abs(v - 0.5)) >= CLEARANCE
 
     # bilinear weights of the last cell's four corners, which all differ
     corners = VALUES[1][2], VALUES[1][3], VALUES[2][2], VALUES[2][3]
@@ -114,22 +146,30 @@ def test_draw_centre_last_and_anywhere():
     assert compare(table, x, y, by_hand)[1] == pytest.approx(0.0, abs=1e-15)
 
 
-def test_draw_centres_land_in_every_cell():
-    cells = set()
-    for seed in range(60):
-        _, x, y = draw(INDEX_1, INDEX_2, 3, np.random.default_rng(seed))[0]
-        cells.add((within(INDEX_1, x)[0], within(INDEX_2, y)[0]))
+def test_draws_keep_clear_over_many_seeds():
+    cells, shares = set(), []
+    for seed in range(200):
+        for kind, x, y in draw(INDEX_1, INDEX_2, 3, np.random.default_rng(seed)):
+            clearance(x, y, INDEX_1, INDEX_2)
+            (i, u), (j, v) = within(INDEX_1, x), within(INDEX_2, y)
+            cells.add((i, j))
+            shares += [u, v]
+            if kind == "last":
+                assert (i, j) == (len(INDEX_1) - 2, len(INDEX_2) - 2)
     assert cells == {(i, j) for i in range(len(INDEX_1) - 1) for j in range(len(INDEX_2) - 1)}
+    assert min(shares) >= CLEARANCE and max(shares) <= 1 - CLEARANCE
 
 
 def test_draw_same_seed_same_points():
-    first = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "hold_rising", "fall"))
-    again = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "hold_rising", "fall"))
-    other = draw(INDEX_1, INDEX_2, 4, table_rng(131, NAME, "hold_rising", "fall"))
-    elsewhere = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "hold_rising", "rise"))
+    first = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "D", "hold_rising", "fall"))
+    again = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "D", "hold_rising", "fall"))
+    other = draw(INDEX_1, INDEX_2, 4, table_rng(131, NAME, "D", "hold_rising", "fall"))
+    elsewhere = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "D", "hold_rising", "rise"))
+    pin = draw(INDEX_1, INDEX_2, 4, table_rng(130, NAME, "RESET_B", "hold_rising", "fall"))
     assert first == again
     assert other != first
     assert elsewhere != first
+    assert pin != first
 
 
 @pytest.mark.parametrize("index_1, index_2", [
@@ -152,7 +192,7 @@ def test_committed_settings():
 
 
 @pytest.mark.parametrize("text", [
-    "seed = 130\ncount = 2\n",
+    "seed = 130\ncount = 1\n",
     "seed = 130\ncount = 3.0\n",
     "seed = 130\ncount = true\n",
     "seed = -1\ncount = 3\n",
@@ -170,8 +210,8 @@ def test_garbled_settings(tmp_path, text):
 
 def test_settings_at_the_least_count(tmp_path):
     path = tmp_path / "verify.toml"
-    path.write_text("seed = 0\ncount = 3\n")
-    assert read_settings(path) == (0, 3)
+    path.write_text("seed = 0\ncount = 2\n")
+    assert read_settings(path) == (0, 2)
 
 
 def test_missing_settings(tmp_path):
@@ -210,7 +250,7 @@ def write(tmp_path, text):
 def test_released_tables_in_seconds(tmp_path):
     released = read_released(write(tmp_path, liberty()), NAME, "plain")
     assert released.run.startswith("generated by fidal (python -m fidal fresh); run: fresh ")
-    assert set(released.tables) == {(t, e) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
+    assert set(released.tables) == {("D", t, e) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
     for found in released.tables.values():
         assert found["index_1"] == pytest.approx([x * NS for x in INDEX_1], rel=1e-12)
         assert found["index_2"] == pytest.approx([y * NS for y in INDEX_2], rel=1e-12)
@@ -220,7 +260,7 @@ def test_released_tables_in_seconds(tmp_path):
 def test_time_unit_read_from_the_header(tmp_path):
     text = liberty().replace('time_unit : "1ns";', 'time_unit : "1ps";', 1)
     released = read_released(write(tmp_path, text), NAME, "plain")
-    assert released.tables[("hold_rising", "rise")]["index_1"][-1] == pytest.approx(1.5 * PS, rel=1e-12)
+    assert released.tables[("D", "hold_rising", "rise")]["index_1"][-1] == pytest.approx(1.5 * PS, rel=1e-12)
 
 
 @pytest.mark.parametrize("flavour", ["plain", "extracted"])
@@ -229,7 +269,10 @@ def test_committed_releases_read(flavour):
     assert set(results) == {NAME, "sky130_fd_sc_hd__dfrtp_1"}
     for released in results.values():
         assert " run: fresh %s %s, " % (flavour, CORNER) in released.run
-        assert len(released.tables) == 4
+    data = {(pin, t, e) for pin in ("D",) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
+    assert set(results[NAME].tables) == data
+    assert set(results["sky130_fd_sc_hd__dfrtp_1"].tables) == data | {
+        ("RESET_B", "recovery_rising", "rise"), ("RESET_B", "removal_rising", "rise")}
 
 
 def test_liberty_of_the_other_flavour(tmp_path):
@@ -299,7 +342,24 @@ def test_unknown_cell():
         read_results(CORNER, ["nokit_1"], "plain")
 
 
+def test_released_clear_cell_without_its_recovery_table(tmp_path):
+    # a dfrtp_1 file whose cell holds the data checks alone
+    name = "sky130_fd_sc_hd__dfrtp_1"
+    text = liberty().replace('cell ("%s")' % NAME, 'cell ("%s")' % name)
+    path = tmp_path / ("%s.lib" % name)
+    path.write_text(text)
+    with pytest.raises(VerifyError, match="no recovery_rising arc CLK to RESET_B"):
+        read_released(path, name, "plain")
+
+
 # the run against a stand-in pool
+
+def table_of(results, job):
+    cell_key, index, edge = job[:3]
+    description = cell(cell_key)
+    check = description.constraints[index]
+    return results[description.name].tables[(check.pin, check.timing_type, edge)]
+
 
 class Pool:
     """Answers each bisection with the table's own value moved by the next of misses."""
@@ -314,15 +374,14 @@ class Pool:
     def map(self, function, jobs):
         assert function is verify._bisect
         answers = []
-        for cell_key, index, edge, related, own, load in jobs:
-            self.jobs.append((cell_key, index, edge, related, own, load))
+        for job in jobs:
+            self.jobs.append(job)
             miss = self.misses.pop(0)
             if miss is None:
                 answers.append((None, "no bracket"))
                 continue
-            timing_type = ("setup_rising", "hold_rising")[index]
-            table = self.results[NAME].tables[(timing_type, edge)]
-            answers.append((compare(table, related, own, 0.0)[0] - miss * PS, None))
+            _, _, _, related, own, _ = job
+            answers.append((compare(table_of(self.results, job), related, own, 0.0)[0] - miss * PS, None))
         return answers
 
 
@@ -344,6 +403,23 @@ def test_run_lists_every_miss():
     assert {job[5] for job in pool.jobs} == {load}
     tables = [(job[1], job[2]) for job in pool.jobs[::3]]
     assert tables == [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")]
-    for _, index, edge, related, own, _ in pool.jobs:
-        found = results[NAME].tables[(("setup_rising", "hold_rising")[index], edge)]
-        off_indices(related, own, found["index_1"], found["index_2"])
+    for job in pool.jobs:
+        found = table_of(results, job)
+        clearance(job[3], job[4], found["index_1"], found["index_2"])
+
+
+def test_run_covers_recovery_and_removal():
+    results = read_results(CORNER, ["dfrtp_1"], "extracted")
+    pool = Pool(results, [0.5] * 18)
+    lines, failed = run(pool, results, ["dfrtp_1"], settings=(130, 3))
+
+    assert failed == 0 and lines[-1] == "18 of 18 within the bound"
+    description = cell("dfrtp_1")
+    checked = [(description.constraints[job[1]].timing_type, job[2]) for job in pool.jobs[::3]]
+    assert checked == [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"),
+                       ("hold_rising", "fall"), ("recovery_rising", "rise"), ("removal_rising", "rise")]
+    assert sum("RESET_B recovery_rising" in line for line in lines) == 3
+    assert sum("RESET_B removal_rising" in line for line in lines) == 3
+    for job in pool.jobs:
+        found = table_of(results, job)
+        clearance(job[3], job[4], found["index_1"], found["index_2"])
