@@ -208,21 +208,28 @@ class Boundary:
             self.known[offset] = verdict_now
         return self.known[offset]
 
-    def least(self, seed=None, delta=None):
+    def ends(self, seed=None, delta=None):
+        """Passing and failing offsets of the bisection. A pulse that passes at its floor has
+        no failing offset, and None stands in for it."""
         scenario = self.scenario
         if seed is None:
             seed, delta = 0.0 if scenario.check.kind != "pulse" else scenario.low, 50e-12
         try:
-            relaxed, _ = search(self.passes, seed, delta or 20e-12, scenario.low, scenario.high,
-                                floor_passes=scenario.check.kind == "pulse", known=self.known)
+            relaxed, tight = search(self.passes, seed, delta or 20e-12, scenario.low, scenario.high,
+                                    floor_passes=scenario.check.kind == "pulse", known=self.known)
         except BracketError as error:
             raise PointError("%s %s %s slews %.4g/%.4g ns: %s" % (
                 scenario.circuit.cell, scenario.check.timing_type, scenario.edge,
                 scenario.related_slew * 1e9, scenario.pin_slew * 1e9, error)) from None
-        return relaxed
+        return relaxed, None if tight == relaxed else tight
+
+    def least(self, seed=None, delta=None):
+        return self.ends(seed, delta)[0]
 
 
-def _boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail, references):
+def level_boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail=0.0,
+                     references=None):
+    """One Boundary for each stored level of a table entry."""
     description = describe(cell_key)
     check = description.constraints[index]
     references = references or {}
@@ -236,26 +243,34 @@ def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, s
     is the greatest over the two levels that it can store, a clear pulse width the greatest
     over the four states of CLK and D. tail lengthens every run past its usual end, and
     references, by stored level, stand in for the relaxed runs."""
-    return _greatest_least(_boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load,
-                                       tail, references), seed, delta)
+    return _greatest_least(level_boundaries(sim, cell_key, index, edge, related_slew, pin_slew,
+                                            load, tail, references), seed, delta)
 
 
 def _greatest_least(boundaries, seed, delta):
-    """Greatest least passing offset over the levels. A level that passes at the greatest
-    found so far lies at or below it and needs no search of its own."""
-    found = [boundaries[0].least(seed, delta)]
+    return greatest_ends(boundaries, seed, delta)[0]
+
+
+def greatest_ends(boundaries, seed, delta):
+    """Passing and failing offsets of the level with the greatest least passing offset, and
+    that level's boundary. A level that passes at the greatest found so far lies at or below
+    it and needs no search of its own."""
+    found = [(boundaries[0].ends(seed, delta), boundaries[0])]
     step = delta or 20e-12
     for boundary in boundaries[1:]:
+        best = max(ends[0] for ends, _ in found)
         # a failure there is the tight end of the bracket
-        if not boundary.passes(max(found)):
-            found.append(boundary.least(max(found) + step, step))
-    return greatest(found)
+        if not boundary.passes(best):
+            found.append((boundary.ends(best + step, step), boundary))
+    best = greatest([ends[0] for ends, _ in found])
+    (passing, failing), boundary = next(item for item in found if item[0][0] == best)
+    return passing, failing, boundary
 
 
 def constraint_references(sim, cell_key, index, edge, related_slew, pin_slew, load, tail=0.0):
     """Delays of the relaxed runs by stored level. They do not depend on the constrained
     pin's slew, so one set serves every entry with the same related slew."""
-    return {boundary.scenario.stored: boundary.relaxed() for boundary in _boundaries(
+    return {boundary.scenario.stored: boundary.relaxed() for boundary in level_boundaries(
         sim, cell_key, index, edge, related_slew, pin_slew, load, tail, None)}
 
 
@@ -263,7 +278,7 @@ def constraint_verdict(sim, cell_key, index, edge, related_slew, pin_slew, load,
                        references=None, tail=0.0):
     """None where the entry lies within margin of value, by one run each side (the lower one
     not made within margin of a pulse's floor), else the entry searched from those runs."""
-    boundaries = _boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail, references)
+    boundaries = level_boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail, references)
     pulse = boundaries[0].scenario.check.kind == "pulse"
     floor = boundaries[0].scenario.low if pulse else None
     if verdict([boundary.passes for boundary in boundaries], value, margin, floor):

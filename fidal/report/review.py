@@ -15,6 +15,7 @@ from fidal.liberty.tables import find_timing, table_index, table_values, unquote
 from fidal.measure.constraint import Scenario, constraint_point
 from fidal.measure.grid import interpolate
 from fidal.measure.rules import judge
+from fidal.measure.stimulus import ramp_time
 
 CLEAR_ARCS = Path(__file__).parent / "clear_arcs.tcl"
 SLEW = 0.01e-9
@@ -132,21 +133,6 @@ def _clear_pulse(sim, cell_key, tail):
     return constraint_point(sim, cell_key, index, "fall", SLEW, SLEW, LOAD, tail=tail)
 
 
-def _window(sim, cell_key, tail, extras):
-    """Q's delay from CLK near the setup boundary with the usual window and with tail more."""
-    value = constraint_point(sim, cell_key, 0, "rise", SLEW, SLEW, LOAD)
-    scenario = Scenario(sim, cell_key, 0, "rise", SLEW, SLEW, LOAD)
-    longer = Scenario(sim, cell_key, 0, "rise", SLEW, SLEW, LOAD, tail=tail)
-    rows = []
-    for extra in extras:
-        usual = sim.simulate(scenario.build(value + extra)[0])
-        late = sim.simulate(longer.build(value + extra)[0])
-        if None in (usual[2], late[2]):
-            raise ReviewError("no Q crossing at setup %.2f ps" % ((value + extra) * 1e12))
-        rows.append((value + extra, usual[2] - usual[0], late[2] - late[0]))
-    return value, rows
-
-
 def _triangle(sim, cell_key, slew, fraction, stored):
     """Whether a clock pulse that never reaches the rail stores the level that D brings: a
     triangle whose 50% width is fraction of the full-swing ramp, in place of the pulse of the
@@ -167,12 +153,16 @@ def _triangle(sim, cell_key, slew, fraction, stored):
     return clock[-2][1], judge(expect, values, vdd, relaxed[2] - relaxed[0])
 
 
-def simulated(pool, corner, lines, window_tail=4e-9, pulse_tail=10e-9,
-              extras=(0.0, 0.25e-12, 0.5e-12, 1e-12, 2e-12, 5e-12), triangle_slew=0.5e-9, fraction=0.7):
-    """C6, C7 and C8, on fresh runs with no cache."""
-    (usual, longer), ((value, rows),) = (
-        pool.map(_clear_pulse, [("dfrtp_1", 0.0), ("dfrtp_1", pulse_tail)]),
-        pool.map(_window, [("dfxtp_4", window_tail, extras)]))
+def ramp_line(header, slew, table):
+    """C7's head: the released pulse entry (library units) beside the full-swing ramp of the
+    header's driver waveform at that slew."""
+    return ("C7: dfxtp_4 CLK min_pulse_width rise at %.1f ns slew: released table %.2f ps, the "
+            "full-swing ramp %.2f ps" % (slew * 1e9, table * 1e3, ramp_time(header, slew) * 1e12))
+
+
+def simulated(pool, corner, lines, pulse_tail=10e-9, triangle_slew=0.5e-9, fraction=0.7):
+    """C6 and C7, on fresh runs with no cache."""
+    usual, longer = pool.map(_clear_pulse, [("dfrtp_1", 0.0), ("dfrtp_1", pulse_tail)])
     path, first_line, group = released(corner, "dfrtp_1")
     timing = find_timing(group, "RESET_B", "RESET_B", "min_pulse_width")
     first, _ = table_index(timing, "fall_constraint")
@@ -182,19 +172,12 @@ def simulated(pool, corner, lines, window_tail=4e-9, pulse_tail=10e-9,
     lines.append("  released table %.2f ps (%s); bisected now %.2f ps; with every run %.0f ns "
                  "longer %.2f ps" % (table * 1e3, path.relative_to(ROOT), usual * 1e12,
                                      pulse_tail * 1e9, longer * 1e12))
-    lines.append("C8: dfxtp_4 setup rise at %.0f ps slews, boundary %.2f ps; Q's delay from CLK "
-                 "with the usual window and with the run %.0f ns longer" % (
-                     SLEW * 1e12, value * 1e12, window_tail * 1e9))
-    for offset, usual_delay, late_delay in rows:
-        lines.append("  setup %7.2f ps: %8.2f ps, %8.2f ps, moved %+.2f ps" % (
-            offset * 1e12, usual_delay * 1e12, late_delay * 1e12, (late_delay - usual_delay) * 1e12))
     _, _, group = released(corner, "dfxtp_4")
     timing = find_timing(group, "CLK", "CLK", "min_pulse_width")
     first, _ = table_index(timing, "rise_constraint")
     table = table_values(timing, "rise_constraint")[first.index(triangle_slew * 1e9), 0]
     found = pool.map(_triangle, [("dfxtp_4", triangle_slew, fraction, stored) for stored in (1, 0)])
-    lines.append("C7: dfxtp_4 CLK min_pulse_width rise at %.1f ns slew: released table %.2f ps, the "
-                 "full-swing ramp %.2f ps" % (triangle_slew * 1e9, table * 1e3, triangle_slew / 0.6 * 1e12))
+    lines.append(ramp_line(pool.kit.header(corner), triangle_slew, table))
     lines.append("  a triangle clock pulse %.0f%% of the ramp wide at 50%% (peak %.3f V): stores 1 %s, "
                  "stores 0 %s" % (fraction * 100, found[0][0], "yes" if found[0][1] else "no",
                                   "yes" if found[1][1] else "no"))

@@ -1,7 +1,10 @@
 import pytest
 
 import tasks
+from fidal.measure.bisect import RESOLUTION
 from fidal.measure.rules import judge
+from fidal.report import window
+from fidal.report.window import flips, read_results
 from fidal.spice.pool import Pool
 from fidal.spice.sim import Fixture, PointError
 
@@ -111,3 +114,16 @@ def test_relaxed_run_ignores_the_data_slew(pool, index, edge):
     # data slew, from the least to the greatest of the index
     fast, slow = pool.map(tasks.relaxed_at_data_slews, [("dfxtp_4", index, edge, 0.5e-9, (0.01e-9, 1.5e-9))])[0]
     assert abs(fast - slow) <= 0.05e-12, (fast, slow)
+
+
+def test_window_ends_of_a_clock_pulse(pool):
+    # the released entry of the falling pulse at 10 ps seeds the search over both stored levels
+    table = next(t for t in read_results(tasks.CORNER, ["dfxtp_4"], "plain")["dfxtp_4"][2]
+                 if t.timing_type == "min_pulse_width" and t.edge == "fall")
+    (found, problem), = pool.map(window._ends, [("dfxtp_4", table.index, "fall", tasks.FAST, tasks.FAST,
+                                                 tasks.LOAD, table.values[0][0])])
+    assert problem is None
+    assert found.levels == (1, 0)
+    assert found.failing < found.passing <= found.failing + RESOLUTION
+    (usual_passing, usual_failing), (longer_passing, longer_failing) = found.verdicts
+    assert flips(usual_passing, usual_failing, longer_passing, longer_failing) == []

@@ -279,10 +279,10 @@ class Level:
         self.runs.append(offset)
         return offset >= self.boundary
 
-    def least(self, seed, delta):
+    def ends(self, seed, delta):
         self.searches += 1
         return search(self.passes, seed if seed is not None else 0.0, delta or 5.0, -100.0, 100.0,
-                      resolution=0.01)[0]
+                      resolution=0.01)
 
 
 @pytest.mark.parametrize("order", [(10.0, 12.0), (12.0, 10.0)])
@@ -296,6 +296,17 @@ def test_greatest_over_levels(order):
     assert second.searches == (1 if order[1] > order[0] else 0)
     if order[1] < order[0]:
         assert len(second.runs) == 1
+
+
+@pytest.mark.parametrize("order", [(10.0, 12.0, 7.0), (12.0, 10.0, 7.0), (7.0, 10.0, 12.0)])
+def test_greatest_level_keeps_its_own_failing_end(order):
+    from fidal.measure.constraint import greatest_ends
+
+    levels = [Level(boundary) for boundary in order]
+    passing, failing, chosen = greatest_ends(levels, 0.0, 5.0)
+    assert chosen is levels[order.index(12.0)]
+    assert failing < 12.0 <= passing and passing - failing <= 0.01
+    assert 12.0 - 0.01 < failing
 
 
 def test_search_takes_a_known_failure_as_its_tight_end():

@@ -1,8 +1,9 @@
+import numpy as np
 import pytest
 
-from fidal.liberty.header import parse
+from fidal.liberty.header import Header, parse
 from fidal.liberty.tables import find_timing
-from fidal.report.review import ReviewError, clear_values, coarse_misses
+from fidal.report.review import ReviewError, clear_values, coarse_misses, ramp_line
 
 # a released setup table on a 3 by 3 grid whose corners all differ; the kit's grid is its corners
 LIBRARY = """library (test) {
@@ -99,3 +100,34 @@ def test_clear_values_between_entries():
 def test_clear_groups_other_than_four_states_and_one_unconditional(states):
     with pytest.raises(ReviewError):
         clear_values(clear_cell(states), 0.01, 0.0005)
+
+
+# the C7 ramp follows the header's driver waveform
+
+def ten_to_ninety():
+    """A header of 10 to 90% slew thresholds whose driver is a straight ramp: 0 to 100% takes
+    the slew over 0.8."""
+    values = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+              "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+              "slew_lower_threshold_pct_rise": 10.0, "slew_lower_threshold_pct_fall": 10.0,
+              "slew_upper_threshold_pct_rise": 90.0, "slew_upper_threshold_pct_fall": 90.0,
+              "slew_derate_from_library": 1.0}
+    slews = np.array([0.01, 0.5, 1.5])
+    swing = (values["slew_upper_threshold_pct_rise"] - values["slew_lower_threshold_pct_rise"]) / 100
+    times = np.array([[0.0, slew / swing / 2, slew / swing] for slew in slews])
+    return Header(path="synthetic", group=None, values=values, time_unit=1e-9, cap_unit=1e-12,
+                  voltage_map={"VPWR": 1.8, "VGND": 0.0}, driver_slews=slews,
+                  driver_volts=np.array([0.0, 0.5, 1.0]), driver_times=times,
+                  operating_conditions="tt_025C_1v80")
+
+
+def test_ramp_line_of_ten_to_ninety_thresholds():
+    # 0.5 ns / 0.8
+    assert ramp_line(ten_to_ninety(), 0.5e-9, 0.8333342) == (
+        "C7: dfxtp_4 CLK min_pulse_width rise at 0.5 ns slew: released table 833.33 ps, the "
+        "full-swing ramp 625.00 ps")
+
+
+def test_ramp_line_of_the_kit(tt_header):
+    # 0.5 ns / 0.6 for the kit's 20 to 80% thresholds
+    assert ramp_line(tt_header, 0.5e-9, 0.8333342).endswith("the full-swing ramp 833.33 ps")
