@@ -17,6 +17,10 @@ CONSTRAINT_PS = 1.5
 # searched from its two verdict runs
 SEED_NEAR = 20e-12
 
+# constraints whose relaxed run serves a whole row of a table. The relaxed delay of a recovery
+# run moves with the slew of the released clear, so every recovery point makes its own.
+ROW_RELAXED = ("setup", "hold")
+
 
 def _delay_task(sim, cell_key, arc_index, slew, load):
     arc = describe(cell_key).arcs[arc_index]
@@ -87,6 +91,7 @@ class ConstraintTable:
         self.edge = edge
         self.one = own == [1.0]
         self.first_own = own[0]
+        self.row = self.one or describe(cell_key).constraints[index].kind in ROW_RELAXED
         self.load = load
         self.tallies = {"reference": Tally(), "search": Tally(), "verdict": Tally()}
         self.references = {}
@@ -94,26 +99,30 @@ class ConstraintTable:
     def _pin_slew(self, related, own):
         return related if self.one else own
 
-    def _share(self, relateds):
-        todo = sorted(set(relateds) - set(self.references))
+    def _relaxed_at(self, related, own):
+        """Related and constrained pin slews of the relaxed run that serves a point."""
+        return (related, self.first_own) if self.row else (related, own)
+
+    def _share(self, points):
+        todo = sorted({self._relaxed_at(x, y) for x, y, _ in points} - set(self.references))
         if not todo:
             return
         found = self.pool.map(_reference_task, [
-            (self.cell_key, self.index, self.edge, x, self._pin_slew(x, self.first_own), self.load)
-            for x in todo], self.tallies["reference"])
+            (self.cell_key, self.index, self.edge, x, self._pin_slew(x, y), self.load)
+            for x, y in todo], self.tallies["reference"])
         self.references.update(zip(todo, found))
 
     def measure(self, points):
-        self._share([x for x, _, _ in points])
+        self._share(points)
         return self.pool.map(_constraint_task, [
             (self.cell_key, self.index, self.edge, x, self._pin_slew(x, y), self.load, seed,
-             self.references[x]) for x, y, seed in points], self.tallies["search"])
+             self.references[self._relaxed_at(x, y)]) for x, y, seed in points], self.tallies["search"])
 
     def decide(self, points):
-        self._share([x for x, _, _ in points])
+        self._share(points)
         return self.pool.map(_verdict_task, [
             (self.cell_key, self.index, self.edge, x, self._pin_slew(x, y), self.load, value,
-             self.references[x]) for x, y, value in points], self.tallies["verdict"])
+             self.references[self._relaxed_at(x, y)]) for x, y, value in points], self.tallies["verdict"])
 
 
 def characterise(pool, kit, corner, cell_key, log=print, select=None):

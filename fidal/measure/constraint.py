@@ -268,8 +268,7 @@ def greatest_ends(boundaries, seed, delta):
 
 
 def constraint_references(sim, cell_key, index, edge, related_slew, pin_slew, load, tail=0.0):
-    """Delays of the relaxed runs by stored level. They do not depend on the constrained
-    pin's slew, so one set serves every entry with the same related slew."""
+    """Delays of the relaxed runs by stored level."""
     return {boundary.scenario.stored: boundary.relaxed() for boundary in level_boundaries(
         sim, cell_key, index, edge, related_slew, pin_slew, load, tail, None)}
 

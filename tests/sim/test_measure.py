@@ -1,6 +1,7 @@
 import pytest
 
 import tasks
+from fidal.cells import cell
 from fidal.measure.bisect import RESOLUTION
 from fidal.measure.rules import judge
 from fidal.report import window
@@ -114,6 +115,13 @@ def test_relaxed_run_ignores_the_data_slew(pool, index, edge):
     # data slew, from the least to the greatest of the index
     fast, slow = pool.map(tasks.relaxed_at_data_slews, [("dfxtp_4", index, edge, 0.5e-9, (0.01e-9, 1.5e-9))])[0]
     assert abs(fast - slow) <= 0.05e-12, (fast, slow)
+
+
+def test_recovery_relaxed_run_follows_the_clear_slew(pool):
+    # so a recovery point cannot borrow the relaxed run of another RESET_B slew
+    index = next(k for k, check in enumerate(cell("dfrtp_1").constraints) if check.kind == "recovery")
+    fast, slow = pool.map(tasks.relaxed_at_data_slews, [("dfrtp_1", index, "rise", 1.5e-9, (0.01e-9, 1.5e-9))])[0]
+    assert abs(fast - slow) >= 0.2e-12, (fast, slow)
 
 
 def test_window_ends_of_a_clock_pulse(pool):
