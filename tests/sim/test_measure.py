@@ -5,7 +5,8 @@ from fidal.cells import cell
 from fidal.measure.bisect import RESOLUTION
 from fidal.measure.rules import judge
 from fidal.report import window
-from fidal.report.window import flips, read_results
+from fidal.report.released import read_results
+from fidal.report.window import flips
 from fidal.spice.pool import Pool
 from fidal.spice.sim import Fixture, PointError
 
@@ -126,7 +127,7 @@ def test_recovery_relaxed_run_follows_the_clear_slew(pool):
 
 def test_window_ends_of_a_clock_pulse(pool):
     # the released entry of the falling pulse at 10 ps seeds the search over both stored levels
-    table = next(t for t in read_results(tasks.CORNER, ["dfxtp_4"], "plain")["dfxtp_4"][2]
+    table = next(t for t in read_results(tasks.CORNER, ["dfxtp_4"], "plain")["dfxtp_4"].tables
                  if t.timing_type == "min_pulse_width" and t.edge == "fall")
     (found, problem), = pool.map(window._ends, [("dfxtp_4", table.index, "fall", tasks.FAST, tasks.FAST,
                                                  tasks.LOAD, table.values[0][0])])

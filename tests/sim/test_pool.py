@@ -63,7 +63,7 @@ def test_verify_with_one_worker_writes_where_asked(tmp_path, monkeypatch):
         served.extend(pool.map(tasks.engine_version, [(cell,) for cell in cells]))
         return ["pass"], 0
 
-    monkeypatch.setattr(verify, "read_results", lambda corner, cells, flavour: {})
+    monkeypatch.setattr(verify, "read_results", lambda corner, cells, flavour, kinds: {})
     monkeypatch.setattr(verify, "run", run)
     assert verify.main(["--flavour", "plain", "--out", "reports/c.txt", "dfxtp_4"]) == 0
 

@@ -12,8 +12,8 @@ from fidal.fresh import constraint_load
 from fidal.measure.rules import Expect, judge
 from fidal.measure.waveform import MeasureError, evaluate
 from fidal.report import window
-from fidal.report.window import (TAIL, Ends, WindowError, corners, flips, read_released, read_results,
-                                 run)
+from fidal.report.released import ReleaseError, Table, read_released, read_results
+from fidal.report.window import TAIL, Ends, WindowError, corners, flips, run
 from kit_once import CORNER, kit
 
 VDD = 1.8
@@ -196,7 +196,7 @@ def test_missing_verdicts(arguments):
 def test_committed_releases_read():
     for flavour in ("plain", "extracted"):
         results = read_results(CORNER, ["dfxtp_4", "dfrtp_1"], flavour)
-        tables = {key: found[2] for key, found in results.items()}
+        tables = {key: found.tables for key, found in results.items()}
         assert [(t.pin, t.timing_type, t.edge) for t in tables["dfxtp_4"]] == [
             ("D", "setup_rising", "rise"), ("D", "setup_rising", "fall"), ("D", "hold_rising", "rise"),
             ("D", "hold_rising", "fall"), ("CLK", "min_pulse_width", "rise"),
@@ -205,18 +205,18 @@ def test_committed_releases_read():
             ("RESET_B", "recovery_rising"), ("RESET_B", "removal_rising"), ("RESET_B", "min_pulse_width")]
         assert sum(len(corners(t)) for t in tables["dfxtp_4"]) == 20
         assert sum(len(corners(t)) for t in tables["dfrtp_1"]) == 30
-        for path, line, _ in results.values():
-            assert " run: fresh %s %s, " % (flavour, CORNER) in line
+        for released in results.values():
+            assert " run: fresh %s %s, " % (flavour, CORNER) in released.run
 
 
 def test_corners_of_two_axes():
-    table = window.Table("dfxtp_4", 0, "D", "setup_rising", "rise", [0.01, 0.5, 1.5], [0.02, 0.3, 1.0, 1.4],
+    table = Table("dfxtp_4", 0, "D", "CLK", "setup_rising", "rise", [0.01, 0.5, 1.5], [0.02, 0.3, 1.0, 1.4],
                          [[1, 2, 3, 4], [5, 6, 7, 8], [9, 10, 11, 12]])
     assert corners(table) == [(0.01, 0.02, 1), (0.01, 1.4, 4), (1.5, 0.02, 9), (1.5, 1.4, 12)]
 
 
 def test_ends_of_a_pulse_take_the_related_slew():
-    table = window.Table("dfxtp_4", 2, "CLK", "min_pulse_width", "rise", [0.01, 0.5, 1.5], None,
+    table = Table("dfxtp_4", 2, "CLK", "CLK", "min_pulse_width", "rise", [0.01, 0.5, 1.5], None,
                          [[1], [2], [3]])
     assert corners(table) == [(0.01, 0.01, 1), (1.5, 1.5, 3)]
 
@@ -228,13 +228,13 @@ def write(tmp_path, text, name=NAME):
 
 
 def test_released_file_of_the_other_flavour(tmp_path):
-    with pytest.raises(WindowError, match="not made from extracted netlists"):
+    with pytest.raises(ReleaseError, match="not made from extracted netlists"):
         read_released(write(tmp_path, RELEASED.read_text()), "dfxtp_4", "extracted")
 
 
 def test_released_file_without_its_run_line(tmp_path):
     text = RELEASED.read_text().split("\n", 1)[1]
-    with pytest.raises(WindowError, match="names the run"):
+    with pytest.raises(ReleaseError, match="names the run"):
         read_released(write(tmp_path, text), "dfxtp_4", "plain")
 
 
@@ -243,24 +243,24 @@ def test_missing_released_table(tmp_path):
     text = re.sub(r"fall_constraint \(\"constraint_\w+\"\) \{.*?\}\n", "", RELEASED.read_text(), count=1,
                   flags=re.DOTALL)
     assert text != RELEASED.read_text()
-    with pytest.raises(WindowError, match="no fall_constraint table"):
+    with pytest.raises(ReleaseError, match="no fall_constraint table"):
         read_released(write(tmp_path, text), "dfxtp_4", "plain")
 
 
 def test_released_pulse_table_with_a_second_index(tmp_path):
     text = re.sub(r"(fall_constraint \(\"constraint_\w+\"\) \{\s*index_1\([^)]*\);)",
                   r'\1 index_2("0.01, 1.5");', RELEASED.read_text(), count=1)
-    with pytest.raises(WindowError):
+    with pytest.raises(ReleaseError, match="two indices"):
         read_released(write(tmp_path, text), "dfxtp_4", "plain")
 
 
 def test_missing_released_file(tmp_path):
-    with pytest.raises(WindowError, match="missing"):
+    with pytest.raises(ReleaseError, match="missing"):
         read_released(tmp_path / ("%s.lib" % NAME), "dfxtp_4", "plain")
 
 
 def test_unknown_cell():
-    with pytest.raises(WindowError):
+    with pytest.raises(ReleaseError):
         read_results(CORNER, ["nokit_1"], "plain")
 
 
@@ -315,7 +315,7 @@ def test_report_names_every_flip_and_failed_point():
 
     load = constraint_load(kit(), CORNER, cell("dfxtp_4"))
     assert {job[5] for job in pool.jobs} == {load}
-    first = results["dfxtp_4"][2][0]
+    first = results["dfxtp_4"].tables[0]
     assert pool.jobs[0][3:5] == (first.index_1[0], first.index_2[0])
     assert pool.jobs[0][6] == pytest.approx(first.values[0][0])
 
