@@ -12,7 +12,7 @@ tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
 released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 
 .PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean \
-	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) bench-$(f))
+	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) window-$(f) bench-$(f))
 
 all: fresh merge
 
@@ -56,6 +56,10 @@ signoff-extracted:
 $(foreach f,$(FLAVOURS),verify-$(f)): verify-%: netlists
 	$(PYTHON) -m fidal.report.verify --flavour $* --corner $(CORNER) --workers $(WORKERS) \
 		--out reports/constraints_$(call tag,$*).txt $(CELLS)
+
+$(foreach f,$(FLAVOURS),window-$(f)): window-%: netlists
+	$(PYTHON) -m fidal.report.window --flavour $* --corner $(CORNER) --workers $(WORKERS) \
+		--out reports/window_$(call tag,$*).txt $(CELLS)
 
 histogram: venv
 	$(PYTHON) -m fidal.report.histogram --corner $(CORNER) --out reports/histogram_$(CORNER).txt

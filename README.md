@@ -34,9 +34,10 @@ the transients of every table. `make release` copies the per-cell files to
 `lib/tt_025C_1v80/` and `lib/extracted/tt_025C_1v80/`, where they are committed. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, characterises the sample of `config/sample.toml` afresh in both flavours,
-runs both sign-off configurations and `python -m fidal.report.verify` on the released files of
-both flavours, prints the error histograms of `make histogram`, checks and prints the pending
-list with `python -m fidal.pending`, and gives the time of every stage.
+runs both sign-off configurations, `python -m fidal.report.verify` and `python -m
+fidal.report.window` on the released files of both flavours, prints the error histograms of
+`make histogram`, checks and prints the pending list with `python -m fidal.pending`, and gives
+the time of every stage, which it also writes to `build/ci_stages.txt`.
 
 | target | does |
 |---|---|
@@ -44,7 +45,8 @@ list with `python -m fidal.pending`, and gives the time of every stage.
 | `make sample` | characterises the CI sample in both flavours |
 | `make merge` | merges a corner's per-cell files of each flavour |
 | `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
-| `make verify-extracted` | setup and hold of the released extracted tables against direct bisections |
+| `make verify-extracted` | setup, hold, recovery and removal of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
+| `make window-extracted` | every released extracted constraint and pulse boundary judged again with runs 10 ns longer, in `reports/window_extracted_tt_025C_1v80.txt` |
 | `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
 | `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md` |
@@ -79,7 +81,7 @@ on `signoff/pending`, which CI prints.
 | fidal/spice/ | libngspice binding, worker pool (one circuit per process), result cache, deck templates |
 | fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance |
 | fidal/liberty/ | header reader, writer and merge |
-| fidal/report/ | error histograms against the kit, setup and hold against direct bisections, the benchmark |
+| fidal/report/ | error histograms against the kit, constraints against direct bisections, the longer-window check, the design review's figures, the benchmark |
 | fidal/pending.py | the check that no row of `signoff/pending` excuses an accuracy check |
 | config/ | simulator options, the fixed CI sample and the seed of the verify points |
 | signoff/ | sign-off configurations, copies of the locked limits, the pending list |
