@@ -340,3 +340,18 @@ def test_slowest_state_interpolation_is_bounded():
     assert with_slowest({(0, "a"): 1.0}, [0]) == {(0, "a"): 1.0}
     assert with_slowest({(0, "a"): 1.0, (1, "a"): 2.0}, [0, 1])[("slowest", "a")] == 2.0
     assert with_slowest({(0, "a"): 2.0, (1, "a"): 1.0}, [0, 1])[("slowest", "a")] == 2.0
+
+
+# point limit
+
+@pytest.mark.parametrize("curvature, raises", [(400.0, True), (90.0, False)])
+def test_table_past_its_point_limit_raises(curvature, raises):
+    # a midpoint of a parabola errs curvature * h² / 4: 400 x² needs 16 intervals within 1.5,
+    # past 13 points, and 90 x² needs 4
+    refiner = Refiner(Measure(lambda x, y: curvature * x * x), [0.0, 1.0], [1.0], absolute(MARGIN), limit=13)
+    if raises:
+        with pytest.raises(GridError, match="more than 13 points"):
+            refiner.run()
+    else:
+        refiner.run()
+        assert len(refiner.index[0]) == 5
