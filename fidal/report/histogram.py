@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from fidal import FLAVOURS, ROOT, released_lib, stamp
+from fidal import FLAVOURS, ROOT, released_lib, revision, stamp
 from fidal.kit import Kit, KitError
 from fidal.liberty.header import LibertyError, parse, read_header
 from fidal.liberty.tables import unquote
@@ -323,7 +323,8 @@ def pin_table(kit, released):
 
 def report(corner, signoffs, released, kit_path, kit):
     lines = ["errors of both netlist flavours against the kit's %s tables, from signoff's reports, "
-             "and input pin capacitance against the kit's Liberty; %s" % (corner, stamp())]
+             "and input pin capacitance against the kit's Liberty" % corner,
+             "run: python -m fidal.report.histogram, revision %s, %s" % (revision(), stamp())]
     for flavour in FLAVOURS:
         lines.append("%s: signoff %s, %s" % (flavour, signoffs[flavour].version, shown(signoffs[flavour].folder)))
     lines.append("libraries read:")
