@@ -61,15 +61,18 @@ ports in the same order and its transistors, compared as a multiset of model, ga
 source pair, bulk, width and length, because the two netlists number their devices
 differently. A missing layout, a Magic run that fails or does not finish its script, a port
 list in another order and any device that differs stop the stage with an error naming the
-cell. Nothing extracted is committed.
+cell. Nothing extracted is committed. Magic writes the capacitors in another order on every
+run, which moves extracted figures by a fraction of a picosecond, so an extracted release is
+reproduced within signoff's rebuilt tolerance but not exactly (``plan:rules:extraction_order``).
 
-The extracted netlist of dfxtp_4 has the same 18 nets and 30 transistors as the kit's, with
-device areas and perimeters and 92 capacitors (12.81 fF, 12 of them rounded to zero). A
-transient costs about the same on either netlist, but the extracted tables need more points
-(6,159 transients for dfxtp_4 and 10,804 for dfrtp_1 in the release run at 7d5b2fb, against
-5,879 and 9,635 plain at 2c4458b). Against the kit's tables the pooled median error of delays
-and slews is 2.6% extracted and 19.6% plain, and the plain pin capacitances are 22 to 48% below
-the kit's where the extracted ones are 4 to 21% above (``reports/histogram_tt_025C_1v80.txt``).
+The extracted netlist of a cell has the same nets and transistors as the kit's, with device
+areas and perimeters and the capacitors of the layout. A transient costs about the same on
+either netlist, but the extracted tables need more points: the release runs at revision 52107f6
+took 6,159 transients for dfxtp_4 and 11,048 for dfrtp_1 extracted, against 5,879 and 9,905
+plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
+the kit's tables the pooled median error of delays and slews is 2.6% extracted and 19.6% plain,
+and the plain pin capacitances are 22 to 48% below the kit's where the extracted ones are 4 to
+21% above (``make histogram`` at d41085c, ``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the
 subcircuit of one flavour, so the two flavours never share a cache entry. Every built path
@@ -83,10 +86,11 @@ Stimulus and thresholds
 
 Slew and delay thresholds, the slew derate, units and the driver waveform come from the header
 of ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and are written back unchanged. An input edge follows
-the normalized driver waveform: a ramp whose full swing lasts the index slew divided by 0.6,
-placed so that its 50% point falls on the intended time. Inputs that only set up a state switch
-with a 10 ps slew. The window of each run is sized from its slews and load, and every run checks
-that the output settled before the next event.
+the header's normalized driver waveform scaled to the index slew, placed so that its 50% point
+falls on the intended time. With the kit's header that is a ramp whose full swing lasts the
+slew divided by 0.6. Inputs that only set up a state switch with a 10 ps slew. The window of
+each run is sized from its slews and load, and every run checks that the output settled before
+the next event.
 
 Measurements
 ------------
@@ -114,8 +118,9 @@ Measurements
        relaxed end must pass and its tight end fail, else the point raises. Runs already made
        inside the bracket narrow it. The search ends when the bracket is 0.25 ps or less and
        returns its passing end. The relaxed run, whose delay sets the 10% degrade, is made once
-       for every related slew and stored level of a table, because it does not depend on the
-       constrained pin's slew.
+       for every related slew and stored level of a setup or hold table, because it does not
+       depend on the data slew. The relaxed delay of a recovery run moves with the slew of
+       RESET_B, and the boundary moves many times more, so every recovery point makes its own.
    * - min_pulse_width
      - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
        table keeps the wider. A clear pulse must clear Q in all four states of CLK and D. Only
@@ -187,19 +192,32 @@ that load.
 Checks of the project's own
 ---------------------------
 
-``python -m fidal.report.verify --flavour FLAVOUR CELL ...`` reads the setup and hold tables
-of D from the released Liberty of that flavour, draws points for each table with the seed of
-``config/verify.toml`` (a cell centre, one in the last interval of both indices and one
-anywhere), refuses any point that lies on an index, and bisects each directly with no cache. It
-fails when a table is more than 3 ps from the bisection. Its report names the run that made
-each file (the file's first line). CI runs it on both released cells in both flavours. ``python -m
-fidal.pending signoff/pending`` prints the pending list and fails on a row that would excuse an
-accuracy check: signoff's reference check, a delay, slew, setup or hold item of its arcs check
-(or a pattern that could match one), or the project's own check above. ``make histogram``
-prints the error histograms of both flavours against the kit's tables from the reference data
-of both sign-off runs, and each input pin's capacitance against the kit's. ``make
-review`` measures the figures that the design review cites on the plain flavour
-(``reports/review_tt_025C_1v80.txt``). ``make bench`` runs the plain dfxtp_4 CLK to Q table and
-its two setup tables afresh with 1, 2 and all workers and writes ``reports/benchmark.md``, with
-the whole-library figures of the run log that ``make fresh-plain`` writes
-(``reports/run_tt_025C_1v80.txt``).
+``python -m fidal.report.verify --flavour FLAVOUR CELL ...`` reads the setup, hold, recovery and
+removal tables from the released Liberty of that flavour and bisects each directly, with no
+cache, at points drawn with the seed of ``config/verify.toml``. Every point lies a tenth of its
+interval or more from each index entry on both axes, and from its cell's centre on at least one,
+because the refiner has already held the table to 1.5 ps at its edge midpoints and centres. The
+first point of each table lies in the last interval of both indices. The check fails, and CI
+with it, when a table is more than 3 ps from its bisection. Its report names the run that made
+each file.
+
+``python -m fidal.report.window --flavour FLAVOUR CELL ...`` bisects every released constraint
+and pulse-width table afresh at the ends of its indices, seeded at the released entry, and
+judges the passing and the failing end of each boundary again by the constraint's own rule with
+every run 10 ns longer. It fails, naming the point, where the passing end fails or the failing
+end passes in the longer window, because a late output edge would then have gone unseen.
+
+``python -m fidal.pending signoff/pending`` prints the pending list and fails on a row that
+would excuse an accuracy check. It refuses, under any configuration name, signoff's reference
+and rebuilt checks, any arcs row that could cover a delay, slew, setup, hold, recovery, removal
+or pulse width (only capacitance, leakage and energy items are allowed), and the project's own
+checks at points that no table saw (``verify``) and of timed paths (``paths``). Listed misses of
+the project's test cases (``tests:``), unbuilt parts (``plan:``) and budgets stay allowed.
+
+CI runs the three on both released cells in both flavours. ``make histogram`` prints the error
+histograms of both flavours against the kit's tables from the reference data of both sign-off
+runs, and each input pin's capacitance against the kit's. ``make review`` measures the figures
+that the design review cites on the plain flavour (``reports/review_tt_025C_1v80.txt``).
+``make bench`` runs the plain dfxtp_4 CLK to Q table and its two setup tables afresh with 1, 2
+and all workers and writes ``reports/benchmark.md``, with the whole-library figures of the run
+log that ``make fresh-plain`` writes (``reports/run_tt_025C_1v80.txt``).
