@@ -125,8 +125,9 @@ def machine():
                 break
     except OSError:
         pass
-    return "%s (%s, %d cores)" % (platform.node() or "unnamed host", cpu or platform.machine() or "unknown CPU",
-                                  os.cpu_count())
+    return "%s (%s, %d of its %d cores allowed to this run)" % (
+        platform.node() or "unnamed host", cpu or platform.machine() or "unknown CPU",
+        len(os.sched_getaffinity(0)), os.cpu_count())
 
 
 def check_selection(names, runs):

@@ -210,3 +210,9 @@ def test_missing_log_fails_before_any_run(tmp_path, monkeypatch):
     with pytest.raises(SystemExit, match="absent.txt"):
         main(["--flavour", "plain", "--run-log", str(tmp_path / "absent.txt"), "--out", str(tmp_path / "bench.md")])
     assert not (tmp_path / "bench.md").exists()
+
+
+def test_machine_names_the_cores_allowed(monkeypatch):
+    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: {4, 5, 6, 7})
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: 8)
+    assert bench.machine().endswith(", 4 of its 8 cores allowed to this run)")
