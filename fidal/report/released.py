@@ -109,6 +109,18 @@ def read_results(corner, cells, flavour, kinds=None):
     return results
 
 
+def constraint_loads(pool, cells):
+    """Load of the constraint runs of each cell, and the heading that names it in a report."""
+    from fidal.fresh import constraint_load
+
+    found = {}
+    for cell_key in cells:
+        description = describe(cell_key)
+        load = constraint_load(pool.kit, pool.corner, description)
+        found[cell_key] = load, "%s at the constraint load %.4g fF" % (description.name, load * 1e15)
+    return found
+
+
 def arguments(prog):
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--flavour", required=True, choices=FLAVOURS)

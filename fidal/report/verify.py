@@ -6,11 +6,11 @@ import numpy as np
 
 from fidal import ROOT, released_lib, revision, stamp
 from fidal.cells import cell as describe
-from fidal.fresh import constraint_load
 from fidal.measure.bisect import BracketError
 from fidal.measure.constraint import constraint_point
 from fidal.measure.grid import interpolate
-from fidal.report.released import ReleaseError, arguments, read_results, report_pool, write_report
+from fidal.report.released import (ReleaseError, arguments, constraint_loads, read_results, report_pool,
+                                   write_report)
 from fidal.spice.sim import PointError
 
 CONSTRAINT_PS = 3.0
@@ -124,11 +124,11 @@ def _bisect(sim, cell_key, index, edge, related, own, load):
 
 def run(pool, results, cells, settings=None):
     seed, count = settings or read_settings()
-    jobs, rows, headings = [], [], {}
+    jobs, rows = [], []
+    loads = constraint_loads(pool, cells)
     for cell_key in cells:
         description = describe(cell_key)
-        load = constraint_load(pool.kit, pool.corner, description)
-        headings[cell_key] = "%s at the constraint load %.4g fF" % (description.name, load * 1e15)
+        load = loads[cell_key][0]
         for table in results[cell_key].tables:
             rng = table_rng(seed, description.name, table.pin, table.timing_type, table.edge)
             for kind, related, own in draw(table.index_1, table.index_2, count, rng):
@@ -139,7 +139,7 @@ def run(pool, results, cells, settings=None):
     lines, failed, current = [], 0, None
     for (name, table, kind, related, own), (value, problem) in zip(rows, simulated):
         if table.cell_key != current:
-            lines.append(headings[table.cell_key])
+            lines.append(loads[table.cell_key][1])
             current = table.cell_key
         where = "%-4s %s %-7s %-15s %-8s %s %.4f ns, %s %.4f ns" % (
             table.edge, name, table.pin, table.timing_type, kind, table.related, related * 1e9, table.pin,

@@ -3,12 +3,11 @@ import time
 from dataclasses import dataclass
 
 from fidal import ROOT, released_lib, revision, stamp
-from fidal.cells import cell as describe
-from fidal.fresh import constraint_load
 from fidal.measure.bisect import BracketError
 from fidal.measure.constraint import greatest_ends, level_boundaries
 from fidal.measure.waveform import MeasureError
-from fidal.report.released import ReleaseError, arguments, read_results, report_pool, write_report
+from fidal.report.released import (ReleaseError, arguments, constraint_loads, read_results, report_pool,
+                                   write_report)
 from fidal.spice.sim import PointError
 
 # every run of the longer window ends this much after the usual end
@@ -110,11 +109,10 @@ def _levels(found, window, end):
 
 
 def run(pool, results, cells):
-    jobs, rows, headings = [], [], {}
+    jobs, rows = [], []
+    loads = constraint_loads(pool, cells)
     for cell_key in cells:
-        description = describe(cell_key)
-        load = constraint_load(pool.kit, pool.corner, description)
-        headings[cell_key] = "%s at the constraint load %.4g fF" % (description.name, load * 1e15)
+        load = loads[cell_key][0]
         for table in results[cell_key].tables:
             for related, own, entry in corners(table):
                 jobs.append((cell_key, table.index, table.edge, related, own, load, entry))
@@ -124,7 +122,7 @@ def run(pool, results, cells):
     lines, flipped, failed, current = [], [], 0, None
     for (table, related, own, entry), (found, problem) in zip(rows, measured):
         if table.cell_key != current:
-            lines.append(headings[table.cell_key])
+            lines.append(loads[table.cell_key][1])
             current = table.cell_key
         where = "%s %s %s %s, %s %.4f ns" % (table.cell_key, table.pin, table.timing_type, table.edge,
                                               table.related, related * 1e9)
