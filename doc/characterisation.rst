@@ -72,7 +72,8 @@ took 6,159 transients for dfxtp_4 and 11,048 for dfrtp_1 extracted, against 5,87
 plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
 the kit's tables the pooled median error of delays and slews is 2.6% extracted and 19.6% plain,
 and the plain pin capacitances are 22 to 48% below the kit's where the extracted ones are 4 to
-21% above (``make histogram`` at d41085c, ``reports/histogram_tt_025C_1v80.txt``).
+21% above (``python -m fidal.report.histogram`` at d41085c,
+``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the
 subcircuit of one flavour, so the two flavours never share a cache entry. Every built path

@@ -90,9 +90,8 @@ Architecture
      - moderate
      - Pooled, per-class and per-cell medians for every cell; a cell that pushes the median
        over the bound is left out and named.
-     - ``make histogram`` at d41085c (``reports/histogram_tt_025C_1v80.txt``): plain pooled
-       median 19.6% over 1,112 entries, CLK to Q delay 32.7%,
-       dfxtp_4 alone 25.3%.
+     - ``python -m fidal.report.histogram`` at d41085c (``reports/histogram_tt_025C_1v80.txt``):
+       plain pooled median 19.6% over 1,112 entries, CLK to Q delay 32.7%, dfxtp_4 alone 25.3%.
    * - R11
      - OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.
      - moderate
@@ -174,7 +173,7 @@ Rules and views
      - moderate
      - The library median is the specification's bar and passes with one clear group as with
        five; per-class, per-cell and one-group medians are printed.
-     - ``make histogram`` at d41085c: pooled 19.63%, one clear group alone
+     - ``python -m fidal.report.histogram`` at d41085c: pooled 19.63%, one clear group alone
        22.83 to 22.87%, no clear arc 25.23%.
    * - C4
      - A ``when`` is not always writable: dlclkp_1's CLK to GCLK hangs on its latch node, and
@@ -447,9 +446,9 @@ Checks of constraints
        its cell's centre on one, one in the last interval of both axes; recovery and removal
        are checked under the same rules and 3 ps.
      - ``tests/unit/test_verify.py`` (each clearance just inside and just outside on both axes,
-       the exact centre). ``make verify-plain`` and ``verify-extracted`` at d41085c on the
-       release at 52107f6: 30 of 30 and 30 of 30 points within 3 ps, worst
-       1.22 ps (``reports/constraints_*tt_025C_1v80.txt``).
+       the exact centre). ``python -m fidal.report.verify`` in each flavour at d41085c on the
+       release at 52107f6: 30 of 30 points within 3 ps in each, worst 1.22 ps
+       (``reports/constraints_*tt_025C_1v80.txt``).
    * - U2
      - The pending guard let ``fidal:arcs:...dfrtp_1.../recovery/CLK-RESET_B/rise`` through,
        which would excuse signoff's only simulation of the cell at its released recovery
@@ -469,9 +468,9 @@ Checks of constraints
        afresh at the ends of its indices, judges both ends again with every run 10 ns longer,
        and fails with the point named where a verdict flips.
      - ``tests/unit/test_window.py`` on ``tests/cases/window`` (a late edge after the usual
-       end flips the passing end). ``make window-plain`` and ``window-extracted`` at
-       d41085c on the release at 52107f6: no flip at any of the 50 points of
-       either flavour (``reports/window_*tt_025C_1v80.txt``); CI runs it.
+       end flips the passing end). ``python -m fidal.report.window`` in each flavour at
+       d41085c on the release at 52107f6: no flip at any of the 50 points of either flavour
+       (``reports/window_*tt_025C_1v80.txt``); CI runs it.
    * - U4
      - A recovery table shared one relaxed run a clock slew, taken at the least RESET_B slew,
        but the relaxed delay moves with RESET_B's slew and the boundary moves many times more.
