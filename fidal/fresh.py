@@ -18,7 +18,8 @@ CONSTRAINT_PS = 1.5
 SEED_NEAR = 20e-12
 
 # constraints whose relaxed run serves a whole row of a table. The relaxed delay of a recovery
-# run moves with the slew of the released clear, so every recovery point makes its own.
+# run moves with the slew of the released clear, so every recovery point makes its own; a
+# no-edge rule has no relaxed run, so its row asks for none point by point either.
 ROW_RELAXED = ("setup", "hold")
 
 
@@ -91,7 +92,8 @@ class ConstraintTable:
         self.edge = edge
         self.one = own == [1.0]
         self.first_own = own[0]
-        self.row = self.one or describe(cell_key).constraints[index].kind in ROW_RELAXED
+        check = describe(cell_key).constraints[index]
+        self.row = self.one or check.kind in ROW_RELAXED or check.rule != "output_edge"
         self.load = load
         self.tallies = {"reference": Tally(), "search": Tally(), "verdict": Tally()}
         self.references = {}

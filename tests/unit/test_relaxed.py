@@ -58,3 +58,12 @@ def test_pulse_runs_at_its_own_slew():
     table = fresh.ConstraintTable(pool, "dfxtp_4", index_of("dfxtp_4", "pulse", "CLK"), "rise", [1.0], LOAD)
     table.measure([(0.01 * NS, 1.0, None), (0.5 * NS, 1.0, None)])
     assert [(job[3], job[4]) for job in pool.relaxed] == [(0.01 * NS, 0.01 * NS), (0.5 * NS, 0.5 * NS)]
+
+
+def test_removal_asks_for_one_reference_a_row():
+    # the no-edge rule has no relaxed run, so nothing is gained point by point
+    pool = Pool()
+    table = fresh.ConstraintTable(pool, "dfrtp_1", index_of("dfrtp_1", "removal", "RESET_B"), "rise",
+                                  [0.01 * NS, 1.5 * NS], LOAD)
+    table.measure(POINTS)
+    assert [(job[3], job[4]) for job in pool.relaxed] == [(0.01 * NS, 0.01 * NS), (0.5 * NS, 0.01 * NS)]
