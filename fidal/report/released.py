@@ -36,12 +36,6 @@ class Released:
     run: str
     tables: list
 
-    def table(self, pin, timing_type, edge):
-        for table in self.tables:
-            if (table.pin, table.timing_type, table.edge) == (pin, timing_type, edge):
-                return table
-        raise KeyError("%s holds no %s %s %s table" % (self.path, pin, timing_type, edge))
-
 
 def _axes(templates, timing, table):
     group = next(g for g in timing.groups if g.group_name == table)

@@ -261,7 +261,8 @@ def test_released_tables_in_seconds(tmp_path):
 def test_time_unit_read_from_the_header(tmp_path):
     text = liberty().replace('time_unit : "1ns";', 'time_unit : "1ps";', 1)
     released = read_released(write(tmp_path, text), NAME, "plain", KINDS)
-    assert released.table("D", "hold_rising", "rise").index_1[-1] == pytest.approx(1.5 * PS, rel=1e-12)
+    hold = next(t for t in released.tables if (t.timing_type, t.edge) == ("hold_rising", "rise"))
+    assert hold.index_1[-1] == pytest.approx(1.5 * PS, rel=1e-12)
 
 
 @pytest.mark.parametrize("flavour", ["plain", "extracted"])
