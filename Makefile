@@ -10,6 +10,7 @@ SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr 
 # report and release names: the plain flavour keeps the names of the first releases
 tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
 released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
+indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
 .PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) window-$(f) bench-$(f))
@@ -32,20 +33,25 @@ release: $(foreach f,$(FLAVOURS),release-$(f))
 sample: $(foreach f,$(FLAVOURS),sample-$(f))
 signoff: $(foreach f,$(FLAVOURS),signoff-$(f))
 
+# refined from the kit's grids; the log names the transients of the last release's log table by table
 $(foreach f,$(FLAVOURS),fresh-$(f)): fresh-%: netlists
 	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) \
-		--log reports/run_$(call tag,$*).txt $(CELLS)
+		--log reports/run_$(call tag,$*).txt \
+		$(addprefix --against ,$(wildcard reports/run_$(call tag,$*).txt)) $(CELLS)
 
 $(foreach f,$(FLAVOURS),merge-$(f)): merge-%: venv
 	$(PYTHON) -m fidal merge --flavour $* --corner $(CORNER)
 
-# copies the built per-cell files into lib/ for committing
+# copies the built per-cell files and their indices into lib/ for committing
 $(foreach f,$(FLAVOURS),release-$(f)): release-%:
-	mkdir -p $(call released,$*)
+	mkdir -p $(call released,$*) $(call indices,$*)
 	cp $(foreach cell,$(CELLS),build/lib/$*/$(CORNER)/sky130_fd_sc_hd__$(cell).lib) $(call released,$*)/
+	cp $(foreach cell,$(CELLS),build/index/$*/$(cell).json) $(call indices,$*)/
 
+# rebuilt from the committed index of each sample cell that has one, else from the kit's grids
 $(foreach f,$(FLAVOURS),sample-$(f)): sample-%: netlists
-	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) $(SAMPLE)
+	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) \
+		$(addprefix --index ,$(wildcard $(foreach cell,$(SAMPLE),$(call indices,$*)/$(cell).json))) $(SAMPLE)
 
 signoff-plain:
 	signoff run signoff/fidal.toml

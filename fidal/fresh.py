@@ -1,21 +1,25 @@
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from fidal.cells import cell as describe
-from fidal.liberty.tables import table_index
+from fidal.index import IndexFileError, arc_key, constraint_key
+from fidal.liberty.tables import table_index, table_values
 from fidal.measure import capacitance, constraint, delay
-from fidal.measure.grid import Refiner
+from fidal.measure.grid import Refiner, interpolate
 from fidal.spice.pool import Tally
 
 # midpoint bounds: half of the arc bounds that signoff and the project's own checks hold
 DELAY_PCT, DELAY_PS = 2.5, 1.0
 CONSTRAINT_PS = 1.5
 
-# bisection bracket around the nearest known entry; a midpoint joining the index is
-# searched from its two verdict runs
-SEED_NEAR = 20e-12
+# bisection bracket of an entry, each way from its seed
+SEED_SPREAD = 20e-12
+
+# lattice of a pulse table's knee on the related slew
+KNEE_STEP = 0.5e-12
 
 # constraints whose relaxed run serves a whole row of a table. The relaxed delay of a recovery
 # run moves with the slew of the released clear, so every recovery point makes its own; a
@@ -43,6 +47,12 @@ def _reference_task(sim, cell_key, index, edge, related_slew, pin_slew, load):
 def _verdict_task(sim, cell_key, index, edge, related_slew, pin_slew, load, value, references):
     return constraint.constraint_verdict(sim, cell_key, index, edge, related_slew, pin_slew, load,
                                          value, CONSTRAINT_PS * 1e-12, references)
+
+
+def _floor_task(sim, cell_key, index, edge, slew, load):
+    # every level must store at the floor; the first that fails ends the test
+    return all(boundary.passes(boundary.scenario.low) for boundary in constraint.level_boundaries(
+        sim, cell_key, index, edge, slew, slew, load))
 
 
 def _capacitance_task(sim, cell_key, pin):
@@ -82,10 +92,32 @@ def with_slowest(figures, group):
     return figures
 
 
-class ConstraintTable:
-    """Grid points, verdicts and the shared relaxed runs of one constraint table."""
+class KitSeed:
+    """Seed of an entry's search: the kit's table interpolated at the entry, moved by the
+    difference between the measured and the kit's value at the table's first entry. The first
+    entry itself is seeded from the kit alone."""
 
-    def __init__(self, pool, cell_key, index, edge, own, load):
+    def __init__(self, index_1, index_2, values, spread=SEED_SPREAD):
+        self.index_1 = list(index_1)
+        self.index_2 = list(index_2) if index_2 else [1.0]
+        self.values = np.asarray(values, float).reshape(len(self.index_1), len(self.index_2))
+        self.spread = spread
+
+    def kit(self, point):
+        return interpolate(self.index_1, self.index_2, self.values, point[0], point[1])
+
+    def __call__(self, point, first=None):
+        here = self.kit(point)
+        if first is None:
+            return here, self.spread
+        first_point, first_value = first
+        return here + first_value - self.kit(first_point), self.spread
+
+
+class ConstraintTable:
+    """Grid points, verdicts, knees and the shared relaxed runs of one constraint table."""
+
+    def __init__(self, pool, cell_key, index, edge, own, load, seed, header):
         self.pool = pool
         self.cell_key = cell_key
         self.index = index
@@ -93,10 +125,14 @@ class ConstraintTable:
         self.one = own == [1.0]
         self.first_own = own[0]
         check = describe(cell_key).constraints[index]
+        self.pulse = check.kind == "pulse"
         self.row = self.one or check.kind in ROW_RELAXED or check.rule != "output_edge"
         self.load = load
-        self.tallies = {"reference": Tally(), "search": Tally(), "verdict": Tally()}
+        self.seed = seed
+        self.header = header
+        self.tallies = {"reference": Tally(), "search": Tally(), "verdict": Tally(), "knee": Tally()}
         self.references = {}
+        self.floors = {}
 
     def _pin_slew(self, related, own):
         return related if self.one else own
@@ -126,26 +162,74 @@ class ConstraintTable:
             (self.cell_key, self.index, self.edge, x, self._pin_slew(x, y), self.load, value,
              self.references[self._relaxed_at(x, y)]) for x, y, value in points], self.tallies["verdict"])
 
+    def floored(self, slew, value):
+        return value <= constraint.pulse_floor(self.header, slew) * (1 + 1e-9)
 
-def characterise(pool, kit, corner, cell_key, log=print, select=None):
-    """Every table of one cell at one corner, in seconds and farads. select, if given, picks
+    def _at_floor(self, step):
+        if step not in self.floors:
+            self.floors[step] = self.pool.map(_floor_task, [
+                (self.cell_key, self.index, self.edge, step * KNEE_STEP, self.load)], self.tallies["knee"])[0]
+        return self.floors[step]
+
+    def knees(self, slews, values):
+        """The knee between each entry above the floor and a slower one on it: the least
+        related slew on a lattice of KNEE_STEP at which every level stores at the floor. The
+        lattice point just below a knee already in the index is run first, so that a rebuild
+        finds that knee again with one test."""
+        found = []
+        for faster, slower, above, on in zip(slews, slews[1:], values, values[1:]):
+            if self.floored(faster, above) or not self.floored(slower, on):
+                continue
+            low = math.floor(faster / KNEE_STEP + 1e-6)
+            high = math.ceil(slower / KNEE_STEP - 1e-6)
+            if high - low > 1 and self._at_floor(high - 1):
+                high -= 1
+                while high - low > 1:
+                    middle = (low + high) // 2
+                    if self._at_floor(middle):
+                        high = middle
+                    else:
+                        low = middle
+            knee = high * KNEE_STEP
+            found.append(slower if knee >= slower * (1 - 1e-9) else knee)
+        return found
+
+
+def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None):
+    """Every table of one cell at one corner, in seconds and farads, refined from the kit's
+    grids or, where index is given, from those indices by table key. select, if given, picks
     tables by name (as the log names them) and leaves out the rest and the capacitances; such
     a result is for timing the run and cannot be written as Liberty."""
     description = describe(cell_key)
     started = time.time()
     transients, hits = pool.transients, pool.hits
-    unit = kit.header(corner).time_unit
-    cap_unit = kit.header(corner).cap_unit
+    header = kit.header(corner)
+    unit = header.time_unit
+    cap_unit = header.cap_unit
     jobs = {}
     tallies = {}
+    keys = {}
+
+    def start(key, first, second):
+        # the committed index, else the kit's grid
+        if index is None:
+            return first, second
+        if key not in index:
+            raise IndexFileError("%s: the index has no table %s" % (description.name, key))
+        return index[key][0], index[key][1] or [1.0]
+
+    def chosen(name):
+        return select is None or select(name)
 
     for group in _arc_groups(description):
         arc = description.arcs[group[0]]
+        name = "%s %s%s" % (cell_key, arc_key(arc), ", %d states" % len(group) if len(group) > 1 else "")
+        if not chosen(name):
+            continue
         timing = kit.timing(corner, description.name, arc.output, arc.related, arc.timing_type)
         table = "cell_rise" if "rise" in arc.edges else "cell_fall"
         slews, loads = table_index(timing, table)
-        slews = [s * unit for s in slews]
-        loads = [c * cap_unit for c in loads]
+        slews, loads = start(arc_key(arc), [s * unit for s in slews], [c * cap_unit for c in loads])
         tallies[("arc", group[0])] = {"delay": Tally()}
         tally = tallies[("arc", group[0])]["delay"]
 
@@ -155,30 +239,32 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None):
             return [with_slowest({(arc_index, name): value for arc_index in group
                                   for name, value in next(found).items()}, group) for _ in points]
 
-        jobs[("arc", group[0])] = Refiner(
-            measure, slews, loads, delay_bound,
-            "%s %s-%s %s%s" % (cell_key, arc.related, arc.output, arc.timing_type,
-                               ", %d states" % len(group) if len(group) > 1 else ""), log=log)
+        keys[("arc", group[0])] = arc_key(arc)
+        jobs[("arc", group[0])] = Refiner(measure, slews, loads, delay_bound, name, log=log)
 
     load = constraint_load(kit, corner, description)
 
-    for index, check in enumerate(description.constraints):
+    for number, check in enumerate(description.constraints):
         timing = kit.timing(corner, description.name, check.pin, check.related, check.timing_type)
         for edge in check.edges:
-            related, own = table_index(timing, "%s_constraint" % edge)
-            related = [s * unit for s in related]
-            own = [s * unit for s in own] if own else [1.0]
-            table = ConstraintTable(pool, cell_key, index, edge, own, load)
-            tallies[("constraint", index, edge)] = table.tallies
-            jobs[("constraint", index, edge)] = Refiner(
-                table.measure, related, own, constraint_bound,
-                "%s %s %s %s" % (cell_key, check.timing_type, check.pin, edge), log=log,
-                near=SEED_NEAR, middle=CONSTRAINT_PS * 1e-12, decide=table.decide)
+            name = "%s %s" % (cell_key, constraint_key(check, edge))
+            if not chosen(name):
+                continue
+            table = "%s_constraint" % edge
+            related, own = table_index(timing, table)
+            seed = KitSeed([s * unit for s in related], [s * unit for s in own] if own else None,
+                           table_values(timing, table) * unit)
+            related, own = start(constraint_key(check, edge), [s * unit for s in related],
+                                 [s * unit for s in own] if own else [1.0])
+            table = ConstraintTable(pool, cell_key, number, edge, own, load, seed, header)
+            tallies[("constraint", number, edge)] = table.tallies
+            keys[("constraint", number, edge)] = constraint_key(check, edge)
+            jobs[("constraint", number, edge)] = Refiner(
+                table.measure, related, own, constraint_bound, name, log=log, seed=seed,
+                decide=table.decide, knees=table.knees if table.pulse and table.one else None)
 
-    if select is not None:
-        jobs = {key: refiner for key, refiner in jobs.items() if select(refiner.name)}
-        if not jobs:
-            raise ValueError("%s: no table is selected" % cell_key)
+    if not jobs:
+        raise ValueError("%s: no table is selected" % cell_key)
 
     with ThreadPoolExecutor(max_workers=len(jobs) + 1) as threads:
         futures = {key: threads.submit(refiner.run) for key, refiner in jobs.items()}
@@ -219,6 +305,9 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None):
         if entry["tables"]:
             result["constraints"].append(entry)
 
+    result["index"] = {keys[key]: [refiner.index[0], None if refiner.index[1] == [1.0] else refiner.index[1]]
+                       for key, refiner in jobs.items()}
+
     # transients of each table, for the run's own log
     result["runs"] = []
     for key, refiner in jobs.items():
@@ -228,7 +317,7 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None):
         result["runs"].append({
             "table": refiner.name, "size": [len(refiner.index[0]), len(refiner.index[1])],
             "transients": simulated, "cached": cached, "verdict_hits": refiner.hits,
-            "searched": refiner.searched,
+            "searched": refiner.searched, "knee": refiner.knee_entries,
             "by_kind": {kind: tally.transients for kind, tally in kinds.items()}})
         log("%s: %d by %d, %d transients simulated (%s) and %d from the cache, %d midpoints "
             "decided by verdict and %d searched" % (

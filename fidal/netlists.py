@@ -108,7 +108,26 @@ def extract(kit, cell, work, magic="magic"):
     except KitError as error:
         raise ExtractionError("%s: %s" % (name, error)) from None
     compare(kit.netlist(name), extracted, name)
-    return extracted
+    return capacitors_in_order(extracted)
+
+
+def capacitors_in_order(text):
+    """The subcircuit with its capacitors sorted by their two nets and numbered again. Magic
+    writes them in another order on every run, and the order of a circuit's elements moves
+    ngspice's results by up to 0.2 ps, so an extracted release could not be reproduced."""
+    lines = text.splitlines()
+    capacitors = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ExtractionError("unexpected capacitor line %r" % line)
+            capacitors.append((tuple(sorted(fields[1:3])), fields[3]))
+    capacitors.sort()
+    numbered = iter("C%d %s %s %s" % (number, ends[0], ends[1], value)
+                    for number, (ends, value) in enumerate(capacitors))
+    return "\n".join(next(numbered) if line.split() and line.split()[0][0] in "Cc" else line
+                     for line in lines) + "\n"
 
 
 def magic_version(magic="magic"):

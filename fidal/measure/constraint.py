@@ -9,6 +9,12 @@ from fidal.spice.sim import PointError, Run, sized_step
 MARGIN = 0.3e-9
 
 
+def pulse_floor(header, slew):
+    """Narrowest pulse that an input of this slew can make: its full-swing ramp, and a hair
+    more so that the two edges never meet."""
+    return ramp_time(header, slew) * (1 + 1e-6)
+
+
 class Scenario:
     """Stimulus of one constraint run at one offset (seconds; larger is more relaxed)."""
 
@@ -31,7 +37,7 @@ class Scenario:
         self.relaxed = self.related_ramp + self.pin_ramp + self.settle + MARGIN
         kind = self.check.kind
         if kind == "pulse":
-            self.low = self.related_ramp * (1 + 1e-6)
+            self.low = pulse_floor(self.header, related_slew)
             self.high = self.related_ramp + 2 * self.relaxed
         elif kind == "hold":
             self.low = -self.relaxed + self.pin_ramp + 50e-12

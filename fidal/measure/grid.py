@@ -34,13 +34,6 @@ def interpolate(index_1, index_2, values, x, y):
     return float(row[j] * (1 - v) + row[j + 1] * v)
 
 
-def _distance(a, b):
-    # log distance on slew and load indices, plain where an index holds zero
-    if a > 0 and b > 0:
-        return abs(np.log(a / b))
-    return abs(a - b)
-
-
 def _segment(index, value):
     if len(index) == 1:
         return 0
@@ -51,47 +44,61 @@ class Refiner:
     """Adds index points on either axis until linear interpolation at every edge midpoint and
     every cell centre is within bound(name, value).
 
-    measure takes a list of (x, y, seed) and returns values; the seed is None or (value,
-    spread), the nearest known value with spread near, or the interpolated value with spread
-    middle at a midpoint that joins the index. Without decide, every midpoint and centre is
-    measured. With decide, which takes a list of (x, y, interpolated), each is decided by
-    verdict instead: decide returns None where the interpolated value holds within the bound,
-    else the measured value."""
+    measure takes a list of (x, y, seed) and returns values. Every index entry is measured with
+    the seed that seed(point, first) gives, where first is the table's first entry and its
+    value (None while that entry itself is measured), so that an entry's value depends on its point
+    alone and not on the round that added it. Without decide, every midpoint and centre is
+    measured as an entry. With decide, which takes a list of (x, y, interpolated), each is
+    decided by verdict instead: decide returns None where the interpolated value holds within
+    the bound, else the value it searched from its verdict runs. knees, given the first index
+    and the values along it, returns the entries that a one-axis table needs where its values
+    meet a floor."""
 
     def __init__(self, measure, index_1, index_2, bound, name="table", limit=13, log=None,
-                 near=None, middle=None, decide=None):
+                 seed=None, decide=None, knees=None):
         self.measure = measure
         self.decide = decide
+        self.knees = knees
         self.index = [sorted(index_1), sorted(index_2)]
         self.bound = bound
         self.limit = limit
         self.values = {}
-        self.decided = set()
+        self.verdicts = {}
         self.worst = 0.0
         self.hits = 0
         self.searched = 0
+        self.knee_entries = 0
         self.name = name
         self.log = log
-        self.near = near
-        self.middle = middle
+        self.seed = seed
 
-    def _fill(self, points, seeds=None):
-        seeds = seeds or {}
+    def first(self):
+        return self.index[0][0], self.index[1][0]
+
+    def _entries(self, points):
+        """Measures points as index entries, each seeded from its own point only."""
         todo = [p for p in dict.fromkeys(points) if p not in self.values]
         if not todo:
             return
-        seeds = [seeds[p] if p in seeds else self._seed(p) for p in todo]
+        first = self.first()
+        if self.seed is not None and first not in self.values:
+            raise GridError("%s: the first entry must be measured before the others" % self.name)
+        seeds = [None if self.seed is None else self.seed(p, (first, self.values[first])) for p in todo]
         results = self.measure([(x, y, s) for (x, y), s in zip(todo, seeds)])
         if len(results) != len(todo):
             raise GridError("measured %d of %d points" % (len(results), len(todo)))
         for point, value in zip(todo, results):
             self.values[point] = value
 
-    def _seed(self, point):
-        if not self.values:
-            return None
-        known = [(_distance(point[0], p[0]) + _distance(point[1], p[1]), p) for p in self.values]
-        return self.values[min(known)[1]], self.near
+    def start(self):
+        first = self.first()
+        if first not in self.values:
+            seed = None if self.seed is None else self.seed(first, None)
+            found = self.measure([(first[0], first[1], seed)])
+            if len(found) != 1:
+                raise GridError("measured %d of 1 points" % len(found))
+            self.values[first] = found[0]
+        self._entries([(x, y) for x in self.index[0] for y in self.index[1]])
 
     def table(self):
         return np.array([[self.values[(x, y)] for y in self.index[1]] for x in self.index[0]])
@@ -125,83 +132,80 @@ class Refiner:
 
     def _settle(self, checks):
         """Values or verdicts at every check point. Returns the error ratio of each point to
-        its bound (None where a verdict held) and its interpolated value."""
+        its bound (None where a verdict held) and the value that judged it. A verdict depends
+        only on the point and its interpolated value, never on runs made there earlier, so
+        that a rebuild from the final index decides every point as the last round did."""
         wanted = {point: self._interpolated(corners) for point, corners, _, _ in checks}
         if self.decide is None:
-            self._fill(list(wanted), {p: self._middle_seed(v) for p, v in wanted.items()})
-        else:
-            todo = [(p, v) for p, v in wanted.items()
-                    if p not in self.values and (p, v) not in self.decided]
-            if todo:
-                results = self.decide([(x, y, v) for (x, y), v in todo])
-                if len(results) != len(todo):
-                    raise GridError("decided %d of %d points" % (len(results), len(todo)))
-                for (point, value), result in zip(todo, results):
-                    if result is None:
-                        self.decided.add((point, value))
-                        self.hits += 1
-                    else:
-                        self.values[point] = result
-                        self.searched += 1
-        errors = {}
-        for point, value in wanted.items():
-            if point in self.values:
-                errors[point] = self._error(self.values[point], value)
-            elif (point, value) in self.decided:
-                errors[point] = None
-            else:
-                raise GridError("%s: point %r was neither measured nor decided" % (self.name, point))
-        return errors, wanted
+            self._entries(list(wanted))
+            return ({p: self._error(self.values[p], v) for p, v in wanted.items()},
+                    {p: self.values[p] for p in wanted})
+        todo = [(p, v) for p, v in wanted.items() if (p, v) not in self.verdicts]
+        if todo:
+            results = self.decide([(x, y, v) for (x, y), v in todo])
+            if len(results) != len(todo):
+                raise GridError("decided %d of %d points" % (len(results), len(todo)))
+            for key, result in zip(todo, results):
+                self.verdicts[key] = result
+                if result is None:
+                    self.hits += 1
+                else:
+                    self.searched += 1
+        found = {p: self.verdicts[(p, v)] for p, v in wanted.items()}
+        return {p: None if found[p] is None else self._error(found[p], v)
+                for p, v in wanted.items()}, found
+
+    def propose(self):
+        """Index points that this table needs in this round, on each axis."""
+        if self.knees is not None:
+            y = self.index[1][0]
+            found = sorted(set(self.knees(self.index[0], [self.values[(x, y)] for x in self.index[0]]))
+                           - set(self.index[0]))
+            if found:
+                self.knee_entries += len(found)
+                if self.log:
+                    self.log("%s: %d by %d, adding %d at the knee" % (
+                        self.name, len(self.index[0]), len(self.index[1]), len(found)))
+                return [found, []]
+
+        checks = self.checks()
+        added = [set(), set()]
+
+        # edge midpoints first: a centre in a cell that is split anyway is not run
+        edges = [check for check in checks if check[2] < 2]
+        errors, found = self._settle(edges)
+        for point, _, axis, cell in edges:
+            if errors[point] is not None and errors[point] > 1.0:
+                added[axis].add(cell[axis])
+        centres = [check for check in checks if check[2] == 2
+                   and check[3][0] not in added[0] and check[3][1] not in added[1]]
+        centre_errors, centre_found = self._settle(centres)
+        errors.update(centre_errors)
+        failing = [(point, cell) for point, _, _, cell in centres
+                   if centre_errors[point] is not None and centre_errors[point] > 1.0]
+
+        # the edge midpoints across a failing centre are measured as entries, because the
+        # axis that is split makes two of them entries
+        self._entries([p for point, cell in failing for points in self._across(point, cell) for p in points])
+        for point, cell in failing:
+            for axis in self._split(point, cell, centre_found[point]):
+                added[axis].add(cell[axis])
+        self.worst = max([e for e in errors.values() if e is not None], default=0.0)
+        added = [[(self.index[a][k] + self.index[a][k + 1]) / 2 for k in sorted(added[a])]
+                 for a in (0, 1)]
+        if self.log:
+            self.log("%s: %d by %d, worst measured midpoint %.2f of its bound, %d verdict "
+                     "hits, %d searched, adding %d and %d"
+                     % (self.name, len(self.index[0]), len(self.index[1]), self.worst,
+                        self.hits, self.searched, len(added[0]), len(added[1])))
+        return added
+
+    def extend(self, index):
+        self.index = [list(index[0]), list(index[1])]
+        self._entries([(x, y) for x in self.index[0] for y in self.index[1]])
 
     def run(self):
-        first = (self.index[0][0], self.index[1][0])
-        self._fill([first])
-        self._fill([(x, y) for x in self.index[0] for y in self.index[1]])
-        while True:
-            checks = self.checks()
-            added = [set(), set()]
-
-            # edge midpoints first: a centre in a cell that is split anyway is not run
-            edges = [check for check in checks if check[2] < 2]
-            errors, wanted = self._settle(edges)
-            for point, _, axis, cell in edges:
-                if errors[point] is not None and errors[point] > 1.0:
-                    added[axis].add(cell[axis])
-            centres = [check for check in checks if check[2] == 2
-                       and check[3][0] not in added[0] and check[3][1] not in added[1]]
-            centre_errors, centre_wanted = self._settle(centres)
-            errors.update(centre_errors)
-            wanted.update(centre_wanted)
-            failing = [(point, cell) for point, _, _, cell in centres
-                       if errors[point] is not None and errors[point] > 1.0]
-
-            # a verdict gives an edge midpoint no value, so those across a failing centre
-            # are measured before an axis is chosen
-            across = [p for point, cell in failing for points in self._across(point, cell) for p in points]
-            self._fill(across, {p: self._middle_seed(wanted[p]) for p in across})
-            for point, cell in failing:
-                for axis in self._split(point, cell):
-                    added[axis].add(cell[axis])
-            self.worst = max([e for e in errors.values() if e is not None], default=0.0)
-            added = [[(self.index[a][k] + self.index[a][k + 1]) / 2 for k in sorted(added[a])]
-                     for a in (0, 1)]
-            if self.log:
-                self.log("%s: %d by %d, worst measured midpoint %.2f of its bound, %d verdict "
-                         "hits, %d searched, adding %d and %d"
-                         % (self.name, len(self.index[0]), len(self.index[1]), self.worst,
-                            self.hits, self.searched, len(added[0]), len(added[1])))
-            if not added[0] and not added[1]:
-                return self.table()
-            for axis in (0, 1):
-                self.index[axis] = sorted(self.index[axis] + added[axis])
-                if len(self.index[axis]) > self.limit:
-                    raise GridError("%s: index %d needs more than %d points (worst measured "
-                                    "midpoint at %.2f times its bound)"
-                                    % (self.name, axis + 1, self.limit, self.worst))
-            grid = [(x, y) for x in self.index[0] for y in self.index[1]]
-            entries = set(grid)
-            self._fill(grid, {p: self._middle_seed(self._interpolated(c))
-                              for p, c, _, _ in checks if p in entries})
+        return refine([self])[0]
 
     def _across(self, centre, cell):
         """The two edge midpoints across each axis of a centre's cell."""
@@ -210,23 +214,46 @@ class Refiner:
         x, y = centre
         return ([(x, index_2[l]), (x, index_2[l + 1])], [(index_1[k], y), (index_1[k + 1], y)])
 
-    def _split(self, centre, cell):
+    def _split(self, centre, cell, value=None):
         """Axes to split at a failing centre. Splitting an axis makes the centre a midpoint
         between the two edge midpoints across it, so the axis that leaves the smaller error
         there is split, or both where they tie."""
-        left = [self._error(self.values[centre], self._interpolated(points))
-                for points in self._across(centre, cell)]
+        value = self.values[centre] if value is None else value
+        left = [self._error(value, self._interpolated(points)) for points in self._across(centre, cell)]
         if abs(left[0] - left[1]) <= 1e-9 * max(left):
             return (0, 1)
         return (0,) if left[0] < left[1] else (1,)
-
-    def _middle_seed(self, value):
-        if isinstance(value, dict):
-            return None
-        return value, self.middle
 
     def _error(self, measured, interpolated):
         """Largest ratio of the interpolation error to its bound over the figures of a point."""
         if isinstance(measured, dict):
             return max(abs(measured[n] - interpolated[n]) / self.bound(n, measured[n]) for n in measured)
         return abs(measured - interpolated) / self.bound(None, measured)
+
+
+def refine(refiners):
+    """Refines tables of several corners on one joint index until no corner adds a point,
+    and returns their tables. The point limit holds for the joint index before any corner
+    measures a new entry."""
+    shapes = {tuple(map(tuple, refiner.index)) for refiner in refiners}
+    if len(shapes) != 1:
+        raise GridError("%s: the corners start from different indices"
+                        % ", ".join(refiner.name for refiner in refiners))
+    for refiner in refiners:
+        refiner.start()
+    while True:
+        added = [set(), set()]
+        for refiner in refiners:
+            for axis, points in enumerate(refiner.propose()):
+                added[axis].update(points)
+        if not added[0] and not added[1]:
+            return [refiner.table() for refiner in refiners]
+        index = [sorted(set(refiners[0].index[axis]) | added[axis]) for axis in (0, 1)]
+        for axis in (0, 1):
+            if len(index[axis]) > refiners[0].limit:
+                raise GridError("%s: index %d needs more than %d points (worst measured midpoint "
+                                "at %.2f times its bound)" % (
+                                    ", ".join(refiner.name for refiner in refiners), axis + 1,
+                                    refiners[0].limit, max(refiner.worst for refiner in refiners)))
+        for refiner in refiners:
+            refiner.extend(index)

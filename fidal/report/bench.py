@@ -23,7 +23,8 @@ class BenchError(RuntimeError):
 class RunLog:
     """Plain-text record of one fresh run, written cell by cell as the run goes."""
 
-    def __init__(self, path, run, cached):
+    def __init__(self, path, run, cached, before=None):
+        self.before = before
         self.path = Path(path)
         self.path.parent.mkdir(parents=True, exist_ok=True)
         self.handle = self.path.open("w")
@@ -35,12 +36,23 @@ class RunLog:
         self.handle.flush()
 
     def cell(self, result):
-        lines = ["table %s: %d by %d, %d transients, %d from the cache, %d verdict hits, %d searched" % (
-            run["table"], run["size"][0], run["size"][1], run["transients"], run["cached"],
-            run["verdict_hits"], run["searched"]) for run in result["runs"]]
+        lines = ["table %s: %d by %d, %d transients, %d from the cache, %d verdict hits, %d searched, "
+                 "%d at the knee%s" % (
+                     run["table"], run["size"][0], run["size"][1], run["transients"], run["cached"],
+                     run["verdict_hits"], run["searched"], run["knee"], self._before(run["table"]))
+                 for run in result["runs"]]
         lines.append("cell %s: %d transients, %d from the cache, %.1f s" % (
             result["cell"], result["transients"], result["cached"], result["seconds"]))
         self._write(lines)
+
+    def _before(self, table):
+        # the same table in an earlier run log, for comparing two methods table by table
+        if self.before is None:
+            return ""
+        found = [run for cell in self.before["cells"] for run in cell["runs"] if run["table"] == table]
+        if not found:
+            return "; none in the run at revision %s" % self.before["revision"]
+        return "; %d in the run at revision %s" % (found[0]["transients"], self.before["revision"])
 
     def end(self, cells, transients, cached, seconds):
         self._write(["end: %d %s, %d transients, %d from the cache, %.1f s" % (
@@ -52,7 +64,8 @@ class RunLog:
 
 RUN = re.compile(r"run: (fresh (\S+) (\S+), (\d+) workers, revision (\S+), (.+))$")
 TABLE = re.compile(r"table (.+): (\d+) by (\d+), (\d+) transients, (\d+) from the cache, "
-                   r"(\d+) verdict hits, (\d+) searched$")
+                   r"(\d+) verdict hits, (\d+) searched(?:, (\d+) at the knee)?"
+                   r"(?:; (?:none|\d+) in the run at revision \S+)?$")
 CELL_LINE = re.compile(r"cell (\S+): (\d+) transients, (\d+) from the cache, (\d+\.\d) s$")
 END = re.compile(r"end: (\d+) cells?, (\d+) transients, (\d+) from the cache, (\d+\.\d) s$")
 CACHE = re.compile(r"cache: (?:none|(\d+) entries at the start)$")
@@ -89,7 +102,8 @@ def read_run_log(path, corner, flavour):
         if table:
             tables.append({"table": table.group(1), "size": [int(table.group(2)), int(table.group(3))],
                            "transients": int(table.group(4)), "cached": int(table.group(5)),
-                           "verdict_hits": int(table.group(6)), "searched": int(table.group(7))})
+                           "verdict_hits": int(table.group(6)), "searched": int(table.group(7)),
+                           "knee": int(table.group(8) or 0)})
         elif cell:
             entry = {"cell": cell.group(1), "transients": int(cell.group(2)), "cached": int(cell.group(3)),
                      "seconds": float(cell.group(4)), "runs": tables}

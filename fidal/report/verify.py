@@ -14,9 +14,10 @@ from fidal.report.released import (ReleaseError, arguments, constraint_loads, re
 from fidal.spice.sim import PointError
 
 CONSTRAINT_PS = 3.0
-# two-axis constraint tables; pulse widths have one index
-KINDS = ("setup", "hold", "recovery", "removal")
-# least distance from every index entry and from the cell's centre, as a share of the interval
+# a pulse width has one index, the related slew
+KINDS = ("setup", "hold", "recovery", "removal", "pulse")
+# least distance from every index entry and, on two axes, from the cell's centre, as a share of
+# the interval
 CLEARANCE = 0.1
 DRAWS = 100
 SETTINGS = ROOT / "config/verify.toml"
@@ -54,17 +55,23 @@ def _position(value, index, name):
 
 
 def clearance(x, y, index_1, index_2):
-    """Refuses a point that lies within a tenth of its interval of an index entry on either
-    axis, or of its cell's centre on both, where the refiner has already held the table."""
+    """Refuses a point that lies within a tenth of its interval of an index entry on any axis,
+    or of its cell's centre on both axes of a two-axis table, where the refiner has already held
+    the table. A one-axis table has index_2 None, and y is not read."""
+    axes = [("index_1", x, index_1)]
+    if index_2 is not None:
+        axes.append(("index_2", y, index_2))
+    point = "%.6g" % x if index_2 is None else "(%.6g, %.6g)" % (x, y)
+
     shares = []
-    for name, value, index in (("index_1", x, index_1), ("index_2", y, index_2)):
+    for name, value, index in axes:
         k, share = _position(value, index, name)
         if min(share, 1.0 - share) < CLEARANCE:
             nearest = index[k] if share < 0.5 else index[k + 1]
-            raise VerifyError("point (%.6g, %.6g) lies within a tenth of an interval of the %s "
-                              "entry %.6g" % (x, y, name, nearest))
+            raise VerifyError("point %s lies within a tenth of an interval of the %s entry %.6g"
+                              % (point, name, nearest))
         shares.append(share)
-    if all(abs(share - 0.5) < CLEARANCE for share in shares):
+    if len(shares) == 2 and all(abs(share - 0.5) < CLEARANCE for share in shares):
         raise VerifyError("point (%.6g, %.6g) lies within a tenth of an interval of its cell's "
                           "centre on both axes" % (x, y))
 
@@ -78,25 +85,29 @@ def _clear(x, y, index_1, index_2):
 
 
 def draw(index_1, index_2, count, rng):
-    """count points as (kind, x, y), each clear of the entries and the centres: the first
-    inside the cell of the last interval of both indices, the rest anywhere in the table."""
-    for name, index in (("index_1", index_1), ("index_2", index_2)):
+    """count points as (kind, x, y), each clear as clearance() asks: the first in the last
+    interval of every index, the rest anywhere in the table. y is None on a one-axis table."""
+    indices = [("index_1", index_1)]
+    if index_2 is not None:
+        indices.append(("index_2", index_2))
+    for name, index in indices:
         if len(index) < 2 or np.any(np.diff(index) <= 0):
             raise VerifyError("%s %s is not an increasing index of 2 or more entries"
                               % (name, list(index)))
-    last = [(index[-2], index[-1]) for index in (index_1, index_2)]
-    ranges = {"last": last, "anywhere": [(index_1[0], index_1[-1]), (index_2[0], index_2[-1])]}
+    ranges = {"last": [(index[-2], index[-1]) for _, index in indices],
+              "anywhere": [(index[0], index[-1]) for _, index in indices]}
 
     points = []
     for kind in ["last"] + ["anywhere"] * (count - 1):
         for _ in range(DRAWS):
-            x, y = (float(rng.uniform(low, high)) for low, high in ranges[kind])
+            drawn = [float(rng.uniform(low, high)) for low, high in ranges[kind]]
+            x, y = drawn[0], (drawn[1] if index_2 is not None else None)
             if _clear(x, y, index_1, index_2):
                 points.append((kind, x, y))
                 break
         else:
-            raise VerifyError("no clear point in %d draws on the indices %s and %s"
-                              % (DRAWS, list(index_1), list(index_2)))
+            raise VerifyError("no clear point in %d draws on the %s" % (
+                DRAWS, " and ".join("%s %s" % (name, list(index)) for name, index in indices)))
     return points
 
 
@@ -106,10 +117,15 @@ def table_rng(seed, name, pin, timing_type, edge):
 
 
 def compare(table, related, own, simulated, limit=CONSTRAINT_PS * 1e-12):
-    """Table interpolation against a direct bisection; returns (table value, error, passed)."""
+    """Table interpolation against a direct bisection; returns (table value, error, passed).
+    own is not read on a one-axis table."""
     if simulated is None:
         raise VerifyError("no simulated value")
-    value = interpolate(table.index_1, table.index_2, table.values, related, own)
+    if table.index_2 is None:
+        # released one-axis values are a column of shape (n, 1), so they take a one-entry index_2
+        value = interpolate(table.index_1, [1.0], table.values, related, 1.0)
+    else:
+        value = interpolate(table.index_1, table.index_2, table.values, related, own)
     error = value - simulated
     return value, error, abs(error) <= limit
 
@@ -132,6 +148,9 @@ def run(pool, results, cells, settings=None):
         for table in results[cell_key].tables:
             rng = table_rng(seed, description.name, table.pin, table.timing_type, table.edge)
             for kind, related, own in draw(table.index_1, table.index_2, count, rng):
+                # the constrained pin of a one-axis table takes the related slew
+                if table.index_2 is None:
+                    own = related
                 jobs.append((cell_key, table.index, table.edge, related, own, load))
                 rows.append((description.name, table, kind, related, own))
     simulated = pool.map(_bisect, jobs)
@@ -141,9 +160,10 @@ def run(pool, results, cells, settings=None):
         if table.cell_key != current:
             lines.append(loads[table.cell_key][1])
             current = table.cell_key
-        where = "%-4s %s %-7s %-15s %-8s %s %.4f ns, %s %.4f ns" % (
-            table.edge, name, table.pin, table.timing_type, kind, table.related, related * 1e9, table.pin,
-            own * 1e9)
+        where = "%-4s %s %-7s %-15s %-8s %s %.4f ns" % (
+            table.edge, name, table.pin, table.timing_type, kind, table.related, related * 1e9)
+        if table.index_2 is not None:
+            where += ", %s %.4f ns" % (table.pin, own * 1e9)
         if value is None:
             failed += 1
             lines.append("FAIL %s: no bisection: %s" % (where, problem))
@@ -166,9 +186,11 @@ def main(argv=None):
     finally:
         pool.close()
 
-    head = ["setup, hold, recovery and removal in the released Liberty of %s against direct bisections on "
-            "the %s netlists, bound %.1f ps, no cache; every point a tenth of its interval or more from each "
-            "index entry on both axes and from its cell's centre on one" % (
+    head = ["setup, hold, recovery, removal and pulse widths in the released Liberty of %s against direct "
+            "bisections on the %s netlists, bound %.1f ps, no cache; every point of a two-axis table a tenth "
+            "of its interval or more from each index entry on both axes and from its cell's centre on one, "
+            "and every point of a pulse-width table, which has the related slew as its one axis, a tenth of "
+            "its interval or more from each index entry" % (
                 released_lib(args.flavour, args.corner).relative_to(ROOT), args.flavour, CONSTRAINT_PS),
             "run: python -m fidal.report.verify --flavour %s %s, revision %s, %s; seed %d, %d points a table" % (
                 args.flavour, " ".join(args.cells), revision(), stamp(), seed, count)]

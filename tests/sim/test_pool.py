@@ -6,6 +6,8 @@ import pytest
 import tasks
 from fidal import __main__ as command
 from fidal import fresh
+from fidal.cells import cell as describe
+from fidal.index import read_index, table_keys
 from fidal.liberty import writer
 from fidal.netlists import Netlists
 from fidal.report import verify
@@ -37,20 +39,24 @@ def test_fresh_with_one_worker_writes_where_asked(netlist_root, tmp_path, monkey
     monkeypatch.chdir(tmp_path)
     served = []
 
-    def characterise(pool, kit, corner, cell_key, log=print):
+    def characterise(pool, kit, corner, cell_key, log=print, index=None):
         served.extend(pool.map(tasks.engine_version, [(cell_key,)]))
-        return {"cell": kit.full_name(cell_key), "transients": 1, "cached": 0}
+        return {"cell": kit.full_name(cell_key), "transients": 1, "cached": 0, "index": tables}
+
+    tables = {key: ([1e-11, 1.5e-9], None if one else [5e-16, 1e-14])
+              for key, one in table_keys(describe("dfxtp_4")).items()}
 
     # the characterisation is one job that starts libngspice in the worker
     monkeypatch.setattr(fresh, "characterise", characterise)
     monkeypatch.setattr(writer, "cell_text", lambda result, kit_cell, header, area: ("", set()))
     monkeypatch.setattr(writer, "library_text", lambda header, name, cells, comment: "/* %s */\n" % name)
     command.main(["fresh", "--flavour", "plain", "--netlists", str(netlist_root), "--workers", "1", "--no-cache",
-                  "--out", "out", "--results", "results", "dfxtp_4"])
+                  "--out", "out", "--results", "results", "--index-out", "index", "dfxtp_4"])
 
     assert os.getcwd() == str(tmp_path)
     assert (tmp_path / "out/sky130_fd_sc_hd__dfxtp_4.lib").is_file()
     assert (tmp_path / "results/sky130_fd_sc_hd__dfxtp_4.json").is_file()
+    assert read_index(tmp_path / "index/dfxtp_4.json", "dfxtp_4", "plain") == tables
     assert served[0][1] != str(tmp_path)
 
 

@@ -6,22 +6,32 @@ from fidal.report.bench import BenchError, RunLog, check_selection, faults, main
 RUN = "fresh extracted tt_025C_1v80, 8 workers, revision abc1234, 2026-12-20 04:00 UTC"
 FLOP = {"cell": "sky130_fd_sc_hd__dfxtp_4", "transients": 900, "cached": 12, "seconds": 1489.24, "runs": [
     {"table": "dfxtp_4 CLK-Q rising_edge", "size": [7, 7], "transients": 400, "cached": 2,
-     "verdict_hits": 0, "searched": 0},
+     "verdict_hits": 0, "searched": 0, "knee": 0},
     {"table": "dfxtp_4 setup_rising D rise", "size": [3, 1], "transients": 300, "cached": 10,
-     "verdict_hits": 4, "searched": 1}]}
+     "verdict_hits": 4, "searched": 1, "knee": 0}]}
 CLEAR = {"cell": "sky130_fd_sc_hd__dfrtp_1", "transients": 1400, "cached": 0, "seconds": 2001.0, "runs": [
     {"table": "dfrtp_1 CLK-Q rising_edge, 2 states", "size": [7, 7], "transients": 1100, "cached": 0,
-     "verdict_hits": 3, "searched": 2}]}
+     "verdict_hits": 3, "searched": 2, "knee": 1}]}
 
 
-def write_log(path, cells=(FLOP, CLEAR), end=True, cached=0):
-    record = RunLog(path, RUN, cached)
+def write_log(path, cells=(FLOP, CLEAR), end=True, cached=0, before=None):
+    record = RunLog(path, RUN, cached, before)
     for result in cells:
         record.cell(result)
     if end:
         record.end(len(cells), sum(c["transients"] for c in cells), sum(c["cached"] for c in cells), 3490.5)
     record.close()
     return path
+
+
+def test_log_names_an_earlier_run_table_by_table(tmp_path):
+    earlier = read_run_log(write_log(tmp_path / "earlier.txt", cells=(FLOP,)), "tt_025C_1v80", "extracted")
+    path = write_log(tmp_path / "run.txt", before=earlier)
+    text = path.read_text()
+    assert "table dfxtp_4 setup_rising D rise: 3 by 1, 300 transients, 10 from the cache, 4 verdict hits, " \
+           "1 searched, 0 at the knee; 300 in the run at revision abc1234\n" in text
+    assert "2 searched, 1 at the knee; none in the run at revision abc1234\n" in text
+    assert read_run_log(path, "tt_025C_1v80", "extracted")["cells"][1]["runs"] == CLEAR["runs"]
 
 
 def edit(path, old, new):

@@ -7,7 +7,7 @@ import pytest
 
 from fidal import built_lib, library_name, released_lib
 from fidal.kit import Kit, KitError
-from fidal.netlists import ExtractionError, Netlists, compare, extract, replace
+from fidal.netlists import ExtractionError, Netlists, capacitors_in_order, compare, extract, replace
 from fidal.spice.sim import Circuit, PointError, Run, Simulator, sim_options
 from kit_once import CORNER, kit, netlist_root, netlists
 
@@ -183,3 +183,24 @@ def test_paths_refuse_an_unknown_flavour():
     for path in (built_lib, released_lib, library_name):
         with pytest.raises(ValueError, match="parasitic"):
             path("parasitic", CORNER)
+
+
+# magic writes its capacitors in another order on every run
+def test_capacitors_in_one_order():
+    extracted = netlists("extracted").subcircuit(NAME)
+    lines = extracted.splitlines()
+    capacitors = [k for k, line in enumerate(lines) if line.startswith("C")]
+    assert len(capacitors) > 50
+    shuffled = list(lines)
+    moved = [lines[k] for k in reversed(capacitors)]
+    first, second = moved[0].split()[1:3]
+    moved[0] = moved[0].replace(" %s %s " % (first, second), " %s %s " % (second, first))
+    for k, line in zip(capacitors, moved):
+        shuffled[k] = line
+    assert capacitors_in_order("\n".join(shuffled)) == extracted
+    assert capacitors_in_order(extracted) == extracted
+
+
+def test_garbled_capacitor_line():
+    with pytest.raises(ExtractionError, match="unexpected capacitor line 'C3 a_1 0.1f'"):
+        capacitors_in_order(".subckt x a b\nC3 a_1 0.1f\n.ends\n")

@@ -7,6 +7,11 @@ from test_grid import Measure
 MARGIN = 1.5
 
 
+# an entry's bracket from its own point only
+def LOCAL(point, first):
+    return 0.0, 5.0
+
+
 def absolute(limit):
     return lambda name, value: limit
 
@@ -73,7 +78,7 @@ def test_centre_split_measures_edges_decided_by_verdict():
 
     boundary = Boundary(surface)
     refiner = Refiner(boundary.measure, [0.0, 1.0], [0.0, 1.0], absolute(MARGIN), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     refiner.run()
     assert refiner.index == [[0.0, 0.5, 1.0], [0.0, 1.0]]
 
@@ -159,7 +164,7 @@ def test_plus_run_failing_is_searched_and_added():
     # the true entry at the middle of x is 3 above the interpolation
     boundary = Boundary(lambda x, y: 3.0 if x == 0.5 else 0.0)
     refiner = Refiner(boundary.measure, [0.0, 1.0], [1.0], absolute(MARGIN), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     table = refiner.run()
     assert refiner.index[0] == [0.0, 0.5, 1.0]
     assert table[1, 0] == pytest.approx(3.0, abs=0.01)
@@ -169,7 +174,7 @@ def test_plus_run_failing_is_searched_and_added():
 def test_minus_run_passing_is_searched_and_added():
     boundary = Boundary(lambda x, y: -3.0 if x == 0.5 else 0.0)
     refiner = Refiner(boundary.measure, [0.0, 1.0], [1.0], absolute(MARGIN), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     table = refiner.run()
     assert refiner.index[0] == [0.0, 0.5, 1.0]
     assert table[1, 0] == pytest.approx(-3.0, abs=0.01)
@@ -178,7 +183,7 @@ def test_minus_run_passing_is_searched_and_added():
 def test_verdict_hit_is_not_searched():
     boundary = Boundary(lambda x, y: 2 * x + y + 0.5 * (x == 0.5))
     refiner = Refiner(boundary.measure, [0.0, 1.0], [0.0, 1.0], absolute(MARGIN), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     refiner.run()
     assert refiner.index == [[0.0, 1.0], [0.0, 1.0]]
     assert refiner.hits == 5 and refiner.searched == 0
@@ -191,7 +196,7 @@ def test_searched_midpoint_within_the_bound_is_not_added():
     # the plus run at 1.5 fails and the search finds 1.6, within a bound of 2
     boundary = Boundary(lambda x, y: 1.6 if x == 0.5 else 0.0)
     refiner = Refiner(boundary.measure, [0.0, 1.0], [1.0], absolute(2.0), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     refiner.run()
     assert refiner.index[0] == [0.0, 1.0]
     assert refiner.searched == 1 and refiner.hits == 0
@@ -205,7 +210,7 @@ def test_centre_decided_by_verdict():
 
     boundary = Boundary(value)
     refiner = Refiner(boundary.measure, [0.0, 1.0], [0.0, 1.0], absolute(MARGIN), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     refiner.run()
     assert refiner.index == [[0.0, 0.5, 1.0], [0.0, 0.5, 1.0]]
 
@@ -219,7 +224,7 @@ def test_floored_pulse_table_adds_no_point():
     boundary = Boundary(lambda x, y: floor(x), floor)
     index = [130.0, 250.0, 500.0, 1000.0, 1500.0]
     refiner = Refiner(boundary.measure, index, [1.0], absolute(MARGIN), decide=boundary.decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     table = refiner.run()
     assert refiner.index[0] == index
     assert refiner.hits == len(index) - 1 and refiner.searched == 0
@@ -262,7 +267,7 @@ def test_centre_of_a_split_cell_is_not_run():
         return boundary.decide(points)
 
     refiner = Refiner(boundary.measure, [0.0, 1.0, 2.0], [0.0, 1.0], absolute(MARGIN), decide=decide,
-                      near=5.0, middle=MARGIN)
+                      seed=LOCAL)
     refiner.run()
     assert batches[0] == [(0.0, 0.5), (0.5, 0.0), (0.5, 1.0), (1.0, 0.5), (1.5, 0.0), (1.5, 1.0), (2.0, 0.5)]
     assert batches[1] == [(1.5, 0.5)]

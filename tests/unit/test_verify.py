@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -27,9 +29,16 @@ INDEX_1 = [0.01, 0.5, 1.5]
 INDEX_2 = [0.01, 0.3, 1.0, 1.5]
 VALUES = [[0.050, 0.070, 0.090, 0.095], [0.040, 0.065, 0.100, 0.120], [0.020, 0.030, 0.160, 0.110]]
 
+# a pulse width against its related slew, entries all different
+PULSE_INDEX = [0.01, 0.13, 0.5, 1.5]
+PULSE = Table("dfxtp_4", 2, "CLK", "CLK", "min_pulse_width", "rise", [x * NS for x in PULSE_INDEX], None,
+              [[120 * PS], [110 * PS], [230 * PS], [430 * PS]])
+
 NAME = "sky130_fd_sc_hd__dfxtp_4"
 RELEASED = ROOT / "lib" / CORNER / ("%s.lib" % NAME)
 AXES = ('variable_1 : "related_pin_transition";', 'variable_2 : "constrained_pin_transition";')
+# the written files hold the data checks alone, with no pulse widths
+TWO_AXES = ("setup", "hold", "recovery", "removal")
 
 
 def test_bound():
@@ -59,6 +68,23 @@ def test_no_simulated_value():
 def test_outside_table():
     with pytest.raises(GridError):
         compare(TABLE, 501 * PS, OWN, EXPECTED)
+
+
+def test_one_axis_by_hand():
+    # a quarter along the last interval
+    value, error, passed = compare(PULSE, 750 * PS, 750 * PS, 280 * PS)
+    assert value == pytest.approx(0.75 * 230 * PS + 0.25 * 430 * PS, abs=1e-18)
+    assert error == pytest.approx(0.0, abs=1e-18)
+    assert passed
+
+
+def test_one_axis_ignores_the_own_slew():
+    assert compare(PULSE, 750 * PS, None, 280 * PS) == compare(PULSE, 750 * PS, 10 * PS, 280 * PS)
+
+
+def test_one_axis_outside_table():
+    with pytest.raises(GridError):
+        compare(PULSE, 1501 * PS, 1501 * PS, 430 * PS)
 
 
 # clearance from the entries and the centres
@@ -109,6 +135,38 @@ def test_point_near_the_centre_on_both_axes_refused(first, second, order):
 def test_point_clear_of_the_centre_on_one_axis_accepted(first, order):
     u, v = (first, 0.5)[::order]
     clearance(at(INDEX_1, 0, u), at(INDEX_2, 1, v), INDEX_1, INDEX_2)
+
+
+# one axis: every entry on both sides, and no centre rule
+
+@pytest.mark.parametrize("k", range(1, len(PULSE_INDEX) - 1))
+@pytest.mark.parametrize("interval, share", [(-1, 1 - CLEARANCE + JUST), (0, CLEARANCE - JUST)])
+def test_one_axis_point_just_inside_the_tenth_refused(k, interval, share):
+    with pytest.raises(VerifyError, match="index_1 entry"):
+        clearance(at(PULSE_INDEX, k + interval, share), None, PULSE_INDEX, None)
+
+
+@pytest.mark.parametrize("k", range(1, len(PULSE_INDEX) - 1))
+@pytest.mark.parametrize("interval, share", [(-1, 1 - CLEARANCE - JUST), (0, CLEARANCE + JUST)])
+def test_one_axis_point_just_outside_the_tenth_accepted(k, interval, share):
+    clearance(at(PULSE_INDEX, k + interval, share), None, PULSE_INDEX, None)
+
+
+@pytest.mark.parametrize("k, share", [(0, 0.0), (0, CLEARANCE - JUST), (2, 1 - CLEARANCE + JUST), (2, 1.0)])
+def test_one_axis_point_near_an_end_refused(k, share):
+    with pytest.raises(VerifyError, match="index_1 entry"):
+        clearance(at(PULSE_INDEX, k, share), None, PULSE_INDEX, None)
+
+
+@pytest.mark.parametrize("k", range(len(PULSE_INDEX) - 1))
+def test_one_axis_centre_accepted(k):
+    clearance(at(PULSE_INDEX, k, 0.5), None, PULSE_INDEX, None)
+
+
+@pytest.mark.parametrize("x", [PULSE_INDEX[0] * 0.5, PULSE_INDEX[-1] * 1.01])
+def test_one_axis_point_outside_the_table_refused(x):
+    with pytest.raises(VerifyError, match="outside"):
+        clearance(x, None, PULSE_INDEX, None)
 
 
 @pytest.mark.parametrize("x, y", [(INDEX_1[0] * 0.5, 0.7), (INDEX_1[-1] * 1.01, 0.7),
@@ -184,6 +242,37 @@ def test_draw_needs_two_increasing_indices(index_1, index_2):
         draw(index_1, index_2, 3, np.random.default_rng(1))
 
 
+def test_draw_one_axis_last_and_anywhere():
+    points = draw(PULSE_INDEX, None, 4, np.random.default_rng(1))
+    assert [kind for kind, _, _ in points] == ["last", "anywhere", "anywhere", "anywhere"]
+    assert all(y is None for _, _, y in points)
+    for _, x, _ in points:
+        clearance(x, None, PULSE_INDEX, None)
+
+    k, u = within(PULSE_INDEX, points[0][1])
+    assert k == len(PULSE_INDEX) - 2
+    assert CLEARANCE <= u <= 1 - CLEARANCE
+
+
+def test_one_axis_draws_keep_clear_over_many_seeds():
+    intervals, shares = set(), []
+    for seed in range(200):
+        for kind, x, _ in draw(PULSE_INDEX, None, 3, np.random.default_rng(seed)):
+            k, u = within(PULSE_INDEX, x)
+            intervals.add(k)
+            shares.append(u)
+            if kind == "last":
+                assert k == len(PULSE_INDEX) - 2
+    assert intervals == set(range(len(PULSE_INDEX) - 1))
+    assert min(shares) >= CLEARANCE and max(shares) <= 1 - CLEARANCE
+
+
+@pytest.mark.parametrize("index", [[0.01], [0.01, 0.5, 0.5, 1.5], [0.01, 1.5, 0.5], [1.5, 0.5]])
+def test_draw_needs_an_increasing_one_axis_index(index):
+    with pytest.raises(VerifyError, match="index_1"):
+        draw(index, None, 3, np.random.default_rng(1))
+
+
 # settings
 
 def test_committed_settings():
@@ -249,7 +338,7 @@ def write(tmp_path, text):
 
 
 def test_released_tables_in_seconds(tmp_path):
-    released = read_released(write(tmp_path, liberty()), NAME, "plain", KINDS)
+    released = read_released(write(tmp_path, liberty()), NAME, "plain", TWO_AXES)
     assert released.run.startswith("generated by fidal (python -m fidal fresh); run: fresh ")
     assert keys(released) == {("D", t, e) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
     for found in released.tables:
@@ -260,7 +349,7 @@ def test_released_tables_in_seconds(tmp_path):
 
 def test_time_unit_read_from_the_header(tmp_path):
     text = liberty().replace('time_unit : "1ns";', 'time_unit : "1ps";', 1)
-    released = read_released(write(tmp_path, text), NAME, "plain", KINDS)
+    released = read_released(write(tmp_path, text), NAME, "plain", TWO_AXES)
     hold = next(t for t in released.tables if (t.timing_type, t.edge) == ("hold_rising", "rise"))
     assert hold.index_1[-1] == pytest.approx(1.5 * PS, rel=1e-12)
 
@@ -272,9 +361,14 @@ def test_committed_releases_read(flavour):
     for released in results.values():
         assert " run: fresh %s %s, " % (flavour, CORNER) in released.run
     data = {(pin, t, e) for pin in ("D",) for t in ("setup_rising", "hold_rising") for e in ("rise", "fall")}
-    assert keys(results["dfxtp_4"]) == data
-    assert keys(results["dfrtp_1"]) == data | {
-        ("RESET_B", "recovery_rising", "rise"), ("RESET_B", "removal_rising", "rise")}
+    pulses = {("CLK", "min_pulse_width", "rise"), ("CLK", "min_pulse_width", "fall")}
+    assert keys(results["dfxtp_4"]) == data | pulses
+    assert keys(results["dfrtp_1"]) == data | pulses | {
+        ("RESET_B", "recovery_rising", "rise"), ("RESET_B", "removal_rising", "rise"),
+        ("RESET_B", "min_pulse_width", "fall")}
+    for released in results.values():
+        for found in released.tables:
+            assert (found.index_2 is None) == (found.timing_type == "min_pulse_width")
 
 
 def keys(released):
@@ -283,20 +377,20 @@ def keys(released):
 
 def test_liberty_of_the_other_flavour(tmp_path):
     with pytest.raises(ReleaseError, match="not made from extracted netlists"):
-        read_released(write(tmp_path, liberty()), NAME, "extracted", KINDS)
+        read_released(write(tmp_path, liberty()), NAME, "extracted", TWO_AXES)
 
 
 def test_liberty_without_its_run_line(tmp_path):
     text = liberty().split("\n", 1)[1]
     with pytest.raises(ReleaseError, match="names the run"):
-        read_released(write(tmp_path, text), NAME, "plain", KINDS)
+        read_released(write(tmp_path, text), NAME, "plain", TWO_AXES)
 
 
 def test_merged_liberty_names_no_run(tmp_path):
     body = liberty().split("\n", 1)[1]
     text = "/* generated by fidal (python -m fidal merge) from %s.lib */\n%s" % (NAME, body)
     with pytest.raises(ReleaseError, match="names the run"):
-        read_released(write(tmp_path, text), NAME, "plain", KINDS)
+        read_released(write(tmp_path, text), NAME, "plain", TWO_AXES)
 
 
 @pytest.mark.parametrize("groups, message", [
@@ -306,31 +400,31 @@ def test_merged_liberty_names_no_run(tmp_path):
 ])
 def test_missing_table(tmp_path, groups, message):
     with pytest.raises(ReleaseError, match=message):
-        read_released(write(tmp_path, liberty(groups)), NAME, "plain", KINDS)
+        read_released(write(tmp_path, liberty(groups)), NAME, "plain", TWO_AXES)
 
 
 def test_swapped_axes(tmp_path):
     text = liberty(axes=('variable_1 : "constrained_pin_transition";',
                          'variable_2 : "related_pin_transition";'))
     with pytest.raises(ReleaseError, match="axes"):
-        read_released(write(tmp_path, text), NAME, "plain", KINDS)
+        read_released(write(tmp_path, text), NAME, "plain", TWO_AXES)
 
 
 def test_one_index_table(tmp_path):
     text = liberty().replace(' index_2 ("%s");\n' % ", ".join(map(str, INDEX_2)), "")
     with pytest.raises(ReleaseError, match="one index"):
-        read_released(write(tmp_path, text), NAME, "plain", KINDS)
+        read_released(write(tmp_path, text), NAME, "plain", TWO_AXES)
 
 
 def test_garbled_liberty(tmp_path):
     text = liberty().replace("values (", "values ((", 1)
     with pytest.raises(ReleaseError, match="cannot parse"):
-        read_released(write(tmp_path, text), NAME, "plain", KINDS)
+        read_released(write(tmp_path, text), NAME, "plain", TWO_AXES)
 
 
 def test_other_cell(tmp_path):
     with pytest.raises(ReleaseError, match="cells named"):
-        read_released(write(tmp_path, liberty()), "sky130_fd_sc_hd__dfrtp_1", "plain", KINDS)
+        read_released(write(tmp_path, liberty()), "sky130_fd_sc_hd__dfrtp_1", "plain", TWO_AXES)
 
 
 def test_missing_liberty(tmp_path):
@@ -355,7 +449,7 @@ def test_released_clear_cell_without_its_recovery_table(tmp_path):
     path = tmp_path / ("%s.lib" % name)
     path.write_text(text)
     with pytest.raises(ReleaseError, match="no recovery_rising arc CLK to RESET_B"):
-        read_released(path, name, "plain", KINDS)
+        read_released(path, name, "plain", TWO_AXES)
 
 
 # the run against a stand-in pool
@@ -391,39 +485,57 @@ class Pool:
 
 def test_run_lists_every_miss():
     results = read_results(CORNER, ["dfxtp_4"], "plain", KINDS)
-    misses = [0.0, 2.99, -2.99, 3.01, -3.01, None] + [0.5] * 6
+    misses = [0.0, 2.99, -2.99, 3.01, -3.01, None] + [0.5] * 12
     pool = Pool(results, misses)
     lines, failed = run(pool, results, ["dfxtp_4"], settings=(130, 3))
 
     assert failed == 3
     assert lines[0].startswith(NAME + " at the constraint load ")
-    assert lines[-1] == "9 of 12 within the bound"
+    assert lines[-1] == "15 of 18 within the bound"
     rows = lines[1:-1]
-    assert [row[:4] for row in rows] == ["pass"] * 3 + ["FAIL"] * 3 + ["pass"] * 6
+    assert [row[:4] for row in rows] == ["pass"] * 3 + ["FAIL"] * 3 + ["pass"] * 12
     assert "no bisection: no bracket" in rows[5]
     assert "error  +3.01 ps" in rows[3] and "error  -3.01 ps" in rows[4]
 
     load = constraint_load(kit(), CORNER, cell("dfxtp_4"))
     assert {job[5] for job in pool.jobs} == {load}
     tables = [(job[1], job[2]) for job in pool.jobs[::3]]
-    assert tables == [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")]
+    assert tables == [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall"), (2, "rise"), (2, "fall")]
     for job in pool.jobs:
         found = table_of(results, job)
         clearance(job[3], job[4], found.index_1, found.index_2)
+        if found.index_2 is None:
+            assert job[4] == job[3]
 
 
-def test_run_covers_recovery_and_removal():
+def test_run_line_of_a_pulse_names_the_related_slew_alone():
+    results = read_results(CORNER, ["dfxtp_4"], "plain", KINDS)
+    lines, _ = run(Pool(results, [0.5] * 18), results, ["dfxtp_4"], settings=(130, 3))
+
+    rows = lines[1:-1]
+    slew = r"\d+\.\d{4} ns"
+    pulse = r"pass (rise|fall) %s CLK     min_pulse_width (last    |anywhere) CLK %s: table " % (NAME, slew)
+    data = r"pass (rise|fall) %s D       (setup|hold)_rising +(last    |anywhere) CLK %s, D %s: " % (
+        NAME, slew, slew)
+    assert all(re.match(pulse, row) for row in rows[12:])
+    assert all(re.match(data, row) for row in rows[:12])
+    assert sum("min_pulse_width" in row for row in rows) == 6
+
+
+def test_run_covers_every_kind():
     results = read_results(CORNER, ["dfrtp_1"], "extracted", KINDS)
-    pool = Pool(results, [0.5] * 18)
+    pool = Pool(results, [0.5] * 27)
     lines, failed = run(pool, results, ["dfrtp_1"], settings=(130, 3))
 
-    assert failed == 0 and lines[-1] == "18 of 18 within the bound"
+    assert failed == 0 and lines[-1] == "27 of 27 within the bound"
     description = cell("dfrtp_1")
     checked = [(description.constraints[job[1]].timing_type, job[2]) for job in pool.jobs[::3]]
     assert checked == [("setup_rising", "rise"), ("setup_rising", "fall"), ("hold_rising", "rise"),
-                       ("hold_rising", "fall"), ("recovery_rising", "rise"), ("removal_rising", "rise")]
+                       ("hold_rising", "fall"), ("min_pulse_width", "rise"), ("min_pulse_width", "fall"),
+                       ("recovery_rising", "rise"), ("removal_rising", "rise"), ("min_pulse_width", "fall")]
     assert sum("RESET_B recovery_rising" in line for line in lines) == 3
     assert sum("RESET_B removal_rising" in line for line in lines) == 3
+    assert sum("RESET_B min_pulse_width" in line for line in lines) == 3
     for job in pool.jobs:
         found = table_of(results, job)
         clearance(job[3], job[4], found.index_1, found.index_2)
