@@ -114,8 +114,9 @@ Measurements
        conditional IOPATHs.
    * - setup, hold, recovery, removal
      - Bisection on the offset between the data and clock edges, larger offsets being more
-       relaxed. The bracket is seeded from the nearest entry already measured (20 ps each way)
-       or from the runs of a verdict (below), and widened up to eight times by doubling. Its
+       relaxed. The bracket of an index entry is seeded from the entry's own point (below),
+       20 ps each way, that of a searched midpoint from its verdict runs, and either is widened
+       up to eight times by doubling. Its
        relaxed end must pass and its tight end fail, else the point raises. Runs already made
        inside the bracket narrow it. The search ends when the bracket is 0.25 ps or less and
        returns its passing end. The relaxed run, whose delay sets the 10% degrade, is made once
@@ -174,11 +175,43 @@ cell's delay grid.
 Delay midpoints and centres are measured. A constraint midpoint or centre is decided by its
 verdict: one run at the interpolated value plus 1.5 ps must pass and one at minus 1.5 ps must
 fail. A point that misses either is searched from those runs, and joins the index only when
-the search lies more than 1.5 ps from the interpolation. A pulse width whose interpolated value
+the search lies more than 1.5 ps from the interpolation, where it is measured again as an
+entry. A pulse width whose interpolated value
 lies within 1.5 ps of the input ramp's floor makes no lower run, since a run below the floor
 cannot be built and a pass at the floor means the floor itself, so either outcome holds. The
 run's log and its result file give the transients of every table by kind (relaxed runs, grid
-points, verdicts with their searches).
+points, verdicts with their searches, knee tests).
+
+Where a pulse-width table passes from the cell's own width to the floor of the input ramp,
+the knee is placed in the index before any midpoint is checked. Between an entry above the
+floor and a slower one on it, the slew is bisected on a lattice of 0.5 ps for the least slew
+at which every stored level passes at the floor, and that slew becomes an entry. The lattice
+point just below a knee already in the index is tested first, so a rebuild finds the knee
+again with one test and a knee that has moved gains one entry.
+
+The index and its seeds
+-----------------------
+
+The index of every table of a cell is committed for each flavour, as ``lib/index/CELL.json``
+(plain) and ``lib/extracted/index/CELL.json``. It holds index_1 and index_2 of every table in
+seconds and farads, exactly as the refinement chose them, with the revision and the command
+that refined it. ``python -m fidal fresh`` writes it to ``build/index/FLAVOUR/`` and ``make
+release`` copies it beside the Liberty. With ``--index lib/index/CELL.json`` a cell starts
+from its committed index instead of the kit's grids. A missing, unreadable or foreign file
+(another cell's or another flavour's) and a missing or malformed table stop the run with the
+file and the table named.
+
+Every figure is a function of its own point, the kit and the code, so a cell rebuilt from its
+committed index reproduces the release exactly. The search of an index entry is seeded from
+the kit's table interpolated at the entry, moved by the difference between the measured and
+the kit's value at the table's first entry, whose own search is seeded from the kit alone. An
+entry measured in an earlier round is never a seed, because a later round can place a nearer
+one beside it. A midpoint's verdict runs depend only on the entries around it, and a midpoint
+that is searched and joins the index is measured again from its own seed. A rebuild therefore
+measures every entry and checks every midpoint and centre by verdict, as the release's last
+round did, and a point that the verdicts would add makes the rebuilt file differ. Several
+corners of one flavour are refined on one joint index until none adds a point, and the limit
+of 13 points applies to that joint index before any corner measures a new entry.
 
 Output limits
 -------------
@@ -193,12 +226,13 @@ that load.
 Checks of the project's own
 ---------------------------
 
-``python -m fidal.report.verify --flavour FLAVOUR CELL ...`` reads the setup, hold, recovery and
-removal tables from the released Liberty of that flavour and bisects each directly, with no
-cache, at points drawn with the seed of ``config/verify.toml``. Every point lies a tenth of its
-interval or more from each index entry on both axes, and from its cell's centre on at least one,
-because the refiner has already held the table to 1.5 ps at its edge midpoints and centres. The
-first point of each table lies in the last interval of both indices. The check fails, and CI
+``python -m fidal.report.verify --flavour FLAVOUR CELL ...`` reads the setup, hold, recovery,
+removal and pulse-width tables from the released Liberty of that flavour and bisects each
+directly, with no cache, at points drawn with the seed of ``config/verify.toml``. Every point
+lies a tenth of its interval or more from each index entry on every axis, and on a two-axis
+table from its cell's centre on at least one, because the refiner has already held the table
+to 1.5 ps at its edge midpoints and centres. The first point of each table lies in the last
+interval of every index. A pulse-width point lies on the related slew alone. The check fails, and CI
 with it, when a table is more than 3 ps from its bisection. Its report names the run that made
 each file.
 

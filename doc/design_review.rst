@@ -488,3 +488,58 @@ Checks of constraints
      - minor
      - The ramp comes from the header's driver waveform.
      - ``tests/unit/test_review.py`` (625.00 ps at 0.5 ns with 10 to 90% thresholds)
+
+Index and reproduction
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - I1
+     - An aged corner on the shared index breaks a table's point limit at the pulse-width knee.
+       The extracted dfxtp_4 CLK fall table of the release at 52107f6 had 13 entries, three of
+       them about the knee near 0.174 ns, and ageing moves the knee to slower slews.
+     - serious
+     - The knee of a pulse table is found by bisection on the related slew, on a lattice of
+       0.5 ps, and placed in the index exactly. The point limit applies to the joint index of
+       every corner before any corner measures a new entry.
+     - ``tests/unit/test_index.py`` (the knee placed exactly; the knee moved 10 ps either way
+       gains one entry within the limit; a knee already in the index costs one floor test;
+       the limit of a joint index of two corners that alone fit). KNEE_RUN
+   * - I2
+     - The shared index had no owner, so an entry added by one corner had no fresh value and
+       each corner could pass against its own committed index.
+     - serious
+     - One committed index a cell and flavour (``lib/index/CELL.json``,
+       ``lib/extracted/index/CELL.json``), written by the refinement that takes every corner of
+       the flavour together until none adds a point, and read by every rebuild.
+     - ``tests/unit/test_committed_index.py`` holds every committed corner of each cell to its
+       committed index, table by table; ``tests/unit/test_index.py`` (a missing, garbled or
+       foreign file or table fails with the file and the table named).
+   * - I3
+     - A rebuild from the committed index was not the release's computation: entries were
+       seeded from neighbours of earlier rounds, so they moved by up to 0.2 ps and a correct
+       library could fail rebuilt on every run.
+     - serious
+     - Every entry is seeded from its own point (the kit's value there, moved by the
+       measured-minus-kit difference at the first entry, 20 ps each way), a joined midpoint is
+       measured again from its own seed, and every verdict depends only on its point and the
+       entries around it. CI rebuilds its sample from the committed index.
+     - ``tests/unit/test_index.py`` (a seed ignores a new neighbour; a rebuild from the index
+       reproduces the table; an index that lacks a needed point is rebuilt with it);
+       ``tests/sim/test_index.py`` (one table refined with 1 and 4 workers and rebuilt from
+       the committed index gives three identical files, equal to the released table). COST_RUN
+   * - I4
+     - The CI budget at the end state has no margin, and a 4-core time measured on a fast day
+       understates a slow one.
+     - moderate
+     - CI is timed on 4 cores with every issue that adds a stage, with the one-worker probe of
+       the benchmark beside it, so that the time can be scaled to the slowest probe. The
+       extracted sample moves to the latch or the clock gate once they are built.
+     - CI_RUN

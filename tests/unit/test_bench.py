@@ -226,3 +226,18 @@ def test_machine_names_the_cores_allowed(monkeypatch):
     monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: {4, 5, 6, 7})
     monkeypatch.setattr(bench.os, "cpu_count", lambda: 8)
     assert bench.machine().endswith(", 4 of its 8 cores allowed to this run)")
+
+
+def test_probe_alone_needs_no_run_log(tmp_path, monkeypatch):
+    def never(*args, **kwargs):
+        raise AssertionError("measured a part of the library")
+
+    monkeypatch.setattr(bench, "measure_part", never)
+    monkeypatch.setattr(bench, "probe", lambda kit, corner, repeats, netlists: dict(PROBED, repeats=repeats))
+    main(["--flavour", "plain", "--probe-only", "--repeats", "4", "--run-log", str(tmp_path / "absent.txt"),
+          "--out", str(tmp_path / "probe.md")])
+    text = (tmp_path / "probe.md").read_text()
+    assert text.startswith("# One-worker probe\n")
+    assert "4 repeats" in text
+    assert "| one delay point | 0.439 s | 1 |" in text and "| one bisection step | 0.272 s | 1 |" in text
+    assert "## Whole library" not in text

@@ -30,10 +30,13 @@ On a fresh machine with the tools below, two commands are all that is needed:
 cell and flavour to `build/lib/FLAVOUR/tt_025C_1v80/`, the merged libraries
 `fidal_tt_025C_1v80.lib` (plain) and `fidal_extracted_tt_025C_1v80.lib` beside them, and the
 runs' logs, `reports/run_tt_025C_1v80.txt` and `reports/run_extracted_tt_025C_1v80.txt`, with
-the transients of every table. `make release` copies the per-cell files to
-`lib/tt_025C_1v80/` and `lib/extracted/tt_025C_1v80/`, where they are committed. Each flavour
+the transients of every table, and the index of every table of each cell in
+`build/index/FLAVOUR/`. `make release` copies the per-cell files to `lib/tt_025C_1v80/` and
+`lib/extracted/tt_025C_1v80/`, and the indices to `lib/index/` and `lib/extracted/index/`,
+where they are committed. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
-runs `make test`, characterises the sample of `config/sample.toml` afresh in both flavours,
+runs `make test`, rebuilds the sample of `config/sample.toml` in both flavours from its
+committed indices,
 runs both sign-off configurations, `python -m fidal.report.verify` and `python -m
 fidal.report.window` on the released files of both flavours, prints the error histograms of
 `make histogram`, checks and prints the pending list with `python -m fidal.pending`, and gives
@@ -42,14 +45,14 @@ the time of every stage, which it also writes to `build/ci_stages.txt`.
 | target | does |
 |---|---|
 | `make netlists` | the plain and extracted netlists of every cell |
-| `make sample` | characterises the CI sample in both flavours |
+| `make sample` | rebuilds the CI sample in both flavours from its committed indices (from the kit's grids where a cell has none) |
 | `make merge` | merges a corner's per-cell files of each flavour |
 | `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
-| `make verify-extracted` | setup, hold, recovery and removal of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
+| `make verify-extracted` | setup, hold, recovery, removal and pulse widths of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
 | `make window-extracted` | every released extracted constraint and pulse boundary judged again with runs 10 ns longer, in `reports/window_extracted_tt_025C_1v80.txt` |
 | `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
-| `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md` |
+| `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md`; `python -m fidal.report.bench --flavour plain --probe-only` runs only the one-worker probe, for the speed of the day beside a timed run |
 
 ## Tools
 
@@ -85,5 +88,5 @@ on `signoff/pending`, which CI prints.
 | fidal/pending.py | the check that no row of `signoff/pending` excuses an accuracy check |
 | config/ | simulator options, the fixed CI sample and the seed of the verify points |
 | signoff/ | sign-off configurations, copies of the locked limits, the pending list |
-| lib/ | released Liberty, one file per cell and corner: `lib/CORNER/` plain, `lib/extracted/CORNER/` extracted |
+| lib/ | released Liberty, one file per cell and corner: `lib/CORNER/` plain, `lib/extracted/CORNER/` extracted; the index of each cell's tables in `lib/index/` and `lib/extracted/index/` |
 | doc/ | reference manual, including the design review table |
