@@ -67,7 +67,7 @@ Architecture
      - serious
      - Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps
        (G1, G2).
-     - ``python -m fidal.report.review`` at d41085c
+     - ``python -m fidal.report.review`` at 98f1aa8
        (``reports/review_tt_025C_1v80.txt``); U1 checks the tables between their points.
    * - R8
      - CI could not fit in 60 minutes once the constraint grids were fixed.
@@ -90,7 +90,7 @@ Architecture
      - moderate
      - Pooled, per-class and per-cell medians for every cell; a cell that pushes the median
        over the bound is left out and named.
-     - ``python -m fidal.report.histogram`` at d41085c (``reports/histogram_tt_025C_1v80.txt``):
+     - ``python -m fidal.report.histogram`` at 98f1aa8 (``reports/histogram_tt_025C_1v80.txt``):
        plain pooled median 19.6% over 1,112 entries, CLK to Q delay 32.7%, dfxtp_4 alone 25.3%.
    * - R11
      - OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.
@@ -165,7 +165,7 @@ Rules and views
      - OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set.
      - minor
      - The counter's STA scripts set it.
-     - ``python -m fidal.report.review`` at d41085c: no path without it; with it
+     - ``python -m fidal.report.review`` at 98f1aa8: no path without it; with it
        0.3711 and 0.3663 ns, the slowest and fastest of the four ``when`` groups.
    * - C3
      - signoff's kit median counts table entries, so the five clear groups are 720
@@ -173,7 +173,7 @@ Rules and views
      - moderate
      - The library median is the specification's bar and passes with one clear group as with
        five; per-class, per-cell and one-group medians are printed.
-     - ``python -m fidal.report.histogram`` at d41085c: pooled 19.63%, one clear group alone
+     - ``python -m fidal.report.histogram`` at 98f1aa8: pooled 19.63%, one clear group alone
        22.83 to 22.87%, no clear arc 25.23%.
    * - C4
      - A ``when`` is not always writable: dlclkp_1's CLK to GCLK hangs on its latch node, and
@@ -191,15 +191,15 @@ Rules and views
        the master latch's storage node.
      - moderate
      - Listed until a criterion on that node is built (``plan:rules:clear_pulse_margin``).
-     - ``python -m fidal.report.review`` at d41085c: at 10 ps the released entry is
-       187.17 ps, bisected afresh 187.17 ps, and 187.17 ps with every run 10 ns longer.
+     - ``python -m fidal.report.review`` at 98f1aa8: at 10 ps the released entry is
+       187.18 ps, bisected afresh 187.17 ps, and 187.17 ps with every run 10 ns longer.
    * - C7
      - From 0.13 ns slew the dfxtp_4 pulse tables hold the input's full-swing ramp, and at
        0.5 ns a triangle clock pulse 70% as wide still stores both levels, so signoff's run 30%
        short of an entry would fail there.
      - minor
      - Pessimistic, and signoff samples 10 ps; listed (``plan:rules:pulse_floor``).
-     - ``python -m fidal.report.review`` at d41085c: both levels stored at 0.5 ns.
+     - ``python -m fidal.report.review`` at 98f1aa8: both levels stored at 0.5 ns.
    * - C8
      - A run 4 ns longer was used to show that the bisection window is long enough, but it
        compared crossings only and could not fail.
@@ -303,7 +303,8 @@ Grids
      - A constraint midpoint is decided by a verdict pair at plus and minus 1.5 ps and searched
        only when it misses. A relaxed run serves a row of a setup or hold table (U4).
      - ``tests/unit/test_refiner.py``; the release at 52107f6 took 5,879 transients for
-       plain dfxtp_4 (``reports/run_tt_025C_1v80.txt``), against the 5,500 of the
+       plain dfxtp_4 and the release at ada2453, whose entries are searched from their own
+       points (I3), 9,174 (``reports/run_tt_025C_1v80.txt``), against the 5,500 of the
        architecture's budget (``budget:transients:plain:dfxtp_4``).
    * - G3
      - The first unseen-point check sat on the grid and read ``build/results``.
@@ -351,8 +352,10 @@ Grids
        knee where the pulse meets its ramp floor, as a width of max(0.371 + 0.2 s, s / 0.6) ns
        does.
      - moderate
-     - None yet; the knee and the check of pulse widths at unseen points are listed.
-     - ``plan:rules:pulse_floor_kink``
+     - The knee is placed in the index exactly (I1), and ``python -m fidal.report.verify``
+       checks pulse widths at points that no table saw.
+     - I1; ``python -m fidal.report.verify`` at 98f1aa8 checks 15 pulse-width points in each
+       flavour, all within 3 ps (U1).
    * - V3
      - A table that needs more than 13 points would be left coarse if the cap were only noted.
      - moderate
@@ -446,9 +449,9 @@ Checks of constraints
        its cell's centre on one, one in the last interval of both axes; recovery and removal
        are checked under the same rules and 3 ps.
      - ``tests/unit/test_verify.py`` (each clearance just inside and just outside on both axes,
-       the exact centre). ``python -m fidal.report.verify`` in each flavour at d41085c on the
-       release at 52107f6: 30 of 30 points within 3 ps in each, worst 1.22 ps
-       (``reports/constraints_*tt_025C_1v80.txt``).
+       the exact centre). ``python -m fidal.report.verify`` in each flavour at 98f1aa8 on the
+       release at ada2453, pulse widths included: 45 of 45 points within 3 ps in each, worst
+       1.09 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``).
    * - U2
      - The pending guard let ``fidal:arcs:...dfrtp_1.../recovery/CLK-RESET_B/rise`` through,
        which would excuse signoff's only simulation of the cell at its released recovery
@@ -469,7 +472,7 @@ Checks of constraints
        and fails with the point named where a verdict flips.
      - ``tests/unit/test_window.py`` on ``tests/cases/window`` (a late edge after the usual
        end flips the passing end). ``python -m fidal.report.window`` in each flavour at
-       d41085c on the release at 52107f6: no flip at any of the 50 points of either flavour
+       98f1aa8 on the release at ada2453: no flip at any of the 50 points of either flavour
        (``reports/window_*tt_025C_1v80.txt``); CI runs it.
    * - U4
      - A recovery table shared one relaxed run a clock slew, taken at the least RESET_B slew,
@@ -511,7 +514,10 @@ Index and reproduction
        every corner before any corner measures a new entry.
      - ``tests/unit/test_index.py`` (the knee placed exactly; the knee moved 10 ps either way
        gains one entry within the limit; a knee already in the index costs one floor test;
-       the limit of a joint index of two corners that alone fit). KNEE_RUN
+       the limit of a joint index of two corners that alone fit). The release at ada2453 placed
+       one knee entry in each of the five pulse tables of each flavour, which now hold 4 to 7
+       entries, against 9 to 13 at 52107f6; the extracted dfxtp_4 CLK fall table has 7
+       (``reports/run_*tt_025C_1v80.txt``).
    * - I2
      - The shared index had no owner, so an entry added by one corner had no fresh value and
        each corner could pass against its own committed index.
@@ -534,7 +540,14 @@ Index and reproduction
      - ``tests/unit/test_index.py`` (a seed ignores a new neighbour; a rebuild from the index
        reproduces the table; an index that lacks a needed point is rebuilt with it);
        ``tests/sim/test_index.py`` (one table refined with 1 and 4 workers and rebuilt from
-       the committed index gives three identical files, equal to the released table). COST_RUN
+       the committed index gives three identical files, equal to the released table). The
+       sample rebuilt from the committed indices in a clean worktree of 98f1aa8, on netlists
+       extracted afresh, equals the release at ada2453 entry for entry in both flavours, and
+       signoff's rebuilt pairs pass in CI. The cost, which the run logs give table by table
+       against the release at 52107f6: 24,282 transients plain and 24,528 extracted for both
+       cells, against 15,784 and 17,207, because every entry is searched from a 40 ps bracket
+       and a joined midpoint is searched again; the rebuild of dfxtp_4 took 7,098 plain and
+       6,896 extracted (``budget:transients:*:dfxtp_4``).
    * - I4
      - The CI budget at the end state has no margin, and a 4-core time measured on a fast day
        understates a slow one.
