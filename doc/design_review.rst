@@ -539,7 +539,7 @@ Index and reproduction
        entries around it. CI rebuilds its sample from the committed index.
      - ``tests/unit/test_index.py`` (a seed ignores a new neighbour; a rebuild from the index
        reproduces the table; an index that lacks a needed point is rebuilt with it);
-       ``tests/sim/test_index.py`` (one table refined with 1 and 4 workers and rebuilt from
+       ``tests/sim/test_rebuild.py`` (one table refined with 1 and 4 workers and rebuilt from
        the committed index gives three identical files, equal to the released table). The
        sample rebuilt from the committed indices in a clean worktree of 98f1aa8, on netlists
        extracted afresh, equals the release at ada2453 entry for entry in both flavours, and

@@ -250,10 +250,10 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
             name = "%s %s" % (cell_key, constraint_key(check, edge))
             if not chosen(name):
                 continue
-            table = "%s_constraint" % edge
-            related, own = table_index(timing, table)
+            table_name = "%s_constraint" % edge
+            related, own = table_index(timing, table_name)
             seed = KitSeed([s * unit for s in related], [s * unit for s in own] if own else None,
-                           table_values(timing, table) * unit)
+                           table_values(timing, table_name) * unit)
             related, own = start(constraint_key(check, edge), [s * unit for s in related],
                                  [s * unit for s in own] if own else [1.0])
             table = ConstraintTable(pool, cell_key, number, edge, own, load, seed, header)

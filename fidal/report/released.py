@@ -46,6 +46,14 @@ def _axes(templates, timing, table):
                  if templates[name].get(variable) is not None)
 
 
+def slews_text(table, related, own):
+    """The slews of a point of a table as a report names them; a pulse width has one."""
+    text = "%s %.4f ns" % (table.related, related * 1e9)
+    if table.index_2 is not None:
+        text += ", %s %.4f ns" % (table.pin, own * 1e9)
+    return text
+
+
 def read_released(path, cell_key, flavour, kinds=None):
     """The run line and the constraint and pulse-width tables of one released cell, of the
     kinds named (every kind by default), in the order of the cell description."""

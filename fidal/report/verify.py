@@ -10,7 +10,7 @@ from fidal.measure.bisect import BracketError
 from fidal.measure.constraint import constraint_point
 from fidal.measure.grid import interpolate
 from fidal.report.released import (ReleaseError, arguments, constraint_loads, read_results, report_pool,
-                                   write_report)
+                                   slews_text, write_report)
 from fidal.spice.sim import PointError
 
 CONSTRAINT_PS = 3.0
@@ -160,10 +160,8 @@ def run(pool, results, cells, settings=None):
         if table.cell_key != current:
             lines.append(loads[table.cell_key][1])
             current = table.cell_key
-        where = "%-4s %s %-7s %-15s %-8s %s %.4f ns" % (
-            table.edge, name, table.pin, table.timing_type, kind, table.related, related * 1e9)
-        if table.index_2 is not None:
-            where += ", %s %.4f ns" % (table.pin, own * 1e9)
+        where = "%-4s %s %-7s %-15s %-8s %s" % (
+            table.edge, name, table.pin, table.timing_type, kind, slews_text(table, related, own))
         if value is None:
             failed += 1
             lines.append("FAIL %s: no bisection: %s" % (where, problem))

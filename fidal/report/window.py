@@ -7,7 +7,7 @@ from fidal.measure.bisect import BracketError
 from fidal.measure.constraint import greatest_ends, level_boundaries
 from fidal.measure.waveform import MeasureError
 from fidal.report.released import (ReleaseError, arguments, constraint_loads, read_results, report_pool,
-                                   write_report)
+                                   slews_text, write_report)
 from fidal.spice.sim import PointError
 
 # every run of the longer window ends this much after the usual end
@@ -124,10 +124,8 @@ def run(pool, results, cells):
         if table.cell_key != current:
             lines.append(loads[table.cell_key][1])
             current = table.cell_key
-        where = "%s %s %s %s, %s %.4f ns" % (table.cell_key, table.pin, table.timing_type, table.edge,
-                                              table.related, related * 1e9)
-        if table.index_2 is not None:
-            where += ", %s %.4f ns" % (table.pin, own * 1e9)
+        where = "%s %s %s %s, %s" % (table.cell_key, table.pin, table.timing_type, table.edge,
+                                      slews_text(table, related, own))
         if found is None:
             failed += 1
             lines.append("FAIL %s: no boundary: %s" % (where, problem))

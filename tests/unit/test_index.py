@@ -7,9 +7,10 @@ import pytest
 from fidal import fresh
 from fidal.cells import cell
 from fidal.index import IndexFileError, index_path, index_text, read_index, table_keys
-from fidal.measure.bisect import search, verdict
+from fidal.measure.bisect import search
 from fidal.measure.grid import GridError, Refiner, refine
 from kit_once import kit
+from test_refiner import Boundary
 
 PS = 1e-12
 MARGIN = 1.5 * PS
@@ -132,39 +133,23 @@ def test_seed_is_the_kit_moved_by_the_first_entry():
     assert lower == pytest.approx(175.5 * PS)
 
 
-class Edge:
-    """A constraint boundary at truth(x, y) whose bisection ends on a lattice anchored at the
-    seed, as a real bisection does, so that the entry depends on its bracket."""
+class Edge(Boundary):
+    """A constraint boundary in seconds whose bisection ends on a lattice anchored at the seed,
+    as a real bisection does, so that an entry depends on its bracket. Every seed is kept."""
 
     def __init__(self, truth, floor=None):
-        self.truth = truth
-        self.floor = floor
+        super().__init__(truth, floor, MARGIN)
         self.seeds = {}
 
-    def passes(self, x, y):
-        return lambda offset: offset >= self.truth(x, y)
-
-    def search(self, x, y, seed, delta):
+    def search(self, x, y, seed):
         low = self.floor(x) if self.floor else -1e-9
-        return search(self.passes(x, y), seed, delta, low, 1e-8, resolution=0.25 * PS,
+        return search(self.passes(x, y), seed[0], seed[1], low, 1e-8, resolution=0.25 * PS,
                       floor_passes=self.floor is not None)[0]
 
     def measure(self, points):
-        found = []
         for x, y, seed in points:
             self.seeds.setdefault((x, y), []).append(seed)
-            found.append(self.search(x, y, *seed))
-        return found
-
-    def decide(self, points):
-        found = []
-        for x, y, value in points:
-            floor = self.floor(x) if self.floor else None
-            if verdict([self.passes(x, y)], value, MARGIN, floor):
-                found.append(None)
-            else:
-                found.append(self.search(x, y, value, MARGIN))
-        return found
+        return super().measure(points)
 
 
 def bound(name, value):
@@ -355,3 +340,12 @@ def test_table_all_above_or_all_on_the_floor_has_no_knee(monkeypatch):
         table.run()
         assert table.knee_entries == 0 and pool.slews == []
         assert math.isclose(table.index[0][0], PULSE[0])
+
+
+def test_index_of_a_cell_not_characterised(tmp_path):
+    from fidal.__main__ import committed_indices
+
+    path = write(tmp_path, "dfrtp_1")
+    with pytest.raises(IndexFileError, match="dfrtp_1.json: the index of dfrtp_1, which this run does not"):
+        committed_indices([path], ["dfxtp_4"], "plain")
+    assert set(committed_indices([path], ["dfxtp_4", "dfrtp_1"], "plain")) == {"dfrtp_1"}

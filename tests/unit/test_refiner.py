@@ -93,9 +93,10 @@ def test_one_dimensional_table_has_no_centres():
 class Boundary:
     """A pass and fail boundary at value(x, y), each run counted; runs below floor raise."""
 
-    def __init__(self, value, floor=None):
+    def __init__(self, value, floor=None, margin=MARGIN):
         self.value = value
         self.floor = floor
+        self.margin = margin
         self.runs = []
 
     def passes(self, x, y):
@@ -119,10 +120,10 @@ class Boundary:
         found = []
         for x, y, value in points:
             floor = self.floor(x) if self.floor else None
-            if verdict([self.passes(x, y)], value, MARGIN, floor):
+            if verdict([self.passes(x, y)], value, self.margin, floor):
                 found.append(None)
             else:
-                found.append(self.search(x, y, (value, MARGIN)))
+                found.append(self.search(x, y, (value, self.margin)))
         return found
 
 
