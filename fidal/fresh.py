@@ -117,7 +117,7 @@ class KitSeed:
 class ConstraintTable:
     """Grid points, verdicts, knees and the shared relaxed runs of one constraint table."""
 
-    def __init__(self, pool, cell_key, index, edge, own, load, seed, header):
+    def __init__(self, pool, cell_key, index, edge, own, load, header):
         self.pool = pool
         self.cell_key = cell_key
         self.index = index
@@ -128,7 +128,6 @@ class ConstraintTable:
         self.pulse = check.kind == "pulse"
         self.row = self.one or check.kind in ROW_RELAXED or check.rule != "output_edge"
         self.load = load
-        self.seed = seed
         self.header = header
         self.tallies = {"reference": Tally(), "search": Tally(), "verdict": Tally(), "knee": Tally()}
         self.references = {}
@@ -256,7 +255,7 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
                            table_values(timing, table_name) * unit)
             related, own = start(constraint_key(check, edge), [s * unit for s in related],
                                  [s * unit for s in own] if own else [1.0])
-            table = ConstraintTable(pool, cell_key, number, edge, own, load, seed, header)
+            table = ConstraintTable(pool, cell_key, number, edge, own, load, header)
             tallies[("constraint", number, edge)] = table.tallies
             keys[("constraint", number, edge)] = constraint_key(check, edge)
             jobs[("constraint", number, edge)] = Refiner(

@@ -287,7 +287,7 @@ class FloorPool:
 def pulse(width, pool, monkeypatch):
     monkeypatch.setattr(fresh.constraint, "pulse_floor", pulse_floor)
     index = next(k for k, check in enumerate(cell("dfxtp_4").constraints) if check.kind == "pulse")
-    table = fresh.ConstraintTable(pool, "dfxtp_4", index, "fall", [1.0], 0.5e-15, None, None)
+    table = fresh.ConstraintTable(pool, "dfxtp_4", index, "fall", [1.0], 0.5e-15, None)
     edge = Edge(lambda x, y: max(width, pulse_floor(None, x)), lambda x: pulse_floor(None, x))
     seed = fresh.KitSeed([10 * PS, 1500 * PS], None, [[290 * PS], [2500 * PS]])
     return Refiner(edge.measure, PULSE, [1.0], bound, seed=seed, decide=edge.decide, knees=table.knees)

@@ -31,7 +31,7 @@ POINTS = [(0.01 * NS, 0.01 * NS, None), (0.01 * NS, 1.5 * NS, None), (0.5 * NS, 
 @pytest.mark.parametrize("cell_key, kind", [("dfxtp_4", "setup"), ("dfxtp_4", "hold"), ("dfrtp_1", "setup")])
 def test_data_checks_share_one_relaxed_run_a_row(cell_key, kind):
     pool = Pool()
-    table = fresh.ConstraintTable(pool, cell_key, index_of(cell_key, kind, "D"), "rise", [0.01 * NS, 1.5 * NS], LOAD, None, None)
+    table = fresh.ConstraintTable(pool, cell_key, index_of(cell_key, kind, "D"), "rise", [0.01 * NS, 1.5 * NS], LOAD, None)
     given = table.measure(POINTS) + table.decide(POINTS)
 
     # one relaxed run a related slew, at the first entry of the pin's index
@@ -43,7 +43,7 @@ def test_data_checks_share_one_relaxed_run_a_row(cell_key, kind):
 def test_recovery_makes_a_relaxed_run_at_every_point():
     pool = Pool()
     table = fresh.ConstraintTable(pool, "dfrtp_1", index_of("dfrtp_1", "recovery", "RESET_B"), "rise",
-                                  [0.01 * NS, 1.5 * NS], LOAD, None, None)
+                                  [0.01 * NS, 1.5 * NS], LOAD, None)
     given = table.measure(POINTS)
     assert sorted((job[3], job[4]) for job in pool.relaxed) == [(x, y) for x, y, _ in POINTS]
     assert [reference[1] for reference in given] == [pytest.approx(300e-12 + 0.1 * x + 1e-3 * y) for x, y, _ in POINTS]
@@ -55,7 +55,7 @@ def test_recovery_makes_a_relaxed_run_at_every_point():
 
 def test_pulse_runs_at_its_own_slew():
     pool = Pool()
-    table = fresh.ConstraintTable(pool, "dfxtp_4", index_of("dfxtp_4", "pulse", "CLK"), "rise", [1.0], LOAD, None, None)
+    table = fresh.ConstraintTable(pool, "dfxtp_4", index_of("dfxtp_4", "pulse", "CLK"), "rise", [1.0], LOAD, None)
     table.measure([(0.01 * NS, 1.0, None), (0.5 * NS, 1.0, None)])
     assert [(job[3], job[4]) for job in pool.relaxed] == [(0.01 * NS, 0.01 * NS), (0.5 * NS, 0.5 * NS)]
 
@@ -64,6 +64,6 @@ def test_removal_asks_for_one_reference_a_row():
     # the no-edge rule has no relaxed run, so nothing is gained point by point
     pool = Pool()
     table = fresh.ConstraintTable(pool, "dfrtp_1", index_of("dfrtp_1", "removal", "RESET_B"), "rise",
-                                  [0.01 * NS, 1.5 * NS], LOAD, None, None)
+                                  [0.01 * NS, 1.5 * NS], LOAD, None)
     table.measure(POINTS)
     assert [(job[3], job[4]) for job in pool.relaxed] == [(0.01 * NS, 0.01 * NS), (0.5 * NS, 0.01 * NS)]
