@@ -75,9 +75,10 @@ Architecture
      - CI characterises the fixed sample of ``config/sample.toml`` (dfxtp_4 in both flavours)
        and judges the committed per-cell files. ``.ci/run`` prints the time of every stage and
        writes it to ``build/ci_stages.txt``.
-     - ``.ci/run`` on a clean clone of 5317b2f under ``taskset -c 0-3`` with an empty cache and
-       an empty HOME passed in 1,829 s, 30.5 minutes (``reports/ci_stages_4cores.txt``), with
-       ``make bench`` on cores 4 to 7 beside it (D3).
+     - ``.ci/run`` on a clean clone of a870bb3 under ``taskset -c 0-3`` with an empty cache and
+       an empty HOME passed in 1,734 s, 28.9 minutes (``reports/ci_stages_4cores.txt``), with
+       both samples rebuilt from their committed indices, ``make bench`` on cores 4 to 6 and
+       the one-worker probe on core 7 beside it (I4). The clone of 5317b2f took 1,829 s.
    * - R9
      - A two-cell CI sample cannot satisfy a configuration written for a merged library.
      - serious
@@ -424,8 +425,7 @@ Netlist flavours
      - serious
      - The aged corner is budgeted at a whole fresh run, and CI is timed on 4 cores with every
        issue that adds a stage; where it overruns, a smaller cell is rebuilt.
-     - R8's run; beside it the one-worker probe of ``make bench`` at 5317b2f gave 0.493 s a
-       delay point and 0.308 s a bisection step (``reports/benchmark.md``).
+     - R8's run and its probes (I4).
 
 Checks of constraints
 ---------------------
@@ -555,4 +555,11 @@ Index and reproduction
      - CI is timed on 4 cores with every issue that adds a stage, with the one-worker probe of
        the benchmark beside it, so that the time can be scaled to the slowest probe. The
        extracted sample moves to the latch or the clock gate once they are built.
-     - CI_RUN
+     - ``.ci/run`` on a clean clone of a870bb3 under ``taskset -c 0-3``, empty cache and
+       HOME: 1,734 s, of which the test stage took 174 s, the plain sample 596 s and the
+       extracted sample 645 s (``reports/ci_stages_4cores.txt``). Seven runs of ``python -m
+       fidal.report.bench --flavour plain --probe-only`` on core 7, one every 4 to 5 minutes
+       through the run, gave 0.367 to 0.498 s a delay point (mean 0.419 s) and 0.213 to
+       0.341 s a bisection step (mean 0.265 s). Scaled by the slowest step against the mean,
+       the run stands for 2,230 s, 37 minutes. At 5317b2f the probe gave 0.493 s and 0.308 s
+       (``reports/benchmark.md`` of that revision).

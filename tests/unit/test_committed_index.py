@@ -49,7 +49,8 @@ def test_every_committed_corner_has_the_committed_index(flavour, cell_key):
         tables, header = liberty_tables(liberty, cell_key)
         assert sorted(tables) == sorted(index)
         for key, (index_1, index_2) in index.items():
-            second_unit = header.cap_unit if "-" in key else header.time_unit
+            # a delay table's second index is the load
+            second_unit = header.cap_unit if key in {arc_key(arc) for arc in cell(cell_key).arcs} else header.time_unit
             for first, second in tables[key]:
                 assert first == printed(index_1, header.time_unit), (liberty, key)
                 assert second == (None if index_2 is None else printed(index_2, second_unit)), (liberty, key)
