@@ -349,3 +349,13 @@ def test_index_of_a_cell_not_characterised(tmp_path):
     with pytest.raises(IndexFileError, match="dfrtp_1.json: the index of dfrtp_1, which this run does not"):
         committed_indices([path], ["dfxtp_4"], "plain")
     assert set(committed_indices([path], ["dfxtp_4", "dfrtp_1"], "plain")) == {"dfrtp_1"}
+
+
+def test_floored_just_at_and_just_above_the_floor(monkeypatch):
+    monkeypatch.setattr(fresh.constraint, "pulse_floor", pulse_floor)
+    table = fresh.ConstraintTable(FloorPool(174 * PS), "dfxtp_4", 2, "fall", [1.0], 0.5e-15, None)
+    floor = pulse_floor(None, 300 * PS)
+    assert table.floored(300 * PS, floor)
+    assert table.floored(300 * PS, floor * (1 + 0.5e-9))
+    assert not table.floored(300 * PS, floor * (1 + 2e-9))
+    assert not table.floored(300 * PS, floor + 0.25 * PS)
