@@ -560,6 +560,7 @@ Index and reproduction
        extracted sample 645 s (``reports/ci_stages_4cores.txt``). Seven runs of ``python -m
        fidal.report.bench --flavour plain --probe-only`` on core 7, one every 4 to 5 minutes
        through the run, gave 0.367 to 0.498 s a delay point (mean 0.419 s) and 0.213 to
-       0.341 s a bisection step (mean 0.265 s). Scaled by the slowest step against the mean,
-       the run stands for 2,230 s, 37 minutes. At 5317b2f the probe gave 0.493 s and 0.308 s
-       (``reports/benchmark.md`` of that revision).
+       0.341 s a bisection step (mean 0.265 s). The slowest probe of the day, that of
+       ``make bench`` at 98f1aa8 after the run (0.578 s a delay point, 0.316 s a step,
+       ``reports/benchmark.md``), scales the run by 0.578 / 0.419, to 2,390 s, 40 minutes.
+       At 5317b2f the probe gave 0.493 s and 0.308 s.
