@@ -543,7 +543,7 @@ Index and reproduction
        the committed index gives three identical files, equal to the released table). The
        sample rebuilt from the committed indices in a clean worktree of 98f1aa8, on netlists
        extracted afresh, equals the release at ada2453 entry for entry in both flavours, and
-       signoff's rebuilt pairs pass in CI. The cost, which the run logs give table by table
+       so do the samples of ``.ci/run`` on a clean clone of d774150, whose rebuilt pairs pass. The cost, which the run logs give table by table
        against the release at 52107f6: 24,282 transients plain and 24,528 extracted for both
        cells, against 15,784 and 17,207, because every entry is searched from a 40 ps bracket
        and a joined midpoint is searched again; the rebuild of dfxtp_4 took 7,098 plain and
