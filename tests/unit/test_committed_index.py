@@ -7,13 +7,9 @@ from fidal.cells import CELLS, cell
 from fidal.index import arc_key, constraint_key, index_path, read_index
 from fidal.liberty.header import parse, read_header
 from fidal.liberty.tables import table_index, unquote
+from fidal.liberty.writer import printed
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
-
-
-def printed(values, unit):
-    # as the writer prints an index
-    return [float("%.7f" % (value / unit)) for value in values]
 
 
 def liberty_tables(path, cell_key):
@@ -52,5 +48,8 @@ def test_every_committed_corner_has_the_committed_index(flavour, cell_key):
             # a delay table's second index is the load
             second_unit = header.cap_unit if key in {arc_key(arc) for arc in cell(cell_key).arcs} else header.time_unit
             for first, second in tables[key]:
-                assert first == printed(index_1, header.time_unit), (liberty, key)
-                assert second == (None if index_2 is None else printed(index_2, second_unit)), (liberty, key)
+                assert [x * header.time_unit for x in first] == list(printed(index_1, header.time_unit)), (liberty, key)
+                if index_2 is None:
+                    assert second is None, (liberty, key)
+                else:
+                    assert [y * second_unit for y in second] == list(printed(index_2, second_unit)), (liberty, key)
