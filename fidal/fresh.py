@@ -7,7 +7,7 @@ import numpy as np
 from fidal.cells import cell as describe
 from fidal.index import IndexFileError, arc_key, constraint_key
 from fidal.liberty.tables import table_index, table_values
-from fidal.measure import capacitance, constraint, delay
+from fidal.measure import capacitance, constraint, delay, power
 from fidal.measure.grid import Refiner, interpolate
 from fidal.spice.pool import Tally
 
@@ -59,7 +59,50 @@ def _capacitance_task(sim, cell_key, pin):
     return capacitance.pin_capacitance(sim, cell_key, pin)
 
 
+def _leakage_task(sim, target, cell_key, when):
+    return power.leakage(sim, target, cell_key, when)
+
+
+def _energy_task(sim, target, cell_key, pin, slew, when):
+    return power.input_energy(sim, target, cell_key, pin, slew, when)
+
+
+def power_jobs(kit, corner, cell_key):
+    """Leakage of every state of the kit's when list, and the internal energy of every input
+    on the kit's slews in each state that leaves the output still, as pool jobs."""
+    description = describe(cell_key)
+    unit = kit.header(corner).time_unit
+    whens = kit.leakage_states(corner, description.name)
+    leakage = [(power.held(cell_key, power.parse_when(description, when)), cell_key, when) for when in whens]
+    energy = {}
+    for pin in kit.inputs(corner, description.name):
+        slews = [s * unit for s in kit.power_slews(corner, description.name, pin)]
+        states = power.still_states(description, pin, whens)
+        energy[pin] = (slews, states, [(power.held(cell_key, power.parse_when(description, when)), cell_key,
+                                        pin, slew, when) for slew in slews for when in states])
+    return whens, leakage, energy
+
+
+def power_figures(pool, kit, corner, cell_key):
+    whens, leakage, energy = power_jobs(kit, corner, cell_key)
+    found = {"leakage": [{"when": when, "power": value} for when, value in
+                         zip(whens, pool.map(_leakage_task, leakage))], "input_power": {}}
+    for pin, (slews, states, jobs) in energy.items():
+        values = iter(pool.map(_energy_task, jobs))
+        rise, fall = [], []
+        for _ in slews:
+            pairs = [next(values) for _ in states]
+            rise.append(sum(pair[0] for pair in pairs) / len(pairs))
+            fall.append(sum(pair[1] for pair in pairs) / len(pairs))
+        found["input_power"][pin] = {"index_1": slews, "rise_power": rise, "fall_power": fall,
+                                     "states": states}
+    return found
+
+
 def delay_bound(name, value):
+    # energies ride on the delay index and never add a point
+    if name is not None and name.endswith("_power"):
+        return math.inf
     return max(DELAY_PCT / 100 * abs(value), DELAY_PS * 1e-12)
 
 
@@ -265,16 +308,18 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
     if not jobs:
         raise ValueError("%s: no table is selected" % cell_key)
 
-    with ThreadPoolExecutor(max_workers=len(jobs) + 1) as threads:
+    with ThreadPoolExecutor(max_workers=len(jobs) + 2) as threads:
         futures = {key: threads.submit(refiner.run) for key, refiner in jobs.items()}
         pins = kit.inputs(corner, description.name) if select is None else []
         caps = threads.submit(pool.map, _capacitance_task, [(cell_key, pin) for pin in pins])
+        powers = threads.submit(power_figures, pool, kit, corner, cell_key) if select is None else None
         tables = {key: future.result() for key, future in futures.items()}
         capacitances = dict(zip(pins, caps.result()))
+        energies = powers.result() if powers is not None else {"leakage": [], "input_power": {}}
 
     result = {"cell": description.name, "corner": corner, "arcs": [], "constraints": [],
               "capacitance": {pin: {"rise": c[0], "fall": c[1]} for pin, c in capacitances.items()},
-              "constraint_load": load, "seconds": time.time() - started,
+              "constraint_load": load, "seconds": time.time() - started, **energies,
               "transients": pool.transients - transients, "cached": pool.hits - hits}
     groups = {arc_index: group[0] for group in _arc_groups(description) for arc_index in group}
     for arc_index, arc in enumerate(description.arcs):

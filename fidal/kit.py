@@ -153,6 +153,29 @@ class Kit:
         outputs = self.outputs(corner, cell)
         return [p for p in self.ports(cell) if p not in POWER and p not in outputs]
 
+    def leakage_states(self, corner, cell):
+        """The when of every leakage_power group of the kit's cell, in the kit's order."""
+        states = []
+        for group in self.cell_group(corner, cell).get_groups("leakage_power"):
+            when = group.get("when")
+            if when is None:
+                raise KitError("%s: a leakage_power group of the kit has no when" % self.full_name(cell))
+            states.append(unquote(when))
+        if not states:
+            raise KitError("%s: the kit gives no leakage state" % self.full_name(cell))
+        return states
+
+    def power_slews(self, corner, cell, pin):
+        """index_1 of the kit's rise_power table of an input pin, in the library's time unit."""
+        group = self.cell_group(corner, cell)
+        for found in group.get_groups("pin"):
+            if unquote(found.args[0]) != pin:
+                continue
+            for power in found.get_groups("internal_power"):
+                for table in power.get_groups("rise_power"):
+                    return [float(v) for v in table.get_array("index_1")[0]]
+        raise KitError("%s: the kit gives pin %s no rise_power table" % (self.full_name(cell), pin))
+
     def timing(self, corner, cell, pin, related, timing_type):
         """The kit's timing group of one arc or check."""
         return find_timing(self.cell_group(corner, cell), pin, related, timing_type)

@@ -35,6 +35,13 @@ class Header:
     driver_volts: np.ndarray
     driver_times: np.ndarray
     operating_conditions: str
+    leakage_unit: float = None
+    voltage_unit: float = None
+
+    @property
+    def energy_unit(self):
+        """Unit of internal power tables: voltage_unit times capacitive_load_unit, in joules."""
+        return self.voltage_unit * self.cap_unit
 
     def __getitem__(self, name):
         return self.values[name]
@@ -100,11 +107,15 @@ def _number(group, name, path):
     raise LibertyError("%s: %s is not a number (%r)" % (path, name, value))
 
 
-def _unit(text, path, name):
+_POWER_UNITS = {"pw": 1e-12, "nw": 1e-9, "uw": 1e-6, "mw": 1e-3, "w": 1.0}
+_VOLTAGE_UNITS = {"mv": 1e-3, "v": 1.0}
+
+
+def _unit(text, path, name, units=_UNITS):
     match = re.fullmatch(r"\s*\"?\s*([0-9.]+)\s*([a-zA-Z]+)\s*\"?\s*", str(text))
-    if not match or match.group(2).lower() not in _UNITS:
+    if not match or match.group(2).lower() not in units:
         raise LibertyError("%s: garbled %s %r" % (path, name, text))
-    return float(match.group(1)) * _UNITS[match.group(2).lower()]
+    return float(match.group(1)) * units[match.group(2).lower()]
 
 
 def read_header(path, text=None):
@@ -126,6 +137,8 @@ def read_header(path, text=None):
         raise LibertyError("%s: slew_derate_from_library = %g is not in (0, 1]"
                            % (path, values["slew_derate_from_library"]))
     time_unit = _unit(_get(group, "time_unit", path), path, "time_unit")
+    leakage_unit = _unit(_get(group, "leakage_power_unit", path), path, "leakage_power_unit", _POWER_UNITS)
+    voltage_unit = _unit(_get(group, "voltage_unit", path), path, "voltage_unit", _VOLTAGE_UNITS)
     load = _get(group, "capacitive_load_unit", path)
     try:
         cap_unit = float(load[0]) * _UNITS[str(load[1]).strip('"').lower()]
@@ -158,4 +171,5 @@ def read_header(path, text=None):
 
     return Header(path=str(path), group=group, values=values, time_unit=time_unit,
                   cap_unit=cap_unit, voltage_map=voltage_map, driver_slews=slews,
-                  driver_volts=volts, driver_times=times, operating_conditions=conditions)
+                  driver_volts=volts, driver_times=times, operating_conditions=conditions,
+                  leakage_unit=leakage_unit, voltage_unit=voltage_unit)

@@ -1,5 +1,6 @@
 from dataclasses import replace
 
+from fidal.cells import captured_level, constraint_states, preparation
 from fidal.cells import cell as describe
 from fidal.measure.bisect import BracketError, greatest, search, verdict
 from fidal.measure.rules import Expect, judge
@@ -36,6 +37,18 @@ class Scenario:
         self.first = self.related_ramp / 2 + 50e-12
         self.relaxed = self.related_ramp + self.pin_ramp + self.settle + MARGIN
         kind = self.check.kind
+        self.rule = self.check.rule
+        self.state = None
+        self.lead = MARGIN
+        if kind in ("setup", "hold"):
+            self.state = constraint_states(self.description, self.check, edge)[stored]
+            self.rule = self.state.rule
+            start = 1 - captured_level(kind, edge)
+            self.event = {**dict(self.state.levels), self.check.pin: start}
+            self.prepared = preparation(self.description, self.state, self.check.pin, start)
+            # inputs that the first clock pulse needs at other levels move back after it
+            if self.prepared != self.event:
+                self.lead = 2 * MARGIN
         if kind == "pulse":
             self.low = pulse_floor(self.header, related_slew)
             self.high = self.related_ramp + 2 * self.relaxed
@@ -49,6 +62,21 @@ class Scenario:
     def wave(self, level):
         return Wave(self.header, self.vdd, level)
 
+    def held(self):
+        """Waves of the constrained pin and the side inputs of a setup or hold state, each at
+        the level of the first clock pulse and moved to the event's level after it."""
+        waves = {}
+        for pin, level in self.event.items():
+            waves[pin] = self.wave(self.prepared[pin])
+            if self.prepared[pin] != level:
+                waves[pin].edge(self.first + MARGIN, SETUP_SLEW, level)
+        return waves
+
+    def where(self):
+        if self.state is None:
+            return "stored %d" % self.stored
+        return "stored %d%s" % (self.state.stored, "".join(" %s=%d" % item for item in self.state.levels))
+
     def build(self, offset):
         waves = {p: self.wave(level) for p, level in self.description.idle.items()}
         if self.check.kind not in STIMULI:
@@ -60,9 +88,9 @@ class Scenario:
         if self.tail:
             expect = replace(expect, end=expect.end + self.tail)
         waves.update(inputs)
-        point = "%s %s %s slews %.4g/%.4g ns offset %.5g ps stored %d" % (
+        point = "%s %s %s slews %.4g/%.4g ns offset %.5g ps %s" % (
             self.check.timing_type, self.edge, self.check.pin, self.related_slew * 1e9,
-            self.pin_slew * 1e9, offset * 1e12, self.stored)
+            self.pin_slew * 1e9, offset * 1e12, self.where())
         run = Run(self.circuit.cell, "%s-%s" % (self.check.related, self.check.pin), point,
                   {p: w.points for p, w in waves.items()}, {self.output: self.load}, expect.end,
                   sized_step(min(self.related_ramp, self.pin_ramp), self.half / 20),
@@ -77,32 +105,33 @@ def _first_clock(scenario):
 
 
 def _setup(scenario, offset):
-    new = 1 if scenario.edge == "rise" else 0
+    new = captured_level("setup", scenario.edge)
     clock = _first_clock(scenario)
-    data = scenario.wave(1 - new)
+    waves = scenario.held()
     capture = max(scenario.first + 2 * scenario.half,
-                  scenario.first + MARGIN + scenario.pin_ramp / 2 + offset)
-    data.edge(capture - offset, scenario.pin_slew, new)
+                  scenario.first + scenario.lead + scenario.pin_ramp / 2 + offset)
+    waves[scenario.check.pin].edge(capture - offset, scenario.pin_slew, new)
     clock.edge(capture, scenario.related_slew, 1)
-    expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, new, capture + scenario.half,
-                    scenario.related_ramp)
-    return {scenario.check.related: clock, scenario.check.pin: data}, expect
+    expect = Expect(scenario.rule, "v(q)", "v(clk)", "rise", capture, scenario.state.final,
+                    capture + scenario.half, scenario.related_ramp)
+    return {scenario.check.related: clock, **waves}, expect
 
 
 def _hold(scenario, offset):
-    # the data pin takes its new level well before the edge and leaves it offset after
-    new = 0 if scenario.edge == "rise" else 1
+    # the constrained pin takes its captured level well before the edge and leaves it offset after
+    new = captured_level("hold", scenario.edge)
     clock = _first_clock(scenario)
-    data = scenario.wave(1 - new)
+    waves = scenario.held()
     relaxed = scenario.relaxed
     capture = max(scenario.first + 2 * scenario.half,
-                  scenario.first + MARGIN + scenario.pin_ramp + relaxed)
-    data.edge(capture - relaxed, scenario.pin_slew, new)
-    data.edge(capture + offset, scenario.pin_slew, 1 - new)
+                  scenario.first + scenario.lead + scenario.pin_ramp + relaxed)
+    waves[scenario.check.pin].edge(capture - relaxed, scenario.pin_slew, new)
+    waves[scenario.check.pin].edge(capture + offset, scenario.pin_slew, 1 - new)
     clock.edge(capture, scenario.related_slew, 1)
     end = capture + max(offset, 0) + scenario.pin_ramp / 2 + scenario.half
-    expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, new, end, scenario.related_ramp)
-    return {scenario.check.related: clock, scenario.check.pin: data}, expect
+    expect = Expect(scenario.rule, "v(q)", "v(clk)", "rise", capture, scenario.state.final, end,
+                    scenario.related_ramp)
+    return {scenario.check.related: clock, **waves}, expect
 
 
 def _release(scenario, offset, sign):
@@ -128,8 +157,11 @@ def _removal(scenario, offset):
 
 
 def _clock_pulse(scenario, offset):
-    # the pulse must store either level; stored is the level that D brings
-    stored, first, half, relaxed = scenario.stored, scenario.first, scenario.half, scenario.relaxed
+    # the pulse must store either level in every side state; stored is the side state and
+    # the level that its data pin brings
+    side, stored = divmod(scenario.stored, 2)
+    pin, levels = scenario.description.arcs[0].sides[side]
+    first, half, relaxed = scenario.first, scenario.half, scenario.relaxed
     slew = scenario.related_slew
     data = scenario.wave(1 - stored)
     if scenario.edge == "rise":
@@ -146,7 +178,7 @@ def _clock_pulse(scenario, offset):
         clock.edge(falling, slew, 0).edge(capture, slew, 1)
         end = capture + half
     expect = Expect("output_edge", "v(q)", "v(clk)", "rise", capture, stored, end, scenario.related_ramp)
-    return {"CLK": clock, "D": data}, expect
+    return {"CLK": clock, pin: data, **{p: scenario.wave(level) for p, level in levels}}, expect
 
 
 def _clear_pulse(scenario, offset):
@@ -171,11 +203,17 @@ STIMULI = {"setup": _setup, "hold": _hold, "recovery": _recovery, "removal": _re
            "pulse": _clock_pulse}
 
 
-def _levels(description, check):
-    # a clock pulse stores either level; a clear pulse meets four states of CLK and D
+def _levels(description, check, edge):
+    # a setup or hold check meets each of its sensitising states; a clock pulse stores
+    # either level in each side state of the clock arc (2 * side + level); a clear pulse
+    # meets four states of CLK and D
+    if check.kind in ("setup", "hold"):
+        return tuple(range(len(constraint_states(description, check, edge))))
     if check.kind != "pulse":
         return (1,)
-    return (1, 0) if check.pin == description.clock else (3, 2, 1, 0)
+    if check.pin == description.clock:
+        return tuple(2 * side + level for side in range(len(description.arcs[0].sides)) for level in (1, 0))
+    return (3, 2, 1, 0)
 
 
 class Boundary:
@@ -195,7 +233,7 @@ class Boundary:
     def relaxed(self):
         """Delay of the relaxed run, against which the output-edge rule judges a degrade; None
         under the no-edge rule."""
-        if self.scenario.check.rule != "output_edge":
+        if self.scenario.rule != "output_edge":
             return None
         values, expect, built = self.run(self.scenario.relaxed)
         if not judge(expect, values, self.scenario.vdd):
@@ -204,7 +242,7 @@ class Boundary:
 
     def passes(self, offset):
         if offset not in self.known:
-            if self.reference is None and self.scenario.check.rule == "output_edge":
+            if self.reference is None and self.scenario.rule == "output_edge":
                 self.reference = self.relaxed()
             values, expect, built = self.run(offset)
             verdict_now = judge(expect, values, self.scenario.vdd, self.reference)
@@ -240,7 +278,7 @@ def level_boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, t
     check = description.constraints[index]
     references = references or {}
     return [Boundary(sim, cell_key, index, edge, related_slew, pin_slew, load, level, tail,
-                     references.get(level)) for level in _levels(description, check)]
+                     references.get(level)) for level in _levels(description, check, edge)]
 
 
 def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None,

@@ -1,5 +1,8 @@
+from fidal.cells import cell as describe
 from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_time
 from fidal.spice.sim import PointError, Run, sized_step
+
+SUPPLY = "i(vvpwr)"
 
 
 def edge_probes(node, levels, edge, start, stop):
@@ -19,10 +22,32 @@ def edge_figures(values, reference, edge, levels, where):
     return middle - reference, slew * levels.derate
 
 
+def supply_energy(values, vdd, window, load=0.0):
+    """Energy of one event from the supply's charge over its window (ngspice's source current
+    is positive into the + node), less the leakage that flows before the event over the same
+    time and the load's CV^2 where the supply charges the load."""
+    charge, leakage = values
+    return -charge * vdd + leakage * vdd * window - load * vdd ** 2
+
+
+def slowest(figures):
+    """The greatest of each figure over the side states of one point."""
+    if not figures:
+        raise PointError("no side state was measured")
+    return {name: max(found[name] for found in figures) for name in figures[0]}
+
+
 def clock_to_output(sim, cell_key, slew, load, arc_index=0):
-    """cell_rise, cell_fall, rise_transition, fall_transition in seconds."""
-    description, circuit, header, levels = context(sim, cell_key)
+    """cell_rise, cell_fall, rise_transition, fall_transition in seconds, and the energies
+    rise_power and fall_power in joules, each the greatest over the arc's side states."""
+    description = describe(cell_key)
     arc = description.arcs[arc_index]
+    return slowest([_clock_side(sim, cell_key, slew, load, arc, side) for side in arc.sides])
+
+
+def _clock_side(sim, cell_key, slew, load, arc, side):
+    description, circuit, header, levels = context(sim, cell_key)
+    pin, others = side
     vdd = circuit.vdd
     ramp = ramp_time(header, slew)
     half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
@@ -31,20 +56,25 @@ def clock_to_output(sim, cell_key, slew, load, arc_index=0):
     for index in range(5):
         clock.edge(first + index * half, slew, 1 - index % 2)
     data = Wave(header, vdd, 0).edge(first + half, SETUP_SLEW, 1).edge(first + 3 * half, SETUP_SLEW, 0)
-    sources = {arc.related: clock.points, "D": data.points}
-    for pin, level in description.idle.items():
-        sources[pin] = Wave(header, vdd, level).points
+    sources = {arc.related: clock.points, pin: data.points}
+    for other, level in list(description.idle.items()) + list(others):
+        sources[other] = Wave(header, vdd, level).points
     rise_at, fall_at = first + 2 * half, first + 4 * half
     stop = fall_at + half
     node = "v(%s)" % arc.output.lower()
     clock_node = "v(%s)" % arc.related.lower()
+    # each event's energy runs from the start of its clock edge to the start of the next edge
+    windows = [(rise_at - ramp / 2, first + 3 * half - ramp / 2), (fall_at - ramp / 2, stop)]
     probes = ([("cross", clock_node, levels.input["rise"], "rise", rise_at - ramp, rise_at + ramp)] +
               edge_probes(node, levels, "rise", rise_at - ramp / 2, fall_at - ramp / 2) +
               [("cross", clock_node, levels.input["rise"], "rise", fall_at - ramp, fall_at + ramp)] +
               edge_probes(node, levels, "fall", fall_at - ramp / 2, stop) +
               [("value", node, rise_at - ramp / 2), ("value", node, fall_at - ramp / 2),
-               ("value", node, stop)])
-    point = "slew %.4g ns load %.4g pF" % (slew * 1e9, load * 1e12)
+               ("value", node, stop)] +
+              [probe for start, end in windows
+               for probe in (("integral", SUPPLY, start, end), ("value", SUPPLY, start))])
+    point = "slew %.4g ns load %.4g pF%s" % (slew * 1e9, load * 1e12, "".join(
+        " %s=%d" % item for item in others))
     run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point, sources,
               {arc.output: load}, stop, sized_step(ramp, half / 20), probes)
     values = sim.simulate(run)
@@ -55,8 +85,11 @@ def clock_to_output(sim, cell_key, slew, load, arc_index=0):
                          % (where, before_rise, before_fall, end))
     cell_rise, rise_transition = edge_figures(values[1:4], values[0], "rise", levels, where)
     cell_fall, fall_transition = edge_figures(values[5:8], values[4], "fall", levels, where)
+    (rise_start, rise_end), (fall_start, fall_end) = windows
     return {"cell_rise": cell_rise, "cell_fall": cell_fall,
-            "rise_transition": rise_transition, "fall_transition": fall_transition}
+            "rise_transition": rise_transition, "fall_transition": fall_transition,
+            "rise_power": supply_energy(values[11:13], vdd, rise_end - rise_start, load),
+            "fall_power": supply_energy(values[13:15], vdd, fall_end - fall_start)}
 
 
 def clear_to_output(sim, cell_key, slew, load, arc_index=1):
@@ -81,7 +114,8 @@ def clear_to_output(sim, cell_key, slew, load, arc_index=1):
     probes = ([("cross", "v(%s)" % arc.related.lower(), levels.input["fall"], "fall",
                 clear_at - ramp, clear_at + ramp)] +
               edge_probes(node, levels, "fall", clear_at - ramp / 2, stop) +
-              [("value", node, clear_at - ramp / 2), ("value", node, stop)])
+              [("value", node, clear_at - ramp / 2), ("value", node, stop),
+               ("integral", SUPPLY, clear_at - ramp / 2, stop), ("value", SUPPLY, clear_at - ramp / 2)])
     point = "slew %.4g ns load %.4g pF when %s" % (slew * 1e9, load * 1e12, arc.when)
     run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point,
               {"CLK": clock.points, "D": data.points, arc.related: clear.points},
@@ -91,4 +125,5 @@ def clear_to_output(sim, cell_key, slew, load, arc_index=1):
     if not (values[4] > 0.9 * vdd and values[5] < 0.1 * vdd):
         raise PointError("%s: output did not settle in its window" % where)
     delay, transition = edge_figures(values[1:4], values[0], "fall", levels, where)
-    return {"cell_fall": delay, "fall_transition": transition}
+    return {"cell_fall": delay, "fall_transition": transition,
+            "fall_power": supply_energy(values[6:8], vdd, stop - clear_at + ramp / 2)}

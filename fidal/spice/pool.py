@@ -8,7 +8,7 @@ from multiprocessing.connection import wait
 from pathlib import Path
 
 from fidal import ROOT
-from fidal.spice.sim import Fixture, Simulator, sim_options
+from fidal.spice.sim import Fixture, Held, Simulator, circuit_name, sim_options
 
 
 class WorkerError(RuntimeError):
@@ -50,7 +50,7 @@ def _portable(error):
 
 def describe_job(function, args):
     def text(value):
-        if isinstance(value, Fixture):
+        if isinstance(value, (Fixture, Held)):
             return value.name
         if isinstance(value, float):
             return "%.6g" % value
@@ -75,7 +75,7 @@ class _Worker:
         self.used = 0
 
     def name(self, kit):
-        return self.target.name if isinstance(self.target, Fixture) else kit.full_name(self.target)
+        return circuit_name(kit, self.target)
 
 
 class Tally:
@@ -88,7 +88,7 @@ class Tally:
 
 class Pool:
     """Worker processes, each with its own run folder, one libngspice and one circuit for its
-    whole life. The first argument of every job names its circuit, a cell or a Fixture. A job
+    whole life. The first argument of every job names its circuit, a cell, a Held cell or a Fixture. A job
     whose circuit no worker holds starts a new process, in a free slot or in place of the
     idle worker used least recently. Cells are read from netlists, the folder of one flavour.
     loads holds (circuit, seconds) of every circuit load."""
@@ -167,6 +167,8 @@ class Pool:
             process.join()
 
     def _target(self, first):
+        if isinstance(first, Held):
+            return Held(self.kit.full_name(first.cell), tuple(first.levels))
         return first if isinstance(first, Fixture) else self.kit.full_name(first)
 
     def _wake(self):

@@ -1,5 +1,6 @@
 import hashlib
 import json
+import re
 import time
 import tomllib
 from dataclasses import dataclass, field
@@ -81,7 +82,21 @@ class Fixture:
     models: bool = False
 
 
+@dataclass(frozen=True)
+class Held:
+    """A cell whose storage nodes start every run from .ic: levels is a tuple of (node, 0 or
+    1) in the cell's own subcircuit. Each set of levels is a circuit of its own."""
+    cell: str
+    levels: tuple
+
+    @property
+    def name(self):
+        return "%s held %s" % (self.cell, " ".join("%s=%d" % item for item in self.levels))
+
+
 def circuit_name(kit, target):
+    if isinstance(target, Held):
+        return "%s held %s" % (kit.full_name(target.cell), " ".join("%s=%d" % item for item in target.levels))
     return target.name if isinstance(target, Fixture) else kit.full_name(target)
 
 
@@ -101,17 +116,21 @@ class Circuit:
         self.corner = Corner.parse(corner) if isinstance(corner, str) else corner
         self.options = options
         self.cell = circuit_name(kit, target)
+        subckt = self.cell
         if isinstance(target, Fixture):
             netlist = target.netlist
             self.outputs = list(target.outputs)
             self.devices = []
         else:
+            name = subckt = kit.full_name(target.cell if isinstance(target, Held) else target)
             if netlists is None:
                 raise PointError("%s: no netlist flavour given" % self.cell)
-            netlist = netlists.subcircuit(self.cell)
-            self.outputs = kit.outputs(self.corner.kit_name, self.cell)
-            self.devices = parse_devices(netlist, self.cell)
+            netlist = netlists.subcircuit(name)
+            self.outputs = kit.outputs(self.corner.kit_name, name)
+            self.devices = parse_devices(netlist, name)
         ports = netlist.split("\n", 1)[0].split()[2:]
+        if isinstance(target, Held):
+            netlist += initial_conditions(netlist, target.levels, self.corner.vdd, self.cell)
         self.power = [p for p in ports if p in POWER]
         self.pins = [p for p in ports if p not in self.power]
         self.inputs = [p for p in self.pins if p not in self.outputs]
@@ -124,7 +143,7 @@ class Circuit:
         if isinstance(target, Fixture) and not target.models:
             models = "* no device models"
         self.deck = template.format(
-            cell=self.cell, corner=self.corner.name, models=models, temp="%g" % self.corner.temp,
+            cell=self.cell, subckt=subckt, corner=self.corner.name, models=models, temp="%g" % self.corner.temp,
             options=options["options"], netlist=netlist, vdd="%g" % self.corner.vdd, sources=sources,
             ports=" ".join(p.lower() for p in ports), loads=loads, saves=saves)
         self.key = hashlib.sha256(self.deck.encode()).hexdigest()
@@ -157,9 +176,14 @@ class Simulator:
         self._spinit = None
 
     def holds(self, cell):
+        if isinstance(self.target, Held):
+            if isinstance(cell, str):
+                return cell == circuit_name(self.kit, self.target)
+            return isinstance(cell, Held) and cell.levels == self.target.levels and \
+                self.kit.full_name(cell.cell) == self.kit.full_name(self.target.cell)
         if isinstance(self.target, Fixture):
             return cell in (self.target, self.target.name)
-        return not isinstance(cell, Fixture) and self.kit.full_name(cell) == self.kit.full_name(self.target)
+        return not isinstance(cell, (Fixture, Held)) and self.kit.full_name(cell) == self.kit.full_name(self.target)
 
     def circuit(self, cell):
         if not self.holds(cell):
@@ -235,6 +259,19 @@ class Simulator:
         if self.cache:
             self.cache.put(key, figures)
         return figures
+
+
+def initial_conditions(netlist, levels, vdd, where):
+    """.ic of storage nodes inside the instance xdut, each at a rail."""
+    nodes = set(re.findall(r"[^\s=]+", netlist.split("\n", 1)[1]))
+    lines = []
+    for node, level in levels:
+        if node not in nodes:
+            raise PointError("%s: the netlist has no node %s to hold" % (where, node))
+        if level not in (0, 1):
+            raise PointError("%s: node %s held at %r, not 0 or 1" % (where, node, level))
+        lines.append(".ic v(xdut.%s)=%g" % (node.lower(), level * vdd))
+    return "\n".join(lines) + "\n"
 
 
 def sized_step(*durations):

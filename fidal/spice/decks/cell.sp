@@ -10,7 +10,7 @@ vvpb vpb 0 {vdd}
 vvnb vnb 0 0
 {sources}
 
-xdut {ports} {cell}
+xdut {ports} {subckt}
 
 {loads}
 

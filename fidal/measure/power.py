@@ -1,0 +1,137 @@
+from fidal.cells import LogicError
+from fidal.cells import cell as describe
+from fidal.measure.delay import SUPPLY, supply_energy
+from fidal.measure.stimulus import Wave, ramp_time
+from fidal.spice.sim import Held, PointError, Run, sized_step
+
+# leakage: the supply current is taken over the second half of the run, once it is flat
+LEAKAGE_STOP = 2e-9
+SETTLED = 0.01
+SETTLED_AMPS = 1e-14
+
+# internal energy of an input edge: time before the first edge and after each one
+LEAD = 0.3e-9
+QUIET = 1.0e-9
+RAIL_PCT = 10.0
+
+
+def parse_when(description, when, output="Q"):
+    """Levels of a leakage state, one for each input and the output; anything else in the
+    when, or a pin left out, is an error."""
+    wanted = set(description.inputs()) | {output}
+    levels = {}
+    for term in str(when).split("&"):
+        term = term.strip()
+        level = 0 if term.startswith("!") else 1
+        pin = term.lstrip("!").strip()
+        if pin not in wanted or pin in levels or not pin.isidentifier():
+            raise LogicError("%s: garbled when %r at %r" % (description.name, when, term))
+        levels[pin] = level
+    if set(levels) != wanted:
+        raise LogicError("%s: when %r leaves out %s" % (description.name, when,
+                                                        ", ".join(sorted(wanted - set(levels)))))
+    return levels
+
+
+def storage_levels(description, levels, output="Q"):
+    """Master and slave storage nodes of a flip-flop in one state: the slave holds the output,
+    the master follows the next state while the clock is low and holds the output while it
+    is high, and a clear empties both."""
+    if len(description.storage) != 2:
+        raise LogicError("%s: no master and slave storage nodes" % description.name)
+    stored = levels[output]
+    if description.cleared(levels):
+        if stored:
+            raise LogicError("%s: state %r stores 1 under clear" % (description.name, levels))
+        master = 0
+    elif levels[description.clock]:
+        master = stored
+    else:
+        master = description.next_state({**levels, "IQ": stored})
+    return ((description.storage[0], master), (description.storage[1], stored))
+
+
+def held(cell_key, levels):
+    description = describe(cell_key)
+    return Held(description.name, storage_levels(description, levels))
+
+
+def leakage(sim, target, cell_key, when):
+    """Supply power (watts) in one state of the kit's when list, its stored state set by .ic
+    on the storage nodes."""
+    description = describe(cell_key)
+    levels = parse_when(description, when)
+    circuit = sim.circuit(target)
+    vdd = circuit.vdd
+    header = sim.kit.header(circuit.corner.kit_name)
+    half = LEAKAGE_STOP / 2
+    sources = {pin: Wave(header, vdd, levels[pin]).points for pin in circuit.inputs}
+    probes = [("integral", SUPPLY, half, LEAKAGE_STOP), ("value", SUPPLY, half),
+              ("value", SUPPLY, LEAKAGE_STOP), ("min", "v(q)", half, LEAKAGE_STOP),
+              ("max", "v(q)", half, LEAKAGE_STOP)]
+    run = Run(circuit.cell, "leakage", "when %s" % when, sources, {p: 0.0 for p in circuit.outputs},
+              LEAKAGE_STOP, sized_step(LEAKAGE_STOP / 20), probes)
+    charge, middle, end, low, high = sim.simulate(run)
+    where = "%s leakage when %s" % (circuit.cell, when)
+    _output_kept(low, high, levels["Q"], vdd, where)
+    if abs(middle - end) > max(SETTLED * abs(end), SETTLED_AMPS):
+        raise PointError("%s: the supply current did not settle (%.4g A, then %.4g A)" % (where, middle, end))
+    return -charge / half * vdd
+
+
+def _output_kept(low, high, level, vdd, where):
+    rail = RAIL_PCT / 100 * vdd
+    if (level and low < vdd - rail) or (not level and high > rail):
+        raise PointError("%s: the output left its stored level %d (%.3f to %.3f V)" % (where, level, low, high))
+
+
+def _stored_after(description, levels, stored, pin, level):
+    now = {**levels, pin: level}
+    if description.cleared(now):
+        return 0
+    if pin == description.clock and level and not levels[pin]:
+        return description.next_state({**now, "IQ": stored})
+    return stored
+
+
+def still_states(description, pin, whens):
+    """States of the kit's when list, with pin low, in which pin's rise and then its fall
+    move no output."""
+    found = []
+    for when in whens:
+        levels = parse_when(description, when)
+        if levels[pin]:
+            continue
+        risen = _stored_after(description, levels, levels["Q"], pin, 1)
+        fallen = _stored_after(description, {**levels, pin: 1}, risen, pin, 0)
+        if risen == fallen == levels["Q"]:
+            found.append(when)
+    if not found:
+        raise LogicError("%s: no state of the kit leaves the output still as %s moves" % (description.name, pin))
+    return found
+
+
+def input_energy(sim, target, cell_key, pin, slew, when):
+    """Energy (joules) of a rise and then a fall of an input that moves no output, in one
+    state, from the supply, less leakage."""
+    description = describe(cell_key)
+    levels = parse_when(description, when)
+    circuit = sim.circuit(target)
+    vdd = circuit.vdd
+    header = sim.kit.header(circuit.corner.kit_name)
+    ramp = ramp_time(header, slew)
+    rise_at = LEAD + ramp / 2
+    fall_at = rise_at + ramp + QUIET
+    stop = fall_at + ramp / 2 + QUIET
+    sources = {p: Wave(header, vdd, levels[p]).points for p in circuit.inputs if p != pin}
+    sources[pin] = Wave(header, vdd, 0).edge(rise_at, slew, 1).edge(fall_at, slew, 0).points
+    windows = [(rise_at - ramp / 2, fall_at - ramp / 2), (fall_at - ramp / 2, stop)]
+    probes = [probe for start, end in windows
+              for probe in (("integral", SUPPLY, start, end), ("value", SUPPLY, start))]
+    probes += [("min", "v(q)", LEAD / 2, stop), ("max", "v(q)", LEAD / 2, stop)]
+    run = Run(circuit.cell, "%s power" % pin, "slew %.4g ns when %s" % (slew * 1e9, when), sources,
+              {p: 0.0 for p in circuit.outputs}, stop, sized_step(ramp), probes)
+    values = sim.simulate(run)
+    _output_kept(values[4], values[5], levels["Q"], vdd, "%s %s %s" % (circuit.cell, run.arc, run.point))
+    return tuple(supply_energy(values[2 * k:2 * k + 2], vdd, end - start)
+                 for k, (start, end) in enumerate(windows))
