@@ -101,7 +101,8 @@ def power_figures(pool, kit, corner, cell_key):
 
 def delay_bound(name, value):
     # energies ride on the delay index and never add a point
-    if name is not None and name.endswith("_power"):
+    figure = name[-1] if isinstance(name, tuple) else name
+    if figure is not None and figure.endswith("_power"):
         return math.inf
     return max(DELAY_PCT / 100 * abs(value), DELAY_PS * 1e-12)
 

@@ -55,6 +55,10 @@ class _Block:
 def template_name(kind, shape):
     if kind == "delay":
         return "del_1_%d_%d" % shape
+    if kind == "input_power":
+        return "power_inputs_%d" % shape
+    if kind == "output_power":
+        return "power_outputs_%d_%d" % shape
     if kind != "constraint":
         raise ValueError("no table template for %r" % kind)
     if len(shape) == 1 or shape[1] == 0:
@@ -66,16 +70,22 @@ TEMPLATE_VARIABLES = {
     "del": ("input_net_transition", "total_output_net_capacitance"),
     "vio": ("related_pin_transition", "constrained_pin_transition"),
     "constraint": ("related_pin_transition",),
+    "power_inputs": ("input_transition_time",),
+    "power_outputs": ("input_transition_time", "total_output_net_capacitance"),
 }
 
 
+def _template_kind(name):
+    return "_".join(name.split("_")[:2]) if name.startswith("power_") else name.split("_")[0]
+
+
 def template_text(name):
-    kind = name.split("_")[0]
+    kind = _template_kind(name)
     sizes = [int(x) for x in re.findall(r"\d+", name)]
     if kind == "del":
         sizes = sizes[1:]
     out = Writer(depth=1)
-    with out.group("lu_table_template", _q(name)):
+    with out.group("power_lut_template" if kind.startswith("power") else "lu_table_template", _q(name)):
         for position, variable in enumerate(TEMPLATE_VARIABLES[kind]):
             out.attr("variable_%d" % (position + 1), _q(variable))
         for position in range(len(TEMPLATE_VARIABLES[kind])):
@@ -107,10 +117,18 @@ def cell_text(result, kit_cell, header, area):
     for arc in result["arcs"]:
         pins.setdefault(arc["output"], {})
     with out.group("cell", _q(result["cell"])):
+        for state in result.get("leakage") or []:
+            with out.group("leakage_power"):
+                out.attr("value", "%.10f" % (state["power"] / header.leakage_unit))
+                out.attr("when", _q(state["when"]))
         out.attr("area", "%.7f" % area)
         footprint = kit_cell.get("cell_footprint")
         if footprint is not None:
             out.attr("cell_footprint", footprint if str(footprint).startswith('"') else _q(footprint))
+        leakage = result.get("leakage") or []
+        if leakage:
+            out.attr("cell_leakage_power", "%.10f" % (
+                sum(state["power"] for state in leakage) / len(leakage) / header.leakage_unit))
         out.attr("driver_waveform_fall", _q("ramp"))
         out.attr("driver_waveform_rise", _q("ramp"))
         with out.group("ff", '"IQ","IQ_N"'):
@@ -125,18 +143,43 @@ def cell_text(result, kit_cell, header, area):
         for pin in sorted(pins):
             with out.group("pin", _q(pin)):
                 if pin in result["capacitance"]:
-                    _input_pin(out, pin, result, description, unit, cap_unit, templates)
+                    _input_pin(out, pin, result, description, header, templates)
                 else:
-                    _output_pin(out, pin, result, description, unit, cap_unit, templates)
+                    _output_pin(out, pin, result, description, header, templates)
     return "\n".join(out.lines) + "\n", templates
 
 
-def _input_pin(out, pin, result, description, unit, cap_unit, templates):
+def _energies(out, table, index, header, templates, kind):
+    """rise_power and fall_power groups of one internal_power group; index holds the
+    index lists in seconds and farads."""
+    shape = tuple(len(values) for values in index)
+    template = template_name(kind, shape)
+    templates.add(template)
+    for name in ("fall_power", "rise_power"):
+        if name not in table:
+            continue
+        with out.group(name, _q(template)):
+            out.complex("index_1", _numbers(index[0], header.time_unit))
+            if len(index) > 1:
+                out.complex("index_2", _numbers(index[1], header.cap_unit))
+            values = np.asarray(table[name], float)
+            if values.shape != shape or not np.all(np.isfinite(values)):
+                raise ValueError("%s of shape %s does not fit its index %s" % (name, values.shape, shape))
+            rows = [values] if len(index) == 1 else values
+            out.complex("values", *[_numbers(row, header.energy_unit) for row in rows])
+
+
+def _input_pin(out, pin, result, description, header, templates):
+    unit, cap_unit = header.time_unit, header.cap_unit
     cap = result["capacitance"][pin]
     out.attr("capacitance", "%.7f" % ((cap["rise"] + cap["fall"]) / 2 / cap_unit))
     out.attr("clock", _q("true" if pin == description.clock else "false"))
     out.attr("direction", _q("input"))
     out.attr("fall_capacitance", "%.7f" % (cap["fall"] / cap_unit))
+    energy = (result.get("input_power") or {}).get(pin)
+    if energy is not None:
+        with out.group("internal_power"):
+            _energies(out, energy, [energy["index_1"]], header, templates, "input_power")
     slews = [s for arc in result["arcs"] if arc["related"] == pin for s in arc["index_1"]]
     for check in result["constraints"]:
         for table in check["tables"].values():
@@ -147,6 +190,8 @@ def _input_pin(out, pin, result, description, unit, cap_unit, templates):
     if not slews:
         raise ValueError("pin %s has no characterised slew" % pin)
     out.attr("max_transition", "%.7f" % (max(slews) / unit))
+    if pin in description.nextstate_type:
+        out.attr("nextstate_type", _q(description.nextstate_type[pin]))
     out.attr("related_ground_pin", _q("VGND"))
     out.attr("related_power_pin", _q("VPWR"))
     out.attr("rise_capacitance", "%.7f" % (cap["rise"] / cap_unit))
@@ -300,12 +345,20 @@ def output_limits(arcs, limit, unit=None, cap_unit=None):
     return float(capacitance), float(transition)
 
 
-def _output_pin(out, pin, result, description, unit, cap_unit, templates):
+def _output_pin(out, pin, result, description, header, templates):
+    unit, cap_unit = header.time_unit, header.cap_unit
     arcs = with_unconditional([arc for arc in result["arcs"] if arc["output"] == pin])
     limit = printed([slew_limit(result)], unit)[0]
     capacitance, transition = output_limits(arcs, limit, unit, cap_unit)
     out.attr("direction", _q("output"))
     out.attr("function", _q(description.function[pin]))
+    for arc in arcs:
+        # one group a related pin, from its arc without a when
+        energy = {name: table for name, table in arc["tables"].items() if name.endswith("_power")}
+        if energy and not arc.get("when"):
+            with out.group("internal_power"):
+                _energies(out, energy, [arc["index_1"], arc["index_2"]], header, templates, "output_power")
+                out.attr("related_pin", _q(arc["related"]))
     out.attr("max_capacitance", "%.7f" % (capacitance / cap_unit))
     out.attr("max_transition", "%.7f" % (transition / unit))
     out.attr("power_down_function", _q("(!VPWR + VGND)"))
@@ -350,7 +403,7 @@ def merge(texts, library_name, comment):
         group = parse(this_head + "\n}\n", "a per-cell library")
         if head is not None and any(str(group.get(k)) != str(head.get(k)) for k in keys):
             raise ValueError("per-cell libraries differ in corner or units")
-        for template in group.get_groups("lu_table_template"):
+        for template in group.get_groups("lu_table_template") + group.get_groups("power_lut_template"):
             name = str(template.args[0]).strip('"')
             if name != "driver_waveform_template":
                 templates[name] = True

@@ -36,7 +36,7 @@ def build(sims, cell, index, edge, offset, stored=1):
 @pytest.mark.parametrize("edge, data_edge", [("rise", "rise"), ("fall", "fall")])
 @pytest.mark.parametrize("offset", [-40 * PS, 75 * PS])
 def test_setup_data_edge_leads_the_clock_by_the_offset(sims, edge, data_edge, offset):
-    sources, expect = build(sims, "dfxtp_4", 0, edge, offset)
+    sources, expect = build(sims, "dfxtp_4", 0, edge, offset, stored=0)
     capture = crossings(sources["CLK"], "rise")[-1]
     assert capture == pytest.approx(expect.event, abs=1e-15)
     assert capture - crossings(sources["D"], data_edge)[-1] == pytest.approx(offset, abs=1e-15)
@@ -46,7 +46,7 @@ def test_setup_data_edge_leads_the_clock_by_the_offset(sims, edge, data_edge, of
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("offset", [-20 * PS, 60 * PS])
 def test_hold_data_leaves_the_offset_after_the_clock(sims, edge, offset):
-    sources, expect = build(sims, "dfxtp_4", 1, edge, offset)
+    sources, expect = build(sims, "dfxtp_4", 1, edge, offset, stored=0)
     capture = crossings(sources["CLK"], "rise")[-1]
     # a hold rise check has D falling to the stored 0 and rising again after the edge
     leaving = crossings(sources["D"], edge)[-1]
@@ -88,13 +88,13 @@ def test_clear_pulse_is_the_offset_wide_in_each_state(sims, stored):
 
 
 def test_every_input_is_driven(sims):
-    sources, _ = build(sims, "dfrtp_1", 0, "rise", 50 * PS)
+    sources, _ = build(sims, "dfrtp_1", 0, "rise", 50 * PS, stored=0)
     assert sorted(sources) == ["CLK", "D", "RESET_B"]
 
 
 def test_tail_lengthens_the_run_and_its_window(sims):
-    short = Scenario(sims["dfxtp_4"], "dfxtp_4", 0, "rise", 0.05 * NS, 0.3 * NS, 0.5e-15)
-    long = Scenario(sims["dfxtp_4"], "dfxtp_4", 0, "rise", 0.05 * NS, 0.3 * NS, 0.5e-15, tail=4 * NS)
+    short = Scenario(sims["dfxtp_4"], "dfxtp_4", 0, "rise", 0.05 * NS, 0.3 * NS, 0.5e-15, 0)
+    long = Scenario(sims["dfxtp_4"], "dfxtp_4", 0, "rise", 0.05 * NS, 0.3 * NS, 0.5e-15, 0, tail=4 * NS)
     (run, _), (longer, _) = short.build(50 * PS), long.build(50 * PS)
     assert longer.tstop - run.tstop == pytest.approx(4 * NS)
     assert longer.sources == run.sources
