@@ -38,6 +38,9 @@ HARMLESS = tuple(re.compile(pattern) for pattern in (
     # the progress line of an analysis comes on neither stream and ends in a carriage return
     r"^ ?Reference value :\s+[-+0-9.e]+\s*$",
     r"^std(out|err)\s*$",
+    # an operating point under .ic that converges only by gmin stepping, which ends well
+    r"^stderr Note: Starting dynamic gmin stepping$",
+    r"^stderr Note: Dynamic gmin stepping completed$",
 ))
 
 LIBRARIES = ("/usr/local/lib/libngspice.so.0", "/usr/lib/x86_64-linux-gnu/libngspice.so.0",
