@@ -2,7 +2,7 @@ PYTHON_SYS ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER := tt_025C_1v80
-CELLS := dfxtp_4 dfrtp_1
+CELLS := dfxtp_4 dfrtp_1 edfxtp_1 sdfxtp_2
 FLAVOURS := plain extracted
 WORKERS ?= $(shell nproc)
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr -d '",')
@@ -12,7 +12,7 @@ tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
 released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
-.PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean \
+.PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean cells \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) window-$(f) bench-$(f))
 
 all: fresh merge
@@ -78,6 +78,9 @@ bench: bench-plain
 $(foreach f,$(FLAVOURS),bench-$(f)): bench-%: netlists
 	$(PYTHON) -m fidal.report.bench --flavour $* --corner $(CORNER) \
 		--run-log reports/run_$(call tag,$*).txt --out reports/benchmark$(if $(filter plain,$*),,_$*).md
+
+cells:
+	@echo $(CELLS)
 
 test: venv
 	$(PYTHON) -m pytest -q tests

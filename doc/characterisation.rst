@@ -105,9 +105,14 @@ Measurements
    * - table
      - method
    * - CLK to Q
-     - One run per point: a first clock edge stores 0, D rises, a second edge gives the Q rise,
-       D falls, a third edge gives the Q fall. Delay from 50% of CLK to 50% of Q, slew from
-       20% to 80% of Q.
+     - One run per point and side state: a first clock edge stores 0, the data pin rises, a
+       second edge gives the Q rise, the data pin falls, a third edge gives the Q fall. Delay
+       from 50% of CLK to 50% of Q, slew from 20% to 80% of Q. The side states are the levels
+       of the other inputs at which the next state follows the data pin (the Boolean difference
+       of ``next_state`` is 1): DE = 1 on edfxtp_1; on sdfxtp_2, SCE = 0 with D toggling and
+       SCE = 1 with SCD toggling, each at both levels of the idle data pin. Every side state is
+       run and the table keeps the slowest at every entry, as an arc without ``when`` must.
+       The same runs give the output's energy (below).
    * - RESET_B to Q (clear)
      - Q is stored high, CLK and D are set to one of their four states, and RESET_B falls. Each
        state is its own timing group with ``when``, and the four share one index. An
@@ -116,7 +121,14 @@ Measurements
        conditional IOPATHs.
    * - setup, hold, recovery, removal
      - Bisection on the offset between the data and clock edges, larger offsets being more
-       relaxed. The bracket of an index entry is seeded from the entry's own point (below),
+       relaxed. A setup or hold table is searched in every state of the other inputs at which
+       the next state follows its pin, and keeps the greatest. Where that difference hangs on
+       the stored level (DE on edfxtp_1), both stored levels are states; elsewhere the stored
+       level is the one that makes Q move (SCE is run with D and SCD apart, in both orders, so
+       that either level is stored). A first clock pulse stores the state's level. Where the
+       event's own levels cannot store it whatever was stored before (DE low), the pulse is
+       given the fewest other levels that do, and they return to the event's levels 0.3 ns
+       after its edge. The bracket of an index entry is seeded from the entry's own point (below),
        20 ps each way, that of a searched midpoint from its verdict runs, and either is widened
        up to eight times by doubling. Its
        relaxed end must pass and its tight end fail, else the point raises. Runs already made
@@ -135,6 +147,25 @@ Measurements
      - Charge drawn from the input's source over each 50 ps edge divided by the supply, the
        greatest over every state of the other inputs. ``capacitance`` is the mean of rise and
        fall.
+   * - leakage_power
+     - Supply power in every state of the kit's ``when`` list. The master and slave storage
+       nodes named in the cell description start from ``.ic`` at the levels the state implies
+       (the slave at Q, the master at the next state while CLK is low and at Q while it is
+       high, both low under clear), so each set of levels is a circuit of its own. The current
+       is averaged over the second half of a 2 ns run, must agree within 1% (or 0.01 pA) at
+       its two ends, and Q must keep its level. ``cell_leakage_power`` is the mean of the
+       states.
+   * - internal_power of an output
+     - Energy from the supply over each output event of the CLK to Q runs (from the start of
+       the clock edge to the start of the next edge), less the leakage current before the edge
+       over the same time, and less the load's CV² on the rising output, which the supply
+       charges. The tables share the delay index and never add a point to it, and keep the
+       greatest over the side states. The clear arc has a fall table.
+   * - internal_power of an input
+     - Energy from the supply of a rise and then a fall of the pin, on the kit's slews, in every
+       state of the kit's ``when`` list with the pin low in which neither edge moves the output.
+       The table is the mean over those states, whose storage nodes start from ``.ic`` as for
+       leakage, and Q must keep its level.
 
 Pass rules
 ----------
@@ -147,11 +178,11 @@ Pass rules
      - used for
      - pass means
    * - output edge
-     - setup and hold of D, recovery, pulse widths
+     - setup and hold of D, SCD and SCE, setup rise and hold fall of DE, recovery, pulse widths
      - Q reaches its new value, its delay from the clock (or clear) edge is within 10% of the
        delay at the relaxed offset, and Q stays within 10% of the new rail to the end of the run
    * - no edge
-     - removal
+     - removal, setup fall and hold rise of DE (the flop keeps its stored level)
      - Q stays within 10% of its rail from the clock edge to the end of the run
 
 A run that converges but fails its rule is a failing step of the bisection. A run that did not

@@ -23,9 +23,13 @@ Architecture
      - Side states taken from ``when`` include states that leave the output still (DE = 0 on
        edfxtp_1, SCE = 1 with D toggling on sdfxtp_2), so those cells lose their arcs.
      - serious
-     - Side states come from the Boolean difference of the function or next_state.
-     - Not built yet (``plan:cells:*:sky130_fd_sc_hd__edfxtp_1``, ``sdfxtp_2``). The dfrtp_1
-       clear arc reaches Q in every state of CLK and D, one timing group a state.
+     - Side states come from the Boolean difference of the function or next_state
+       (``fidal/cells.py``); a select pin is run at either stored level.
+     - ``tests/unit/test_cells.py``: the states of edfxtp_1 and sdfxtp_2, and of the latch and
+       clock-gate functions of the kit's Verilog models of dlxtn_1 and dlclkp_1, with every
+       other state shown to leave the output still. The dfrtp_1 clear arc reaches Q in every
+       state of CLK and D, one timing group a state. The release of edfxtp_1 and sdfxtp_2
+       (``reports/run_*tt_025C_1v80.txt``) measured every state of both cells.
    * - R2
      - A missing output edge in a bisection step was an error, so no constraint could finish.
      - serious
@@ -564,3 +568,57 @@ Index and reproduction
        ``make bench`` at 98f1aa8 after the run (0.578 s a delay point, 0.316 s a step,
        ``reports/benchmark.md``), scales the run by 0.578 / 0.419, to 2,390 s, 40 minutes.
        At 5317b2f the probe gave 0.493 s and 0.308 s.
+
+Side states and power
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - P1
+     - A setup of DE rising starts with DE low, where the flop keeps whatever it held, so the
+       first clock pulse cannot store the state's level from the event's own inputs.
+     - serious
+     - The first pulse is given the fewest other levels that store the level whatever was
+       stored (DE and D high), and they return to the event's levels 0.3 ns after its edge,
+       with the event itself 0.3 ns later than otherwise.
+     - ``tests/unit/test_cells.py::test_preparation_stores_the_level_whatever_was_stored``;
+       the plain flops need none, so their runs are unchanged.
+   * - P2
+     - DE falling at setup and rising at hold keep the stored level, so no output edge shows a
+       pass.
+     - serious
+     - The rule of each state follows from the next state: a capture that keeps the stored
+       level takes the no-edge rule, and both stored levels are states.
+     - ``tests/unit/test_cells.py::test_enable_states_hang_on_the_stored_level``,
+       ``test_enable_hold_rules``.
+   * - P3
+     - Leakage with ``.ic`` on both storage nodes at Q: with CLK low and D apart from Q the
+       master is forced against its input, and a probe of plain dfxtp_4 still drew 1.4 nA
+       3 ns later and 18 pA at 200 ns, against 7.6 pA in the true state.
+     - serious
+     - The master starts at the level the state implies (the next state while CLK is low),
+       the current is taken over the second half of a 2 ns run and must agree within 1% at
+       both ends, and Q must keep its level.
+     - ``tests/unit/test_power.py::test_storage_levels_of_a_flop`` (both orders of D and Q);
+       ``tests/sim/test_energy.py`` (a fixture resistor against V²/R, a state that loses Q
+       fails, both levels of dfxtp_4 kept).
+   * - P4
+     - On the extracted netlists an operating point under ``.ic`` converges only by dynamic
+       gmin stepping, whose two notes the engine took for errors.
+     - moderate
+     - The two notes are harmless lines; any other line still raises.
+     - The leakage of every state of edfxtp_1 and sdfxtp_2 on the extracted netlists.
+   * - P5
+     - Internal energy with the load's charge left in, halved or taken from the wrong edge.
+     - moderate
+     - The supply charges the load on the rising output only, so CV² comes off the rise.
+     - ``tests/sim/test_energy.py``: a fixture capacitor charged through a switch gives C V²
+       on the rise and nothing on the fall within 1%; dfxtp_4 into 300 fF keeps less than a
+       fifth of C V² on either edge.

@@ -490,3 +490,74 @@ def test_q_past_the_limit_at_least_load(kit_cell, header):
     result["arcs"][0]["tables"]["fall_transition"][1][0] = 1001 * PS
     with pytest.raises(ValueError, match="RESET_B to Q clear: fall_transition at input slew 0.5 ns"):
         cell_text(result, kit_cell, header, 25.024)
+
+
+# power
+
+FJ = 1e-15
+
+
+def sdfxtp_result():
+    result = dfxtp_result()
+    result["cell"] = "sky130_fd_sc_hd__sdfxtp_2"
+    arc = result["arcs"][0]
+    arc["tables"]["rise_power"] = [[20 * FJ, 21 * FJ], [22 * FJ, 23 * FJ], [24 * FJ, 26 * FJ]]
+    arc["tables"]["fall_power"] = [[30 * FJ, 31 * FJ], [32 * FJ, 33 * FJ], [34 * FJ, 36 * FJ]]
+    result["capacitance"].update(SCD={"rise": 1.8 * FF, "fall": 1.7 * FF}, SCE={"rise": 3.3 * FF, "fall": 3.1 * FF})
+    for scan_pin in ("SCD", "SCE"):
+        result["constraints"].append({**copy.deepcopy(result["constraints"][0]), "pin": scan_pin})
+    result["leakage"] = [{"when": "CLK&D&SCD&SCE&Q", "power": 20e-12},
+                         {"when": "!CLK&D&SCD&SCE&Q", "power": 40e-12}]
+    result["input_power"] = {"SCE": {"index_1": [10 * PS, 100 * PS, 1500 * PS], "rise_power": [1 * FJ, 2 * FJ, 3 * FJ],
+                                     "fall_power": [-1 * FJ, 12 * FJ, 13 * FJ], "states": ["CLK&D&SCD&SCE&Q"]}}
+    return result
+
+
+@pytest.fixture(scope="module")
+def scan(header):
+    return parse_liberty(library(sdfxtp_result(), kit().cell_group(CORNER, "sdfxtp_2"), header))
+
+
+def test_leakage_in_nanowatts(scan):
+    cell = scan.get_groups("cell")[0]
+    states = {plain(group["when"]): float(group["value"]) for group in cell.get_groups("leakage_power")}
+    assert states == {"CLK&D&SCD&SCE&Q": pytest.approx(0.02), "!CLK&D&SCD&SCE&Q": pytest.approx(0.04)}
+    assert float(cell["cell_leakage_power"]) == pytest.approx(0.03)
+
+
+def test_input_energy_in_picojoules(scan):
+    power = pin(scan, "SCE").get_groups("internal_power")[0]
+    assert numbers(power.get_groups("rise_power")[0], "values") == [pytest.approx([0.001, 0.002, 0.003])]
+    assert numbers(power.get_groups("fall_power")[0], "values") == [pytest.approx([-0.001, 0.012, 0.013])]
+    assert numbers(power.get_groups("fall_power")[0], "index_1") == [pytest.approx([0.01, 0.1, 1.5])]
+    assert not pin(scan, "D").get_groups("internal_power")
+
+
+def test_output_energy_per_related_pin(scan):
+    power, = pin(scan, "Q").get_groups("internal_power")
+    assert plain(power["related_pin"]) == "CLK"
+    rise = power.get_groups("rise_power")[0]
+    assert numbers(rise, "values") == [pytest.approx([0.020, 0.021]), pytest.approx([0.022, 0.023]),
+                                       pytest.approx([0.024, 0.026])]
+    assert numbers(rise, "index_2") == [pytest.approx([0.0005, 0.2])]
+
+
+def test_power_templates(scan):
+    templates = {plain(t.args[0]): t for t in scan.get_groups("power_lut_template")}
+    assert set(templates) == {"power_inputs_3", "power_outputs_3_2"}
+    assert plain(templates["power_outputs_3_2"]["variable_2"]) == "total_output_net_capacitance"
+
+
+def test_scan_pin_types(scan):
+    assert plain(pin(scan, "SCE")["nextstate_type"]) == "scan_enable"
+    assert plain(pin(scan, "SCD")["nextstate_type"]) == "scan_in"
+    assert plain(pin(scan, "D")["nextstate_type"]) == "data"
+    ff = scan.get_groups("cell")[0].get_groups("ff")[0]
+    assert plain(ff["next_state"]) == "(D&!SCE) | (SCD&SCE)"
+
+
+def test_energy_table_that_does_not_fit_fails(header):
+    result = sdfxtp_result()
+    result["input_power"]["SCE"]["rise_power"] = [1 * FJ, 2 * FJ]
+    with pytest.raises(ValueError, match="rise_power of shape"):
+        library(result, kit().cell_group(CORNER, "sdfxtp_2"), header)

@@ -1,0 +1,99 @@
+import pytest
+
+from fidal.cells import CELLS, LogicError
+from fidal.kit import KitError
+from fidal.measure.delay import slowest, supply_energy
+from fidal.measure.power import parse_when, still_states, storage_levels
+from fidal.spice.sim import PointError
+from kit_once import CORNER, kit
+
+DFXTP = CELLS["dfxtp_4"]
+DFRTP = CELLS["dfrtp_1"]
+
+
+def test_when_levels():
+    assert parse_when(DFXTP, "CLK&!D&Q") == {"CLK": 1, "D": 0, "Q": 1}
+    assert parse_when(CELLS["sdfxtp_2"], "!CLK&D&!SCD&SCE&Q") == {"CLK": 0, "D": 1, "SCD": 0, "SCE": 1, "Q": 1}
+
+
+@pytest.mark.parametrize("when, message", [
+    ("CLK&!D", "leaves out Q"),
+    ("CLK&!D&Q&RESET_B", "garbled when"),
+    ("CLK|!D&Q", "garbled when"),
+    ("CLK&!D&Q&Q", "garbled when"),
+    ("", "garbled when"),
+    ("CLK&&D&Q", "garbled when"),
+])
+def test_garbled_or_missing_when_fails(when, message):
+    with pytest.raises(LogicError, match=message):
+        parse_when(DFXTP, when)
+
+
+def test_kit_states_of_each_cell_parse():
+    for cell_key, description in CELLS.items():
+        states = kit().leakage_states(CORNER, description.name)
+        assert len(states) == len(set(states)) >= 6
+        for when in states:
+            parse_when(description, when)
+
+
+def test_kit_cell_without_leakage_states_fails(monkeypatch):
+    group = kit().cell_group(CORNER, "dfxtp_4")
+
+    class Bare:
+        def get_groups(self, name):
+            return [] if name == "leakage_power" else group.get_groups(name)
+
+    monkeypatch.setattr(type(kit()), "cell_group", lambda self, corner, cell: Bare())
+    with pytest.raises(KitError, match="no leakage state"):
+        kit().leakage_states(CORNER, "dfxtp_4")
+
+
+@pytest.mark.parametrize("levels, nodes", [
+    # the master follows D while CLK is low and holds Q while it is high
+    ({"CLK": 0, "D": 1, "Q": 0}, (1, 0)),
+    ({"CLK": 0, "D": 0, "Q": 1}, (0, 1)),
+    ({"CLK": 1, "D": 1, "Q": 0}, (0, 0)),
+    ({"CLK": 1, "D": 0, "Q": 1}, (1, 1)),
+])
+def test_storage_levels_of_a_flop(levels, nodes):
+    assert tuple(level for _, level in storage_levels(DFXTP, levels)) == nodes
+
+
+def test_clear_empties_both_latches():
+    assert storage_levels(DFRTP, {"RESET_B": 0, "CLK": 0, "D": 1, "Q": 0}) == (
+        ("a_761_289#", 0), ("a_1108_47#", 0))
+    with pytest.raises(LogicError, match="under clear"):
+        storage_levels(DFRTP, {"RESET_B": 0, "CLK": 0, "D": 1, "Q": 1})
+
+
+def test_still_states_of_the_clock_keep_d_at_q():
+    whens = ["!CLK&D&Q", "!CLK&!D&Q", "!CLK&D&!Q", "!CLK&!D&!Q", "CLK&D&Q"]
+    assert still_states(DFXTP, "CLK", whens) == ["!CLK&D&Q", "!CLK&!D&!Q"]
+
+
+def test_still_states_of_the_clear_hold_q_low():
+    whens = ["!RESET_B&CLK&D&!Q", "RESET_B&CLK&D&Q"]
+    assert still_states(DFRTP, "RESET_B", whens) == ["!RESET_B&CLK&D&!Q"]
+
+
+def test_no_still_state_fails():
+    with pytest.raises(LogicError, match="no state"):
+        still_states(DFXTP, "CLK", ["!CLK&D&!Q", "!CLK&!D&Q"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_side_either_order(order):
+    sides = [{"cell_rise": 300e-12, "cell_fall": 250e-12}, {"cell_rise": 280e-12, "cell_fall": 270e-12}][::order]
+    assert slowest(sides) == {"cell_rise": 300e-12, "cell_fall": 270e-12}
+
+
+def test_no_side_fails():
+    with pytest.raises(PointError):
+        slowest([])
+
+
+def test_supply_energy_by_hand():
+    # 10 fC drawn over 2 ns at 1.8 V with 1 pA of leakage before it, and 5 fF charged
+    energy = supply_energy((-10e-15, -1e-12), 1.8, 2e-9, 5e-15)
+    assert energy == pytest.approx(10e-15 * 1.8 - 1e-12 * 1.8 * 2e-9 - 5e-15 * 1.8 ** 2)

@@ -2,7 +2,9 @@
 
 FIDAL (Flop Input Derates for Ageing Liberty) characterises the sequential cells of
 sky130_fd_sc_hd at tt, 1.8 V and 25 C from its own ngspice runs on the kit's transistor
-netlists, and writes Liberty that OpenSTA and Yosys read. Hot-carrier ageing, derates, SDF,
+netlists, and writes Liberty that OpenSTA and Yosys read. The released cells are the flip-flops
+dfxtp_4, dfrtp_1 (with clear), edfxtp_1 (with data enable) and sdfxtp_2 (with scan), each
+with its timing tables, pin capacitances, leakage per state and internal energy tables. Hot-carrier ageing, derates, SDF,
 Verilog specify blocks and datasheets are planned; what is not built yet stands in
 `signoff/pending`.
 
@@ -80,9 +82,9 @@ on `signoff/pending`, which CI prints.
 |---|---|
 | fidal/kit.py | kit paths, model files, cell netlists and layouts, the shipped Liberty header, pins, timing groups and index grids, LEF areas |
 | fidal/netlists.py, fidal/magic/ | the kit stage: both netlist flavours, Magic's extraction and its checks against the kit's netlist |
-| fidal/cells.py | cell descriptions: pins, function, arcs, constraints and their pass rules |
+| fidal/cells.py | cell descriptions: pins, function, arcs, constraints, storage nodes, and the side states and pass rules that follow from the next state |
 | fidal/spice/ | libngspice binding, worker pool (one circuit per process), result cache, deck templates |
-| fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance |
+| fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance, leakage and internal energy |
 | fidal/liberty/ | header reader, writer and merge |
 | fidal/report/ | error histograms against the kit, constraints against direct bisections, the longer-window check, the design review's figures, the benchmark |
 | fidal/pending.py | the check that no row of `signoff/pending` excuses an accuracy check |
