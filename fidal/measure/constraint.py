@@ -19,9 +19,12 @@ def pulse_floor(header, slew):
 class Scenario:
     """Stimulus of one constraint run at one offset (seconds; larger is more relaxed)."""
 
-    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored=1, tail=0.0):
+    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored=None, tail=0.0):
         self.description, self.circuit, self.header, self.levels = context(sim, cell_key)
         self.check = self.description.constraints[index]
+        # the first state of a setup or hold check, else the first level
+        if stored is None:
+            stored = 0 if self.check.kind in ("setup", "hold") else 1
         self.edge = edge
         self.related_slew = related_slew
         self.pin_slew = pin_slew

@@ -2,7 +2,8 @@ from fidal.cells import cell as describe
 from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_time
 from fidal.spice.sim import PointError, Run, sized_step
 
-SUPPLY = "i(vvpwr)"
+# the supplies at VDD: the cell's power pin and its n-well
+SUPPLIES = ("i(vvpwr)", "i(vvpb)")
 
 
 def edge_probes(node, levels, edge, start, stop):
@@ -22,11 +23,21 @@ def edge_figures(values, reference, edge, levels, where):
     return middle - reference, slew * levels.derate
 
 
+def supply_probes(start, end):
+    """Charge of each supply over a window, and its current at the window's start."""
+    return [probe for supply in SUPPLIES
+            for probe in (("integral", supply, start, end), ("value", supply, start))]
+
+
 def supply_energy(values, vdd, window, load=0.0):
-    """Energy of one event from the supply's charge over its window (ngspice's source current
+    """Energy of one event from the supplies' charge over its window (ngspice's source current
     is positive into the + node), less the leakage that flows before the event over the same
-    time and the load's CV^2 where the supply charges the load."""
-    charge, leakage = values
+    time and the load's CV^2 where the supply charges the load. values holds the figures of
+    supply_probes."""
+    if len(values) != 2 * len(SUPPLIES):
+        raise PointError("%d supply figures, not %d" % (len(values), 2 * len(SUPPLIES)))
+    charge = sum(values[0::2])
+    leakage = sum(values[1::2])
     return -charge * vdd + leakage * vdd * window - load * vdd ** 2
 
 
@@ -71,8 +82,7 @@ def _clock_side(sim, cell_key, slew, load, arc, side):
               edge_probes(node, levels, "fall", fall_at - ramp / 2, stop) +
               [("value", node, rise_at - ramp / 2), ("value", node, fall_at - ramp / 2),
                ("value", node, stop)] +
-              [probe for start, end in windows
-               for probe in (("integral", SUPPLY, start, end), ("value", SUPPLY, start))])
+              [probe for start, end in windows for probe in supply_probes(start, end)])
     point = "slew %.4g ns load %.4g pF%s" % (slew * 1e9, load * 1e12, "".join(
         " %s=%d" % item for item in others))
     run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point, sources,
@@ -88,8 +98,8 @@ def _clock_side(sim, cell_key, slew, load, arc, side):
     (rise_start, rise_end), (fall_start, fall_end) = windows
     return {"cell_rise": cell_rise, "cell_fall": cell_fall,
             "rise_transition": rise_transition, "fall_transition": fall_transition,
-            "rise_power": supply_energy(values[11:13], vdd, rise_end - rise_start, load),
-            "fall_power": supply_energy(values[13:15], vdd, fall_end - fall_start)}
+            "rise_power": supply_energy(values[11:15], vdd, rise_end - rise_start, load),
+            "fall_power": supply_energy(values[15:19], vdd, fall_end - fall_start)}
 
 
 def clear_to_output(sim, cell_key, slew, load, arc_index=1):
@@ -114,8 +124,8 @@ def clear_to_output(sim, cell_key, slew, load, arc_index=1):
     probes = ([("cross", "v(%s)" % arc.related.lower(), levels.input["fall"], "fall",
                 clear_at - ramp, clear_at + ramp)] +
               edge_probes(node, levels, "fall", clear_at - ramp / 2, stop) +
-              [("value", node, clear_at - ramp / 2), ("value", node, stop),
-               ("integral", SUPPLY, clear_at - ramp / 2, stop), ("value", SUPPLY, clear_at - ramp / 2)])
+              [("value", node, clear_at - ramp / 2), ("value", node, stop)] +
+              supply_probes(clear_at - ramp / 2, stop))
     point = "slew %.4g ns load %.4g pF when %s" % (slew * 1e9, load * 1e12, arc.when)
     run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point,
               {"CLK": clock.points, "D": data.points, arc.related: clear.points},
@@ -126,4 +136,4 @@ def clear_to_output(sim, cell_key, slew, load, arc_index=1):
         raise PointError("%s: output did not settle in its window" % where)
     delay, transition = edge_figures(values[1:4], values[0], "fall", levels, where)
     return {"cell_fall": delay, "fall_transition": transition,
-            "fall_power": supply_energy(values[6:8], vdd, stop - clear_at + ramp / 2)}
+            "fall_power": supply_energy(values[6:10], vdd, stop - clear_at + ramp / 2)}

@@ -1,6 +1,6 @@
 from fidal.cells import LogicError
 from fidal.cells import cell as describe
-from fidal.measure.delay import SUPPLY, supply_energy
+from fidal.measure.delay import SUPPLIES, supply_energy, supply_probes
 from fidal.measure.stimulus import Wave, ramp_time
 from fidal.spice.sim import Held, PointError, Run, sized_step
 
@@ -57,8 +57,8 @@ def held(cell_key, levels):
 
 
 def leakage(sim, target, cell_key, when):
-    """Supply power (watts) in one state of the kit's when list, its stored state set by .ic
-    on the storage nodes."""
+    """Power (watts) that every source gives in one state of the kit's when list (the supply,
+    the n-well and the inputs held high), the stored state set by .ic on the storage nodes."""
     description = describe(cell_key)
     levels = parse_when(description, when)
     circuit = sim.circuit(target)
@@ -66,17 +66,23 @@ def leakage(sim, target, cell_key, when):
     header = sim.kit.header(circuit.corner.kit_name)
     half = LEAKAGE_STOP / 2
     sources = {pin: Wave(header, vdd, levels[pin]).points for pin in circuit.inputs}
-    probes = [("integral", SUPPLY, half, LEAKAGE_STOP), ("value", SUPPLY, half),
-              ("value", SUPPLY, LEAKAGE_STOP), ("min", "v(q)", half, LEAKAGE_STOP),
-              ("max", "v(q)", half, LEAKAGE_STOP)]
+    volts = {supply: vdd for supply in SUPPLIES}
+    volts.update({"i(v%s)" % pin.lower(): levels[pin] * vdd for pin in circuit.inputs if levels[pin]})
+    probes = [probe for current in volts for probe in (
+        ("integral", current, half, LEAKAGE_STOP), ("value", current, half), ("value", current, LEAKAGE_STOP))]
+    probes += [("min", "v(q)", half, LEAKAGE_STOP), ("max", "v(q)", half, LEAKAGE_STOP)]
     run = Run(circuit.cell, "leakage", "when %s" % when, sources, {p: 0.0 for p in circuit.outputs},
               LEAKAGE_STOP, sized_step(LEAKAGE_STOP / 20), probes)
-    charge, middle, end, low, high = sim.simulate(run)
+    values = sim.simulate(run)
     where = "%s leakage when %s" % (circuit.cell, when)
-    _output_kept(low, high, levels["Q"], vdd, where)
-    if abs(middle - end) > max(SETTLED * abs(end), SETTLED_AMPS):
-        raise PointError("%s: the supply current did not settle (%.4g A, then %.4g A)" % (where, middle, end))
-    return -charge / half * vdd
+    _output_kept(values[-2], values[-1], levels["Q"], vdd, where)
+    figures = [values[3 * k:3 * k + 3] for k in range(len(volts))]
+    # power is positive where a source gives current, which ngspice counts negative
+    middle = -sum(v * found[1] for v, found in zip(volts.values(), figures))
+    end = -sum(v * found[2] for v, found in zip(volts.values(), figures))
+    if abs(middle - end) > max(SETTLED * abs(end), SETTLED_AMPS * vdd):
+        raise PointError("%s: the power drawn did not settle (%.4g W, then %.4g W)" % (where, middle, end))
+    return -sum(v * found[0] for v, found in zip(volts.values(), figures)) / half
 
 
 def _output_kept(low, high, level, vdd, where):
@@ -126,12 +132,12 @@ def input_energy(sim, target, cell_key, pin, slew, when):
     sources = {p: Wave(header, vdd, levels[p]).points for p in circuit.inputs if p != pin}
     sources[pin] = Wave(header, vdd, 0).edge(rise_at, slew, 1).edge(fall_at, slew, 0).points
     windows = [(rise_at - ramp / 2, fall_at - ramp / 2), (fall_at - ramp / 2, stop)]
-    probes = [probe for start, end in windows
-              for probe in (("integral", SUPPLY, start, end), ("value", SUPPLY, start))]
+    probes = [probe for start, end in windows for probe in supply_probes(start, end)]
     probes += [("min", "v(q)", LEAD / 2, stop), ("max", "v(q)", LEAD / 2, stop)]
     run = Run(circuit.cell, "%s power" % pin, "slew %.4g ns when %s" % (slew * 1e9, when), sources,
               {p: 0.0 for p in circuit.outputs}, stop, sized_step(ramp), probes)
     values = sim.simulate(run)
-    _output_kept(values[4], values[5], levels["Q"], vdd, "%s %s %s" % (circuit.cell, run.arc, run.point))
-    return tuple(supply_energy(values[2 * k:2 * k + 2], vdd, end - start)
+    _output_kept(values[-2], values[-1], levels["Q"], vdd, "%s %s %s" % (circuit.cell, run.arc, run.point))
+    count = 2 * len(SUPPLIES)
+    return tuple(supply_energy(values[count * k:count * (k + 1)], vdd, end - start)
                  for k, (start, end) in enumerate(windows))

@@ -138,7 +138,7 @@ class Circuit:
         sources = "\n".join("v%s %s 0 pwl(0 0 1 0)" % (p.lower(), p.lower()) for p in self.inputs)
         loads = "\n".join("cload_%s %s 0 1f" % (p.lower(), p.lower()) for p in self.outputs)
         saves = " ".join(["v(%s)" % p.lower() for p in self.pins] +
-                         ["i(v%s)" % p.lower() for p in self.inputs] + ["i(vvpwr)"])
+                         ["i(v%s)" % p.lower() for p in self.inputs] + ["i(vvpwr)", "i(vvpb)"])
         models = '.lib "%s" %s' % (kit.model_library, self.corner.process)
         if isinstance(target, Fixture) and not target.models:
             models = "* no device models"

@@ -157,4 +157,4 @@ def second_figures(process, runs, folder):
 
 
 def relaxed_at_data_slews(sim, cell, index, edge, related, slews):
-    return [constraint_references(sim, cell, index, edge, related, slew, LOAD)[1] for slew in slews]
+    return [next(iter(constraint_references(sim, cell, index, edge, related, slew, LOAD).values())) for slew in slews]

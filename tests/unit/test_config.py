@@ -3,7 +3,7 @@ import tomllib
 import pytest
 
 from fidal import ROOT
-from fidal.cells import cell
+from fidal.cells import CELLS, cell
 from fidal.spice.sim import sim_options
 
 CONFIGURATIONS = {"plain": "signoff/fidal.toml", "extracted": "signoff/fidal_extracted.toml"}
@@ -42,4 +42,4 @@ def test_only_the_extracted_configuration_takes_parasitics():
 @pytest.mark.parametrize("flavour", CONFIGURATIONS)
 def test_signoff_lists_every_described_cell(flavour):
     listed = set(load(CONFIGURATIONS[flavour])["library"]["cells"])
-    assert listed == {cell(name).name for name in ("dfxtp_4", "dfrtp_1")}
+    assert listed == {description.name for description in CELLS.values()}

@@ -43,10 +43,16 @@ def test_harmless_lines_pass(engine):
     engine._check("tran", GOOD_RUN, 0)
 
 
+def test_dynamic_gmin_stepping_passes(engine):
+    # an operating point under .ic on the extracted netlists converges this way
+    engine._check("tran", GOOD_RUN + ["stderr Note: Starting dynamic gmin stepping",
+                                      "stderr Note: Dynamic gmin stepping completed"], 0)
+
+
 @pytest.mark.parametrize("line", [
     "stdout Warning: Pd = 0 is less than W.",
     "stderr Warning: Pd = 0 is less than W.",
-    "stderr Note: Starting dynamic gmin stepping",
+    "stderr Note: Starting true gmin stepping",
     "stdout Initial Transient Solution",
 ])
 def test_unknown_line_raises(engine, line):

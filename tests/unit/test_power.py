@@ -94,6 +94,12 @@ def test_no_side_fails():
 
 
 def test_supply_energy_by_hand():
-    # 10 fC drawn over 2 ns at 1.8 V with 1 pA of leakage before it, and 5 fF charged
-    energy = supply_energy((-10e-15, -1e-12), 1.8, 2e-9, 5e-15)
-    assert energy == pytest.approx(10e-15 * 1.8 - 1e-12 * 1.8 * 2e-9 - 5e-15 * 1.8 ** 2)
+    # 10 fC from VPWR and 1 fC from the n-well over 2 ns at 1.8 V, with 1 pA and 2 pA of
+    # leakage before the event, and 5 fF charged
+    energy = supply_energy((-10e-15, -1e-12, -1e-15, -2e-12), 1.8, 2e-9, 5e-15)
+    assert energy == pytest.approx(11e-15 * 1.8 - 3e-12 * 1.8 * 2e-9 - 5e-15 * 1.8 ** 2)
+
+
+def test_supply_energy_of_one_supply_fails():
+    with pytest.raises(PointError, match="supply figures"):
+        supply_energy((-10e-15, -1e-12), 1.8, 2e-9)

@@ -27,7 +27,7 @@ def crossings(points, edge):
     return found
 
 
-def build(sims, cell, index, edge, offset, stored=1):
+def build(sims, cell, index, edge, offset, stored=None):
     scenario = Scenario(sims[cell], cell, index, edge, 0.05 * NS, 0.3 * NS, 0.5e-15, stored)
     run, expect = scenario.build(offset)
     return run.sources, expect
