@@ -148,21 +148,24 @@ Measurements
        greatest over every state of the other inputs. ``capacitance`` is the mean of rise and
        fall.
    * - leakage_power
-     - Supply power in every state of the kit's ``when`` list. The master and slave storage
-       nodes named in the cell description start from ``.ic`` at the levels the state implies
-       (the slave at Q, the master at the next state while CLK is low and at Q while it is
-       high, both low under clear), so each set of levels is a circuit of its own. The current
-       is averaged over the second half of a 2 ns run, must agree within 1% (or 0.01 pA) at
-       its two ends, and Q must keep its level. ``cell_leakage_power`` is the mean of the
-       states.
+     - Power that every source gives in each state of the kit's ``when`` list: VPWR, the
+       n-well supply VPB and the inputs held high. The master and slave storage nodes named in
+       the cell description start from ``.ic`` at the levels the state implies (the slave at
+       Q, the master at the next state while CLK is low and at Q while it is high, both low
+       under clear), so each set of levels is a circuit of its own. The power is averaged over
+       the second half of a 2 ns run, must agree within 1% (or 0.018 pW) at its two ends, and
+       Q must keep its level. ``cell_leakage_power`` is the mean of the states. The runs keep
+       the simulator's gmin of 1e-12 S, as every other deck and signoff's own runs do, and
+       the n-well junctions then carry most of it (79.8 pW for dfxtp_4 in !CLK&D&!Q, 26.6 pW
+       at 1e-15 S).
    * - internal_power of an output
-     - Energy from the supply over each output event of the CLK to Q runs (from the start of
+     - Energy from VPWR and VPB over each output event of the CLK to Q runs (from the start of
        the clock edge to the start of the next edge), less the leakage current before the edge
        over the same time, and less the load's CV² on the rising output, which the supply
        charges. The tables share the delay index and never add a point to it, and keep the
        greatest over the side states. The clear arc has a fall table.
    * - internal_power of an input
-     - Energy from the supply of a rise and then a fall of the pin, on the kit's slews, in every
+     - Energy from VPWR and VPB of a rise and then a fall of the pin, on the kit's slews, in every
        state of the kit's ``when`` list with the pin low in which neither edge moves the output.
        The table is the mean over those states, whose storage nodes start from ``.ic`` as for
        leakage, and Q must keep its level.
@@ -282,7 +285,7 @@ or pulse width (only capacitance, leakage and energy items are allowed), and the
 checks at points that no table saw (``verify``) and of timed paths (``paths``). Listed misses of
 the project's test cases (``tests:``), unbuilt parts (``plan:``) and budgets stay allowed.
 
-CI runs the three on both released cells in both flavours. ``make histogram`` prints the error
+CI runs the three on every released cell in both flavours. ``make histogram`` prints the error
 histograms of both flavours against the kit's tables from the reference data of both sign-off
 runs, and each input pin's capacitance against the kit's. ``make review`` measures the figures
 that the design review cites on the plain flavour (``reports/review_tt_025C_1v80.txt``).

@@ -622,3 +622,12 @@ Side states and power
      - ``tests/sim/test_energy.py``: a fixture capacitor charged through a switch gives C V²
        on the rise and nothing on the fall within 1%; dfxtp_4 into 300 fF keeps less than a
        fifth of C V² on either edge.
+   * - P6
+     - Leakage from VPWR alone misses the n-well: a preview of plain dfxtp_4 gave 13.6 pW in
+       !CLK&D&!Q where every source gives 79.8 pW at the configured gmin, and signoff's check
+       failed on two of its three states.
+     - serious
+     - Leakage is the power of every source (VPWR, VPB and the inputs held high), and energies
+       take VPB's charge with VPWR's.
+     - The same states measured again give signoff's figures, 79.75 pW and 66.96 pW; the
+       configured gmin of 1e-12 S stands on ``signoff/pending`` (``plan:power:leakage_gmin``).

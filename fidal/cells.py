@@ -153,6 +153,8 @@ class Cell:
     # storage nodes at the stored level: the master's and the slave's, in both netlists
     storage: tuple = ()
     nextstate_type: dict = field(default_factory=dict)
+    # the cell as scan tools see it in test mode: its next state and each pin's signal_type
+    test_cell: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
 
     def inputs(self):
@@ -255,13 +257,14 @@ _DATA = (
 _PULSE = Constraint("pulse", "CLK", "CLK", "min_pulse_width", ("rise", "fall"), "output_edge")
 
 
-def _flop(name, ff, constraints, data=("D",), idle=None, arcs=(), storage=(), nextstate_type=None):
+def _flop(name, ff, constraints, data=("D",), idle=None, arcs=(), storage=(), nextstate_type=None,
+          test_cell=None):
     idle = idle or {}
     clock_arc = Arc("CLK", "Q", "rising_edge", "non_unate", ("rise", "fall"),
                     sides=clock_sides(ff, data, "CLK", idle))
     return Cell(name=name, clock="CLK", ff=ff, function={"Q": "IQ"}, idle=idle,
                 arcs=(clock_arc,) + tuple(arcs), constraints=tuple(constraints), data=data,
-                storage=storage, nextstate_type=nextstate_type or {})
+                storage=storage, nextstate_type=nextstate_type or {}, test_cell=test_cell or {})
 
 
 def _checks(pin, rule="output_edge"):
@@ -294,7 +297,9 @@ CELLS = {
         "sky130_fd_sc_hd__sdfxtp_2", {"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"},
         _DATA + _checks("SCD") + _checks("SCE") + (_PULSE,), data=("D", "SCD"),
         storage=("a_1098_183#", "a_1355_413#"),
-        nextstate_type={"D": "data", "SCD": "scan_in", "SCE": "scan_enable"}),
+        nextstate_type={"D": "data", "SCD": "scan_in", "SCE": "scan_enable"},
+        test_cell={"next_state": "D",
+                   "signal_type": {"Q": "test_scan_out", "SCD": "test_scan_in", "SCE": "test_scan_enable"}}),
 }
 
 

@@ -146,7 +146,24 @@ def cell_text(result, kit_cell, header, area):
                     _input_pin(out, pin, result, description, header, templates)
                 else:
                     _output_pin(out, pin, result, description, header, templates)
+        if description.test_cell:
+            _test_cell(out, description, sorted(pins), set(result["capacitance"]))
     return "\n".join(out.lines) + "\n", templates
+
+
+def _test_cell(out, description, pins, inputs):
+    with out.group("test_cell"):
+        with out.group("ff", '"IQ","IQ_N"'):
+            out.attr("clocked_on", _q(description.ff["clocked_on"]))
+            out.attr("next_state", _q(description.test_cell["next_state"]))
+        for pin in pins:
+            with out.group("pin", _q(pin)):
+                out.attr("direction", _q("input" if pin in inputs else "output"))
+                if pin not in inputs:
+                    out.attr("function", _q(description.function[pin]))
+                signal = description.test_cell["signal_type"].get(pin)
+                if signal:
+                    out.attr("signal_type", _q(signal))
 
 
 def _energies(out, table, index, header, templates, kind):

@@ -556,6 +556,17 @@ def test_scan_pin_types(scan):
     assert plain(ff["next_state"]) == "(D&!SCE) | (SCD&SCE)"
 
 
+def test_scan_test_cell(scan):
+    test, = scan.get_groups("cell")[0].get_groups("test_cell")
+    assert plain(test.get_groups("ff")[0]["next_state"]) == "D"
+    signals = {plain(p.args[0]): plain(p["signal_type"]) if p["signal_type"] else None for p in test.get_groups("pin")}
+    assert signals == {"CLK": None, "D": None, "Q": "test_scan_out", "SCD": "test_scan_in", "SCE": "test_scan_enable"}
+
+
+def test_plain_flop_has_no_test_cell(parsed):
+    assert not parsed.get_groups("cell")[0].get_groups("test_cell")
+
+
 def test_energy_table_that_does_not_fit_fails(header):
     result = sdfxtp_result()
     result["input_power"]["SCE"]["rise_power"] = [1 * FJ, 2 * FJ]
