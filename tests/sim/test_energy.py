@@ -27,6 +27,16 @@ r1 Q VGND 1k
 """, ("Q",))
 
 
+def drifting(period):
+    # a supply current of 1 nA that grows by 1 ns / period every nanosecond, Q held high
+    name = "drift_%d" % round(period * 1e12)
+    return Fixture(name, """.subckt %s CLK D VGND VNB VPB VPWR Q
+b1 VPWR VGND i = 1e-9 * (1 + time / %g)
+r2 VPWR Q 1k
+.ends
+""" % (name, period), ("Q",))
+
+
 def leakage_task(sim, target, cell_key, when):
     return leakage(sim, target, cell_key, when)
 
@@ -50,6 +60,17 @@ def test_leakage_of_a_fixture_that_loses_its_state_fails(pool):
     # Q is tied high, so a state that stores 0 is not kept
     with pytest.raises(PointError, match="left its stored level 0"):
         pool.map(leakage_task, [(RESISTOR, "dfxtp_4", "CLK&D&!Q")])
+
+
+@pytest.mark.parametrize("period, settled", [(99e-9, True), (97e-9, False)])
+def test_leakage_must_settle_within_a_percent(pool, period, settled):
+    # the current at 1 ns and at 2 ns differs by 0.99% and by 1.01% of the last
+    if settled:
+        watts, = pool.map(leakage_task, [(drifting(period), "dfxtp_4", "CLK&D&Q")])
+        assert watts == pytest.approx(VDD * 1e-9 * (1 + 1.5e-9 / period), rel=1e-3)
+    else:
+        with pytest.raises(PointError, match="did not settle"):
+            pool.map(leakage_task, [(drifting(period), "dfxtp_4", "CLK&D&Q")])
 
 
 def test_energy_of_a_fixture_capacitor(pool):
