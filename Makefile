@@ -2,7 +2,7 @@ PYTHON_SYS ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER := tt_025C_1v80
-CELLS := dfxtp_4 dfrtp_1 edfxtp_1 sdfxtp_2
+CELLS := dfxtp_4 dfrtp_1 edfxtp_1
 FLAVOURS := plain extracted
 WORKERS ?= $(shell nproc)
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr -d '",')

@@ -28,8 +28,9 @@ Architecture
      - ``tests/unit/test_cells.py``: the states of edfxtp_1 and sdfxtp_2, and of the latch and
        clock-gate functions of the kit's Verilog models of dlxtn_1 and dlclkp_1, with every
        other state shown to leave the output still. The dfrtp_1 clear arc reaches Q in every
-       state of CLK and D, one timing group a state. The release of edfxtp_1 and sdfxtp_2
-       (``reports/run_*tt_025C_1v80.txt``) measured every state of both cells.
+       state of CLK and D, one timing group a state. The release of edfxtp_1
+       (``reports/run_*tt_025C_1v80_edfxtp_1.txt``) measured every state of its tables;
+       sdfxtp_2 is not released yet (``plan:cells:*:sky130_fd_sc_hd__sdfxtp_2``).
    * - R2
      - A missing output edge in a bisection step was an error, so no constraint could finish.
      - serious
@@ -614,7 +615,9 @@ Side states and power
        gmin stepping, whose two notes the engine took for errors.
      - moderate
      - The two notes are harmless lines; any other line still raises.
-     - The leakage of every state of edfxtp_1 and sdfxtp_2 on the extracted netlists.
+     - ``tests/unit/test_engine_output.py::test_dynamic_gmin_stepping_passes``; a probe of the
+       leakage of every state of edfxtp_1 and sdfxtp_2 on the extracted netlists, and the
+       extracted release of edfxtp_1.
    * - P5
      - Internal energy with the load's charge left in, halved or taken from the wrong edge.
      - moderate

@@ -100,6 +100,16 @@ def judge(text):
     return rows, faults
 
 
+def unbuilt_cells(text, flavour):
+    """Full names of the cells that a plan:cells:FLAVOUR:CELL row of the list holds back."""
+    found = set()
+    for _, line in judge(text)[0]:
+        name, check, item, _ = parse(line)
+        if name == "plan" and check == "cells" and item.startswith(flavour + ":"):
+            found.add(item.split(":", 1)[1])
+    return found
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():

@@ -2,12 +2,13 @@ import json
 
 import pytest
 
-from fidal import FLAVOURS, released_lib
+from fidal import FLAVOURS, ROOT, released_lib
 from fidal.cells import CELLS, cell
 from fidal.index import arc_key, constraint_key, index_path, read_index
 from fidal.liberty.header import parse, read_header
 from fidal.liberty.tables import table_index, unquote
 from fidal.liberty.writer import printed
+from fidal.pending import read, unbuilt_cells
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
 
@@ -37,6 +38,11 @@ def liberty_tables(path, cell_key):
 @pytest.mark.parametrize("cell_key", sorted(CELLS))
 def test_every_committed_corner_has_the_committed_index(flavour, cell_key):
     path = index_path(flavour, cell_key)
+    # a cell that the pending list holds back has neither index nor library yet
+    if cell(cell_key).name in unbuilt_cells(read(ROOT / "signoff/pending"), flavour):
+        assert not path.exists()
+        assert not list(ROOT.glob("lib/**/%s.lib" % cell(cell_key).name))
+        return
     index = read_index(path, cell_key, flavour)
     corners = json.loads(path.read_text())["corners"]
     assert corners

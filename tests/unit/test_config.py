@@ -4,6 +4,7 @@ import pytest
 
 from fidal import ROOT
 from fidal.cells import CELLS, cell
+from fidal.pending import read, unbuilt_cells
 from fidal.spice.sim import sim_options
 
 CONFIGURATIONS = {"plain": "signoff/fidal.toml", "extracted": "signoff/fidal_extracted.toml"}
@@ -42,4 +43,7 @@ def test_only_the_extracted_configuration_takes_parasitics():
 @pytest.mark.parametrize("flavour", CONFIGURATIONS)
 def test_signoff_lists_every_described_cell(flavour):
     listed = set(load(CONFIGURATIONS[flavour])["library"]["cells"])
-    assert listed == {description.name for description in CELLS.values()}
+    # a described cell that is not released yet stands on the pending list instead
+    unbuilt = unbuilt_cells(read(ROOT / "signoff/pending"), flavour)
+    assert listed == {description.name for description in CELLS.values()} - unbuilt
+    assert not listed & unbuilt

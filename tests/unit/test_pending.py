@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from fidal import ROOT
-from fidal.pending import OWN_ACCURACY, PendingError, judge, main, overlap
+from fidal.pending import OWN_ACCURACY, PendingError, judge, main, overlap, unbuilt_cells
 
 REASON = "not met yet, see the review"
 DFXTP = "sky130_fd_sc_hd__dfxtp_4/tt_025C_1v80"
@@ -217,3 +217,11 @@ def test_command_fails_on_missing_file(tmp_path):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "no list" in done.stderr
+
+
+def test_unbuilt_cells_by_flavour():
+    text = ("plan:cells:plain:sky130_fd_sc_hd__sdfxtp_2  not built yet: scan flop\n"
+            "plan:cells:extracted:sky130_fd_sc_hd__dlxtn_1  not built yet: latch\n"
+            "plan:power:leakage_gmin  not built yet: gmin\n")
+    assert unbuilt_cells(text, "plain") == {"sky130_fd_sc_hd__sdfxtp_2"}
+    assert unbuilt_cells(text, "extracted") == {"sky130_fd_sc_hd__dlxtn_1"}
