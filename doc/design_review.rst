@@ -28,9 +28,9 @@ Architecture
      - ``tests/unit/test_cells.py``: the states of edfxtp_1 and sdfxtp_2, and of the latch and
        clock-gate functions of the kit's Verilog models of dlxtn_1 and dlclkp_1, with every
        other state shown to leave the output still. The dfrtp_1 clear arc reaches Q in every
-       state of CLK and D, one timing group a state. The release of edfxtp_1
-       (``reports/run_*tt_025C_1v80_edfxtp_1.txt``) measured every state of its tables;
-       sdfxtp_2 is not released yet (``plan:cells:*:sky130_fd_sc_hd__sdfxtp_2``).
+       state of CLK and D, one timing group a state. The runs of edfxtp_1 at 33ca9ab measured
+       every state of its tables, and stopped on one table past its point limit; edfxtp_1 and
+       sdfxtp_2 are not released yet (``plan:cells:*``).
    * - R2
      - A missing output edge in a bisection step was an error, so no constraint could finish.
      - serious
@@ -616,8 +616,7 @@ Side states and power
      - moderate
      - The two notes are harmless lines; any other line still raises.
      - ``tests/unit/test_engine_output.py::test_dynamic_gmin_stepping_passes``; a probe of the
-       leakage of every state of edfxtp_1 and sdfxtp_2 on the extracted netlists, and the
-       extracted release of edfxtp_1.
+       leakage of every state of edfxtp_1 and sdfxtp_2 on the extracted netlists.
    * - P5
      - Internal energy with the load's charge left in, halved or taken from the wrong edge.
      - moderate
@@ -634,3 +633,14 @@ Side states and power
        take VPB's charge with VPWR's.
      - The same states measured again give signoff's figures, 79.75 pW and 66.96 pW; the
        configured gmin of 1e-12 S stands on ``signoff/pending`` (``plan:power:leakage_gmin``).
+   * - P7
+     - A clear held low was taken to empty the master in every state, but the master of
+       dfrtp_1 follows D while CLK is low. In !RESET_B&!CLK&D&!Q on the extracted netlist the
+       master started low against D, and the power drawn went from 58.0 pW to 62.7 pW between
+       1 ns and 2 ns, which the settle check refused.
+     - serious
+     - A clear empties the master only while CLK is high; while CLK is low the master starts
+       at the next state.
+     - ``tests/unit/test_power.py::test_clear_empties_the_holding_latches``; the runs of
+       dfrtp_1 in both flavours for the released files.
+

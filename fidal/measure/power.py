@@ -35,19 +35,18 @@ def parse_when(description, when, output="Q"):
 
 def storage_levels(description, levels, output="Q"):
     """Master and slave storage nodes of a flip-flop in one state: the slave holds the output,
-    the master follows the next state while the clock is low and holds the output while it
-    is high, and a clear empties both."""
+    and the master follows the next state while the clock is low and holds the output while it
+    is high. A clear empties the slave, and the master too while it holds."""
     if len(description.storage) != 2:
         raise LogicError("%s: no master and slave storage nodes" % description.name)
     stored = levels[output]
-    if description.cleared(levels):
-        if stored:
-            raise LogicError("%s: state %r stores 1 under clear" % (description.name, levels))
-        master = 0
-    elif levels[description.clock]:
-        master = stored
-    else:
+    cleared = description.cleared(levels)
+    if cleared and stored:
+        raise LogicError("%s: state %r stores 1 under clear" % (description.name, levels))
+    if not levels[description.clock]:
         master = description.next_state({**levels, "IQ": stored})
+    else:
+        master = 0 if cleared else stored
     return ((description.storage[0], master), (description.storage[1], stored))
 
 

@@ -38,7 +38,7 @@ def liberty_tables(path, cell_key):
 @pytest.mark.parametrize("cell_key", sorted(CELLS))
 def test_every_committed_corner_has_the_committed_index(flavour, cell_key):
     path = index_path(flavour, cell_key)
-    # a cell that the pending list holds back has neither index nor library yet
+    # a cell that the pending list holds back has neither index nor library
     if cell(cell_key).name in unbuilt_cells(read(ROOT / "signoff/pending"), flavour):
         assert not path.exists()
         assert not list(ROOT.glob("lib/**/%s.lib" % cell(cell_key).name))

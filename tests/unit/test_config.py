@@ -43,7 +43,6 @@ def test_only_the_extracted_configuration_takes_parasitics():
 @pytest.mark.parametrize("flavour", CONFIGURATIONS)
 def test_signoff_lists_every_described_cell(flavour):
     listed = set(load(CONFIGURATIONS[flavour])["library"]["cells"])
-    # a described cell that is not released yet stands on the pending list instead
+    # a described cell that is held back stands on the pending list instead
     unbuilt = unbuilt_cells(read(ROOT / "signoff/pending"), flavour)
     assert listed == {description.name for description in CELLS.values()} - unbuilt
-    assert not listed & unbuilt

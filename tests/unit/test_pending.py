@@ -225,3 +225,4 @@ def test_unbuilt_cells_by_flavour():
             "plan:power:leakage_gmin  not built yet: gmin\n")
     assert unbuilt_cells(text, "plain") == {"sky130_fd_sc_hd__sdfxtp_2"}
     assert unbuilt_cells(text, "extracted") == {"sky130_fd_sc_hd__dlxtn_1"}
+

@@ -60,9 +60,12 @@ def test_storage_levels_of_a_flop(levels, nodes):
     assert tuple(level for _, level in storage_levels(DFXTP, levels)) == nodes
 
 
-def test_clear_empties_both_latches():
-    assert storage_levels(DFRTP, {"RESET_B": 0, "CLK": 0, "D": 1, "Q": 0}) == (
+def test_clear_empties_the_holding_latches():
+    # the master holds while CLK is high and is then cleared; while CLK is low it follows D
+    assert storage_levels(DFRTP, {"RESET_B": 0, "CLK": 1, "D": 1, "Q": 0}) == (
         ("a_761_289#", 0), ("a_1108_47#", 0))
+    assert storage_levels(DFRTP, {"RESET_B": 0, "CLK": 0, "D": 1, "Q": 0}) == (
+        ("a_761_289#", 1), ("a_1108_47#", 0))
     with pytest.raises(LogicError, match="under clear"):
         storage_levels(DFRTP, {"RESET_B": 0, "CLK": 0, "D": 1, "Q": 1})
 

@@ -3,9 +3,9 @@
 FIDAL (Flop Input Derates for Ageing Liberty) characterises the sequential cells of
 sky130_fd_sc_hd at tt, 1.8 V and 25 C from its own ngspice runs on the kit's transistor
 netlists, and writes Liberty that OpenSTA and Yosys read. The released cells are the flip-flops
-dfxtp_4, dfrtp_1 (with clear) and edfxtp_1 (with data enable), each with its timing tables,
-pin capacitances, leakage per state and internal energy tables. The scan flip-flop sdfxtp_2 is
-described and tested but not released yet, and stands on `signoff/pending`. Hot-carrier ageing, derates, SDF,
+dfxtp_4 and dfrtp_1 (with clear), each with its timing tables, pin capacitances, leakage per
+state and internal energy tables. The enable and scan flip-flops edfxtp_1 and sdfxtp_2 are
+described and tested but not released yet, and stand on `signoff/pending`. Hot-carrier ageing, derates, SDF,
 Verilog specify blocks and datasheets are planned; what is not built yet stands in
 `signoff/pending`.
 
