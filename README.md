@@ -36,7 +36,9 @@ runs' logs, `reports/run_tt_025C_1v80.txt` and `reports/run_extracted_tt_025C_1v
 the transients of every table, and the index of every table of each cell in
 `build/index/FLAVOUR/`. `make release` copies the per-cell files to `lib/tt_025C_1v80/` and
 `lib/extracted/tt_025C_1v80/`, and the indices to `lib/index/` and `lib/extracted/index/`,
-where they are committed. Each flavour
+where they are committed. The released files of dfxtp_4 and dfrtp_1 were rebuilt from their
+committed indices with their leakage and internal energy tables, by the runs whose logs are
+`reports/run_power_*tt_025C_1v80_*.txt`. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, rebuilds the sample of `config/sample.toml` in both flavours from its
 committed indices,
