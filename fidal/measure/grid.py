@@ -7,6 +7,11 @@ class GridError(RuntimeError):
     pass
 
 
+# most points an index may hold; halving the kit's 0.01 to 0.5 ns interval reaches the bend of
+# edfxtp_1's setup below 0.1 ns clock slew only past 13
+POINT_LIMIT = 17
+
+
 def interpolate(index_1, index_2, values, x, y):
     """Bilinear interpolation inside the table, as a timing engine does."""
     index_1 = np.asarray(index_1, float)
@@ -54,7 +59,7 @@ class Refiner:
     and the values along it, returns the entries that a one-axis table needs where its values
     meet a floor."""
 
-    def __init__(self, measure, index_1, index_2, bound, name="table", limit=13, log=None,
+    def __init__(self, measure, index_1, index_2, bound, name="table", limit=POINT_LIMIT, log=None,
                  seed=None, decide=None, knees=None):
         self.measure = measure
         self.decide = decide
