@@ -197,7 +197,9 @@ Grids
 Delay and slew tables start from the kit's grid of each cell, constraint tables from the kit's
 3 by 3 grids and pulse widths from its three slews. Each table gains index points on either
 axis until linear interpolation at every edge midpoint and every cell centre lies within 2.5%
-or 1 ps (delays and slews) or 1.5 ps (constraints), and an index may hold at most 13 points.
+or 1 ps (delays and slews) or 1.5 ps (constraints), and an index may hold at most 17 points.
+Midpoints halve their interval, so a bend at small slews costs points: the setup of D falling
+on edfxtp_1 bends most below 0.1 ns of clock slew and needed more than 13.
 A bilinear centre error can be the sum of the two edge errors, so centres are checked as well.
 The edge midpoints of a round are settled first, and only the centres of cells that no failing
 edge splits are checked. A failing edge midpoint adds its own midpoint to its axis. At a
@@ -247,7 +249,7 @@ that is searched and joins the index is measured again from its own seed. A rebu
 measures every entry and checks every midpoint and centre by verdict, as the release's last
 round did, and a point that the verdicts would add makes the rebuilt file differ. Several
 corners of one flavour are refined on one joint index until none adds a point, and the limit
-of 13 points applies to that joint index before any corner measures a new entry.
+of 17 points applies to that joint index before any corner measures a new entry.
 
 Output limits
 -------------

@@ -363,7 +363,8 @@ Grids
      - I1; ``python -m fidal.report.verify`` at 98f1aa8 checks 15 pulse-width points in each
        flavour, all within 3 ps (U1).
    * - V3
-     - A table that needs more than 13 points would be left coarse if the cap were only noted.
+     - A table that needs more than its point limit (17, first 13) would be left coarse if the
+       cap were only noted.
      - moderate
      - The table raises, and no Liberty is written for that cell.
      - ``tests/unit/test_refiner.py::test_table_past_its_point_limit_raises``
@@ -643,4 +644,15 @@ Side states and power
        at the next state.
      - ``tests/unit/test_power.py::test_clear_empties_the_holding_latches``; the runs of
        dfrtp_1 in both flavours for the released files.
+   * - P8
+     - The setup of D falling on edfxtp_1 needed more than 13 clock slews in both flavours
+       (worst midpoint 1.50 times the 1.5 ps bound at 10 by 10 plain, 2.25 times at 13 by 10
+       extracted, runs at 33ca9ab), so the cell was left out.
+     - moderate
+     - A probe of 13 clock slews by 6 data slews at abaff15 found the table smooth, with its
+       bend below 0.1 ns of clock slew (about 3,600 ps/ns² near 0.05 ns), where halving the
+       kit's 0.01 to 0.5 ns interval reaches a spacing of 0.06 ns only after several rounds.
+       The limit is 17 points. Midpoints at the geometric mean of a slew interval would need
+       fewer, but they move the check points of every committed index.
+     - The runs of edfxtp_1 at bff0d17 (``reports/run_*tt_025C_1v80_edfxtp_1.txt``).
 
