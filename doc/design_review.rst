@@ -649,10 +649,24 @@ Side states and power
        (worst midpoint 1.50 times the 1.5 ps bound at 10 by 10 plain, 2.25 times at 13 by 10
        extracted, runs at 33ca9ab), so the cell was left out.
      - moderate
-     - A probe of 13 clock slews by 6 data slews at abaff15 found the table smooth, with its
+     - A probe of 13 clock slews by 6 data slews at ed48b12 found the table smooth, with its
        bend below 0.1 ns of clock slew (about 3,600 ps/ns² near 0.05 ns), where halving the
        kit's 0.01 to 0.5 ns interval reaches a spacing of 0.06 ns only after several rounds.
        The limit is 17 points. Midpoints at the geometric mean of a slew interval would need
        fewer, but they move the check points of every committed index.
-     - The runs of edfxtp_1 at bff0d17 (``reports/run_*tt_025C_1v80_edfxtp_1.txt``).
+     - The runs of edfxtp_1 at bff0d17 were stopped before that table settled, while the four
+       DE tables still added up to 6 points an axis (P9).
+   * - P9
+     - The DE boundaries of edfxtp_1 do not settle under refinement: at 9 by 9 their worst
+       midpoints stood at 2.9 to 15.9 times the 1.5 ps bound. Direct bisections of the setup
+       of DE falling at 0.5 ns DE slew, in the state that keeps 0 by the no-edge rule, give
+       365.4, 369.5, 384.8 and 374.6 ps at 0.019, 0.035, 0.065 and 0.122 ns clock slew
+       (extracted, probe at bff0d17).
+     - serious
+     - Not fixed. The likely cause, not yet shown by a waveform: a DE edge that meets the
+       clock leaves the mux between D and the stored level, and the glitch that Q then shows
+       is judged against 10% of the rail, so the boundary follows a glitch height rather than
+       a delay. edfxtp_1 stands on ``signoff/pending``
+       with these figures.
+     - Probe of 9 clock slews by 3 DE slews in both states of the table, at bff0d17.
 
