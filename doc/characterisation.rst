@@ -7,7 +7,8 @@ libngspice runs in worker processes through ctypes, one instance and one run fol
 (``build/run/FLAVOUR/wN``) each. A worker loads one deck (``fidal/spice/decks/cell.sp``) and holds that
 circuit for its whole life, because libngspice slows down with every circuit loaded into one
 process. A job for another cell or fixture starts a new process, in a free slot or in place of
-the idle worker used least recently. The worker serves every point by ``alter`` of the input
+the idle worker used least recently. A cell whose storage nodes start from ``.ic`` (leakage and
+input energy) is a circuit of its own for each set of levels. The worker serves every point by ``alter`` of the input
 sources, the load capacitor and the delvto of every device, which is the kit's value read at
 load plus the point's shift. Every run must drive each input of the circuit and load each
 output, because ``alter`` leaves an unnamed source with the waveform of the previous point.

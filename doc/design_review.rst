@@ -561,9 +561,14 @@ Index and reproduction
      - CI is timed on 4 cores with every issue that adds a stage, with the one-worker probe of
        the benchmark beside it, so that the time can be scaled to the slowest probe. The
        extracted sample moves to the latch or the clock gate once they are built.
-     - ``.ci/run`` on a clean clone of a870bb3 under ``taskset -c 0-3``, empty cache and
-       HOME: 1,734 s, of which the test stage took 174 s, the plain sample 596 s and the
-       extracted sample 645 s (``reports/ci_stages_4cores.txt``). Seven runs of ``python -m
+     - ``.ci/run`` on a clean clone of 9199a39 under ``taskset -c 0-3``, empty cache and
+       HOME, with power in the sample and two of the other four cores characterising
+       sdfxtp_2: 1,712 s, of which the test stage took 208 s, the plain sample 569 s and the
+       extracted sample 602 s (``reports/ci_stages_4cores.txt``). Six probes on core 7 through
+       the run gave 0.379 to 0.645 s a delay point (mean 0.456 s) and 0.236 to 0.312 s a step;
+       scaled by the slowest, 0.645 / 0.456, the run takes 2,422 s, 40 minutes. Earlier, on a
+       clean clone of a870bb3: 1,734 s, of which the test stage took 174 s, the plain sample
+       596 s and the extracted sample 645 s. Seven runs of ``python -m
        fidal.report.bench --flavour plain --probe-only`` on core 7, one every 4 to 5 minutes
        through the run, gave 0.367 to 0.498 s a delay point (mean 0.419 s) and 0.213 to
        0.341 s a bisection step (mean 0.265 s). The slowest probe of the day, that of
