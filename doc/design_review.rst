@@ -668,10 +668,18 @@ Side states and power
        365.4, 369.5, 384.8 and 374.6 ps at 0.019, 0.035, 0.065 and 0.122 ns clock slew
        (extracted, probe at bff0d17).
      - serious
-     - Not fixed. The likely cause, not yet shown by a waveform: a DE edge that meets the
-       clock leaves the mux between D and the stored level, and the glitch that Q then shows
-       is judged against 10% of the rail, so the boundary follows a glitch height rather than
-       a delay. edfxtp_1 stands on ``signoff/pending``
-       with these figures.
-     - Probe of 9 clock slews by 3 DE slews in both states of the table, at bff0d17.
+     - Not fixed. Q either stays at 0 or reaches 1.8 V on either side of each boundary, so no
+       glitch is judged. The boundary follows the stimulus: the clock's low phase before the
+       capturing edge is sized from the clock and the output only, and a slow DE edge at
+       these offsets starts about as the master opens. With that phase 0.5 ns longer the same
+       points give 406.1, 400.6, 391.6 and 375.4 ps, and 1.0 ns longer 406.5, 401.0, 392.0 and
+       375.6 ps, a smooth table; the state that keeps 1 moves by up to 23 ps. dfxtp_4's setup
+       and hold move by at most 1.2 ps with the phase 1.0 ns longer. The phase must be sized
+       from the constrained pin's ramp as well (``plan:rules:setup_low_phase``), which moves
+       the released tables and needs their release again. edfxtp_1 stands on
+       ``signoff/pending`` with these figures.
+     - Probes at bff0d17 and be395c7: 9 clock slews by 3 DE slews in both states; the extracted
+       boundaries at 4 clock slews with the low phase as it is, 0.5 ns and 1.0 ns longer, and
+       with ngspice's reltol at 1e-5, which gives the same boundaries; Q at 13 offsets across 3
+       boundaries; 6 setup and 6 hold points of extracted dfxtp_4 with the phase 1.0 ns longer.
 
