@@ -4,7 +4,7 @@ from fidal.measure.delay import SUPPLIES, supply_energy, supply_probes
 from fidal.measure.stimulus import Wave, ramp_time
 from fidal.spice.sim import Held, PointError, Run, sized_step
 
-# leakage: the supply current is taken over the second half of the run, once it is flat
+# leakage: the power drawn is taken over the second half of the run, once it is flat
 LEAKAGE_STOP = 2e-9
 SETTLED = 0.01
 SETTLED_AMPS = 1e-14
