@@ -14,6 +14,7 @@ released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
 .PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean cells \
+	sample-cells corner \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) window-$(f) bench-$(f))
 
 all: fresh merge
@@ -82,6 +83,12 @@ $(foreach f,$(FLAVOURS),bench-$(f)): bench-%: netlists
 
 cells:
 	@echo $(CELLS)
+
+sample-cells:
+	@echo $(SAMPLE)
+
+corner:
+	@echo $(CORNER)
 
 test: venv
 	$(PYTHON) -m pytest -q tests

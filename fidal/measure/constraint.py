@@ -19,7 +19,8 @@ def pulse_floor(header, slew):
 class Scenario:
     """Stimulus of one constraint run at one offset (seconds; larger is more relaxed)."""
 
-    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored=None, tail=0.0):
+    def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored=None, tail=0.0,
+                 low_phase=0.0):
         self.description, self.circuit, self.header, self.levels = context(sim, cell_key)
         self.check = self.description.constraints[index]
         # the first state of a setup or hold check, else the first level
@@ -31,6 +32,7 @@ class Scenario:
         self.load = load
         self.stored = stored
         self.tail = tail
+        self.low_phase = low_phase
         self.vdd = self.circuit.vdd
         self.output = "Q"
         self.related_ramp = ramp_time(self.header, related_slew)
@@ -39,19 +41,28 @@ class Scenario:
         self.half = self.related_ramp + self.settle + 0.2e-9
         self.first = self.related_ramp / 2 + 50e-12
         self.relaxed = self.related_ramp + self.pin_ramp + self.settle + MARGIN
+
+        # settled cell: inputs move only once the master, opened by the first pulse's fall,
+        # has settled, so that a boundary does not follow the length of the low phase
+        self.opening_ramp = ramp_time(self.header, SETUP_SLEW)
+        self.opened = self.first + self.half + self.opening_ramp / 2
+        self.opening_settle = settle_time(self.circuit, self.output, load, self.opening_ramp)
+        self.ready = self.opened + self.opening_settle + MARGIN
+        self.start = self.ready
+
         kind = self.check.kind
         self.rule = self.check.rule
         self.state = None
-        self.lead = MARGIN
         if kind in ("setup", "hold"):
             self.state = constraint_states(self.description, self.check, edge)[stored]
             self.rule = self.state.rule
             start = 1 - captured_level(kind, edge)
             self.event = {**dict(self.state.levels), self.check.pin: start}
             self.prepared = preparation(self.description, self.state, self.check.pin, start)
-            # inputs that the first clock pulse needs at other levels move back after it
+            # inputs that the first clock pulse needs at other levels move back once the
+            # master is open, and the cell settles again before the constrained pin moves
             if self.prepared != self.event:
-                self.lead = 2 * MARGIN
+                self.start = self.ready + self.opening_ramp + self.opening_settle + MARGIN
         if kind == "pulse":
             self.low = pulse_floor(self.header, related_slew)
             self.high = self.related_ramp + 2 * self.relaxed
@@ -72,7 +83,7 @@ class Scenario:
         for pin, level in self.event.items():
             waves[pin] = self.wave(self.prepared[pin])
             if self.prepared[pin] != level:
-                waves[pin].edge(self.first + MARGIN, SETUP_SLEW, level)
+                waves[pin].edge(self.ready + self.opening_ramp / 2, SETUP_SLEW, level)
         return waves
 
     def where(self):
@@ -111,8 +122,8 @@ def _setup(scenario, offset):
     new = captured_level("setup", scenario.edge)
     clock = _first_clock(scenario)
     waves = scenario.held()
-    capture = max(scenario.first + 2 * scenario.half,
-                  scenario.first + scenario.lead + scenario.pin_ramp / 2 + offset)
+    capture = scenario.low_phase + max(scenario.start + scenario.related_ramp / 2,
+                                       scenario.start + scenario.pin_ramp / 2 + offset)
     waves[scenario.check.pin].edge(capture - offset, scenario.pin_slew, new)
     clock.edge(capture, scenario.related_slew, 1)
     expect = Expect(scenario.rule, "v(q)", "v(clk)", "rise", capture, scenario.state.final,
@@ -126,8 +137,8 @@ def _hold(scenario, offset):
     clock = _first_clock(scenario)
     waves = scenario.held()
     relaxed = scenario.relaxed
-    capture = max(scenario.first + 2 * scenario.half,
-                  scenario.first + scenario.lead + scenario.pin_ramp + relaxed)
+    capture = scenario.low_phase + max(scenario.start + scenario.related_ramp / 2,
+                                       scenario.start + scenario.pin_ramp / 2 + relaxed)
     waves[scenario.check.pin].edge(capture - relaxed, scenario.pin_slew, new)
     waves[scenario.check.pin].edge(capture + offset, scenario.pin_slew, 1 - new)
     clock.edge(capture, scenario.related_slew, 1)
@@ -138,11 +149,13 @@ def _hold(scenario, offset):
 
 
 def _release(scenario, offset, sign):
-    capture = max(scenario.related_ramp / 2 + 0.1e-9,
-                  0.2e-9 + scenario.pin_ramp / 2 + sign * offset)
+    # a first clock pulse under the held clear, then the clear's release and the clock edge
+    # once the cell has settled
+    capture = scenario.low_phase + max(scenario.start + scenario.related_ramp / 2,
+                                       scenario.start + scenario.pin_ramp / 2 + sign * offset)
     release = capture - sign * offset
     clear = scenario.wave(0).edge(release, scenario.pin_slew, 1)
-    clock = scenario.wave(0).edge(capture, scenario.related_slew, 1)
+    clock = _first_clock(scenario).edge(capture, scenario.related_slew, 1)
     end = max(capture, release) + scenario.pin_ramp / 2 + scenario.half
     return {scenario.check.related: clock, scenario.check.pin: clear, "D": scenario.wave(1)}, capture, end
 
@@ -170,13 +183,13 @@ def _clock_pulse(scenario, offset):
     if scenario.edge == "rise":
         clock = _first_clock(scenario)
         data.edge(first + half, SETUP_SLEW, stored)
-        capture = first + half + relaxed
+        capture = first + half + relaxed + scenario.low_phase
         clock.edge(capture, slew, 1).edge(capture + offset, slew, 0)
         end = capture + offset + half
     else:
         clock = scenario.wave(0).edge(first, SETUP_SLEW, 1)
         data.edge(first + MARGIN, SETUP_SLEW, stored)
-        falling = first + MARGIN + relaxed
+        falling = first + MARGIN + relaxed + scenario.low_phase
         capture = falling + offset
         clock.edge(falling, slew, 0).edge(capture, slew, 1)
         end = capture + half
@@ -194,7 +207,7 @@ def _clear_pulse(scenario, offset):
         clock.edge(first + half, SETUP_SLEW, 0)
     if not data_level:
         data.edge(first + half, SETUP_SLEW, 0)
-    clear_at = first + 2 * half
+    clear_at = first + 2 * half + scenario.low_phase
     clear = scenario.wave(1).edge(clear_at, scenario.pin_slew, 0).edge(clear_at + offset, scenario.pin_slew, 1)
     expect = Expect("output_edge", "v(q)", "v(%s)" % pin.lower(), "fall", clear_at, 0,
                     clear_at + offset + half, scenario.pin_ramp)
@@ -223,9 +236,10 @@ class Boundary:
     """Pass and fail of one constraint entry at one stored level, every run remembered."""
 
     def __init__(self, sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail=0.0,
-                 reference=None):
+                 reference=None, low_phase=0.0):
         self.sim = sim
-        self.scenario = Scenario(sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail)
+        self.scenario = Scenario(sim, cell_key, index, edge, related_slew, pin_slew, load, stored, tail,
+                                 low_phase)
         self.reference = reference
         self.known = {}
 
@@ -275,13 +289,14 @@ class Boundary:
 
 
 def level_boundaries(sim, cell_key, index, edge, related_slew, pin_slew, load, tail=0.0,
-                     references=None):
-    """One Boundary for each stored level of a table entry."""
+                     references=None, low_phase=0.0):
+    """One Boundary for each stored level of a table entry. low_phase lengthens the phase
+    before the event (the clock's low phase before a capture) by that many seconds."""
     description = describe(cell_key)
     check = description.constraints[index]
     references = references or {}
     return [Boundary(sim, cell_key, index, edge, related_slew, pin_slew, load, level, tail,
-                     references.get(level)) for level in _levels(description, check, edge)]
+                     references.get(level), low_phase) for level in _levels(description, check, edge)]
 
 
 def constraint_point(sim, cell_key, index, edge, related_slew, pin_slew, load, seed=None, delta=None,

@@ -9,6 +9,11 @@ LEAKAGE_STOP = 2e-9
 SETTLED = 0.01
 SETTLED_AMPS = 1e-14
 
+# leakage is run at a gmin that leaves the devices' own leakage alone, and again at a tenth
+# of it, which must agree
+LEAKAGE_GMIN = 1e-15
+GMIN_AGREEMENT = 0.01
+
 # internal energy of an input edge: time before the first edge and after each one
 LEAD = 0.3e-9
 QUIET = 1.0e-9
@@ -55,9 +60,28 @@ def held(cell_key, levels):
     return Held(description.name, storage_levels(description, levels))
 
 
+def gmin_agreement(figure, tenth, gmin, where):
+    """The leakage at the configured gmin, once the run at a tenth of it agrees within
+    GMIN_AGREEMENT; else the state fails with both figures."""
+    if abs(figure - tenth) > GMIN_AGREEMENT * abs(tenth):
+        raise PointError("%s: leakage %.5g W at gmin %.3g S and %.5g W at %.3g S differ by more than %g%%"
+                         % (where, figure, gmin, tenth, gmin / 10, GMIN_AGREEMENT * 100))
+    return figure
+
+
 def leakage(sim, target, cell_key, when):
     """Power (watts) that every source gives in one state of the kit's when list (the supply,
-    the n-well and the inputs held high), the stored state set by .ic on the storage nodes."""
+    the n-well and the inputs held high), the stored state set by .ic on the storage nodes, at
+    the configured gmin and checked at a tenth of it."""
+    where = "%s leakage when %s" % (sim.circuit(target).cell, when)
+    if sim.gmin > LEAKAGE_GMIN:
+        raise PointError("%s: the configured gmin %.3g S is above %.3g S" % (where, sim.gmin, LEAKAGE_GMIN))
+    figure = _leakage(sim, target, cell_key, when, None)
+    tenth = _leakage(sim, target, cell_key, when, sim.gmin / 10)
+    return gmin_agreement(figure, tenth, sim.gmin, where)
+
+
+def _leakage(sim, target, cell_key, when, gmin):
     description = describe(cell_key)
     levels = parse_when(description, when)
     circuit = sim.circuit(target)
@@ -70,10 +94,11 @@ def leakage(sim, target, cell_key, when):
     probes = [probe for current in volts for probe in (
         ("integral", current, half, LEAKAGE_STOP), ("value", current, half), ("value", current, LEAKAGE_STOP))]
     probes += [("min", "v(q)", half, LEAKAGE_STOP), ("max", "v(q)", half, LEAKAGE_STOP)]
-    run = Run(circuit.cell, "leakage", "when %s" % when, sources, {p: 0.0 for p in circuit.outputs},
-              LEAKAGE_STOP, sized_step(LEAKAGE_STOP / 20), probes)
+    run = Run(circuit.cell, "leakage", "when %s%s" % (when, "" if gmin is None else ", gmin %.3g S" % gmin),
+              sources, {p: 0.0 for p in circuit.outputs}, LEAKAGE_STOP, sized_step(LEAKAGE_STOP / 20), probes,
+              gmin=gmin)
     values = sim.simulate(run)
-    where = "%s leakage when %s" % (circuit.cell, when)
+    where = "%s %s %s" % (circuit.cell, run.arc, run.point)
     _output_kept(values[-2], values[-1], levels["Q"], vdd, where)
     figures = [values[3 * k:3 * k + 3] for k in range(len(volts))]
     # power is positive where a source gives current, which ngspice counts negative

@@ -98,16 +98,17 @@ def read_released(path, cell_key, flavour, kinds=None):
     return Released(path, match.group(1), tables)
 
 
-def read_results(corner, cells, flavour, kinds=None):
-    """Released tables of each cell named, by cell key."""
+def read_results(corner, cells, flavour, kinds=None, folder=None):
+    """Released tables of each cell named, by cell key, from the released folder of the
+    flavour and corner unless another folder of per-cell files is given."""
+    folder = Path(folder) if folder else released_lib(flavour, corner)
     results = {}
     for cell_key in cells:
         try:
             name = describe(cell_key).name
         except KeyError as error:
             raise ReleaseError(error.args[0]) from None
-        results[cell_key] = read_released(released_lib(flavour, corner) / ("%s.lib" % name), cell_key,
-                                          flavour, kinds)
+        results[cell_key] = read_released(folder / ("%s.lib" % name), cell_key, flavour, kinds)
     return results
 
 

@@ -1,6 +1,7 @@
 import sys
 import time
 from dataclasses import dataclass
+from pathlib import Path
 
 from fidal import ROOT, released_lib, revision, stamp
 from fidal.measure.bisect import BracketError
@@ -14,6 +15,11 @@ from fidal.spice.sim import PointError
 TAIL = 10e-9
 SPREAD = 0.5e-12
 
+# verdicts at each released entry with the phase before the event longer: the clock's low
+# phase before a capture, the phase before a pulse
+LOW_PHASE = 1e-9
+VERDICT = 1.5e-12
+
 
 class WindowError(RuntimeError):
     pass
@@ -25,12 +31,16 @@ class Ends:
 
     passing and failing are offsets in seconds, failing None where the passing end is the
     input ramp's floor. verdicts[window][end] lists the levels' verdicts in the order of
-    levels, with window 0 the usual one and 1 the longer one, and end 0 the passing end."""
+    levels, with window 0 the usual one and 1 the longer one, and end 0 the passing end.
+    phase holds the levels' verdicts with the low phase longer, at the released entry moved
+    VERDICT to the relaxed side and to the tight side, the latter None where that run lies
+    below a pulse's floor."""
     passing: float
     failing: float
     stored: int
     levels: tuple
     verdicts: tuple
+    phase: tuple
 
 
 def flips(usual_passing, usual_failing, longer_passing, longer_failing):
@@ -58,6 +68,24 @@ def flips(usual_passing, usual_failing, longer_passing, longer_failing):
         found.append("the passing end fails in the longer window")
     if longer_failing is not None and all(longer_failing):
         found.append("the failing end passes in the longer window")
+    return found
+
+
+def phase_misses(relaxed, tight):
+    """Misses of the two verdicts at a released entry with the low phase longer: every level
+    must pass VERDICT to the relaxed side, and some level must fail VERDICT to the tight side
+    (tight None: that run lies below the input ramp's floor and is not made)."""
+    if not relaxed or any(verdict is None for verdict in relaxed):
+        raise WindowError("no verdict of every level to the relaxed side with the low phase longer")
+    if tight is not None and (len(tight) != len(relaxed) or any(verdict is None for verdict in tight)):
+        raise WindowError("no verdict of every level to the tight side with the low phase longer")
+    found = []
+    if not all(relaxed):
+        found.append("the run %.1f ps to the relaxed side fails with the low phase %.0f ns longer"
+                     % (VERDICT * 1e12, LOW_PHASE * 1e9))
+    if tight is not None and all(tight):
+        found.append("the run %.1f ps to the tight side passes with the low phase %.0f ns longer"
+                     % (VERDICT * 1e12, LOW_PHASE * 1e9))
     return found
 
 
@@ -91,10 +119,24 @@ def _ends(sim, cell_key, index, edge, related, own, load, seed):
         offsets = [passing] if failing is None else [passing, failing]
         verdicts = tuple(tuple(tuple(boundary.passes(offset) for boundary in boundaries)
                                for offset in offsets) for boundaries in (usual, longer))
+
+        # the released entry itself, with the low phase longer
+        phased = level_boundaries(sim, cell_key, index, edge, related, own, load, low_phase=LOW_PHASE)
+        floor = phased[0].scenario.low if phased[0].scenario.check.kind == "pulse" else None
+        phase = phase_verdicts([boundary.passes for boundary in phased], seed, floor)
     except (PointError, BracketError, MeasureError) as error:
         return None, str(error)
     return Ends(passing, failing, chosen.scenario.stored,
-                tuple(boundary.scenario.stored for boundary in usual), verdicts), None
+                tuple(boundary.scenario.stored for boundary in usual), verdicts, phase), None
+
+
+def phase_verdicts(levels, entry, floor=None):
+    """Verdicts of every level VERDICT to the relaxed side of entry and VERDICT to its tight
+    side; the latter None where that run would lie at or below a pulse's floor."""
+    relaxed = tuple(passes(entry + VERDICT) for passes in levels)
+    if floor is not None and entry - VERDICT <= floor:
+        return relaxed, None
+    return relaxed, tuple(passes(entry - VERDICT) for passes in levels)
 
 
 def _word(verdicts):
@@ -108,6 +150,13 @@ def _levels(found, window, end):
                      for level, verdict in zip(found.levels, found.verdicts[window][end]))
 
 
+def _phase_text(found):
+    relaxed, tight = found.phase
+    return "low phase +%.0f ns: +%.1f ps %s, -%.1f ps %s" % (
+        LOW_PHASE * 1e9, VERDICT * 1e12, _word(relaxed), VERDICT * 1e12,
+        "not run (below the input ramp's floor)" if tight is None else _word(tight))
+
+
 def run(pool, results, cells):
     jobs, rows = [], []
     loads = constraint_loads(pool, cells)
@@ -119,7 +168,8 @@ def run(pool, results, cells):
                 rows.append((table, related, own, entry))
     measured = pool.map(_ends, jobs)
 
-    lines, flipped, failed, current = [], [], 0, None
+    lines, flipped, missed, failed, current = [], [], [], 0, None
+    troubled = 0
     for (table, related, own, entry), (found, problem) in zip(rows, measured):
         if table.cell_key != current:
             lines.append(loads[table.cell_key][1])
@@ -134,30 +184,44 @@ def run(pool, results, cells):
         usual, longer = ([*ends, None][:2] for ends in found.verdicts)
         try:
             changes = flips(usual[0], usual[1], longer[0], longer[1])
+            misses = phase_misses(*found.phase)
         except WindowError as error:
             failed += 1
             lines.append("FAIL %s: %s" % (where, error))
             continue
         failing = ("failing %8.2f ps" % (found.failing * 1e12) if found.failing is not None
                    else "no failing end (the passing end is the input ramp's floor)")
+        word = "FLIP" if changes else "MISS" if misses else "ok  "
         lines.append("%s %s: released %8.2f ps, passing %8.2f ps, %s, stored %d; usual %s/%s, "
-                     "longer %s/%s" % ("FLIP" if changes else "ok  ", where, entry * 1e12,
-                                       found.passing * 1e12, failing, found.stored, _word(usual[0]),
-                                       _word(usual[1]), _word(longer[0]), _word(longer[1])))
+                     "longer %s/%s; %s" % (word, where, entry * 1e12, found.passing * 1e12, failing,
+                                           found.stored, _word(usual[0]), _word(usual[1]), _word(longer[0]),
+                                           _word(longer[1]), _phase_text(found)))
+        troubled += bool(changes or misses)
         if changes:
             flipped.append("flip: %s: %s" % (where, "; ".join(
                 "%s (%s)" % (change, _levels(found, 1, 0 if "passing" in change else 1))
                 for change in changes)))
+        if misses:
+            missed.append("miss: %s: released %.2f ps: %s" % (where, entry * 1e12, "; ".join(misses)))
 
-    lines += flipped
-    lines.append("%d points: %d with no flip, %d with a flip, %d not measured" % (
-        len(rows), len(rows) - len(flipped) - failed, len(flipped), failed))
-    return lines, len(flipped), failed
+    lines += flipped + missed
+    clean = len(rows) - failed - troubled
+    lines.append("%d points: %d with no flip and no low-phase miss, %d with a flip, %d with a low-phase "
+                 "miss, %d not measured" % (len(rows), clean, len(flipped), len(missed), failed))
+    return lines, len(flipped) + len(missed), failed
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
 def main(argv=None):
-    args = arguments("fidal.report.window").parse_args(argv)
-    results = read_results(args.corner, args.cells, args.flavour)
+    parser = arguments("fidal.report.window")
+    parser.add_argument("--lib", help="folder of the per-cell files to judge (default: the released ones)")
+    args = parser.parse_args(argv)
+    folder = Path(args.lib) if args.lib else released_lib(args.flavour, args.corner)
+    results = read_results(args.corner, args.cells, args.flavour, folder=folder)
     started = time.time()
     pool = report_pool(args, "window")
     try:
@@ -166,10 +230,9 @@ def main(argv=None):
     finally:
         pool.close()
 
-    head = ["constraint and pulse-width boundaries of the released Liberty of %s, bisected afresh on the "
+    head = ["constraint and pulse-width boundaries of the Liberty of %s, bisected afresh on the "
             "%s netlists at the ends of each index and judged again with every run %.0f ns longer, "
-            "no cache" % (released_lib(args.flavour, args.corner).relative_to(ROOT), args.flavour,
-                          TAIL * 1e9),
+            "no cache" % (_shown(folder), args.flavour, TAIL * 1e9),
             "run: python -m fidal.report.window --flavour %s %s, revision %s, %s; %d workers, %d "
             "transients in %.0f s" % (args.flavour, " ".join(args.cells), revision(), stamp(),
                                       args.workers, transients, time.time() - started),
@@ -177,9 +240,13 @@ def main(argv=None):
             "with the greatest passing end, and an end passes where every stored level passes" % (
                 SPREAD * 1e12),
             "the longer window makes its own relaxed runs, which must pass there and set its degrade "
-            "reference; verdicts are usual passing/failing end, longer passing/failing end"]
+            "reference; verdicts are usual passing/failing end, longer passing/failing end",
+            "at each released entry with the phase before the event %.0f ns longer (the clock's low phase "
+            "before a capture, the phase before a pulse), a run %.1f ps to the relaxed side must pass at "
+            "every stored level and one %.1f ps to the tight side must fail at one, with relaxed runs of "
+            "its own" % (LOW_PHASE * 1e9, VERDICT * 1e12, VERDICT * 1e12)]
     for released in results.values():
-        head.append("tables of %s: %s" % (released.path.relative_to(ROOT), released.run))
+        head.append("tables of %s: %s" % (_shown(released.path), released.run))
     write_report(args, head, lines)
     return 1 if flipped or failed else 0
 

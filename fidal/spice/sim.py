@@ -35,6 +35,21 @@ def sim_options(path=None):
     return options
 
 
+def configured_gmin(options):
+    """The gmin that the options set (siemens); ngspice's own default of 1e-12 S is never
+    taken silently."""
+    found = re.findall(r"(?:^|\s)gmin\s*=\s*(\S+)", options["options"])
+    if len(found) != 1:
+        raise ValueError("the simulator options set gmin %d times, not once: %r" % (len(found), options["options"]))
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError("the simulator options set gmin to %r" % found[0]) from None
+    if not value > 0:
+        raise ValueError("the simulator options set gmin to %r" % found[0])
+    return value
+
+
 def pwl_text(points):
     """PWL time and value pairs, written so that times a femtosecond apart stay apart; times
     that do not rise as written raise, as ngspice warns on them."""
@@ -56,9 +71,13 @@ class Run:
     tmax: float
     probes: list
     shifts: dict = field(default_factory=dict)
+    # a gmin of the run's own, else the configured one
+    gmin: float = None
 
-    def commands(self, devices, kit_delvto):
-        lines = []
+    def commands(self, devices, kit_delvto, gmin=None):
+        """alter lines of the run; gmin, the one it runs at, is set on every run because an
+        option persists in a loaded circuit as alter values do."""
+        lines = [] if gmin is None else ["option gmin=%.6e" % gmin]
         for pin, points in sorted(self.sources.items()):
             lines.append("alter @v%s[pwl] = [ %s ]" % (pin.lower(), pwl_text(points)))
         for pin, farads in sorted(self.loads.items()):
@@ -174,6 +193,7 @@ class Simulator:
         self._circuit = None
         self._version = None
         self._spinit = None
+        self.gmin = configured_gmin(options)
 
     def holds(self, cell):
         if isinstance(self.target, Held):
@@ -213,11 +233,14 @@ class Simulator:
     def key(self, circuit, run):
         text = json.dumps({
             "deck": circuit.deck, "sources": run.sources, "loads": run.loads, "shifts": run.shifts,
-            "tran": run.tran(), "probes": run.probes, "init": self.options["init"],
+            "tran": run.tran(), "probes": run.probes, "init": self.options["init"], "gmin": self.run_gmin(run),
             "ngspice": self.version(), "spinit": self.spinit(),
             "models": self.kit.models_digest(circuit.corner.process), "code": self.code,
         }, sort_keys=True, default=float)
         return hashlib.sha256(text.encode()).hexdigest()
+
+    def run_gmin(self, run):
+        return self.gmin if run.gmin is None else run.gmin
 
     def simulate(self, run):
         circuit = self.circuit(run.cell)
@@ -242,7 +265,7 @@ class Simulator:
                 engine.load(circuit.deck, circuit.key)
                 self.loads.append(time.perf_counter() - began)
                 self.kit_delvto = {d.path: engine.parameter(d.path + "[delvto]") for d in circuit.devices}
-            for line in run.commands(circuit.devices, self.kit_delvto):
+            for line in run.commands(circuit.devices, self.kit_delvto, self.run_gmin(run)):
                 engine.command(line)
             engine.command("destroy all")
             engine.command(run.tran())

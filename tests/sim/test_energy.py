@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from fidal.measure.delay import clock_to_output
@@ -37,6 +39,18 @@ r2 VPWR Q 1k
 """ % (name, period), ("Q",))
 
 
+def reverse_diode(saturation):
+    # a diode reverse-biased across the supply: its current is the saturation current plus
+    # gmin times VDD, and Q is held high
+    name = "diode_%d" % round(saturation * 1e18)
+    return Fixture(name, """.subckt %s CLK D VGND VNB VPB VPWR Q
+.model leaky d is=%g
+d1 VGND VPWR leaky
+r2 VPWR Q 1k
+.ends
+""" % (name, saturation), ("Q",))
+
+
 def leakage_task(sim, target, cell_key, when):
     return leakage(sim, target, cell_key, when)
 
@@ -54,6 +68,22 @@ def test_leakage_of_a_fixture_resistor(pool):
 
     # V^2 / R
     assert watts == pytest.approx(VDD ** 2 / 1.8e9, rel=1e-3)
+
+
+def test_leakage_that_gmin_sets_fails(pool):
+    # at 1e-15 S a saturation current of 1e-17 A is a seventh of what gmin adds
+    with pytest.raises(PointError, match="at gmin 1e-15 S and .* at 1e-16 S differ"):
+        pool.map(leakage_task, [(reverse_diode(1e-17), "dfxtp_4", "CLK&D&Q")])
+
+
+def test_leakage_of_a_diode_against_its_saturation_current(pool):
+    # the diode's defaults scale is from 27 C to 25 C: (T/Tnom)^xti * exp((T/Tnom - 1) eg / Vt),
+    # with xti 3 and eg 1.11 eV; gmin adds 1.8 fA at 1e-15 S
+    ratio = 298.15 / 300.15
+    thermal = 1.380649e-23 * 298.15 / 1.602176634e-19
+    saturation = 1e-12 * ratio ** 3 * math.exp((ratio - 1) * 1.11 / thermal)
+    watts, = pool.map(leakage_task, [(reverse_diode(1e-12), "dfxtp_4", "CLK&D&Q")])
+    assert watts == pytest.approx(VDD * (saturation + 1e-15 * VDD), rel=1e-3)
 
 
 def test_leakage_of_a_fixture_that_loses_its_state_fails(pool):

@@ -64,16 +64,7 @@ def test_second_simulation_passes_one_step_above_the_value(second_runs, case):
     assert verdicts(second_runs, case)[2]
 
 
-# a listed miss (signoff/pending, tests:second_simulation:dfxtp_4_hold_fall): the deck's other
-# time steps move Q at the bisected hold value by tens of femtoseconds, past the 10% degrade
-# that the worker's run meets by less, so the verdict there flips
-@pytest.mark.parametrize("case", [
-    CASES[0],
-    pytest.param(CASES[1], marks=pytest.mark.xfail(strict=True, reason="listed miss: the value sits "
-                                                    "within the two simulations' difference of the bound")),
-    CASES[2],
-    CASES[3],
-])
+@pytest.mark.parametrize("case", CASES)
 def test_second_simulation_passes_at_the_value(second_runs, case):
     assert verdicts(second_runs, case)[1]
 

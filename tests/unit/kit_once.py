@@ -2,6 +2,7 @@ import atexit
 import functools
 import shutil
 import tempfile
+from pathlib import Path
 
 from fidal.kit import Kit
 
@@ -30,3 +31,16 @@ def netlists(flavour="plain"):
     from fidal.netlists import Netlists
 
     return Netlists(flavour, netlist_root())
+
+
+@functools.cache
+def plain_root(cells):
+    """The kit's own netlists of cells, in the plain flavour's layout, without Magic."""
+    from fidal.netlists import replace
+
+    root = tempfile.mkdtemp(prefix="fidal-plain-")
+    atexit.register(shutil.rmtree, root, True)
+    for cell in cells:
+        name = kit().full_name(cell)
+        replace(Path(root) / "plain" / ("%s.sp" % name), kit().netlist(name))
+    return root

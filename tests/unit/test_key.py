@@ -59,6 +59,7 @@ def test_same_inputs_same_key():
     {"tstop": 11e-9},
     {"tmax": 21e-12},
     {"probes": [("value", "v(q)", 6e-9)]},
+    {"gmin": 1e-16},
 ])
 def test_run_inputs(change):
     assert key(the_run=run(**change)) != key()
@@ -66,6 +67,12 @@ def test_run_inputs(change):
 
 def test_deck():
     assert key(the_circuit=circuit("* fidal deck\n.option reltol=1e-4\n.end\n")) != key()
+
+
+def test_configured_gmin():
+    options = copy.deepcopy(sim_options())
+    options["options"] = options["options"].replace("gmin=1e-15", "gmin=1e-16")
+    assert key(options=options) != key()
 
 
 def test_init_lines():

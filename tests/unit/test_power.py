@@ -3,7 +3,7 @@ import pytest
 from fidal.cells import CELLS, LogicError
 from fidal.kit import KitError
 from fidal.measure.delay import slowest, supply_energy
-from fidal.measure.power import parse_when, still_states, storage_levels
+from fidal.measure.power import gmin_agreement, parse_when, still_states, storage_levels
 from fidal.spice.sim import PointError
 from kit_once import CORNER, kit
 
@@ -106,3 +106,19 @@ def test_supply_energy_by_hand():
 def test_supply_energy_of_one_supply_fails():
     with pytest.raises(PointError, match="supply figures"):
         supply_energy((-10e-15, -1e-12), 1.8, 2e-9)
+
+
+@pytest.mark.parametrize("tenth", [100.0, -100.0])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leakage_at_a_tenth_of_gmin_agrees_within_a_percent(tenth, sign):
+    # just within 1% of the figure at a tenth, above it and below it
+    figure = tenth + sign * 0.99 * abs(tenth) / 100
+    assert gmin_agreement(figure, tenth, 1e-15, "state") == figure
+
+
+@pytest.mark.parametrize("tenth", [100.0, -100.0])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_leakage_just_past_a_percent_fails_with_its_figures(tenth, sign):
+    figure = tenth + sign * 1.01 * abs(tenth) / 100
+    with pytest.raises(PointError, match="state: leakage .* at gmin 1e-15 S and .* at 1e-16 S"):
+        gmin_agreement(figure, tenth, 1e-15, "state")

@@ -4,7 +4,7 @@ import pytest
 
 from fidal.kit import Device
 from fidal.measure.waveform import MeasureError
-from fidal.spice.sim import PointError, Run, Simulator, pwl_text, sim_options, sized_step
+from fidal.spice.sim import PointError, Run, Simulator, configured_gmin, pwl_text, sim_options, sized_step
 
 PS = 1e-12
 
@@ -111,6 +111,25 @@ def options(tmp_path, text):
 
 def test_sim_options_project_file():
     assert set(sim_options()) == {"options", "init"}
+    assert configured_gmin(sim_options()) <= 1e-15
+
+
+@pytest.mark.parametrize("text, value", [("klu gmin=1e-15 noinit", 1e-15), ("gmin = 2e-16", 2e-16)])
+def test_configured_gmin(text, value):
+    assert configured_gmin({"options": text}) == value
+
+
+@pytest.mark.parametrize("text", ["klu noinit", "gmin=1e-15 gmin=1e-16", "gmin=1e-15x", "gmin=0",
+                                  "rshunt_gmin=1e-15"])
+def test_missing_or_garbled_gmin_fails(text):
+    with pytest.raises(ValueError, match="gmin"):
+        configured_gmin({"options": text})
+
+
+def test_a_run_sets_its_gmin_first():
+    lines = run().commands(DEVICES, KIT_DELVTO, 1e-16)
+    assert lines[0] == "option gmin=1.000000e-16"
+    assert lines[1:] == run().commands(DEVICES, KIT_DELVTO)
 
 
 def test_sim_options_extra_key(tmp_path):

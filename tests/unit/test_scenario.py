@@ -99,3 +99,139 @@ def test_tail_lengthens_the_run_and_its_window(sims):
     assert longer.tstop - run.tstop == pytest.approx(4 * NS)
     assert longer.sources == run.sources
     assert longer.probes[-1][-1] - run.probes[-1][-1] == pytest.approx(4 * NS)
+
+
+# settled cell: every input edge before the capture starts once the master, opened by the
+# clock's last fall, has settled
+
+SLOWEST = 1.5 * NS
+SIDE_CELLS = ("edfxtp_1", "sdfxtp_2")
+
+
+@pytest.fixture(scope="module")
+def side_sims():
+    from fidal.netlists import Netlists
+    from kit_once import plain_root
+
+    netlists_here = Netlists("plain", plain_root(SIDE_CELLS))
+    return {cell: Simulator(kit(), CORNER, sim_options(), cell, netlists=netlists_here) for cell in SIDE_CELLS}
+
+
+def edges(points):
+    """(start, end, new level) of every ramp of a PWL source."""
+    found, k = [], 1
+    while k < len(points):
+        if points[k][1] == points[k - 1][1]:
+            k += 1
+            continue
+        start = points[k - 1][0]
+        while k + 1 < len(points) and (points[k + 1][1] - points[k][1]) * (points[k][1] - points[k - 1][1]) > 0:
+            k += 1
+        found.append((start, points[k][0], round(points[k][1] / VDD)))
+        k += 1
+    return found
+
+
+def check_settled(scenario, offset):
+    from fidal.measure.stimulus import settle_time
+
+    run, expect = scenario.build(offset)
+    clock = scenario.check.related
+    capture_start = expect.event - scenario.related_ramp / 2
+    falls = [edge for edge in edges(run.sources[clock]) if edge[2] == 0 and edge[1] <= capture_start]
+    assert falls, "no clock fall opens the master before the capture"
+    opened_start, opened, _ = falls[-1]
+    settle = settle_time(scenario.circuit, "Q", scenario.load, opened - opened_start)
+    earliest = opened + settle + 0.3 * NS
+    moved = 0
+    for pin, points in run.sources.items():
+        if pin == clock:
+            continue
+        for start, _, _ in edges(points):
+            if start < expect.event:
+                moved += 1
+                assert start >= earliest - 1e-15, "%s moves at %.4g s, before %.4g s" % (pin, start, earliest)
+    return run, expect, moved
+
+
+def reach(scenario):
+    return scenario.low, scenario.high
+
+
+@pytest.mark.parametrize("related", [0.01 * NS, SLOWEST])
+@pytest.mark.parametrize("index, edge", [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")])
+def test_setup_and_hold_start_from_a_settled_cell(sims, related, index, edge):
+    scenario = Scenario(sims["dfxtp_4"], "dfxtp_4", index, edge, related, SLOWEST, 0.5e-15, 0)
+    for offset in reach(scenario):
+        run, expect, moved_before = check_settled(scenario, offset)
+        # at the relaxed end of a setup and at every hold offset, D moves before the capture
+        assert moved_before or (index == 0 and offset < 0)
+        capture = crossings(run.sources["CLK"], "rise")[-1]
+        moved = crossings(run.sources["D"], ("rise" if edge == "rise" else "fall") if index == 0 else
+                          ("fall" if edge == "rise" else "rise"))
+        # the offset is never bound by the rule
+        if index == 0:
+            assert capture - moved[-1] == pytest.approx(offset, abs=1e-15)
+        else:
+            leaving = crossings(run.sources["D"], edge)[-1]
+            assert leaving - capture == pytest.approx(offset, abs=1e-15)
+
+
+@pytest.mark.parametrize("related", [0.01 * NS, SLOWEST])
+@pytest.mark.parametrize("index, sign", [(3, 1), (4, -1)])
+def test_recovery_and_removal_start_from_a_settled_cell(sims, related, index, sign):
+    scenario = Scenario(sims["dfrtp_1"], "dfrtp_1", index, "rise", related, SLOWEST, 0.5e-15)
+    for offset in reach(scenario):
+        run, expect, _ = check_settled(scenario, offset)
+        clock = crossings(run.sources["CLK"], "rise")
+        # a first clock pulse under the held clear
+        assert len(clock) == 2
+        assert run.sources["RESET_B"][0][1] == 0.0
+        release = crossings(run.sources["RESET_B"], "rise")[-1]
+        assert clock[-1] - release == pytest.approx(sign * offset, abs=1e-15)
+        assert release > clock[0]
+
+
+@pytest.mark.parametrize("cell, pin", [("edfxtp_1", "DE"), ("edfxtp_1", "D"), ("sdfxtp_2", "SCE"),
+                                       ("sdfxtp_2", "SCD")])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_side_inputs_move_once_the_cell_has_settled(side_sims, cell, pin, kind, edge):
+    from fidal.cells import cell as describe, constraint_states
+
+    description = describe(cell)
+    index = next(k for k, check in enumerate(description.constraints) if check.pin == pin and check.kind == kind)
+    states = constraint_states(description, description.constraints[index], edge)
+    for stored in range(len(states)):
+        scenario = Scenario(side_sims[cell], cell, index, edge, 0.01 * NS, SLOWEST, 0.5e-15, stored)
+        for offset in reach(scenario):
+            _, _, moved = check_settled(scenario, offset)
+            assert moved or (kind == "setup" and offset < 0)
+            # side inputs that the first pulse needed elsewhere move back before the capture
+            sides = [p for p in scenario.event if p != pin and scenario.prepared[p] != scenario.event[p]]
+            for side in sides:
+                assert len(edges(scenario.build(offset)[0].sources[side])) == 1
+
+
+@pytest.mark.parametrize("index, edge, stored", [(0, "rise", 0), (1, "fall", 0), (2, "rise", 1), (2, "fall", 0)])
+def test_low_phase_lengthens_the_phase_before_the_event(sims, index, edge, stored):
+    usual = Scenario(sims["dfxtp_4"], "dfxtp_4", index, edge, 0.05 * NS, 0.3 * NS, 0.5e-15, stored)
+    longer = Scenario(sims["dfxtp_4"], "dfxtp_4", index, edge, 0.05 * NS, 0.3 * NS, 0.5e-15, stored,
+                      low_phase=1 * NS)
+    offset = 200 * PS
+    (run, expect), (later, expected) = usual.build(offset), longer.build(offset)
+    assert expected.event - expect.event == pytest.approx(1 * NS, abs=1e-15)
+    # the first pulse stays where it was, and every edge after it moves with the event
+    for pin in run.sources:
+        before = crossings(run.sources[pin], "rise") + crossings(run.sources[pin], "fall")
+        after = crossings(later.sources[pin], "rise") + crossings(later.sources[pin], "fall")
+        moved = sorted(b - a for a, b in zip(sorted(before), sorted(after)))
+        assert all(m == pytest.approx(0, abs=1e-15) or m == pytest.approx(1 * NS, abs=1e-15) for m in moved)
+
+
+@pytest.mark.parametrize("stored", [0, 3])
+def test_low_phase_delays_a_clear_pulse(sims, stored):
+    usual = Scenario(sims["dfrtp_1"], "dfrtp_1", 5, "fall", 0.05 * NS, 0.05 * NS, 0.5e-15, stored)
+    longer = Scenario(sims["dfrtp_1"], "dfrtp_1", 5, "fall", 0.05 * NS, 0.05 * NS, 0.5e-15, stored,
+                      low_phase=1 * NS)
+    assert longer.build(600 * PS)[1].event - usual.build(600 * PS)[1].event == pytest.approx(1 * NS)

@@ -13,7 +13,8 @@ from fidal.measure.rules import Expect, judge
 from fidal.measure.waveform import MeasureError, evaluate
 from fidal.report import window
 from fidal.report.released import ReleaseError, Table, read_released, read_results
-from fidal.report.window import TAIL, Ends, WindowError, corners, flips, run
+from fidal.report.window import (LOW_PHASE, TAIL, VERDICT, Ends, WindowError, corners, flips, phase_misses,
+                                 phase_verdicts, run)
 from kit_once import CORNER, kit
 
 VDD = 1.8
@@ -283,15 +284,15 @@ class Pool:
             self.jobs.append((cell_key, index, edge, related, own, load, entry))
             levels = (1, 0) if index == 2 else (1,)
             usual = (tuple(True for _ in levels), tuple(False for _ in levels))
-            ends = Ends(entry, entry - 0.25 * PS, 1, levels, (usual, usual))
+            ends = Ends(entry, entry - 0.25 * PS, 1, levels, (usual, usual), usual)
             found.append(self.answers.get(number, (ends, None)))
         return found
 
 
 def test_report_names_every_flip_and_failed_point():
     results = read_results(CORNER, ["dfxtp_4"], "plain")
-    floor = Ends(2.5 * NS, None, 1, (1, 0), (((True, True),), ((True, False),)))
-    late = Ends(34.5 * PS, 34.25 * PS, 1, (1,), (((True,), (False,)), ((False,), (False,))))
+    floor = Ends(2.5 * NS, None, 1, (1, 0), (((True, True),), ((True, False),)), ((True, True), None))
+    late = Ends(34.5 * PS, 34.25 * PS, 1, (1,), (((True,), (False,)), ((False,), (False,))), ((True,), (False,)))
     answers = {0: (late, None), 3: (None, "no passing offset up to 40 ps"), 17: (floor, None)}
     pool = Pool(answers)
     lines, flipped, failed = run(pool, results, ["dfxtp_4"])
@@ -301,17 +302,18 @@ def test_report_names_every_flip_and_failed_point():
     rows = lines[1:21]
     assert [row[:4] for row in rows].count("ok  ") == 17
     assert rows[0].startswith("FLIP dfxtp_4 D setup_rising rise, CLK 0.0100 ns, D 0.0100 ns:")
-    assert rows[0].endswith("usual pass/fail, longer fail/fail")
+    assert rows[0].endswith("usual pass/fail, longer fail/fail; low phase +1 ns: +1.5 ps pass, -1.5 ps fail")
     assert rows[3] == ("FAIL dfxtp_4 D setup_rising rise, CLK 1.5000 ns, D 1.5000 ns: no boundary: "
                        "no passing offset up to 40 ps")
     assert rows[17].startswith("FLIP dfxtp_4 CLK min_pulse_width rise, CLK 1.5000 ns: ")
-    assert "no failing end" in rows[17] and rows[17].endswith("usual pass/-, longer fail/-")
+    assert "no failing end" in rows[17] and rows[17].endswith(
+        "usual pass/-, longer fail/-; low phase +1 ns: +1.5 ps pass, -1.5 ps not run (below the input ramp's floor)")
     assert lines[21:23] == [
         "flip: dfxtp_4 D setup_rising rise, CLK 0.0100 ns, D 0.0100 ns: the passing end fails in the "
         "longer window (stored 1 fail)",
         "flip: dfxtp_4 CLK min_pulse_width rise, CLK 1.5000 ns: the passing end fails in the longer "
         "window (stored 1 pass, stored 0 fail)"]
-    assert lines[-1] == "20 points: 17 with no flip, 2 with a flip, 1 not measured"
+    assert lines[-1] == "20 points: 17 with no flip and no low-phase miss, 2 with a flip, 0 with a low-phase miss, 1 not measured"
 
     load = constraint_load(kit(), CORNER, cell("dfxtp_4"))
     assert {job[5] for job in pool.jobs} == {load}
@@ -324,12 +326,111 @@ def test_report_with_no_flip():
     results = read_results(CORNER, ["dfxtp_4"], "plain")
     lines, flipped, failed = run(Pool({}), results, ["dfxtp_4"])
     assert (flipped, failed) == (0, 0)
-    assert lines[-1] == "20 points: 20 with no flip, 0 with a flip, 0 not measured"
+    assert lines[-1] == "20 points: 20 with no flip and no low-phase miss, 0 with a flip, 0 with a low-phase miss, 0 not measured"
 
 
 def test_usual_window_without_a_bracket_fails_the_point():
     results = read_results(CORNER, ["dfxtp_4"], "plain")
-    broken = Ends(34.5 * PS, 34.25 * PS, 1, (1,), (((True,), (True,)), ((True,), (True,))))
+    broken = Ends(34.5 * PS, 34.25 * PS, 1, (1,), (((True,), (True,)), ((True,), (True,))), ((True,), (False,)))
     lines, flipped, failed = run(Pool({5: (broken, None)}), results, ["dfxtp_4"])
     assert (flipped, failed) == (0, 1)
     assert lines[6].startswith("FAIL ") and lines[6].endswith("the failing end passes in the usual window")
+
+
+# the low-phase verdicts at a released entry
+
+ENTRY = 100 * PS
+
+
+def at(boundary):
+    """A level that passes at and above its boundary."""
+    return lambda offset: offset >= boundary - 1e-18
+
+
+def test_low_phase_and_verdict():
+    assert (LOW_PHASE, VERDICT) == (1 * NS, 1.5 * PS)
+
+
+@pytest.mark.parametrize("boundary, missed", [
+    (ENTRY + 1.4 * PS, []),
+    (ENTRY + 1.6 * PS, ["the run 1.5 ps to the relaxed side fails with the low phase 1 ns longer"]),
+    (ENTRY - 1.4 * PS, []),
+    (ENTRY - 1.6 * PS, ["the run 1.5 ps to the tight side passes with the low phase 1 ns longer"]),
+])
+def test_boundary_just_inside_and_just_outside_the_verdicts(boundary, missed):
+    assert phase_misses(*phase_verdicts([at(boundary)], ENTRY)) == missed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_verdicts_over_levels_in_both_orders(order):
+    # the tight run must fail at one level and the relaxed run pass at every level
+    levels = [at(ENTRY - 5 * PS), at(ENTRY + 1 * PS)]
+    levels = levels[::-1] if order else levels
+    assert phase_misses(*phase_verdicts(levels, ENTRY)) == []
+    levels = [at(ENTRY - 5 * PS), at(ENTRY + 2 * PS)]
+    levels = levels[::-1] if order else levels
+    assert phase_misses(*phase_verdicts(levels, ENTRY)) == [
+        "the run 1.5 ps to the relaxed side fails with the low phase 1 ns longer"]
+    levels = [at(ENTRY - 5 * PS), at(ENTRY - 2 * PS)]
+    levels = levels[::-1] if order else levels
+    assert phase_misses(*phase_verdicts(levels, ENTRY)) == [
+        "the run 1.5 ps to the tight side passes with the low phase 1 ns longer"]
+
+
+@pytest.mark.parametrize("floor, tight", [(ENTRY - 1.5 * PS, None), (ENTRY - 1.6 * PS, (False,))])
+def test_tight_run_below_a_pulse_floor_is_not_made(floor, tight):
+    def never_below(offset):
+        assert offset > floor
+        return offset >= ENTRY
+
+    assert phase_verdicts([never_below], ENTRY, floor) == ((True,), tight)
+    assert phase_misses((True,), None) == []
+
+
+@pytest.mark.parametrize("relaxed, tight", [((), (False,)), ((True, None), (False, False)), ((True,), (None,)),
+                                            ((True, True), (False,))])
+def test_missing_low_phase_verdicts(relaxed, tight):
+    with pytest.raises(WindowError, match="low phase longer"):
+        phase_misses(relaxed, tight)
+
+
+def test_report_names_a_low_phase_miss():
+    results = read_results(CORNER, ["dfxtp_4"], "plain")
+    missed = Ends(34.5 * PS, 34.25 * PS, 1, (1,), (((True,), (False,)), ((True,), (False,))), ((False,), (False,)))
+    lines, troubled, failed = run(Pool({2: (missed, None)}), results, ["dfxtp_4"])
+    assert (troubled, failed) == (1, 0)
+    assert lines[3].startswith("MISS dfxtp_4 D setup_rising rise, CLK 1.5000 ns, D 0.0100 ns:")
+    assert lines[3].endswith("low phase +1 ns: +1.5 ps fail, -1.5 ps fail")
+    assert lines[-2].startswith("miss: dfxtp_4 D setup_rising rise, CLK 1.5000 ns, D 0.0100 ns: released ")
+    assert lines[-2].endswith("the run 1.5 ps to the relaxed side fails with the low phase 1 ns longer")
+    assert lines[-1] == ("20 points: 19 with no flip and no low-phase miss, 0 with a flip, 1 with a "
+                         "low-phase miss, 0 not measured")
+
+
+def test_window_check_of_a_folder_missing_a_table(tmp_path):
+    text = re.sub(r"fall_constraint \(\"constraint_\w+\"\) \{.*?\}\n", "", RELEASED.read_text(), count=1,
+                  flags=re.DOTALL)
+    write(tmp_path, text)
+    with pytest.raises(ReleaseError, match="no fall_constraint table"):
+        window.main(["--flavour", "plain", "--lib", str(tmp_path), "dfxtp_4"])
+    with pytest.raises(ReleaseError, match="missing"):
+        window.main(["--flavour", "plain", "--lib", str(tmp_path), "dfrtp_1"])
+
+
+# the committed reports judge the released files of every cell
+
+@pytest.mark.parametrize("flavour", ["plain", "extracted"])
+def test_committed_report_judges_the_release(flavour):
+    from fidal import corner_tag, released_lib
+    from fidal.report.released import RUN_LINE
+
+    report = (ROOT / "reports" / ("window_%s.txt" % corner_tag(flavour, CORNER))).read_text().splitlines()
+    judged = dict(line[len("tables of "):].split(": ", 1) for line in report if line.startswith("tables of "))
+    folder = released_lib(flavour, CORNER)
+    released = sorted(folder.glob("*.lib"))
+    assert released
+    assert sorted(judged) == [str(path.relative_to(ROOT)) for path in released]
+    for path in released:
+        run_line = RUN_LINE.fullmatch(path.read_text().split("\n", 1)[0]).group(1)
+        assert judged[str(path.relative_to(ROOT))] == run_line
+    assert report[-1].endswith(" 0 with a flip, 0 with a low-phase miss, 0 not measured")
