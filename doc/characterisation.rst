@@ -96,6 +96,19 @@ slew divided by 0.6. Inputs that only set up a state switch with a 10 ps slew. T
 each run is sized from its slews and load, and every run checks that the output settled before
 the next event.
 
+Every constraint run starts from a settled cell. A first clock pulse stores the starting level
+(under the held clear in recovery and removal runs), and its falling edge opens the master.
+Every input edge before the capturing clock edge (the constrained edge of a setup run, the
+constrained pin's first edge in a hold run, a side input's, the release of RESET_B) starts only
+once that edge has finished its ramp, plus the cell's settle time and 0.3 ns. The settle time
+is 0.4 ns, plus the edge's ramp, plus three times the output's resistance into the load. Side
+inputs that the first pulse needed at other levels return to the event's levels at that moment,
+and the constrained pin then waits for the cell to settle again. The capturing edge is placed
+late enough for this at every offset that a search can reach, and the offset itself is never
+bound by it. A boundary is then a property of the cell and not of the stimulus: when a slow
+edge could start as the master opened, the setup of DE falling on edfxtp_1 jumped by up to
+19 ps between neighbouring clock slews (design review, P9).
+
 Measurements
 ------------
 
@@ -128,8 +141,8 @@ Measurements
        level is the one that makes Q move (SCE is run with D and SCD apart, in both orders, so
        that either level is stored). A first clock pulse stores the state's level. Where the
        event's own levels cannot store it whatever was stored before (DE low), the pulse is
-       given the fewest other levels that do, and they return to the event's levels 0.3 ns
-       after its edge. The bracket of an index entry is seeded from the entry's own point (below),
+       given the fewest other levels that do, and they return to the event's levels once the
+       cell has settled (above). The bracket of an index entry is seeded from the entry's own point (below),
        20 ps each way, that of a searched midpoint from its verdict runs, and either is widened
        up to eight times by doubling. Its
        relaxed end must pass and its tight end fail, else the point raises. Runs already made
@@ -138,6 +151,13 @@ Measurements
        for every related slew and stored level of a setup or hold table, because it does not
        depend on the data slew. The relaxed delay of a recovery run moves with the slew of
        RESET_B, and the boundary moves many times more, so every recovery point makes its own.
+       Recovery and removal are run after two histories of the clear, and the table keeps the
+       greater: a first clock pulse under the held clear, and a first pulse that stores 1 with
+       the clear released, after which the clear falls. The master of dfrtp_1 feeds back
+       through a clocked NAND with RESET_B, whose inner nodes float while the clear is held
+       and CLK is low, and the charge left there moves the boundaries. At 10 ps slews the
+       removal is 119.5 ps after the first history and 182.0 ps after the second, and the
+       recovery -73.6 ps and -94.5 ps (plain, probes at c83a9ff).
    * - min_pulse_width
      - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
        table keeps the wider. A clear pulse must clear Q in all four states of CLK and D. Only
@@ -155,10 +175,12 @@ Measurements
        Q, the master at the next state while CLK is low and at Q while it is high, both low
        under clear), so each set of levels is a circuit of its own. The power is averaged over
        the second half of a 2 ns run, must agree within 1% (or 0.018 pW) at its two ends, and
-       Q must keep its level. ``cell_leakage_power`` is the mean of the states. The runs keep
-       the simulator's gmin of 1e-12 S, as every other deck and signoff's own runs do, and
-       the n-well junctions then carry most of it (79.8 pW for dfxtp_4 in !CLK&D&!Q, 26.6 pW
-       at 1e-15 S).
+       Q must keep its level. ``cell_leakage_power`` is the mean of the states. Every deck
+       runs at the gmin of ``config/sim.toml``, 1e-15 S, and each state is run again at a tenth
+       of it, which must agree within 1% or the state fails with both figures. ngspice's own
+       gmin of 1e-12 S puts 1.8 pA across every reverse-biased junction, which gave dfxtp_4
+       82.47 pW in CLK&D&!Q against 28.91 pW at 1e-15 S. A leakage run refuses a configured
+       gmin above 1e-15 S, and both sign-off configurations set the same options.
    * - internal_power of an output
      - Energy from VPWR and VPB over each output event of the CLK to Q runs (from the start of
        the clock edge to the start of the next edge), less the leakage current before the edge
@@ -279,7 +301,13 @@ each file.
 and pulse-width table afresh at the ends of its indices, seeded at the released entry, and
 judges the passing and the failing end of each boundary again by the constraint's own rule with
 every run 10 ns longer. It fails, naming the point, where the passing end fails or the failing
-end passes in the longer window, because a late output edge would then have gone unseen.
+end passes in the longer window, because a late output edge would then have gone unseen. At
+each of those entries it also lengthens the phase before the event by 1 ns (the clock's low
+phase before a capture, the phase before a pulse): a run 1.5 ps to the relaxed side of the
+released entry must pass at every stored level, and one 1.5 ps to the tight side must fail at
+one, or the point fails as a low-phase miss. A tight run that would lie below a pulse's floor
+is not made, and the report says so. ``--lib FOLDER`` judges the per-cell files of another
+folder, such as the ones that CI rebuilds.
 
 ``python -m fidal.pending signoff/pending`` prints the pending list and fails on a row that
 would excuse an accuracy check. It refuses, under any configuration name, signoff's reference
@@ -288,7 +316,10 @@ or pulse width (only capacitance, leakage and energy items are allowed), and the
 checks at points that no table saw (``verify``) and of timed paths (``paths``). Listed misses of
 the project's test cases (``tests:``), unbuilt parts (``plan:``) and budgets stay allowed.
 
-CI runs the three on every released cell in both flavours. ``make histogram`` prints the error
+CI runs the unseen-point check on every released cell in both flavours, the window check on the
+tables that it rebuilds (the sample's, from ``build/lib/FLAVOUR/CORNER``), and the pending
+check. A release runs the window check on every cell and commits its report, and a test holds
+the files that each committed report judged to the released ones. ``make histogram`` prints the error
 histograms of both flavours against the kit's tables from the reference data of both sign-off
 runs, and each input pin's capacitance against the kit's. ``make review`` measures the figures
 that the design review cites on the plain flavour (``reports/review_tt_025C_1v80.txt``).

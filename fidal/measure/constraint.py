@@ -63,6 +63,9 @@ class Scenario:
             # master is open, and the cell settles again before the constrained pin moves
             if self.prepared != self.event:
                 self.start = self.ready + self.opening_ramp + self.opening_settle + MARGIN
+        if kind in ("recovery", "removal") and not stored:
+            # the clear falls once the master is open, and the cell settles again
+            self.start = self.ready + self.opening_ramp + self.opening_settle + MARGIN
         if kind == "pulse":
             self.low = pulse_floor(self.header, related_slew)
             self.high = self.related_ramp + 2 * self.relaxed
@@ -87,6 +90,8 @@ class Scenario:
         return waves
 
     def where(self):
+        if self.check.kind in ("recovery", "removal"):
+            return RELEASE_HISTORIES[self.stored]
         if self.state is None:
             return "stored %d" % self.stored
         return "stored %d%s" % (self.state.stored, "".join(" %s=%d" % item for item in self.state.levels))
@@ -148,13 +153,23 @@ def _hold(scenario, offset):
     return {scenario.check.related: clock, **waves}, expect
 
 
+# the clocked feedback of a clearable master leaves charge on nodes that float while the clear
+# is held and CLK is low, and the charge moves recovery and removal by tens of picoseconds; a
+# first pulse under the clear (1) leaves it otherwise than a 1 stored before the clear (0)
+RELEASE_HISTORIES = {1: "first pulse under the clear", 0: "clear after a stored 1"}
+
+
 def _release(scenario, offset, sign):
-    # a first clock pulse under the held clear, then the clear's release and the clock edge
-    # once the cell has settled
+    # a first clock pulse under the held clear, or one that stores D before the clear falls,
+    # then the clear's release and the clock edge once the cell has settled
     capture = scenario.low_phase + max(scenario.start + scenario.related_ramp / 2,
                                        scenario.start + scenario.pin_ramp / 2 + sign * offset)
     release = capture - sign * offset
-    clear = scenario.wave(0).edge(release, scenario.pin_slew, 1)
+    if scenario.stored:
+        clear = scenario.wave(0)
+    else:
+        clear = scenario.wave(1).edge(scenario.ready + scenario.opening_ramp / 2, SETUP_SLEW, 0)
+    clear.edge(release, scenario.pin_slew, 1)
     clock = _first_clock(scenario).edge(capture, scenario.related_slew, 1)
     end = max(capture, release) + scenario.pin_ramp / 2 + scenario.half
     return {scenario.check.related: clock, scenario.check.pin: clear, "D": scenario.wave(1)}, capture, end
@@ -220,11 +235,13 @@ STIMULI = {"setup": _setup, "hold": _hold, "recovery": _recovery, "removal": _re
 
 
 def _levels(description, check, edge):
-    # a setup or hold check meets each of its sensitising states; a clock pulse stores
-    # either level in each side state of the clock arc (2 * side + level); a clear pulse
-    # meets four states of CLK and D
+    # a setup or hold check meets each of its sensitising states; recovery and removal each
+    # history of the clear; a clock pulse stores either level in each side state of the clock
+    # arc (2 * side + level); a clear pulse meets four states of CLK and D
     if check.kind in ("setup", "hold"):
         return tuple(range(len(constraint_states(description, check, edge))))
+    if check.kind in ("recovery", "removal"):
+        return tuple(RELEASE_HISTORIES)
     if check.kind != "pulse":
         return (1,)
     if check.pin == description.clock:

@@ -7,7 +7,8 @@ import numpy as np
 from fidal.kit import POWER
 from fidal.measure.bisect import RESOLUTION
 from fidal.measure.capacitance import pin_capacitance
-from fidal.measure.constraint import Scenario, constraint_point, constraint_references
+from fidal.measure.constraint import (Scenario, constraint_point, constraint_references, greatest_ends,
+                                      level_boundaries)
 from fidal.measure.delay import clock_to_output
 from fidal.measure.rules import judge
 from fidal.measure.waveform import evaluate
@@ -51,10 +52,16 @@ def late_data(sim, cell):
     return _passes(sim, scenario, -200e-12, _relaxed_delay(sim, scenario))
 
 
+def _deciding(sim, cell, index, edge, related, own):
+    """The entry, and the scenario of the level or history that sets it."""
+    value = constraint_point(sim, cell, index, edge, related, own, LOAD)
+    _, _, boundary = greatest_ends(level_boundaries(sim, cell, index, edge, related, own, LOAD), None, None)
+    return value, boundary.scenario
+
+
 def bisection_ends(sim, cell, index, edge):
     """The bisected value, and the verdicts at it and 0.3 ps short of it."""
-    value = constraint_point(sim, cell, index, edge, FAST, FAST, LOAD)
-    scenario = Scenario(sim, cell, index, edge, FAST, FAST, LOAD)
+    value, scenario = _deciding(sim, cell, index, edge, FAST, FAST)
     reference = _relaxed_delay(sim, scenario) if scenario.check.rule == "output_edge" else None
     return value, _passes(sim, scenario, value, reference), _passes(sim, scenario, value - 0.3e-12, reference)
 
@@ -62,8 +69,7 @@ def bisection_ends(sim, cell, index, edge):
 def second_case(sim, cell, index, edge):
     """The bisected value at a 0.5 ns data slew, and for a second simulation the relaxed run
     and the runs at that value, one bisection step above it and 5 ps short of it."""
-    value = constraint_point(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
-    scenario = Scenario(sim, cell, index, edge, FAST, 0.5e-9, LOAD)
+    value, scenario = _deciding(sim, cell, index, edge, FAST, 0.5e-9)
     offsets = (scenario.relaxed, value, value + RESOLUTION, value - 5e-12)
     runs = [scenario.build(offset) for offset in offsets]
     return value, scenario.check.rule, scenario.vdd, sim.circuit(cell).deck, runs
@@ -158,3 +164,12 @@ def second_figures(process, runs, folder):
 
 def relaxed_at_data_slews(sim, cell, index, edge, related, slews):
     return [next(iter(constraint_references(sim, cell, index, edge, related, slew, LOAD).values())) for slew in slews]
+
+
+def history_ends(sim, cell, index):
+    """Least passing offset of each history of a recovery or removal check, and the entry."""
+    from fidal.measure.constraint import level_boundaries
+
+    found = {boundary.scenario.stored: boundary.least()
+             for boundary in level_boundaries(sim, cell, index, "rise", FAST, FAST, LOAD)}
+    return found, constraint_point(sim, cell, index, "rise", FAST, FAST, LOAD)

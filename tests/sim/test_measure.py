@@ -127,3 +127,15 @@ def test_window_ends_of_a_clock_pulse(pool):
     assert found.failing < found.passing <= found.failing + RESOLUTION
     (usual_passing, usual_failing), (longer_passing, longer_failing) = found.verdicts
     assert flips(usual_passing, usual_failing, longer_passing, longer_failing) == []
+
+
+def test_recovery_and_removal_keep_the_greater_history(pool):
+    # the charge that the clear's first pulse leaves on the master's feedback nodes makes the
+    # removal shorter and the recovery longer than a 1 stored before the clear does, so each
+    # table keeps another history
+    (recovery, recovery_entry), (removal, removal_entry) = pool.map(tasks.history_ends, [("dfrtp_1", 3),
+                                                                                         ("dfrtp_1", 4)])
+    assert recovery[1] > recovery[0] + 10e-12
+    assert removal[0] > removal[1] + 10e-12
+    assert recovery_entry == pytest.approx(recovery[1], abs=RESOLUTION)
+    assert removal_entry == pytest.approx(removal[0], abs=RESOLUTION)

@@ -179,17 +179,34 @@ def test_setup_and_hold_start_from_a_settled_cell(sims, related, index, edge):
 
 @pytest.mark.parametrize("related", [0.01 * NS, SLOWEST])
 @pytest.mark.parametrize("index, sign", [(3, 1), (4, -1)])
-def test_recovery_and_removal_start_from_a_settled_cell(sims, related, index, sign):
-    scenario = Scenario(sims["dfrtp_1"], "dfrtp_1", index, "rise", related, SLOWEST, 0.5e-15)
+@pytest.mark.parametrize("history", [1, 0])
+def test_recovery_and_removal_start_from_a_settled_cell(sims, related, index, sign, history):
+    scenario = Scenario(sims["dfrtp_1"], "dfrtp_1", index, "rise", related, SLOWEST, 0.5e-15, history)
     for offset in reach(scenario):
         run, expect, _ = check_settled(scenario, offset)
         clock = crossings(run.sources["CLK"], "rise")
-        # a first clock pulse under the held clear
-        assert len(clock) == 2
-        assert run.sources["RESET_B"][0][1] == 0.0
         release = crossings(run.sources["RESET_B"], "rise")[-1]
+        assert len(clock) == 2
         assert clock[-1] - release == pytest.approx(sign * offset, abs=1e-15)
         assert release > clock[0]
+        assert run.sources["D"] == [(0.0, VDD)]
+        if history:
+            # a first clock pulse under the held clear
+            assert run.sources["RESET_B"][0][1] == 0.0
+        else:
+            # a first pulse stores D, and the clear falls once the master has opened and settled
+            falls = crossings(run.sources["RESET_B"], "fall")
+            assert run.sources["RESET_B"][0][1] == VDD and len(falls) == 1
+            assert crossings(run.sources["CLK"], "fall")[0] < falls[0] < release
+
+
+def test_recovery_and_removal_meet_both_histories(sims):
+    from fidal.measure.constraint import level_boundaries
+
+    for index in (3, 4):
+        boundaries = level_boundaries(sims["dfrtp_1"], "dfrtp_1", index, "rise", 0.05 * NS, 0.05 * NS, 0.5e-15)
+        assert [b.scenario.stored for b in boundaries] == [1, 0]
+        assert [b.scenario.where() for b in boundaries] == ["first pulse under the clear", "clear after a stored 1"]
 
 
 @pytest.mark.parametrize("cell, pin", [("edfxtp_1", "DE"), ("edfxtp_1", "D"), ("sdfxtp_2", "SCE"),

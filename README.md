@@ -37,15 +37,16 @@ the transients of every table, and the index of every table of each cell in
 `build/index/FLAVOUR/`. `make release` copies the per-cell files to `lib/tt_025C_1v80/` and
 `lib/extracted/tt_025C_1v80/`, and the indices to `lib/index/` and `lib/extracted/index/`,
 where they are committed. The released files of dfxtp_4 and dfrtp_1 were rebuilt from their
-committed indices with their leakage and internal energy tables, by the runs whose logs are
-`reports/run_power_*tt_025C_1v80_*.txt`. Each flavour
+committed indices, by the runs whose logs are `reports/run_tt_025C_1v80.txt` and
+`reports/run_extracted_tt_025C_1v80.txt`. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, rebuilds the sample of `config/sample.toml` in both flavours from its
 committed indices,
-runs both sign-off configurations, `python -m fidal.report.verify` and `python -m
-fidal.report.window` on the released files of both flavours, prints the error histograms of
-`make histogram`, checks and prints the pending list with `python -m fidal.pending`, and gives
-the time of every stage, which it also writes to `build/ci_stages.txt`.
+runs both sign-off configurations, `python -m fidal.report.verify` on the released files of
+both flavours and `python -m fidal.report.window` on the rebuilt sample, prints the error
+histograms of `make histogram`, checks and prints the pending list with `python -m
+fidal.pending`, and gives the time of every stage, which it also writes to
+`build/ci_stages.txt`.
 
 | target | does |
 |---|---|
@@ -54,7 +55,7 @@ the time of every stage, which it also writes to `build/ci_stages.txt`.
 | `make merge` | merges a corner's per-cell files of each flavour |
 | `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
 | `make verify-extracted` | setup, hold, recovery, removal and pulse widths of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
-| `make window-extracted` | every released extracted constraint and pulse boundary judged again with runs 10 ns longer, in `reports/window_extracted_tt_025C_1v80.txt` |
+| `make window-extracted` | every released extracted constraint and pulse boundary judged again with runs 10 ns longer, and each released entry 1.5 ps either side with the clock's low phase 1 ns longer, in `reports/window_extracted_tt_025C_1v80.txt` |
 | `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
 | `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md`; `python -m fidal.report.bench --flavour plain --probe-only` runs only the one-worker probe, for the speed of the day beside a timed run |
