@@ -637,8 +637,8 @@ Side states and power
      - serious
      - Leakage is the power of every source (VPWR, VPB and the inputs held high), and energies
        take VPB's charge with VPWR's.
-     - The same states measured again give signoff's figures, 79.75 pW and 66.96 pW; the
-       configured gmin of 1e-12 S stands on ``signoff/pending`` (``plan:power:leakage_gmin``).
+     - The same states measured again gave signoff's figures, 79.75 pW and 66.96 pW, at the
+       gmin of that time (1e-12 S); P10 lowered it.
    * - P7
      - A clear held low was taken to empty the master in every state, but the master of
        dfrtp_1 follows D while CLK is low. In !RESET_B&!CLK&D&!Q on the extracted netlist the
@@ -668,18 +668,16 @@ Side states and power
        365.4, 369.5, 384.8 and 374.6 ps at 0.019, 0.035, 0.065 and 0.122 ns clock slew
        (extracted, probe at bff0d17).
      - serious
-     - Not fixed. Q either stays at 0 or reaches 1.8 V on either side of each boundary, so no
-       glitch is judged. The boundary follows the stimulus: the clock's low phase before the
-       capturing edge is sized from the clock and the output only, and a slow DE edge at
-       these offsets starts about as the master opens. With that phase 0.5 ns longer the same
-       points give 406.1, 400.6, 391.6 and 375.4 ps, and 1.0 ns longer 406.5, 401.0, 392.0 and
-       375.6 ps, a smooth table; the state that keeps 1 moves by up to 23 ps. dfxtp_4's setup
-       and hold move by at most 1.2 ps with the phase 1.0 ns longer. The phase must be sized
-       from the constrained pin's ramp as well (``plan:rules:setup_low_phase``), which moves
-       the released tables and needs their release again. edfxtp_1 stands on
-       ``signoff/pending`` with these figures.
-     - Probes at bff0d17 and be395c7: 9 clock slews by 3 DE slews in both states; the extracted
-       boundaries at 4 clock slews with the low phase as it is, 0.5 ns and 1.0 ns longer, and
-       with ngspice's reltol at 1e-5, which gives the same boundaries; Q at 13 offsets across 3
-       boundaries; 6 setup and 6 hold points of extracted dfxtp_4 with the phase 1.0 ns longer.
+     - The boundary followed the stimulus: the clock's low phase before the capturing edge was
+       sized from the clock and the output only, and a slow DE edge at these offsets started
+       about as the master opened. With that phase 0.5 ns longer the same points gave 406.1,
+       400.6, 391.6 and 375.4 ps, and 1.0 ns longer 406.5, 401.0, 392.0 and 375.6 ps. Fixed by
+       constraint runs from a settled cell (J1).
+     - Probes at bff0d17 and be395c7 found the cause (the low phase as it was, 0.5 ns and 1.0 ns
+       longer, and reltol at 1e-5). A probe at c83a9ff bisected the four extracted DE tables at
+       0.5 ns DE slew and 0.019, 0.035, 0.065 and 0.122 ns clock slew in both states: the
+       setup of DE falling in the state that keeps 0 gives 406.05, 400.78, 391.60 and
+       375.20 ps, a smooth table, and every point of the four tables moves by at most 0.59 ps
+       with the low phase 1 ns longer (the hold tables not at all). edfxtp_1 is not
+       characterised again yet (``plan:cells:*``).
 

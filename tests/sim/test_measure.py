@@ -6,7 +6,7 @@ from fidal.measure.bisect import RESOLUTION
 from fidal.measure.rules import judge
 from fidal.report import window
 from fidal.report.released import read_results
-from fidal.report.window import flips
+from fidal.report.window import flips, phase_misses
 from fidal.spice.pool import Pool
 from fidal.spice.sim import Fixture, PointError
 
@@ -127,6 +127,29 @@ def test_window_ends_of_a_clock_pulse(pool):
     assert found.failing < found.passing <= found.failing + RESOLUTION
     (usual_passing, usual_failing), (longer_passing, longer_failing) = found.verdicts
     assert flips(usual_passing, usual_failing, longer_passing, longer_failing) == []
+    assert phase_misses(*found.phase) == []
+
+
+@pytest.fixture(scope="module")
+def extracted_pool(kit, netlist_root, tmp_path_factory):
+    from fidal.netlists import Netlists
+
+    with Pool(kit, tasks.CORNER, 1, None, tmp_path_factory.mktemp("run-extracted"),
+              netlists=Netlists("extracted", netlist_root)) as shared:
+        yield shared
+
+
+def test_low_phase_verdicts_at_the_extracted_hold_fall_entry(extracted_pool):
+    # the released hold_rising fall entry at 10 ps clock and 1.5 ns data slew, which bisected
+    # 1.25 ps from its release on the stimulus before runs started from a settled cell
+    table = next(t for t in read_results(tasks.CORNER, ["dfxtp_4"], "extracted")["dfxtp_4"].tables
+                 if t.timing_type == "hold_rising" and t.edge == "fall")
+    assert (table.index_1[0], table.index_2[-1]) == (pytest.approx(0.01e-9), pytest.approx(1.5e-9))
+    (found, problem), = extracted_pool.map(window._ends, [("dfxtp_4", table.index, "fall", table.index_1[0],
+                                                           table.index_2[-1], tasks.LOAD, table.values[0][-1])])
+    assert problem is None
+    relaxed, tight = found.phase
+    assert relaxed == (True,) and tight == (False,)
 
 
 def test_recovery_and_removal_keep_the_greater_history(pool):
