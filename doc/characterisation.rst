@@ -64,18 +64,16 @@ differently. A missing layout, a Magic run that fails or does not finish its scr
 list in another order and any device that differs stop the stage with an error naming the
 cell. Nothing extracted is committed. Magic writes the capacitors in another order on every
 run, and the order of a circuit's elements moves ngspice's figures by up to 0.2 ps, so the kit
-stage sorts the capacitors by their two nets and numbers them again. The extracted sample
-rebuilt from its committed index, on netlists extracted afresh in a clean worktree of 98f1aa8,
-equals the release at ada2453 entry for entry.
+stage sorts the capacitors by their two nets and numbers them again.
 
 The extracted netlist of a cell has the same nets and transistors as the kit's, with device
 areas and perimeters and the capacitors of the layout. A transient costs about the same on
-either netlist: the release runs at revision ada2453 took 9,008 transients for dfxtp_4 and
-15,520 for dfrtp_1 extracted, against 9,174 and 15,108 plain
-(``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against the
-kit's tables the pooled median error of delays and slews is 2.6% extracted and 19.6% plain,
-and the plain pin capacitances are 22 to 48% below the kit's where the extracted ones are 4 to
-21% above (``python -m fidal.report.histogram`` at 98f1aa8,
+either netlist: the release at revision d5ebb27, rebuilt from the committed indices, took
+6,957 transients for dfxtp_4 and 19,213 for dfrtp_1 extracted, against 7,164 and 18,874
+plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
+the kit's tables the pooled median error of delays and slews is 2.6% extracted and 19.6%
+plain, and the plain pin capacitances are 22 to 48% below the kit's where the extracted ones
+are 4 to 21% above (``python -m fidal.report.histogram`` at ea1d47e,
 ``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the

@@ -68,11 +68,11 @@ Architecture
      - Not built yet (``plan:ageing:stress``).
    * - R7
      - The kit's 3 by 3 grids miss the released setup and hold tables between their points,
-       by up to 23.72 ps.
+       by up to 23.79 ps.
      - serious
      - Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps
        (G1, G2).
-     - ``python -m fidal.report.review`` at 98f1aa8
+     - ``python -m fidal.report.review`` at ea1d47e on the release at d5ebb27
        (``reports/review_tt_025C_1v80.txt``); U1 checks the tables between their points.
    * - R8
      - CI could not fit in 60 minutes once the constraint grids were fixed.
@@ -681,3 +681,84 @@ Side states and power
        with the low phase 1 ns longer (the hold tables not at all). edfxtp_1 is not
        characterised again yet (``plan:cells:*``).
 
+Settled runs, gmin and the clear
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - J1
+     - A settled-cell rule measured from the preceding clock edge would take the capture edge
+       itself for a positive hold or a removal, and recovery and removal runs had no first
+       clock pulse.
+     - serious
+     - Every input edge before the capture (the constrained edge of a setup, the first edge of
+       a hold, a side input's, the release of RESET_B) starts once the first pulse's fall has
+       finished its ramp, plus the settle time and 0.3 ns; side inputs move then, and the
+       constrained pin waits for a second settle. The capture is placed for every offset of
+       a search, and the offset is never bound. Recovery and removal get a first pulse.
+     - ``tests/unit/test_scenario.py`` (setup and hold at 0.01 and 1.5 ns clock slew, 1.5 ns
+       pin slew, at both ends of a search's reach; recovery and removal in both histories; the
+       side inputs of edfxtp_1 and sdfxtp_2). The release at d5ebb27 moved the setup and hold
+       entries of both cells by at most 0.94 ps plain and 3.75 ps extracted
+       (``reports/run_*tt_025C_1v80.txt``). The one-deck second simulation of the dfxtp_4
+       hold fall value, a listed miss before, now passes (``tests/sim/test_measure.py``).
+   * - J2
+     - A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps: extracted
+       dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at
+       -493.73 ps, bisected again at -494.98 ps on the same stimulus.
+     - serious
+     - The window check runs two verdicts at every released boundary at the ends of its
+       indices with the low phase 1 ns longer: 1.5 ps to the relaxed side must pass at every
+       level, 1.5 ps to the tight side must fail at one. A miss fails with the point named.
+     - ``tests/unit/test_window.py`` (a boundary 1.4 and 1.6 ps from the entry on each side,
+       levels in both orders, a pulse floor, missing verdicts, a missing table);
+       ``tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry``.
+       ``python -m fidal.report.window`` at ea1d47e on the release at d5ebb27: 50 of 50 points
+       with no flip and no miss in each flavour (``reports/window_*tt_025C_1v80.txt``).
+   * - J5
+     - The window check over every released cell grows out of the CI budget (57 s plain and
+       77 s extracted for 50 points at 9199a39, about 17 minutes at the end state).
+     - serious
+     - CI runs the window check on the tables that it rebuilds (the sample's, with ``--lib``);
+       a release runs it on every cell and commits the report.
+     - ``tests/unit/test_window.py::test_committed_report_judges_the_release`` holds the files
+       that each committed report judged to the released ones; the window stages of
+       ``.ci/run`` (``reports/ci_stages_4cores.txt``).
+   * - P10
+     - Every deck ran at ngspice's gmin of 1e-12 S, which put 1.8 pA across every
+       reverse-biased junction: dfxtp_4 drew 82.47 pW in CLK&D&!Q at that gmin and 28.91 pW at
+       1e-15 S, and 64.24 pW against 11.06 pW in CLK&!D&Q.
+     - serious
+     - ``gmin=1e-15`` in the options of ``config/sim.toml`` and of both signoff
+       configurations. Each leakage state is run again at a tenth of it and must agree
+       within 1%, a leakage run refuses a configured gmin above 1e-15 S, and every run sets
+       its gmin because an option persists in a loaded circuit.
+     - ``tests/unit/test_power.py`` (agreement 0.99% and 1.01% apart, above and below);
+       ``tests/unit/test_run.py`` (a missing, repeated or garbled gmin fails);
+       ``tests/unit/test_key.py`` (the gmin is in the cache key); ``tests/sim/test_energy.py``
+       (a diode fixture against its saturation current scaled to 25 C plus 1.8 fA, within
+       0.1%, and one whose leakage gmin sets fails). signoff at ea1d47e gives the released
+       figures at the configured gmin and at 1e-15 S alike (11.06 pW and 28.91 pW above).
+   * - H1
+     - The master of dfrtp_1 feeds back through a clocked NAND with RESET_B, whose inner nodes
+       float while the clear is held and CLK is low. With a first pulse under the held clear
+       alone, the plain removal at 10 ps slews fell from 171.3 ps to 119.5 ps, and signoff's
+       arcs check failed: at CLK 10 ps and RESET_B 1 ns the table gave 379.3 ps where the cell
+       still failed at 398.2 ps.
+     - serious
+     - Recovery and removal are run after two histories of the clear, a first pulse under the
+       held clear and a 1 stored before the clear falls, and keep the greater. At 10 ps slews
+       the removal is 182.0 ps after the second and the recovery -73.6 ps after the first.
+       Other histories were not searched.
+     - ``tests/sim/test_measure.py::test_recovery_and_removal_keep_the_greater_history``;
+       probes at c83a9ff, the histories each 1, 5 and 20 ns longer alike. The release at
+       d5ebb27 grew the recovery index to 15 by 11 plain and 13 by 11 extracted and the
+       removal index to 12 by 12 and 13 by 12; signoff's arcs check passes 69 of 69 items in
+       each flavour at ea1d47e.
