@@ -48,6 +48,8 @@ class Scenario:
         self.opened = self.first + self.half + self.opening_ramp / 2
         self.opening_settle = settle_time(self.circuit, self.output, load, self.opening_ramp)
         self.ready = self.opened + self.opening_settle + MARGIN
+        # when a side input or the clear moves at ready, the cell settles again by then
+        self.resettled = self.ready + self.opening_ramp + self.opening_settle + MARGIN
         self.start = self.ready
 
         kind = self.check.kind
@@ -60,12 +62,12 @@ class Scenario:
             self.event = {**dict(self.state.levels), self.check.pin: start}
             self.prepared = preparation(self.description, self.state, self.check.pin, start)
             # inputs that the first clock pulse needs at other levels move back once the
-            # master is open, and the cell settles again before the constrained pin moves
+            # master is open
             if self.prepared != self.event:
-                self.start = self.ready + self.opening_ramp + self.opening_settle + MARGIN
+                self.start = self.resettled
         if kind in ("recovery", "removal") and not stored:
-            # the clear falls once the master is open, and the cell settles again
-            self.start = self.ready + self.opening_ramp + self.opening_settle + MARGIN
+            # the clear falls once the master is open
+            self.start = self.resettled
         if kind == "pulse":
             self.low = pulse_floor(self.header, related_slew)
             self.high = self.related_ramp + 2 * self.relaxed
