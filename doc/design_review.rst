@@ -80,10 +80,10 @@ Architecture
      - CI characterises the fixed sample of ``config/sample.toml`` (dfxtp_4 in both flavours)
        and judges the committed per-cell files. ``.ci/run`` prints the time of every stage and
        writes it to ``build/ci_stages.txt``.
-     - ``.ci/run`` on a clean clone of a870bb3 under ``taskset -c 0-3`` with an empty cache and
-       an empty HOME passed in 1,734 s, 28.9 minutes (``reports/ci_stages_4cores.txt``), with
-       both samples rebuilt from their committed indices, ``make bench`` on cores 4 to 6 and
-       the one-worker probe on core 7 beside it (I4). The clone of 5317b2f took 1,829 s.
+     - ``.ci/run`` on a clean clone of b42fbe3 under ``taskset -c 0-3`` with an empty cache and
+       an empty HOME passed in 1,186 s, 19.8 minutes (``reports/ci_stages_4cores.txt``), with
+       both samples rebuilt from their committed indices and the one-worker probe on core 7
+       beside it (I4).
    * - R9
      - A two-cell CI sample cannot satisfy a configuration written for a merged library.
      - serious
@@ -561,10 +561,16 @@ Index and reproduction
      - CI is timed on 4 cores with every issue that adds a stage, with the one-worker probe of
        the benchmark beside it, so that the time can be scaled to the slowest probe. The
        extracted sample moves to the latch or the clock gate once they are built.
-     - ``.ci/run`` on a clean clone of 9199a39 under ``taskset -c 0-3``, empty cache and
-       HOME, with power in the sample and two of the other four cores characterising
+     - ``.ci/run`` on a clean clone of b42fbe3 under ``taskset -c 0-3``, empty cache and
+       HOME, with the window check on the sample only: 1,186 s, of which the test stage took
+       181 s, the plain sample 387 s, the extracted sample 421 s and the two window stages
+       22 s and 21 s (``reports/ci_stages_4cores.txt``). Four probes on core 7 through the run
+       gave 0.273 to 0.432 s a delay point (mean 0.337 s) and 0.165 to 0.253 s a step; scaled
+       by the slowest the run takes 1,520 s, and by the benchmark's 0.578 s, 2,034 s,
+       34 minutes. Before, on a clean clone of 9199a39, the same way,
+       with power in the sample and two of the other four cores characterising
        sdfxtp_2: 1,712 s, of which the test stage took 208 s, the plain sample 569 s and the
-       extracted sample 602 s (``reports/ci_stages_4cores.txt``). Six probes on core 7 through
+       extracted sample 602 s. Six probes on core 7 through
        the run gave 0.379 to 0.645 s a delay point (mean 0.456 s) and 0.236 to 0.312 s a step;
        scaled by the slowest, 0.645 / 0.456, the run takes 2,422 s, 40 minutes. Earlier, on a
        clean clone of a870bb3: 1,734 s, of which the test stage took 174 s, the plain sample
