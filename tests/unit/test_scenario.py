@@ -166,15 +166,11 @@ def test_setup_and_hold_start_from_a_settled_cell(sims, related, index, edge):
         run, expect, moved_before = check_settled(scenario, offset)
         # at the relaxed end of a setup and at every hold offset, D moves before the capture
         assert moved_before or (index == 0 and offset < 0)
+        # the offset is never bound by the rule: a setup's D edge leads the capture by it, and
+        # a hold's D leaves it after the capture
         capture = crossings(run.sources["CLK"], "rise")[-1]
-        moved = crossings(run.sources["D"], ("rise" if edge == "rise" else "fall") if index == 0 else
-                          ("fall" if edge == "rise" else "rise"))
-        # the offset is never bound by the rule
-        if index == 0:
-            assert capture - moved[-1] == pytest.approx(offset, abs=1e-15)
-        else:
-            leaving = crossings(run.sources["D"], edge)[-1]
-            assert leaving - capture == pytest.approx(offset, abs=1e-15)
+        moved = crossings(run.sources["D"], edge)[-1]
+        assert (capture - moved if index == 0 else moved - capture) == pytest.approx(offset, abs=1e-15)
 
 
 @pytest.mark.parametrize("related", [0.01 * NS, SLOWEST])
