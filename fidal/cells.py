@@ -168,6 +168,11 @@ class Cell:
     def cleared(self, levels):
         return "clear" in self.ff and evaluate(self.ff["clear"], levels) == 1
 
+    @property
+    def clock_sides(self):
+        """Side states of the clock-to-output arc over all its state groups, in order."""
+        return tuple(side for arc in self.arcs if arc.related == self.clock for side in arc.sides)
+
 
 def _followed(expression, pin, variables):
     """Levels of variables at which expression follows pin, whatever is stored."""
@@ -260,10 +265,14 @@ _PULSE = Constraint("pulse", "CLK", "CLK", "min_pulse_width", ("rise", "fall"), 
 def _flop(name, ff, constraints, data=("D",), idle=None, arcs=(), storage=(), nextstate_type=None,
           test_cell=None):
     idle = idle or {}
-    clock_arc = Arc("CLK", "Q", "rising_edge", "non_unate", ("rise", "fall"),
-                    sides=clock_sides(ff, data, "CLK", idle))
+    sides = clock_sides(ff, data, "CLK", idle)
+    # two or more side states are each a group with its when, beside the unconditional
+    # group that the writer makes of their slowest; the toggling pin is left out of the when
+    clock_arcs = tuple(Arc("CLK", "Q", "rising_edge", "non_unate", ("rise", "fall"),
+                           state=others if len(sides) > 1 else (), sides=((pin, others),))
+                       for pin, others in sides)
     return Cell(name=name, clock="CLK", ff=ff, function={"Q": "IQ"}, idle=idle,
-                arcs=(clock_arc,) + tuple(arcs), constraints=tuple(constraints), data=data,
+                arcs=clock_arcs + tuple(arcs), constraints=tuple(constraints), data=data,
                 storage=storage, nextstate_type=nextstate_type or {}, test_cell=test_cell or {})
 
 

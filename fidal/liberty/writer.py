@@ -254,39 +254,52 @@ def _table(arc, name, table):
     return values
 
 
+def sdf_cond(when):
+    """The SDF condition of a when that is a product of pin levels, in the kit's form
+    (PIN==1'b1, joined by &&)."""
+    terms = []
+    for term in when.split("&"):
+        term = term.strip()
+        pin = term[1:].strip() if term.startswith("!") else term
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", pin):
+            raise ValueError("when %r is not a product of pin levels" % when)
+        terms.append("%s==1'b%d" % (pin, 0 if term.startswith("!") else 1))
+    return " && ".join(terms)
+
+
 def unconditional(states):
     """The arc without a when of one group of state arcs: the slowest state at every entry
-    of every table."""
+    of every table, non_unate where the states differ in sense."""
     first = states[0]
     for arc in states[1:]:
         for key in ("index_1", "index_2"):
             if list(arc[key]) != list(first[key]):
                 raise ValueError("%s: %s differs from the %s state's" % (arc_name(arc), key, first["when"]))
-        if arc["timing_sense"] != first["timing_sense"]:
-            raise ValueError("%s: timing_sense differs from the %s state's" % (arc_name(arc), first["when"]))
         if set(arc["tables"]) != set(first["tables"]):
             raise ValueError("%s: tables %s differ from the %s state's" % (
                 arc_name(arc), ", ".join(sorted(arc["tables"])), first["when"]))
     tables = {name: np.max([_table(arc, name, arc["tables"][name]) for arc in states], axis=0).tolist()
               for name in first["tables"]}
     kept = {key: value for key, value in first.items() if key != "worst_midpoint"}
-    return {**kept, "when": None, "tables": tables}
+    senses = {arc["timing_sense"] for arc in states}
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    return {**kept, "when": None, "timing_sense": sense, "tables": tables}
 
 
 def with_unconditional(arcs):
-    """Arcs in their order, with an unconditional arc ahead of each group of state arcs that
-    lacks one."""
+    """Arcs in their order, with an unconditional arc after the last of each group of state
+    arcs that lacks one. OpenSTA 3.1.0 writes the bare IOPATH of an unconditional group that
+    follows its states ahead of their COND IOPATHs, and reads a bare IOPATH into every group
+    of the arc, so only in this order does each group read its own IOPATH back."""
     groups = {}
     for arc in arcs:
         groups.setdefault((arc["related"], arc["output"], arc["timing_type"]), []).append(arc)
-    written, done = [], set()
+    written = []
     for arc in arcs:
-        key = (arc["related"], arc["output"], arc["timing_type"])
-        group = groups[key]
-        if key not in done and all(a.get("when") for a in group):
-            written.append(unconditional(group))
-        done.add(key)
+        group = groups[(arc["related"], arc["output"], arc["timing_type"])]
         written.append(arc)
+        if arc is group[-1] and all(a.get("when") for a in group):
+            written.append(unconditional(group))
     return written
 
 
@@ -395,8 +408,10 @@ def _output_pin(out, pin, result, description, header, templates):
             out.attr("related_pin", _q(arc["related"]))
             out.attr("timing_sense", arc["timing_sense"])
             out.attr("timing_type", arc["timing_type"])
-            # no sdf_cond: Icarus does not annotate conditional IOPATHs
+            # a state's group carries its sdf_cond, so that OpenSTA writes it as a COND IOPATH,
+            # which Icarus leaves out; the unconditional group carries none
             if arc.get("when"):
+                out.attr("sdf_cond", _q(sdf_cond(arc["when"])))
                 out.attr("when", _q(arc["when"]))
 
 

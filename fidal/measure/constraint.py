@@ -193,7 +193,7 @@ def _clock_pulse(scenario, offset):
     # the pulse must store either level in every side state; stored is the side state and
     # the level that its data pin brings
     side, stored = divmod(scenario.stored, 2)
-    pin, levels = scenario.description.arcs[0].sides[side]
+    pin, levels = scenario.description.clock_sides[side]
     first, half, relaxed = scenario.first, scenario.half, scenario.relaxed
     slew = scenario.related_slew
     data = scenario.wave(1 - stored)
@@ -247,7 +247,7 @@ def _levels(description, check, edge):
     if check.kind != "pulse":
         return (1,)
     if check.pin == description.clock:
-        return tuple(2 * side + level for side in range(len(description.arcs[0].sides)) for level in (1, 0))
+        return tuple(2 * side + level for side in range(len(description.clock_sides)) for level in (1, 0))
     return (3, 2, 1, 0)
 
 

@@ -49,19 +49,35 @@ def test_pin_without_a_level_fails():
         evaluate("D&DE", {"D": 1})
 
 
+def clock_arcs(cell_key):
+    description = CELLS[cell_key]
+    return [arc for arc in description.arcs if arc.related == description.clock]
+
+
 def test_enable_flop_clock_arc_has_de_high():
-    assert CELLS["edfxtp_1"].arcs[0].sides == (("D", (("DE", 1),)),)
+    assert CELLS["edfxtp_1"].clock_sides == (("D", (("DE", 1),)),)
+    arc, = clock_arcs("edfxtp_1")
+    assert arc.when is None
 
 
 def test_scan_flop_clock_arc_sides():
-    assert CELLS["sdfxtp_2"].arcs[0].sides == (
+    assert CELLS["sdfxtp_2"].clock_sides == (
         ("D", (("SCD", 0), ("SCE", 0))), ("D", (("SCD", 1), ("SCE", 0))),
         ("SCD", (("D", 0), ("SCE", 1))), ("SCD", (("D", 1), ("SCE", 1))))
 
 
+def test_scan_flop_clock_arc_one_group_a_state():
+    arcs = clock_arcs("sdfxtp_2")
+    assert [arc.when for arc in arcs] == ["!SCD&!SCE", "SCD&!SCE", "!D&SCE", "D&SCE"]
+    assert [len(arc.sides) for arc in arcs] == [1, 1, 1, 1]
+    assert {(arc.timing_type, arc.timing_sense) for arc in arcs} == {("rising_edge", "non_unate")}
+
+
 def test_plain_flops_toggle_d_alone():
-    assert CELLS["dfxtp_4"].arcs[0].sides == (("D", ()),)
-    assert CELLS["dfrtp_1"].arcs[0].sides == (("D", ()),)
+    assert CELLS["dfxtp_4"].clock_sides == (("D", ()),)
+    assert CELLS["dfrtp_1"].clock_sides == (("D", ()),)
+    assert [arc.when for arc in clock_arcs("dfxtp_4")] == [None]
+    assert [arc.when for arc in clock_arcs("dfrtp_1")] == [None]
 
 
 def test_no_data_pin_fails():

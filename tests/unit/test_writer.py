@@ -3,9 +3,10 @@ import copy
 import pytest
 from liberty.parser import parse_liberty
 
+from fidal.cells import cell as describe
 from fidal.liberty.tables import find_timing
-from fidal.liberty.writer import (cell_text, crossing_load, library_text, merge, output_limits, slew_limit,
-                                  template_name)
+from fidal.liberty.writer import (cell_text, crossing_load, library_text, merge, output_limits, sdf_cond,
+                                  slew_limit, template_name)
 from kit_once import CORNER, kit
 
 PS = 1e-12
@@ -280,9 +281,9 @@ def test_unconditional_clear_is_slowest_state(kit_cell, header, reverse):
         result["arcs"] = result["arcs"][:1] + result["arcs"][:0:-1]
     groups = clear_groups(parse_liberty(library(result, kit_cell, header)))
 
-    unconditional = groups[0]
+    unconditional = groups[-1]
     assert unconditional.get("when") is None
-    assert sorted(plain(g["when"]) for g in groups[1:]) == sorted(STATES)
+    assert sorted(plain(g["when"]) for g in groups[:-1]) == sorted(STATES)
     assert plain(unconditional["related_pin"]) == "RESET_B"
     assert plain(unconditional["timing_sense"]) == "positive_unate"
     assert [g.group_name for g in unconditional.groups] == ["cell_fall", "fall_transition"]
@@ -294,11 +295,11 @@ def test_unconditional_clear_is_slowest_state(kit_cell, header, reverse):
         pytest.approx([0.04, 0.06, 0.4]), pytest.approx([0.053, 0.074, 0.412])]
 
 
-def test_unconditional_ahead_of_the_states(kit_cell, header):
+def test_unconditional_after_the_states(kit_cell, header):
     parsed = parse_liberty(library(states_result(), kit_cell, header))
     timing = pin(parsed, "Q").get_groups("timing")
     assert [(plain(t["timing_type"]), t.get("when") and plain(t["when"])) for t in timing] == [
-        ("rising_edge", None), ("clear", None)] + [("clear", state) for state in STATES]
+        ("rising_edge", None)] + [("clear", state) for state in STATES] + [("clear", None)]
 
 
 def test_readers_tell_unconditional_from_states(kit_cell, header):
@@ -338,11 +339,120 @@ def test_states_with_other_tables(kit_cell, header):
         cell_text(result, kit_cell, header, 25.024)
 
 
-def test_states_with_other_sense(kit_cell, header):
+@pytest.mark.parametrize("odd", [1, 4])
+def test_states_with_other_sense_give_non_unate(kit_cell, header, odd):
     result = states_result()
-    result["arcs"][4]["timing_sense"] = "negative_unate"
-    with pytest.raises(ValueError, match="timing_sense"):
-        cell_text(result, kit_cell, header, 25.024)
+    result["arcs"][odd]["timing_sense"] = "negative_unate"
+    groups = clear_groups(parse_liberty(library(result, kit_cell, header)))
+    assert plain(groups[-1]["timing_sense"]) == "non_unate"
+    assert [plain(g["timing_sense"]) for g in groups[:-1]] == [
+        "negative_unate" if k == odd else "positive_unate" for k in range(1, 5)]
+
+
+def test_states_of_one_sense_keep_it(kit_cell, header):
+    groups = clear_groups(parse_liberty(library(states_result(), kit_cell, header)))
+    assert {plain(g["timing_sense"]) for g in groups} == {"positive_unate"}
+
+
+SDF_CONDS = {"CLK&D": "CLK==1'b1 && D==1'b1", "CLK&!D": "CLK==1'b1 && D==1'b0",
+             "!CLK&D": "CLK==1'b0 && D==1'b1", "!CLK&!D": "CLK==1'b0 && D==1'b0"}
+
+
+def test_state_groups_carry_sdf_cond(kit_cell, header):
+    groups = clear_groups(parse_liberty(library(states_result(), kit_cell, header)))
+    assert groups[-1].get("sdf_cond") is None
+    assert {plain(g["when"]): plain(g["sdf_cond"]) for g in groups[:-1]} == SDF_CONDS
+
+
+def test_lone_unconditional_has_no_sdf_cond(parsed):
+    assert all(t.get("sdf_cond") is None for t in pin(parsed, "Q").get_groups("timing"))
+
+
+@pytest.mark.parametrize("when, cond", [("SCE", "SCE==1'b1"), ("!SCD&!SCE", "SCD==1'b0 && SCE==1'b0"),
+                                        (" D & SCE ", "D==1'b1 && SCE==1'b1")])
+def test_sdf_cond_by_hand(when, cond):
+    assert sdf_cond(when) == cond
+
+
+@pytest.mark.parametrize("when", ["CLK|D", "CLK&", "", "!(CLK&D)", "CLK^D"])
+def test_sdf_cond_of_a_garbled_when_fails(when):
+    with pytest.raises(ValueError, match="product of pin levels"):
+        sdf_cond(when)
+
+
+def two_states(slow_first):
+    """dfrtp_1 with its clear arc in two states, one slower at every entry of both tables."""
+    result = dfrtp_result()
+    fast, slow = copy.deepcopy(result["arcs"][0]), copy.deepcopy(result["arcs"][0])
+    fast["when"], slow["when"] = "CLK&D", "!CLK&!D"
+    for name, table in slow["tables"].items():
+        slow["tables"][name] = [[value + (1 + k + 3 * r) * PS for k, value in enumerate(row)]
+                                for r, row in enumerate(table)]
+    result["arcs"] = [slow, fast] if slow_first else [fast, slow]
+    return result, fast, slow
+
+
+@pytest.mark.parametrize("slow_first", [False, True])
+def test_two_states_unconditional_is_the_slower(kit_cell, header, slow_first):
+    result, fast, slow = two_states(slow_first)
+    groups = clear_groups(parse_liberty(library(result, kit_cell, header)))
+    assert [g.get("when") and plain(g["when"]) for g in groups] == [
+        arc["when"] for arc in result["arcs"]] + [None]
+    by_when = {g.get("when") and plain(g["when"]): g for g in groups}
+    for name in ("cell_fall", "fall_transition"):
+        def table(group):
+            return numbers(group.get_groups(name)[0], "values")
+        expected = [[v / 1e-9 for v in row] for row in slow["tables"][name]]
+        assert table(by_when[None]) == [pytest.approx(row, abs=1e-7) for row in expected]
+        assert table(by_when["!CLK&!D"]) == [pytest.approx(row, abs=1e-7) for row in expected]
+        assert table(by_when["CLK&D"]) == [pytest.approx([v / 1e-9 for v in row], abs=1e-7)
+                                           for row in fast["tables"][name]]
+    assert plain(by_when["CLK&D"]["sdf_cond"]) == "CLK==1'b1 && D==1'b1"
+    assert plain(by_when["!CLK&!D"]["sdf_cond"]) == "CLK==1'b0 && D==1'b0"
+
+
+def scan_states_result(order):
+    """sdfxtp_2 with its CLK to Q arc in its four side states, as its description names them;
+    the states in order are slowest in rising order at (0, 0), so that the last is slowest."""
+    result = sdfxtp_result()
+    template = result["arcs"][0]
+    arcs = []
+    for rank, arc in enumerate(order):
+        state = copy.deepcopy(template)
+        state["when"] = arc.when
+        for name, table in state["tables"].items():
+            table[0][0] += (rank + 1) * (PS if not name.endswith("_power") else FJ)
+            table[2][1] += (len(order) - rank) * (PS if not name.endswith("_power") else FJ)
+        arcs.append(state)
+    result["arcs"] = arcs
+    return result
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_clock_states_written_with_their_conditions(header, reverse):
+    arcs = [arc for arc in describe("sdfxtp_2").arcs if arc.related == "CLK"]
+    assert [arc.when for arc in arcs] == ["!SCD&!SCE", "SCD&!SCE", "!D&SCE", "D&SCE"]
+    order = arcs[::-1] if reverse else arcs
+    result = scan_states_result(order)
+    parsed = parse_liberty(library(result, kit().cell_group(CORNER, "sdfxtp_2"), header))
+    groups = pin(parsed, "Q").get_groups("timing")
+    assert [g.get("when") and plain(g["when"]) for g in groups] == [arc.when for arc in order] + [None]
+    assert groups[-1].get("sdf_cond") is None
+    assert [plain(g["sdf_cond"]) for g in groups[:-1]] == [sdf_cond(arc.when) for arc in order]
+    assert {plain(g["timing_sense"]) for g in groups} == {"non_unate"}
+    # (0, 0) is slowest in the last state listed, (2, 1) in the first
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        written = numbers(groups[-1].get_groups(name)[0], "values")
+        assert written[0][0] == pytest.approx(0.3 + 0.001 * len(order), abs=1e-7)
+        assert written[2][1] == pytest.approx(1.2 + 0.001 * len(order), abs=1e-7)
+        assert written[1] == pytest.approx([0.35, 0.95], abs=1e-7)
+        for group, state in zip(groups[:-1], result["arcs"]):
+            assert numbers(group.get_groups(name)[0], "values") == [
+                pytest.approx([v / 1e-9 for v in row], abs=1e-7) for row in state["tables"][name]]
+    # one internal_power group, from the unconditional arc: the greatest energy of the states
+    power, = pin(parsed, "Q").get_groups("internal_power")
+    assert numbers(power.get_groups("rise_power")[0], "values")[0][0] == pytest.approx(
+        0.020 + 0.001 * len(order), abs=1e-7)
 
 
 def test_state_table_garbled(kit_cell, header):
