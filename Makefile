@@ -50,10 +50,12 @@ $(foreach f,$(FLAVOURS),release-$(f)): release-%:
 	cp $(foreach cell,$(CELLS),build/lib/$*/$(CORNER)/sky130_fd_sc_hd__$(cell).lib) $(call released,$*)/
 	cp $(foreach cell,$(CELLS),build/index/$*/$(cell).json) $(call indices,$*)/
 
-# rebuilt from the committed index of each sample cell that has one, else from the kit's grids
+# rebuilt from the committed index of each sample cell, which must exist and gain no point, and
+# held to the committed file entry for entry
 $(foreach f,$(FLAVOURS),sample-$(f)): sample-%: netlists
 	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) \
-		$(addprefix --index ,$(wildcard $(foreach cell,$(SAMPLE),$(call indices,$*)/$(cell).json))) $(SAMPLE)
+		$(foreach cell,$(SAMPLE),--index $(call indices,$*)/$(cell).json) $(SAMPLE)
+	$(PYTHON) -m fidal.liberty.compare --flavour $* --corner $(CORNER) $(SAMPLE)
 
 signoff-plain:
 	signoff run signoff/fidal.toml

@@ -68,7 +68,7 @@ def fresh(args):
             if cell_key in indices:
                 print("%s: refined from its committed index" % cell_key, flush=True)
             result = characterise(pool, kit, args.corner, cell_key, log=lambda text: print(text, flush=True),
-                                  index=indices.get(cell_key))
+                                  index=indices.get(cell_key), extend=args.extend_index)
             (results / ("%s.json" % result["cell"])).write_text(json.dumps(result, indent=1))
             (index_out / ("%s.json" % cell_key)).write_text(index_text(
                 cell_key, args.flavour, [args.corner], result["index"], at, args.invocation))
@@ -122,6 +122,9 @@ def main(argv=None):
     command.add_argument("--log", help="plain-text record of the run, written as it goes")
     command.add_argument("--index", action="append",
                          help="committed index CELL.json of a cell, whose tables start from it (repeatable)")
+    command.add_argument("--extend-index", action="store_true",
+                         help="let refinement add points to a committed index (a release run); "
+                              "without it, a point that refinement would add fails the run")
     command.add_argument("--index-out", help="folder of the written indices (default build/index/FLAVOUR)")
     command.add_argument("--against", help="an earlier run log, whose transients the log names table by table")
     command.add_argument("cells", nargs="+")
@@ -135,11 +138,12 @@ def main(argv=None):
     args.invocation = "python -m fidal %s" % " ".join(sys.argv[1:] if argv is None else argv)
     from fidal.index import IndexFileError
     from fidal.kit import KitError
+    from fidal.measure.grid import GridError
     from fidal.report.bench import BenchError
 
     try:
         args.run(args)
-    except (KitError, IndexFileError, BenchError) as error:
+    except (KitError, IndexFileError, BenchError, GridError) as error:
         sys.exit("fidal: %s" % error)
 
 

@@ -238,9 +238,10 @@ class ConstraintTable:
         return found
 
 
-def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None):
+def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None, extend=False):
     """Every table of one cell at one corner, in seconds and farads, refined from the kit's
-    grids or, where index is given, from those indices by table key. select, if given, picks
+    grids or, where index is given, measured on those indices by table key; a point that
+    refinement would add to a given index fails the run unless extend is set. select, if given, picks
     tables by name (as the log names them) and leaves out the rest and the capacitances; such
     a result is for timing the run and cannot be written as Liberty."""
     description = describe(cell_key)
@@ -283,7 +284,8 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
                                   for name, value in next(found).items()}, group) for _ in points]
 
         keys[("arc", group[0])] = arc_key(arc)
-        jobs[("arc", group[0])] = Refiner(measure, slews, loads, delay_bound, name, log=log)
+        jobs[("arc", group[0])] = Refiner(measure, slews, loads, delay_bound, name, log=log,
+                                          frozen=index is not None and not extend)
 
     load = constraint_load(kit, corner, description)
 
@@ -304,7 +306,8 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
             keys[("constraint", number, edge)] = constraint_key(check, edge)
             jobs[("constraint", number, edge)] = Refiner(
                 table.measure, related, own, constraint_bound, name, log=log, seed=seed,
-                decide=table.decide, knees=table.knees if table.pulse and table.one else None)
+                decide=table.decide, knees=table.knees if table.pulse and table.one else None,
+                frozen=index is not None and not extend)
 
     if not jobs:
         raise ValueError("%s: no table is selected" % cell_key)

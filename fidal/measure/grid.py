@@ -60,8 +60,10 @@ class Refiner:
     meet a floor."""
 
     def __init__(self, measure, index_1, index_2, bound, name="table", limit=POINT_LIMIT, log=None,
-                 seed=None, decide=None, knees=None):
+                 seed=None, decide=None, knees=None, frozen=False):
         self.measure = measure
+        # a committed index that a rebuild must keep: a point that refinement would add fails
+        self.frozen = frozen
         self.decide = decide
         self.knees = knees
         self.index = [sorted(index_1), sorted(index_2)]
@@ -253,6 +255,13 @@ def refine(refiners):
                 added[axis].update(points)
         if not added[0] and not added[1]:
             return [refiner.table() for refiner in refiners]
+        if any(refiner.frozen for refiner in refiners):
+            raise GridError("%s: refinement would add %s to the committed index (worst measured "
+                            "midpoint at %.2f times its bound)" % (
+                                ", ".join(refiner.name for refiner in refiners),
+                                " and ".join("index_%d %s" % (axis + 1, ", ".join("%.6g" % p for p in sorted(added[axis])))
+                                             for axis in (0, 1) if added[axis]),
+                                max(refiner.worst for refiner in refiners)))
         index = [sorted(set(refiners[0].index[axis]) | added[axis]) for axis in (0, 1)]
         for axis in (0, 1):
             if len(index[axis]) > refiners[0].limit:

@@ -161,8 +161,9 @@ def curved(x, y):
     return 100 * PS + 0.05 * x + 0.03 * y + 2e7 * x * x + 1.2e7 * y * y
 
 
-def refiner(edge, index_1, index_2, seed=KIT, knees=None, limit=13):
-    return Refiner(edge.measure, index_1, index_2, bound, seed=seed, decide=edge.decide, knees=knees, limit=limit)
+def refiner(edge, index_1, index_2, seed=KIT, knees=None, limit=13, frozen=False):
+    return Refiner(edge.measure, index_1, index_2, bound, seed=seed, decide=edge.decide, knees=knees, limit=limit,
+                   frozen=frozen)
 
 
 GRID = ([10 * PS, 500 * PS, 1500 * PS], [10 * PS, 1500 * PS])
@@ -212,6 +213,22 @@ def test_index_that_lacks_a_needed_point_is_rebuilt_with_it():
     rebuild.run()
     assert rebuild.index != lacking
     assert rebuild.index == release.index
+
+
+def test_frozen_rebuild_from_the_index_reproduces_the_table():
+    release = refiner(Edge(curved), *GRID)
+    table = release.run()
+    rebuild = refiner(Edge(curved), *release.index, frozen=True)
+    assert (rebuild.run() == table).all()
+
+
+def test_frozen_index_that_lacks_a_needed_point_fails():
+    release = refiner(Edge(curved), *GRID)
+    release.run()
+    lacking = [release.index[0][:1] + release.index[0][2:], release.index[1]]
+    missing = release.index[0][1]
+    with pytest.raises(GridError, match=r"refinement would add index_1 %.6g to the committed index" % missing):
+        refiner(Edge(curved), *lacking, frozen=True).run()
 
 
 # corners refined together

@@ -361,3 +361,37 @@ def test_table_past_its_point_limit_raises(curvature, raises):
     else:
         refiner.run()
         assert len(refiner.index[0]) == 5
+
+
+# a committed index that a rebuild keeps
+
+def surface(x, y):
+    # corners 0, 1, 2 and 4 all differ; refined from the unit square with bound 0.3, it needs
+    # 0.5 on both axes
+    return x * x + y * y + (x * y) / 2
+
+
+def test_frozen_index_that_refinement_kept_measures_no_other_point():
+    first = Refiner(Measure(surface), [0.0, 1.0], [0.0, 1.0], absolute(0.3))
+    table = first.run()
+    again = Refiner(Measure(surface), *first.index, absolute(0.3), frozen=True)
+    assert (again.run() == table).all()
+    assert again.index == first.index
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+def test_frozen_index_one_point_short_fails_naming_table_and_point(axis):
+    full = Refiner(Measure(surface), [0.0, 1.0], [0.0, 1.0], absolute(0.3))
+    full.run()
+    short = [list(full.index[0]), list(full.index[1])]
+    short[axis].remove(0.5)
+    refiner = Refiner(Measure(surface), *short, absolute(0.3), name="cell setup_rising D rise", frozen=True)
+    with pytest.raises(GridError, match=r"cell setup_rising D rise: refinement would add index_%d 0\.5 "
+                                        r"to the committed index" % (axis + 1)):
+        refiner.run()
+
+
+def test_unfrozen_index_one_point_short_is_refined():
+    refiner = Refiner(Measure(surface), [0.0, 1.0], [0.0, 0.5, 1.0], absolute(0.3))
+    refiner.run()
+    assert refiner.index == [[0.0, 0.5, 1.0], [0.0, 0.5, 1.0]]
