@@ -308,11 +308,15 @@ is not made, and the report says so. ``--lib FOLDER`` judges the per-cell files 
 folder, such as the ones that CI rebuilds.
 
 ``python -m fidal.pending signoff/pending`` prints the pending list and fails on a row that
-would excuse an accuracy check. It refuses, under any configuration name, signoff's reference
-and rebuilt checks, any arcs row that could cover a delay, slew, setup, hold, recovery, removal
-or pulse width (only capacitance, leakage and energy items are allowed), and the project's own
-checks at points that no table saw (``verify``) and of timed paths (``paths``). Listed misses of
-the project's test cases (``tests:``), unbuilt parts (``plan:``) and budgets stay allowed.
+would excuse an accuracy check or one of signoff's proofs. It refuses, under any name,
+signoff's reference and rebuilt checks; under any name but the project's own (``plan``,
+``budget``, ``tests``), signoff's faults and logic checks, its liberty check except a
+``CELL/CORNER/present`` or ``CORNER/present`` item written out in full (by which signoff leaves a
+cell or corner out), and any arcs row that could cover a delay, slew, setup, hold, recovery,
+removal or pulse width (only capacitance, leakage and energy items are allowed); and the
+project's own checks at points that no table saw (``verify``) and of timed paths (``paths``).
+Listed misses of the project's test cases (``tests:``), unbuilt parts (``plan:``) and budgets
+stay allowed.
 
 CI runs the unseen-point check on every released cell in both flavours, the window check on the
 tables that it rebuilds (the sample's, from ``build/lib/FLAVOUR/CORNER``), and the pending

@@ -9,10 +9,21 @@ OWN_ACCURACY = {
     "paths": "whole paths timed by OpenSTA against ngspice",
 }
 
-# signoff checks that a row may never excuse, whatever its item
+# signoff checks that a row may never excuse, whatever its name or item
 GATES = {
     "reference": "signoff's reference check, the kit median of delays and slews",
     "rebuilt": "signoff's rebuilt check, which holds the committed files to the ones just built",
+}
+
+# the project's own key families, which name no signoff configuration; any other name may be one
+OWN_NAMES = ("plan", "budget", "tests")
+
+# signoff checks that a row under a name of signoff's may not excuse: the faults check is the
+# proof that the rebuilt check can fail, and the logic and liberty checks judge what the library says
+SIGNOFF_ONLY = {
+    "faults": "signoff's faults check, which proves that its checks fail on a planted fault",
+    "logic": "signoff's logic check, the cell's outputs against its function",
+    "liberty": "signoff's liberty check, which OpenSTA and Yosys must pass",
 }
 
 # arcs item kinds that signoff compares only roughly
@@ -47,6 +58,14 @@ def confined(item):
     return len(parts) >= 3 and all(parts[:3]) and "*" not in "".join(parts[:3]) and parts[2] in LOOSE_KINDS
 
 
+def present(item):
+    """Whether a liberty item is one by which signoff leaves a whole cell (CELL/CORNER/present)
+    or corner (CORNER/present) out, written out in full."""
+    parts = item.split("/")
+    return (parts[-1] == "present" and len(parts) in (2, 3) and all(parts)
+            and "*" not in "".join(parts[:-1]))
+
+
 def parse(line):
     """(name, check, item, reason) of one row; raises PendingError on a row that can't be read."""
     words = line.split(None, 1)
@@ -73,6 +92,12 @@ def refusal(name, check, item):
 
     if check in GATES:
         return "it would excuse %s" % GATES[check]
+
+    if name not in OWN_NAMES and check in SIGNOFF_ONLY and not (check == "liberty" and present(item)):
+        if check == "liberty":
+            return ("it would excuse %s; only a CELL/CORNER/present or CORNER/present item, written out, "
+                    "may leave a cell or corner out" % SIGNOFF_ONLY[check])
+        return "it would excuse %s" % SIGNOFF_ONLY[check]
 
     if check == "arcs" and not item:
         return "it would excuse every item of signoff's arcs check, delays and slews among them"

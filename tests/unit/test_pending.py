@@ -107,6 +107,41 @@ def test_own_families():
     assert set(OWN_ACCURACY) == {"verify", "paths"}
 
 
+# signoff's faults, logic and liberty checks under a name of signoff's
+@pytest.mark.parametrize("key", [
+    "fidal:faults",
+    "fidal:faults:rebuilt_entry",
+    "fidal_extracted:faults:*",
+    "*:faults:x",
+    "planx:faults:threshold_shift_sign",
+    "fidal:logic",
+    "fidal_aged:logic:sky130_fd_sc_hd__dfrtp_1",
+    "*:logic:*",
+    "fidal:liberty",
+    "fidal:liberty:%s/senses" % DFXTP,
+    "fidal:liberty:*/present",
+    "fidal:liberty:*/%s/present" % "tt_025C_1v80",
+    "fidal:liberty:%s/present/x" % DFXTP,
+    "fidal:liberty:present",
+    "fidal:liberty:%s/presents" % DFXTP,
+    "fid*:liberty:opensta",
+])
+def test_signoff_only_check_refused(key):
+    assert refused(key)
+
+
+@pytest.mark.parametrize("key", [
+    "fidal:liberty:%s/present" % DFXTP,
+    "fidal_extracted:liberty:%s/present" % DFRTP,
+    "fidal_aged:liberty:tt_025C_1v80_10y/present",
+    "plan:faults:threshold_shift_sign",
+    "plan:logic:latch",
+    "tests:liberty:writer",
+])
+def test_signoff_only_check_allowed(key):
+    assert not refused(key)
+
+
 # rows that excuse no accuracy check
 @pytest.mark.parametrize("key", [
     "fidal:liberty:%s/present" % DFXTP,
@@ -136,6 +171,8 @@ def test_allowed(key):
     "fidal:arcs:  %s" % REASON,
     "fidal:  %s" % REASON,
     "fidal:lib*:x  %s" % REASON,
+    "fidal:faults",
+    "fidal:fa*lts:x  %s" % REASON,
 ])
 def test_garbled_row(line):
     rows, faults = judge(line + "\n")
