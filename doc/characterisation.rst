@@ -122,15 +122,13 @@ Measurements
        from 50% of CLK to 50% of Q, slew from 20% to 80% of Q. The side states are the levels
        of the other inputs at which the next state follows the data pin (the Boolean difference
        of ``next_state`` is 1): DE = 1 on edfxtp_1; on sdfxtp_2, SCE = 0 with D toggling and
-       SCE = 1 with SCD toggling, each at both levels of the idle data pin. Every side state is
-       run and the table keeps the slowest at every entry, as an arc without ``when`` must.
-       The same runs give the output's energy (below).
+       SCE = 1 with SCD toggling, each at both levels of the idle data pin. Where there are
+       two or more, each side state is its own timing group (below), and the group without
+       ``when`` keeps the slowest at every entry. The same runs give the output's energy
+       (below), which the group without ``when`` carries.
    * - RESET_B to Q (clear)
      - Q is stored high, CLK and D are set to one of their four states, and RESET_B falls. Each
-       state is its own timing group with ``when``, and the four share one index. An
-       unconditional group ahead of them holds the slowest state at every entry, for tools that
-       ignore ``when``. No ``sdf_cond`` is written, because Icarus does not annotate
-       conditional IOPATHs.
+       state is its own timing group, as below.
    * - setup, hold, recovery, removal
      - Bisection on the offset between the data and clock edges, larger offsets being more
        relaxed. A setup or hold table is searched in every state of the other inputs at which
@@ -212,6 +210,16 @@ Pass rules
 A run that converges but fails its rule is a failing step of the bisection. A run that did not
 start from the expected stored state raises.
 
+An arc with two or more side states that can be written in pins (the four CLK to Q states of
+sdfxtp_2, the four clear states of dfrtp_1) gets one timing group per state, with its ``when``
+and its ``sdf_cond`` in the kit's form (``CLK==1'b1 && D==1'b0``), and the states share one
+index. After them comes a group without ``when`` or ``sdf_cond`` that holds the slowest state at
+every entry, for tools that ignore ``when``, and it is non_unate where the states differ in
+sense. OpenSTA's ``write_sdf`` then gives one COND IOPATH per state and one bare IOPATH, which
+Icarus alone annotates. OpenSTA writes the bare IOPATH first only when its group follows the
+states, and it reads a bare IOPATH into every group of the arc, so that order lets each group
+read its own IOPATH back (``tests/sim/test_sdf.py``).
+
 Grids
 -----
 
@@ -258,7 +266,9 @@ that refined it. ``python -m fidal fresh`` writes it to ``build/index/FLAVOUR/``
 release`` copies it beside the Liberty. With ``--index lib/index/CELL.json`` a cell starts
 from its committed index instead of the kit's grids. A missing, unreadable or foreign file
 (another cell's or another flavour's) and a missing or malformed table stop the run with the
-file and the table named.
+file and the table named. A point that refinement would add to a committed index also stops
+the run, with the table and the point named, unless ``--extend-index`` asks for refinement to
+go on, as a release run may.
 
 Every figure is a function of its own point, the kit and the code, so a cell rebuilt from its
 committed index reproduces the release exactly. The search of an index entry is seeded from
@@ -268,9 +278,15 @@ entry measured in an earlier round is never a seed, because a later round can pl
 one beside it. A midpoint's verdict runs depend only on the entries around it, and a midpoint
 that is searched and joins the index is measured again from its own seed. A rebuild therefore
 measures every entry and checks every midpoint and centre by verdict, as the release's last
-round did, and a point that the verdicts would add makes the rebuilt file differ. Several
-corners of one flavour are refined on one joint index until none adds a point, and the limit
-of 17 points applies to that joint index before any corner measures a new entry.
+round did, and a point that the verdicts would add fails it. ``make sample-FLAVOUR`` rebuilds
+each sample cell from its committed index, which must exist, and ``python -m
+fidal.liberty.compare`` then holds the rebuilt file to the committed one entry for entry, the
+first line (which names the run) aside, and names the table and entry of any difference.
+
+``python -m fidal fresh`` characterises one corner a run. The refiner can refine several
+corners of one flavour on one joint index until none adds a point, with the limit of 17 points
+applied to that joint index before any corner measures a new entry. Until the aged corners
+exist, only the tests use the joint index.
 
 Output limits
 -------------

@@ -85,7 +85,8 @@ def written(tmp_path_factory):
     (folder / "cell.lib").write_text(library_text(header, "fidal_test", [(text, templates)], "for a test"))
     (folder / "top.v").write_text(TOP)
     log = sta(folder, "read_liberty cell.lib\nread_verilog top.v\nlink_design top\n"
-                      "set sta_preset_clear_arcs_enabled 1\nwrite_sdf -no_timestamp out.sdf\n")
+                      "set sta_preset_clear_arcs_enabled 1\nwrite_sdf -no_timestamp out.sdf\n"
+                      "write_sdf -no_timestamp -include_typ typical.sdf\n")
     return folder, log, (folder / "out.sdf").read_text()
 
 
@@ -131,7 +132,9 @@ def test_each_group_reads_its_own_path_back(written):
 
 
 def test_icarus_takes_the_bare_path_alone(written):
-    folder, _, sdf = written
+    folder, _, _ = written
+    # Icarus takes the typical value, which OpenSTA writes only when asked
+    sdf = (folder / "typical.sdf").read_text()
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail("%s is not on PATH" % tool)
@@ -140,17 +143,19 @@ def test_icarus_takes_the_bare_path_alone(written):
 
     def mark(match):
         cond = match.group(1) or ""
-        return match.group(0).replace(match.group(2), "(%.3f::%.3f)" % (values[cond], values[cond]))
+        return match.group(0).replace(match.group(2), "(%.3f:%.3f:%.3f)" % ((values[cond],) * 3))
 
     edited = re.sub(r"(?:\(COND ([^\n(]*?)\s*\n\s*)?\(IOPATH RESET_B Q \(\) (\([^)]*\))\)", mark, sdf)
-    # OpenSTA writes (min::max) and Icarus takes the typical value, so the bench gives it the maximum
-    edited = re.sub(r"([-\d.]+)::([-\d.]+)", r"\2:\2:\2", edited)
+    assert edited.count(":9.000:") == 1
     (folder / "bench.sdf").write_text(edited)
     (folder / "bench.v").write_text(MODEL % "bench.sdf")
     subprocess.run(["iverilog", "-gspecify", "-ginterconnect", "-o", "bench.vvp", "bench.v", "top.v"], cwd=folder,
                    check=True, timeout=120)
     done = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "SDF ERROR" not in done.stdout + done.stderr, done.stdout + done.stderr
+    # the header's VOLTAGE and PROCESS keep no typical value, which Icarus reports and passes over
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if "SDF ERROR" in line and not re.search(r"bench\.sdf:(8|9|10):", line)]
+    assert not errors, done.stdout + done.stderr
     # the clear falls at 200 ns with CLK and D high: the bare path's 9 ns, not CLK&D's
     assert re.findall(r"^fall (\S+)", done.stdout, re.MULTILINE) == ["9.000"], done.stdout

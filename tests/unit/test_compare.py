@@ -143,3 +143,13 @@ def test_command_fails_on_a_difference_and_passes_on_equal(tmp_path, text, capsy
     (tmp_path / "built" / NAME).unlink()
     assert main(arguments) == 1
     assert "no rebuilt file" in capsys.readouterr().out
+
+
+def test_one_place_a_table_and_at_most_limit_places(text):
+    # the first entry of every table moved: one place a table, the first ten tables named
+    built = re.sub(r'values\("([-0-9.]+)', lambda m: 'values("%.7f' % (float(m.group(1)) + 0.0001), text)
+    tables = text.count('values("')
+    assert tables > 10
+    found = differences(text, built)
+    assert len(found) == 10 and all("row 1 entry 1" in line for line in found)
+    assert len(differences(text, built, limit=tables + 5)) == tables

@@ -38,10 +38,11 @@ the transients of every table, and the index of every table of each cell in
 `lib/extracted/tt_025C_1v80/`, and the indices to `lib/index/` and `lib/extracted/index/`,
 where they are committed. The released files of dfxtp_4 and dfrtp_1 were rebuilt from their
 committed indices, by the runs whose logs are `reports/run_tt_025C_1v80.txt` and
-`reports/run_extracted_tt_025C_1v80.txt`. Each flavour
+`reports/run_extracted_tt_025C_1v80.txt`. A run given a committed index (`--index`) fails where
+refinement would add a point, unless `--extend-index` lets it grow the index. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, rebuilds the sample of `config/sample.toml` in both flavours from its
-committed indices,
+committed indices and holds each rebuilt file to the committed one entry for entry,
 runs both sign-off configurations, `python -m fidal.report.verify` on the released files of
 both flavours and `python -m fidal.report.window` on the rebuilt sample, prints the error
 histograms of `make histogram`, checks and prints the pending list with `python -m
@@ -51,7 +52,7 @@ fidal.pending`, and gives the time of every stage, which it also writes to
 | target | does |
 |---|---|
 | `make netlists` | the plain and extracted netlists of every cell |
-| `make sample` | rebuilds the CI sample in both flavours from its committed indices (from the kit's grids where a cell has none) |
+| `make sample` | rebuilds the CI sample in both flavours from its committed indices, which must exist, and compares each rebuilt file with the committed one entry for entry (`python -m fidal.liberty.compare`) |
 | `make merge` | merges a corner's per-cell files of each flavour |
 | `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
 | `make verify-extracted` | setup, hold, recovery, removal and pulse widths of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
