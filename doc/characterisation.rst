@@ -68,12 +68,12 @@ stage sorts the capacitors by their two nets and numbers them again.
 
 The extracted netlist of a cell has the same nets and transistors as the kit's, with device
 areas and perimeters and the capacitors of the layout. A transient costs about the same on
-either netlist: the release at revision d5ebb27, rebuilt from the committed indices, took
-6,957 transients for dfxtp_4 and 19,213 for dfrtp_1 extracted, against 7,164 and 18,874
+either netlist: the release at revision 774981d, rebuilt from the committed indices, took
+6,957 transients for dfxtp_4 and 18,352 for dfrtp_1 extracted, against 7,164 and 18,069
 plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
 the kit's tables the pooled median error of delays and slews is 2.6% extracted and 19.6%
 plain, and the plain pin capacitances are 22 to 48% below the kit's where the extracted ones
-are 4 to 21% above (``python -m fidal.report.histogram`` at ea1d47e,
+are 4 to 21% above (``python -m fidal.report.histogram`` at b389c5d,
 ``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the

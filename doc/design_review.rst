@@ -21,7 +21,7 @@ Architecture
    "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "Not built yet (``plan:ageing:aged_corners``, ``plan:ageing:delvto_cross_check``)."
    "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``"
    "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "Not built yet (``plan:ageing:stress``)."
-   "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at d5ebb27 (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
+   "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
    "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4, both flavours), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of b42fbe3 on 4 cores passed in 1,186 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
    "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median is 19.6% over 1,112 entries, 32.7% for CLK to Q delay and 25.3% for dfxtp_4 (``reports/histogram_tt_025C_1v80.txt``)."
@@ -164,6 +164,6 @@ Side states, rebuilds and the pending list
    :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
    :widths: 5, 30, 9, 28, 28
 
-   "J3", "``when`` groups without ``sdf_cond`` gave k+1 bare IOPATHs that nothing tells apart, and Icarus took the last. The writer refused states that differ in sense.", "serious", "Groups carry ``sdf_cond`` in the kit's form (``CLK==1'b1 && D==1'b0``). Their slowest follows as an unconditional group without it, non_unate if senses differ.", "``test_writer.py``, ``test_sdf.py`` and ``reports/design_review_runs.md`` (J3). The released dfrtp_1 files were written again at REV."
+   "J3", "``when`` groups without ``sdf_cond`` gave k+1 bare IOPATHs that nothing tells apart, and Icarus took the last. The writer refused states that differ in sense.", "serious", "Groups carry ``sdf_cond`` in the kit's form (``CLK==1'b1 && D==1'b0``). Their slowest follows as an unconditional group without it, non_unate if senses differ.", "``test_writer.py``, ``test_sdf.py`` and ``reports/design_review_runs.md`` (J3). The released dfrtp_1 files were written again at 774981d."
    "J6", "A rebuild was held only to signoff's 1% or 0.5 ps, where the reference manual has it exact, and ``make sample-*`` silently used the kit's grids without an index.", "serious", "``fresh --index`` fails where refinement would add a point (unless ``--extend-index``), and ``fidal.liberty.compare`` holds rebuilds to committed files.", "``tests/unit/test_refiner.py``, ``test_index.py``, ``test_compare.py``, ``test_sample_stage.py`` and ``reports/design_review_runs.md`` (J6)."
    "J7", "The pending guard let a row excuse signoff's faults check, which is the proof that the rebuilt check can fail, and its logic and liberty checks.", "serious", "``fidal/pending.py`` refuses faults, logic and liberty rows outside the project's names, save a whole liberty ``CELL/CORNER/present`` or ``CORNER/present`` item.", "``tests/unit/test_pending.py`` (a refused and an allowed row of each kind, garbled rows)"

@@ -25,11 +25,11 @@ The first form of the check drew a centre point where the refiner had already he
 
 The check now draws every point a tenth of an interval clear of each entry on both axes and of the cell centre on one axis, with one point in the last interval of both axes, and it checks recovery and removal as it does setup and hold.
 
-`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour on the release at d5ebb27, pulse widths included, found 45 of 45 points within 3 ps in each flavour, the worst 1.27 ps plain and 1.45 ps extracted. Each flavour's 15 pulse-width points are among them (V2). The plain run was made at ea1d47e (`reports/constraints_tt_025C_1v80.txt`) and the extracted run at ea1d47e with uncommitted changes (`reports/constraints_extracted_tt_025C_1v80.txt`).
+`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at b389c5d on the release at 774981d, pulse widths included, found 45 of 45 points within 3 ps in each flavour, the worst 1.27 ps plain and 1.45 ps extracted, as on the release at d5ebb27, whose tables were the same. Each flavour's 15 pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`).
 
 ## U3
 
-`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour on the release at d5ebb27 found no flip at any of the 50 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`, both at ea1d47e with uncommitted changes).
+`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at b389c5d on the release at 774981d found no flip at any of the 50 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
 
 ## U4
 
