@@ -226,7 +226,7 @@ Grids
 Delay and slew tables start from the kit's grid of each cell, constraint tables from the kit's
 3 by 3 grids and pulse widths from its three slews. Each table gains index points on either
 axis until linear interpolation at every edge midpoint and every cell centre lies within 2.5%
-or 1 ps (delays and slews) or 1.5 ps (constraints), and an index may hold at most 17 points.
+or 1 ps (delays and slews) or 1.5 ps (constraints), and an index may hold at most 25 points.
 Midpoints halve their interval, so a bend at small slews costs points: the setup of D falling
 on edfxtp_1 bends most below 0.1 ns of clock slew and needed more than 13.
 A bilinear centre error can be the sum of the two edge errors, so centres are checked as well.
@@ -284,7 +284,7 @@ fidal.liberty.compare`` then holds the rebuilt file to the committed one entry f
 first line (which names the run) aside, and names the table and entry of any difference.
 
 ``python -m fidal fresh`` characterises one corner a run. The refiner can refine several
-corners of one flavour on one joint index until none adds a point, with the limit of 17 points
+corners of one flavour on one joint index until none adds a point, with the limit of 25 points
 applied to that joint index before any corner measures a new entry. Until the aged corners
 exist, only the tests use the joint index.
 

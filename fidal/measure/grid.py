@@ -8,8 +8,9 @@ class GridError(RuntimeError):
 
 
 # most points an index may hold; halving the kit's 0.01 to 0.5 ns interval reaches the bend of
-# edfxtp_1's setup below 0.1 ns clock slew only past 13
-POINT_LIMIT = 17
+# edfxtp_1's setup below 0.1 ns clock slew only past 13, and sdfxtp_2's setup of SCE rising, the
+# greater of its two side states, was still adding clock slews at 16 (plain, at 158d859)
+POINT_LIMIT = 25
 
 
 def interpolate(index_1, index_2, values, x, y):
