@@ -15,7 +15,7 @@ Architecture
    :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
    :widths: 5, 30, 9, 28, 28
 
-   "R1", "Side states taken from ``when`` include some that leave the output still (DE = 0 on edfxtp_1, SCE = 1 with D toggling on sdfxtp_2), and those cells lose arcs.", "serious", "Side states come from the Boolean difference of the function or next_state (``fidal/cells.py``), and a select pin is run at either stored level.", "``tests/unit/test_cells.py``, ``reports/design_review_runs.md`` (R1). edfxtp_1 and sdfxtp_2 are not released yet (``plan:cells:*``)."
+   "R1", "Side states taken from ``when`` include some that leave the output still (DE = 0 on edfxtp_1, SCE = 1 with D toggling on sdfxtp_2), and those cells lose arcs.", "serious", "Side states come from the Boolean difference of the function or next_state (``fidal/cells.py``), and a select pin is run at either stored level.", "``tests/unit/test_cells.py``, ``reports/design_review_runs.md`` (R1). sdfxtp_2 is released with every state run, edfxtp_1 not yet (``plan:cells:*``)."
    "R2", "A missing output edge in a bisection step was an error, so no constraint could finish.", "serious", "A converged step that fails its rule is a failing step. Only non-convergence, unparsed output or a bracket that does not hold raises.", "``tests/sim/test_measure.py::test_late_data_is_a_failing_step``, ``tests/unit/test_bisect.py``"
    "R3", "One pass rule cannot serve constraints whose correct outcome has no output edge (dfrtp_1 removal, dlclkp_1 hold with GATE rising, dlxtn_1 hold).", "serious", "Output-edge and no-edge rules, chosen per constraint in the cell description. The transparent-path rule comes with dlxtn_1.", "``tests/unit/test_rules.py``, ``tests/sim/test_measure.py`` (a bisection lands between its ends). Latch and clock gate not built yet (``plan:cells:*``)."
    "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "Not built yet (``plan:ageing:aged_corners``, ``plan:ageing:delvto_cross_check``)."
@@ -24,7 +24,7 @@ Architecture
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
    "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4, both flavours), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of 158d859 on 4 cores passed in 1,347 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
-   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median is 19.6% over 1,112 entries, 32.7% for CLK to Q delay and 25.3% for dfxtp_4 (``reports/histogram_tt_025C_1v80.txt``)."
+   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median is 20.9% over 2,092 entries, 33.4% for CLK to Q delay and 25.3% for dfxtp_4 (``reports/histogram_tt_025C_1v80.txt``)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
    "R12", "One multiplying derate cannot serve positive and negative checks.", "moderate", "The Tcl derates carry ``-cell_delay`` factors only, and constraints are published in the aged Liberty.", "Not built yet (``plan:ageing:derates``)."
    "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "Not built yet (``plan:ageing:stress``)."
@@ -43,7 +43,7 @@ Rules and views
 
    "C1", "``sdf_cond`` ""CLK & D"" is legal SDF, but Icarus reports a malformed COND and stops annotating the rest of the file.", "serious", "No ``sdf_cond`` of that form is written (J3 writes the kit's form), and the counter's SDF for Icarus keeps the unconditional IOPATH.", "Not built yet (``plan:views:counter``)."
    "C2", "OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set.", "minor", "The counter's STA scripts set it.", "``reports/review_tt_025C_1v80.txt`` finds no path without it and 0.3711 and 0.3663 ns with it, the slowest and fastest of the four ``when`` groups."
-   "C3", "signoff's kit median counts table entries, so the five clear groups are 720 of the 1,112 plain entries.", "moderate", "The library median is the specification's bar and passes with one clear group as with five. Per-class, per-cell and one-group medians are printed.", "``reports/histogram_tt_025C_1v80.txt`` gives 19.63% pooled, 22.80 to 22.87% with one clear group alone and 25.24% with no clear arc."
+   "C3", "signoff's kit median counts table entries, so the five clear groups are 720 of the 2,092 plain entries.", "moderate", "The library median is the specification's bar and passes with one clear group as with five. Per-class, per-cell and one-group medians are printed.", "``reports/histogram_tt_025C_1v80.txt`` gives 20.93% pooled, 22.70 to 22.71% with one clear group alone and 23.19% with no clear arc."
    "C4", "A ``when`` is not always writable, as dlclkp_1's CLK to GCLK hangs on its latch node and edfxtp_1's CLK to Q has one state.", "moderate", "The per-state rule is narrowed to arcs with two or more states expressible in pins.", "``plan:rules:side_state_when``"
    "C5", "Q collapses after the end of a run near a metastable point.", "moderate", "Every constraint and pulse boundary is judged again in a longer window (U3).", "``python -m fidal.report.window`` (U3)"
    "C6", "The dfrtp_1 clear pulse width is decided only through Q's held value, with nothing on the master latch's storage node.", "moderate", "Listed until a criterion on that node is built (``plan:rules:clear_pulse_margin``).", "``reports/review_tt_025C_1v80.txt`` gives 187.18 ps released at 10 ps, 187.17 ps bisected afresh and 187.17 ps with every run 10 ns longer."
@@ -83,7 +83,7 @@ Grids
    "G7", "The benchmark typed in its figures.", "moderate", "``make bench`` measures every figure it prints or reads it from the run log it names.", "``tests/unit/test_bench.py``, ``reports/benchmark.md``"
    "G8", "Released files and reports came from runs at earlier revisions and from the cache.", "minor", "Every release is one run with an empty cache, and its first line names it.", "signoff's rebuilt check holds the dfxtp_4 files to CI's own run."
    "V1", "A pulse midpoint 88 ps above the ramp floor whose lower verdict passes could search below the floor.", "serious", "Every pulse search is bounded below by the floor, and a pass there is the entry.", "``tests/unit/test_refiner.py::test_floored_pulse_table_adds_no_point``"
-   "V2", "Between checked points a pulse table can err by twice the midpoint bound at the knee on its ramp floor, as a width of max(0.371 + 0.2 s, s / 0.6) ns does.", "moderate", "The knee is placed in the index exactly (I1), and ``python -m fidal.report.verify`` checks pulse widths at points that no table saw.", "I1, and 15 pulse-width points in each flavour within 3 ps (``reports/constraints_*tt_025C_1v80.txt``, U1)."
+   "V2", "Between checked points a pulse table can err by twice the midpoint bound at the knee on its ramp floor, as a width of max(0.371 + 0.2 s, s / 0.6) ns does.", "moderate", "The knee is placed in the index exactly (I1), and ``python -m fidal.report.verify`` checks pulse widths at points that no table saw.", "I1, and 21 pulse-width points in each flavour within 3 ps (``reports/constraints_*tt_025C_1v80.txt``, U1)."
    "V3", "A table that needs more than its point limit (17, first 13) would be left coarse if the cap were only noted.", "moderate", "The table raises, and no Liberty is written for that cell.", "``tests/unit/test_refiner.py::test_table_past_its_point_limit_raises``"
    "V4", "A failing centre whose edge midpoints were decided by verdict has no values for the split rule.", "moderate", "The four edge midpoints of a failing centre are measured first.", "``tests/unit/test_refiner.py::test_centre_split_measures_edges_decided_by_verdict``"
    "V5", "A pulse verdict that tests only the first level accepts an error when the second level is slower.", "moderate", "The plus run must pass for every level and the minus run fail for one.", "``tests/unit/test_refiner.py::test_verdict_pair`` (both orders)"
@@ -109,9 +109,9 @@ Checks of constraints
    :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
    :widths: 5, 30, 9, 28, 28
 
-   "U1", "The unseen-point check drew on the refiner's own points (centres, and points refused only within 1e-9 of an entry), and recovery and removal had no check.", "serious", "Points keep a tenth of an interval clear of each entry and of the centre, and recovery and removal are checked alike, ``reports/design_review_runs.md`` (U1).", "``tests/unit/test_verify.py``, 45 of 45 points within 3 ps in each flavour, worst 1.27 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``)."
+   "U1", "The unseen-point check drew on the refiner's own points (centres, and points refused only within 1e-9 of an entry), and recovery and removal had no check.", "serious", "Points keep a tenth of an interval clear of each entry and of the centre, and recovery and removal are checked alike, ``reports/design_review_runs.md`` (U1).", "``tests/unit/test_verify.py``, 87 of 87 points within 3 ps in each flavour, worst 1.27 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``)."
    "U2", "The pending guard passed ``fidal:arcs:...dfrtp_1.../recovery/CLK-RESET_B/rise``, signoff's only run of that released value, and ``fidal:rebuilt`` for a stale library.", "serious", "Arcs rows of timing tables and all reference, rebuilt, unseen-point and timed-path rows are refused. Capacitance, leakage, energy and ``tests:`` rows pass.", "``tests/unit/test_pending.py`` (refused and allowed rows of each kind, garbled rows) and the pending stage of ``.ci/run``"
-   "U3", "C8's longer run shared its first 4 ns with the usual run, as ngspice does not look ahead, and never applied the pass rule, so it could not fail.", "moderate", "``python -m fidal.report.window`` bisects each released boundary afresh at its index ends and judges both ends with every run 10 ns longer, naming any flip.", "``tests/unit/test_window.py``. No flip at any of the 50 points of either flavour (``reports/window_*tt_025C_1v80.txt``), and CI runs it."
+   "U3", "C8's longer run shared its first 4 ns with the usual run, as ngspice does not look ahead, and never applied the pass rule, so it could not fail.", "moderate", "``python -m fidal.report.window`` bisects each released boundary afresh at its index ends and judges both ends with every run 10 ns longer, naming any flip.", "``tests/unit/test_window.py``. No flip at any of the 102 points of either flavour (``reports/window_*tt_025C_1v80.txt``), and CI runs it."
    "U4", "A recovery table took one relaxed run a clock slew, at the least RESET_B slew, but the relaxed delay moves with RESET_B's slew and the boundary many times more.", "serious", "Every recovery point makes its own relaxed run, and both flavours were released again.", "``tests/unit/test_relaxed.py``, ``tests/sim/test_measure.py``, U1. The earlier 3.14 ps miss is in ``reports/design_review_runs.md`` (U4)."
    "U5", "C7 printed the full-swing ramp as the slew over 0.6, which holds only for 20 to 80% thresholds.", "minor", "The ramp comes from the header's driver waveform.", "``tests/unit/test_review.py`` (625.00 ps at 0.5 ns with 10 to 90% thresholds)"
 
@@ -142,7 +142,7 @@ Side states and power
    "P6", "Leakage from VPWR alone misses the n-well. Plain dfxtp_4 gave 13.6 pW in !CLK&D&!Q against 79.8 pW from every source, and signoff failed two of three states.", "serious", "Leakage is the power of every source (VPWR, VPB and the inputs held high), and energies take VPB's charge with VPWR's.", "The same states gave signoff's 79.75 pW and 66.96 pW at the gmin of that time (1e-12 S), which P10 lowered."
    "P7", "A held clear was taken to empty the master in every state, but dfrtp_1's master follows D while CLK is low, and the settle check refused !RESET_B&!CLK&D&!Q.", "serious", "A clear empties the master only while CLK is high. While CLK is low the master starts at the next state.", "``tests/unit/test_power.py::test_clear_empties_the_holding_latches``, the released dfrtp_1 runs, ``reports/design_review_runs.md`` (P7)."
    "P8", "The setup of D falling on edfxtp_1 needed more than 13 clock slews in both flavours (runs at 33ca9ab), so the cell was left out.", "moderate", "Halving reaches the smooth table's bend below 0.1 ns clock slew late. The limit is 25 points (P11), and geometric midpoints would move every committed index.", "A probe at ed48b12 and the stopped runs at bff0d17, ``reports/design_review_runs.md`` (P8)."
-   "P9", "The DE boundaries of edfxtp_1 did not settle under refinement, their worst midpoints at 2.9 to 15.9 times the 1.5 ps bound at 9 by 9.", "serious", "The low phase before the capture was sized without DE, and a slow DE edge started as the master opened. Settled runs (J1) fix it.", "Probes at bff0d17, be395c7 and c83a9ff, ``reports/design_review_runs.md`` (P9). edfxtp_1 is not characterised again yet (``plan:cells:*``)."
+   "P9", "The DE boundaries of edfxtp_1 did not settle under refinement, their worst midpoints at 2.9 to 15.9 times the 1.5 ps bound at 9 by 9.", "serious", "The low phase before the capture was sized without DE, and a slow DE edge started as the master opened. Settled runs (J1) fix it.", "Probes at bff0d17, be395c7 and c83a9ff, ``reports/design_review_runs.md`` (P9). edfxtp_1 is not released yet (``plan:cells:*``)."
 
 Settled runs, gmin and the clear
 --------------------------------
@@ -152,7 +152,7 @@ Settled runs, gmin and the clear
    :widths: 5, 30, 9, 28, 28
 
    "J1", "A settled-cell rule timed from the preceding clock edge would take the capture edge for a positive hold or removal, and recovery and removal had no first pulse.", "serious", "Edges before the capture wait for the first pulse's fall ramp, the settle time and 0.3 ns, and recovery and removal get a first pulse.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` and the release at d5ebb27, ``reports/design_review_runs.md`` (J1)."
-   "J2", "A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps (extracted dfxtp_4 hold fall moved from -493.73 ps to -494.98 ps).", "serious", "With the low phase 1 ns longer, a run 1.5 ps relaxed of each released boundary must pass at every level and one 1.5 ps tight must fail at one.", "``tests/unit/test_window.py``, ``tests/sim/test_measure.py``. No flip and no miss at 50 of 50 points in each flavour (``reports/window_*tt_025C_1v80.txt``)."
+   "J2", "A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps (extracted dfxtp_4 hold fall moved from -493.73 ps to -494.98 ps).", "serious", "With the low phase 1 ns longer, a run 1.5 ps relaxed of each released boundary must pass at every level and one 1.5 ps tight must fail at one.", "``tests/unit/test_window.py``, ``tests/sim/test_measure.py``. No flip and no miss at 102 of 102 points in each flavour (``reports/window_*tt_025C_1v80.txt``)."
    "J5", "The window check over every released cell outgrows the CI budget (57 s plain and 77 s extracted for 50 points at 9199a39, about 17 minutes at the end state).", "serious", "CI runs the window check on the tables that it rebuilds (the sample's, with ``--lib``), and a release runs it on every cell and commits the report.", "``tests/unit/test_window.py::test_committed_report_judges_the_release``, the window stages of ``.ci/run`` (``reports/ci_stages_4cores.txt``)"
    "P10", "Every deck ran at ngspice's gmin of 1e-12 S, which put 1.8 pA across every reverse-biased junction (dfxtp_4 drew 82.47 pW in CLK&D&!Q, 28.91 pW at 1e-15 S).", "serious", "``gmin=1e-15`` in ``config/sim.toml`` and both signoff configurations. A leakage run at a tenth of it must agree within 1%, and every run sets its gmin.", "``test_power.py``, ``test_run.py``, ``test_key.py``, ``tests/sim/test_energy.py`` and signoff at ea1d47e, ``reports/design_review_runs.md`` (P10)."
    "H1", "dfrtp_1's master feeds back through a clocked NAND with RESET_B whose inner nodes float under a held clear with CLK low, and one history gave a failing removal.", "serious", "Recovery and removal take the greater of two histories of the clear (a first pulse under it, a 1 stored before it falls). No other history was searched.", "``tests/sim/test_measure.py::test_recovery_and_removal_keep_the_greater_history``, ``reports/design_review_runs.md`` (H1)."

@@ -7,6 +7,8 @@ No run was made again for it. Each run is named by its revision and, where one w
 
 `tests/unit/test_cells.py` checks the side states of edfxtp_1 and sdfxtp_2, and those of the latch and clock-gate functions of the kit's Verilog models of dlxtn_1 and dlclkp_1, with every other state shown to leave the output still. It also shows that the dfrtp_1 clear arc reaches Q in every state of CLK and D, one timing group a state. The runs of edfxtp_1 at 33ca9ab measured every state of its tables and stopped on one table past its point limit (P8).
 
+The release runs of sdfxtp_2 at 158d859 and 20ebf4b ran its four CLK to Q states at every entry and both side states of every setup and hold table. signoff's arcs check, run on each flavour's file alone before the release, passed 67 of 67 items, and `python -m fidal.report.verify` found 42 of 42 points within 3 ps in each flavour.
+
 ## R8
 
 `.ci/run` ran on a clean clone of 158d859 under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,347 s, 22.5 minutes (`reports/ci_stages_4cores.txt`). Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. A characterisation of sdfxtp_2 with four workers ran on cores 4 to 7 beside it (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
@@ -25,11 +27,11 @@ The first form of the check drew a centre point where the refiner had already he
 
 The check now draws every point a tenth of an interval clear of each entry on both axes and of the cell centre on one axis, with one point in the last interval of both axes, and it checks recovery and removal as it does setup and hold.
 
-`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at b389c5d on the release at 774981d, pulse widths included, found 45 of 45 points within 3 ps in each flavour, the worst 1.27 ps plain and 1.45 ps extracted, as on the release at d5ebb27, whose tables were the same. Each flavour's 15 pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`).
+`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at c830a66 on the releases of dfxtp_4 and dfrtp_1 at 774981d and of sdfxtp_2 at 20ebf4b, pulse widths included, found 87 of 87 points within 3 ps in each flavour, the worst 1.27 ps plain and 1.45 ps extracted. Each flavour's 21 pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`).
 
 ## U3
 
-`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at b389c5d on the release at 774981d found no flip at any of the 50 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
+`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at c830a66 on the same releases found no flip at any of the 102 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
 
 ## U4
 
@@ -73,7 +75,7 @@ The setup of D falling on edfxtp_1 had its worst midpoint at 1.50 times the 1.5 
 
 Direct bisections of the setup of DE falling at 0.5 ns DE slew, in the state that keeps 0 by the no-edge rule, gave 365.4, 369.5, 384.8 and 374.6 ps at 0.019, 0.035, 0.065 and 0.122 ns clock slew (extracted, probe at bff0d17). The clock's low phase before the capturing edge was sized from the clock and the output only, and a slow DE edge at these offsets started about as the master opened, so the boundary followed the stimulus. With that phase 0.5 ns longer the same points gave 406.1, 400.6, 391.6 and 375.4 ps, and 1.0 ns longer 406.5, 401.0, 392.0 and 375.6 ps. Probes at bff0d17 and be395c7 found the cause, with the low phase as it was, 0.5 ns and 1.0 ns longer, and with reltol at 1e-5.
 
-A probe at c83a9ff bisected the four extracted DE tables at 0.5 ns DE slew and 0.019, 0.035, 0.065 and 0.122 ns clock slew in both states. The setup of DE falling in the state that keeps 0 gives 406.05, 400.78, 391.60 and 375.20 ps, a smooth table. Every point of the four tables moves by at most 0.59 ps with the low phase 1 ns longer, and the hold tables do not move. edfxtp_1 is not characterised again yet (`plan:cells:*`).
+A probe at c83a9ff bisected the four extracted DE tables at 0.5 ns DE slew and 0.019, 0.035, 0.065 and 0.122 ns clock slew in both states. The setup of DE falling in the state that keeps 0 gives 406.05, 400.78, 391.60 and 375.20 ps, a smooth table. Every point of the four tables moves by at most 0.59 ps with the low phase 1 ns longer, and the hold tables do not move. The runs of edfxtp_1 at 20ebf4b had not finished their DE tables when this was written (`plan:cells:*`).
 
 ## P10
 
@@ -87,7 +89,7 @@ The constrained pin waits one settle time longer than the other edges before the
 
 ## J2
 
-The failing case was extracted dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at -493.73 ps and bisected again at -494.98 ps on the same stimulus with the low phase 1 ns longer. `tests/unit/test_window.py` places a boundary 1.4 and 1.6 ps from the entry on each side, with levels in both orders, a pulse floor, missing verdicts and a missing table. The simulation test is `tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry`. `python -m fidal.report.window` on the release at d5ebb27 found 50 of 50 points with no flip and no miss in each flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
+The failing case was extracted dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at -493.73 ps and bisected again at -494.98 ps on the same stimulus with the low phase 1 ns longer. `tests/unit/test_window.py` places a boundary 1.4 and 1.6 ps from the entry on each side, with levels in both orders, a pulse floor, missing verdicts and a missing table. The simulation test is `tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry`. `python -m fidal.report.window` at c830a66 on the releases of dfxtp_4 and dfrtp_1 at 774981d and of sdfxtp_2 at 20ebf4b found 102 of 102 points with no flip and no miss in each flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
 
 ## H1
 
