@@ -11,7 +11,7 @@ The release runs of sdfxtp_2 at 158d859 and 20ebf4b ran its four CLK to Q states
 
 ## R8
 
-`.ci/run` ran on a clean clone of 158d859 under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,347 s, 22.5 minutes (`reports/ci_stages_4cores.txt`). Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. A characterisation of sdfxtp_2 with four workers ran on cores 4 to 7 beside it (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
+`.ci/run` ran on a clean clone of c5bad22 under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,509 s, 25.2 minutes (`reports/ci_stages_4cores.txt`), with sdfxtp_2 released and judged in every stage but the sample. Before that, a run on a clean clone of 158d859, made the same way, passed in 1,347 s. Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. Characterisations with four workers ran on cores 4 to 7 beside both runs (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
 
 ## C7
 
@@ -51,9 +51,11 @@ The sample rebuilt from the committed indices in a clean worktree of 98f1aa8, on
 
 ## I4
 
-`.ci/run` ran on a clean clone of 158d859 under `taskset -c 0-3` with an empty cache and HOME in 1,347 s. The test stage took 217 s, the plain sample 452 s, the extracted sample 482 s and the two window stages 23 s and 30 s (`reports/ci_stages_4cores.txt`). A characterisation of sdfxtp_2 with four workers took cores 4 to 7, so no probe ran beside it. At the ratio of the run at b42fbe3 below (2,034 s scaled against 1,186 s run), it would take about 2,310 s, 38.5 minutes, an estimate that no probe of this run measured.
+`.ci/run` ran on a clean clone of c5bad22 under `taskset -c 0-3` with an empty cache and HOME in 1,509 s. The test stage took 197 s, the samples 476 s each, signoff 32 s and 26 s, verify 95 s and 115 s over three cells and the window stages 28 s each (`reports/ci_stages_4cores.txt`). The runs of edfxtp_1 took cores 4 to 7, so no probe ran beside it. At the ratio of the run at b42fbe3 below it would take about 2,590 s, 43 minutes, an estimate that no probe of this run measured.
 
-Before that, `.ci/run` ran on a clean clone of b42fbe3 under `taskset -c 0-3` with an empty cache and HOME, with the window check on the sample only, and took 1,186 s. The test stage took 181 s, the plain sample 387 s, the extracted sample 421 s and the two window stages 22 s and 21 s (`reports/ci_stages_4cores.txt`). Four probes on core 7 through the run gave 0.273 to 0.432 s a delay point (mean 0.337 s) and 0.165 to 0.253 s a step. Scaled by the slowest probe the run takes 1,520 s, and scaled by the benchmark's 0.578 s it takes 2,034 s, 34 minutes.
+Before that, `.ci/run` ran on a clean clone of 158d859 under `taskset -c 0-3` with an empty cache and HOME in 1,347 s. The test stage took 217 s, the plain sample 452 s, the extracted sample 482 s and the two window stages 23 s and 30 s. A characterisation of sdfxtp_2 with four workers took cores 4 to 7, so no probe ran beside it either. The ratio used for both is that of the run at b42fbe3 below, 2,034 s scaled against 1,186 s run.
+
+Before that, `.ci/run` ran on a clean clone of b42fbe3 under `taskset -c 0-3` with an empty cache and HOME, with the window check on the sample only, and took 1,186 s. The test stage took 181 s, the plain sample 387 s, the extracted sample 421 s and the two window stages 22 s and 21 s (`reports/ci_stages_4cores.txt` as committed at d5a24cf). Four probes on core 7 through the run gave 0.273 to 0.432 s a delay point (mean 0.337 s) and 0.165 to 0.253 s a step. Scaled by the slowest probe the run takes 1,520 s, and scaled by the benchmark's 0.578 s it takes 2,034 s, 34 minutes.
 
 Before that, a run on a clean clone of 9199a39, made the same way with power in the sample and two of the other four cores characterising sdfxtp_2, took 1,712 s. Its test stage took 208 s, the plain sample 569 s and the extracted sample 602 s. Six probes on core 7 through the run gave 0.379 to 0.645 s a delay point (mean 0.456 s) and 0.236 to 0.312 s a step. Scaled by the slowest, 0.645 / 0.456, the run takes 2,422 s, 40 minutes.
 
