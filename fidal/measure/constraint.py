@@ -298,9 +298,9 @@ class Boundary:
             relaxed, tight = search(self.passes, seed, delta or 20e-12, scenario.low, scenario.high,
                                     floor_passes=scenario.check.kind == "pulse", known=self.known)
         except BracketError as error:
-            raise PointError("%s %s %s slews %.4g/%.4g ns: %s" % (
-                scenario.circuit.cell, scenario.check.timing_type, scenario.edge,
-                scenario.related_slew * 1e9, scenario.pin_slew * 1e9, error)) from None
+            raise PointError("%s %s %s %s slews %.4g/%.4g ns %s: %s" % (
+                scenario.circuit.cell, scenario.check.timing_type, scenario.check.pin, scenario.edge,
+                scenario.related_slew * 1e9, scenario.pin_slew * 1e9, scenario.where(), error)) from None
         return relaxed, None if tight == relaxed else tight
 
     def least(self, seed=None, delta=None):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from fidal.measure.constraint import Scenario
-from fidal.spice.sim import Simulator, sim_options
+from fidal.measure.constraint import Boundary, Scenario
+from fidal.spice.sim import PointError, Simulator, sim_options
 from kit_once import CORNER, kit, netlists
 
 NS, PS = 1e-9, 1e-12
@@ -248,3 +248,12 @@ def test_low_phase_delays_a_clear_pulse(sims, stored):
     longer = Scenario(sims["dfrtp_1"], "dfrtp_1", 5, "fall", 0.05 * NS, 0.05 * NS, 0.5e-15, stored,
                       low_phase=1 * NS)
     assert longer.build(600 * PS)[1].event - usual.build(600 * PS)[1].event == pytest.approx(1 * NS)
+
+
+@pytest.mark.parametrize("verdict, message", [(True, "tight end .* passes"), (False, "no passing offset up to")])
+def test_bracket_that_does_not_hold_names_pin_and_state(sims, verdict, message):
+    boundary = Boundary(sims["dfxtp_4"], "dfxtp_4", 1, "fall", 0.01 * NS, 1.5 * NS, 0.5e-15, 0)
+    boundary.passes = lambda offset: verdict
+    with pytest.raises(PointError, match=r"sky130_fd_sc_hd__dfxtp_4 hold_rising D fall slews 0.01/1.5 ns "
+                                         r"stored 0: %s" % message):
+        boundary.ends()
