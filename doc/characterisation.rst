@@ -103,7 +103,12 @@ is 0.4 ns, plus the edge's ramp, plus three times the output's resistance into t
 inputs that the first pulse needed at other levels return to the event's levels at that moment,
 and the constrained pin then waits for the cell to settle again. The capturing edge is placed
 late enough for this at every offset that a search can reach, and the offset itself is never
-bound by it. A boundary is then a property of the cell and not of the stimulus: when a slow
+bound by it. A hold run's constrained pin takes its captured level at the usual lead before the
+capture; where a more negative offset would make its leaving edge start less than 50 ps after
+that first edge ends, the first edge comes earlier by the difference and the capture waits for
+it, so that a slow pin may leave long before a fast clock edge (edfxtp_1 extracted holds D
+falling to below -0.69 ns at 0.01 ns clock and 1.5 ns D slew, probe at 68c8bcb). The search
+reaches twice the relaxed offset below zero, as a setup search does. A boundary is then a property of the cell and not of the stimulus: when a slow
 edge could start as the master opened, the setup of DE falling on edfxtp_1 jumped by up to
 19 ps between neighbouring clock slews (design review, P9).
 

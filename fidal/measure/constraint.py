@@ -8,6 +8,8 @@ from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_
 from fidal.spice.sim import PointError, Run, sized_step
 
 MARGIN = 0.3e-9
+# least time between the end of one edge of the constrained pin and the start of the next
+HOLD_GAP = 50e-12
 
 
 def pulse_floor(header, slew):
@@ -71,12 +73,11 @@ class Scenario:
         if kind == "pulse":
             self.low = pulse_floor(self.header, related_slew)
             self.high = self.related_ramp + 2 * self.relaxed
-        elif kind == "hold":
-            self.low = -self.relaxed + self.pin_ramp + 50e-12
-            self.high = 2 * self.relaxed
         else:
             self.low = -2 * self.relaxed
             self.high = 2 * self.relaxed
+        # below this hold offset, the constrained pin's two edges would overlap at the usual lead
+        self.overlap = -self.relaxed + self.pin_ramp + HOLD_GAP
 
     def wave(self, level):
         return Wave(self.header, self.vdd, level)
@@ -139,14 +140,20 @@ def _setup(scenario, offset):
 
 
 def _hold(scenario, offset):
-    # the constrained pin takes its captured level well before the edge and leaves it offset after
+    # the constrained pin takes its captured level well before the edge and leaves it offset
+    # after. Below the overlap offset it takes that level earlier still, so that its leaving
+    # edge starts HOLD_GAP after the first one ends, and the capture waits for it; a slow pin
+    # can leave well before a fast clock edge and still be held (edfxtp_1, extracted, below
+    # -0.69 ns at 0.01 ns clock and 1.5 ns D slew)
     new = captured_level("hold", scenario.edge)
     clock = _first_clock(scenario)
     waves = scenario.held()
-    relaxed = scenario.relaxed
+    lead = scenario.relaxed
+    if offset < scenario.overlap:
+        lead = scenario.pin_ramp + HOLD_GAP - offset
     capture = scenario.low_phase + max(scenario.start + scenario.related_ramp / 2,
-                                       scenario.start + scenario.pin_ramp / 2 + relaxed)
-    waves[scenario.check.pin].edge(capture - relaxed, scenario.pin_slew, new)
+                                       scenario.start + scenario.pin_ramp / 2 + lead)
+    waves[scenario.check.pin].edge(capture - lead, scenario.pin_slew, new)
     waves[scenario.check.pin].edge(capture + offset, scenario.pin_slew, 1 - new)
     clock.edge(capture, scenario.related_slew, 1)
     end = capture + max(offset, 0) + scenario.pin_ramp / 2 + scenario.half

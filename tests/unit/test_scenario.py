@@ -173,6 +173,23 @@ def test_setup_and_hold_start_from_a_settled_cell(sims, related, index, edge):
         assert (capture - moved if index == 0 else moved - capture) == pytest.approx(offset, abs=1e-15)
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_hold_below_the_overlap_keeps_the_two_edges_apart(sims, edge):
+    from fidal.measure.constraint import HOLD_GAP
+
+    scenario = Scenario(sims["dfxtp_4"], "dfxtp_4", 1, edge, 0.01 * NS, SLOWEST, 0.5e-15, 0)
+    usual = scenario.build(0.0)[1].event
+    assert scenario.low < scenario.overlap - 1 * NS
+    # at and above the overlap the capture is where it always was
+    assert scenario.build(scenario.overlap)[1].event == usual
+    for offset in (scenario.overlap - 1 * PS, scenario.overlap - 400 * PS, scenario.low):
+        run, expect = scenario.build(offset)
+        (_, first_end, _), (second_start, _, _) = edges(run.sources["D"])[-2:]
+        assert second_start - first_end == pytest.approx(HOLD_GAP, abs=1e-15)
+        assert crossings(run.sources["D"], edge)[-1] - expect.event == pytest.approx(offset, abs=1e-15)
+        assert expect.event > usual
+
+
 @pytest.mark.parametrize("related", [0.01 * NS, SLOWEST])
 @pytest.mark.parametrize("index, sign", [(3, 1), (4, -1)])
 @pytest.mark.parametrize("history", [1, 0])
