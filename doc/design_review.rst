@@ -141,8 +141,8 @@ Side states and power
    "P5", "Internal energy with the load's charge left in, halved or taken from the wrong edge.", "moderate", "The supply charges the load on the rising output only, so CV² comes off the rise.", "``tests/sim/test_energy.py`` (a fixture capacitor gives C V² on the rise only, within 1%, and dfxtp_4 into 300 fF keeps under a fifth of C V²)"
    "P6", "Leakage from VPWR alone misses the n-well. Plain dfxtp_4 gave 13.6 pW in !CLK&D&!Q against 79.8 pW from every source, and signoff failed two of three states.", "serious", "Leakage is the power of every source (VPWR, VPB and the inputs held high), and energies take VPB's charge with VPWR's.", "The same states gave signoff's 79.75 pW and 66.96 pW at the gmin of that time (1e-12 S), which P10 lowered."
    "P7", "A held clear was taken to empty the master in every state, but dfrtp_1's master follows D while CLK is low, and the settle check refused !RESET_B&!CLK&D&!Q.", "serious", "A clear empties the master only while CLK is high. While CLK is low the master starts at the next state.", "``tests/unit/test_power.py::test_clear_empties_the_holding_latches``, the released dfrtp_1 runs, ``reports/design_review_runs.md`` (P7)."
-   "P8", "The setup of D falling on edfxtp_1 needed more than 13 clock slews in both flavours (runs at 33ca9ab), so the cell was left out.", "moderate", "Halving reaches the smooth table's bend below 0.1 ns clock slew late. The limit is 25 points (P11), and geometric midpoints would move every committed index.", "A probe at ed48b12 and the stopped runs at bff0d17, ``reports/design_review_runs.md`` (P8)."
-   "P9", "The DE boundaries of edfxtp_1 did not settle under refinement, their worst midpoints at 2.9 to 15.9 times the 1.5 ps bound at 9 by 9.", "serious", "The low phase before the capture was sized without DE, and a slow DE edge started as the master opened. Settled runs (J1) fix it.", "Probes at bff0d17, be395c7 and c83a9ff, ``reports/design_review_runs.md`` (P9). edfxtp_1 is not released yet (``plan:cells:*``)."
+   "P8", "The setup of D falling on edfxtp_1 needed more than 13 clock slews in both flavours (runs at 33ca9ab), so the cell was left out.", "moderate", "Halving reaches the smooth table's bend below 0.1 ns clock slew late. The limit is 25 points (P11), and geometric midpoints would move every committed index.", "A probe at ed48b12, the stopped runs at bff0d17 and the release of edfxtp_1 at a208986 (14 by 11 plain, 11 by 9 extracted), ``reports/design_review_runs.md`` (P8)."
+   "P9", "The DE boundaries of edfxtp_1 did not settle under refinement, their worst midpoints at 2.9 to 15.9 times the 1.5 ps bound at 9 by 9.", "serious", "The low phase before the capture was sized without DE, and a slow DE edge started as the master opened. Settled runs (J1) fix it.", "Probes at bff0d17, be395c7 and c83a9ff, ``reports/design_review_runs.md`` (P9), and the release of edfxtp_1 at a208986, whose DE tables settled at up to 20 by 24."
 
 Settled runs, gmin and the clear
 --------------------------------
@@ -168,3 +168,4 @@ Side states, rebuilds and the pending list
    "J6", "A rebuild was held only to signoff's 1% or 0.5 ps, where the reference manual has it exact, and ``make sample-*`` silently used the kit's grids without an index.", "serious", "``fresh --index`` fails where refinement would add a point (unless ``--extend-index``), and ``fidal.liberty.compare`` holds rebuilds to committed files.", "``tests/unit/test_refiner.py``, ``test_index.py``, ``test_compare.py``, ``test_sample_stage.py`` and ``reports/design_review_runs.md`` (J6)."
    "J7", "The pending guard let a row excuse signoff's faults check, which is the proof that the rebuilt check can fail, and its logic and liberty checks.", "serious", "``fidal/pending.py`` refuses faults, logic and liberty rows outside the project's names, save a whole liberty ``CELL/CORNER/present`` or ``CORNER/present`` item.", "``tests/unit/test_pending.py`` (a refused and an allowed row of each kind, garbled rows)"
    "P11", "sdfxtp_2's setup of SCE rising, the greater of two side states, still added 3 clock slews at 16 by 17 (worst midpoint 1.62 times the bound), past the limit of 17.", "moderate", "The point limit is 25. It bounds the cost of a table, and the 1.5 ps bound of its midpoints is unchanged.", "The plain run at 158d859, stopped at that round, and the release runs of sdfxtp_2 (``reports/run_*tt_025C_1v80_sdfxtp_2.txt``)."
+   "P12", "A hold search could not go below the offset at which the pin's two edges meet. Extracted edfxtp_1 still held D falling there (-695 ps at 0.01 ns clock, 1.5 ns D slew), and its run stopped.", "serious", "Below that offset the pin's first edge comes earlier and the capture waits, so the two edges stay 50 ps apart. The search reaches twice the relaxed offset, as a setup search does.", "``test_scenario.py`` (the two edges 50 ps apart below it, the capture unchanged above it), a probe at a208986 and the release of edfxtp_1 (``reports/design_review_runs.md``, P12)."

@@ -77,13 +77,17 @@ The setup of D falling on edfxtp_1 had its worst midpoint at 1.50 times the 1.5 
 
 Direct bisections of the setup of DE falling at 0.5 ns DE slew, in the state that keeps 0 by the no-edge rule, gave 365.4, 369.5, 384.8 and 374.6 ps at 0.019, 0.035, 0.065 and 0.122 ns clock slew (extracted, probe at bff0d17). The clock's low phase before the capturing edge was sized from the clock and the output only, and a slow DE edge at these offsets started about as the master opened, so the boundary followed the stimulus. With that phase 0.5 ns longer the same points gave 406.1, 400.6, 391.6 and 375.4 ps, and 1.0 ns longer 406.5, 401.0, 392.0 and 375.6 ps. Probes at bff0d17 and be395c7 found the cause, with the low phase as it was, 0.5 ns and 1.0 ns longer, and with reltol at 1e-5.
 
-A probe at c83a9ff bisected the four extracted DE tables at 0.5 ns DE slew and 0.019, 0.035, 0.065 and 0.122 ns clock slew in both states. The setup of DE falling in the state that keeps 0 gives 406.05, 400.78, 391.60 and 375.20 ps, a smooth table. Every point of the four tables moves by at most 0.59 ps with the low phase 1 ns longer, and the hold tables do not move. The runs of edfxtp_1 at 20ebf4b had not finished their DE tables when this was written (`plan:cells:*`).
+A probe at c83a9ff bisected the four extracted DE tables at 0.5 ns DE slew and 0.019, 0.035, 0.065 and 0.122 ns clock slew in both states. The setup of DE falling in the state that keeps 0 gives 406.05, 400.78, 391.60 and 375.20 ps, a smooth table. Every point of the four tables moves by at most 0.59 ps with the low phase 1 ns longer, and the hold tables do not move. The release runs of edfxtp_1 (P12) settled the four DE tables at 19 by 23, 17 by 14, 17 by 19 and 16 by 18 plain and 18 by 16, 20 by 19, 20 by 24 and 18 by 22 extracted, in the order of `reports/run_tt_025C_1v80_edfxtp_1.txt`.
 
 ## P10
 
 At ngspice's gmin of 1e-12 S dfxtp_4 drew 82.47 pW in CLK&D&!Q and 64.24 pW in CLK&!D&Q, against 28.91 pW and 11.06 pW at 1e-15 S. A leakage run refuses a configured gmin above 1e-15 S, and every run sets its gmin because an option persists in a loaded circuit.
 
 The tests are `tests/unit/test_power.py` (agreement 0.99% and 1.01% apart, above and below), `tests/unit/test_run.py` (a missing, repeated or garbled gmin fails), `tests/unit/test_key.py` (the gmin is in the cache key) and `tests/sim/test_energy.py` (a diode fixture against its saturation current scaled to 25 C plus 1.8 fA, within 0.1%, and a fixture whose leakage the gmin sets, which fails). signoff at ea1d47e gives the released figures at the configured gmin and at 1e-15 S alike, 11.06 pW and 28.91 pW.
+
+## P12
+
+The extracted run of edfxtp_1 at 20ebf4b settled every table but the hold of D falling and stopped with 'tight end -6.953e-10 passes' at 0.01 ns clock and 1.5 ns D slew. The kit has -642 ps there. The hold stimulus takes D to its captured level at the relaxed offset before the capture, and the search could not go below the offset at which D's leaving edge would start 50 ps after that first edge ends. At 1.5 ns D slew the ramp lasts 2.5 ns, and D can leave that early and still be held. A probe at a208986, where the first edge comes earlier below that offset and the capture waits for it, passed at -700 ps and failed at -800 ps and every 100 ps below to -1,600 ps (stored 0, DE = 1, extracted). Above that offset every run is the one it was, which is why the plain run of edfxtp_1 at a208986 took all 53,681 of its transients from the cache of the runs at 158d859 and 20ebf4b and wrote the file they had written. The extracted run at a208986 took 56,865 transients from their cache and ran 2,384 for the hold of D falling, which settled at 12 by 10 (`reports/run_extracted_tt_025C_1v80_edfxtp_1.txt`).
 
 ## J1
 
