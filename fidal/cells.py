@@ -134,14 +134,22 @@ class SideState:
     levels: tuple
     stored: int
     final: int
+    # a latch's setup: the output follows the pin before the capture, judged from the pin
+    path: bool = False
 
     @property
     def rule(self):
+        if self.path:
+            return "transparent_path"
         return "output_edge" if self.final != self.stored else "no_edge"
 
 
 @dataclass(frozen=True)
 class Cell:
+    """A sequential cell. ff is what the clock's rise stores (clocked_on, next_state, clear):
+    a flip-flop's ff group, and for a latch and a clock gate the capture as their closing
+    edge makes it. latch holds the data_in and enable of a latch's storage, which a latch
+    writes as its latch group and a clock gate as its statetable."""
     name: str
     clock: str
     ff: dict
@@ -156,11 +164,45 @@ class Cell:
     # the cell as scan tools see it in test mode: its next state and each pin's signal_type
     test_cell: dict = field(default_factory=dict)
     notes: dict = field(default_factory=dict)
+    # flop, latch (transparent while its enable holds) or clock_gate (a latch of the enable
+    # pin, open while the clock is low, whose output is anded with the clock)
+    kind: str = "flop"
+    output: str = "Q"
+    latch: dict = field(default_factory=dict)
 
     def inputs(self):
         pins = [self.clock] + list(self.idle)
         pins += names(self.ff["next_state"])
         return sorted({p for p in pins if p != "IQ"})
+
+    def transparent(self, levels):
+        """True where the storage of a latch or a clock gate follows its data at these levels."""
+        return bool(self.latch) and evaluate(self.latch["enable"], levels) == 1
+
+    def stored_after(self, levels, stored, pin, level):
+        """Stored level after pin moves to level from the levels given."""
+        now = {**levels, pin: level}
+        if self.cleared(now):
+            return 0
+        if self.latch:
+            return evaluate(self.latch["data_in"], now) if self.transparent(now) else stored
+        if pin == self.clock and level and not levels[pin]:
+            return self.next_state({**now, "IQ": stored})
+        return stored
+
+    def output_level(self, levels, stored):
+        return evaluate(self.function[self.output], {**levels, "IQ": stored})
+
+    def stored_level(self, levels):
+        """The stored level of a state given by the levels of the inputs and the output; a
+        state that fits no stored level, or both, is an error."""
+        fits = [stored for stored in (0, 1) if self.output_level(levels, stored) == levels[self.output]]
+        if self.transparent(levels):
+            fits = [stored for stored in fits if stored == evaluate(self.latch["data_in"], levels)]
+        if len(fits) != 1:
+            raise LogicError("%s: the state %r fits %s stored level" % (
+                self.name, levels, "no" if not fits else "either"))
+        return fits[0]
 
     def next_state(self, levels):
         return evaluate(self.ff["next_state"], levels)
@@ -213,6 +255,14 @@ def constraint_states(description, check, edge):
     output must move."""
     expression = description.ff["next_state"]
     captured = captured_level(check.kind, edge)
+    if description.kind == "latch" and expression == check.pin:
+        # the latch is open until the capture, so the output follows the pin: a setup moves
+        # it before the capture (transparent path), and a hold keeps it where the pin held it
+        stored = 1 - captured if check.kind == "setup" else captured
+        return [SideState((), stored, captured, path=check.kind == "setup")]
+    if description.kind == "clock_gate" and expression == check.pin:
+        # the output is low before the capture and takes the captured level with the clock
+        return [SideState((), 0, captured)]
     if check.pin not in names(expression):
         raise LogicError("%s: the next state %s does not hang on %s" % (description.name, expression, check.pin))
     others = [p for p in names(expression)
@@ -240,6 +290,10 @@ def preparation(description, state, pin, start):
     stored, else the fewest changes of them that do."""
     expression = description.ff["next_state"]
     event = {**dict(state.levels), pin: start}
+    if description.kind != "flop":
+        # a latch is open until the capture and a clock gate's output is low before it, so
+        # the first pulse needs no level of its own
+        return event
     variables = sorted(event)
     best = None
     for values in itertools.product((0, 1), repeat=len(variables)):
@@ -310,6 +364,31 @@ CELLS = {
         test_cell={"next_state": "D",
                    "signal_type": {"Q": "test_scan_out", "SCD": "test_scan_in", "SCE": "test_scan_enable"}}),
 }
+
+
+# the latch and the clock gate store what their closing edge (GATE_N rising, CLK rising)
+# finds on their data pin; the kit's Verilog models build them as udp_dlatch$P
+CELLS["dlxtn_1"] = Cell(
+    name="sky130_fd_sc_hd__dlxtn_1", clock="GATE_N", kind="latch",
+    ff={"clocked_on": "GATE_N", "next_state": "D"}, latch={"data_in": "D", "enable": "!GATE_N"},
+    function={"Q": "IQ"}, idle={},
+    arcs=(Arc("D", "Q", "combinational", "positive_unate", ("rise", "fall"), sides=(("D", (("GATE_N", 0),)),)),
+          Arc("GATE_N", "Q", "falling_edge", "non_unate", ("rise", "fall"), sides=(("D", ()),))),
+    constraints=(Constraint("setup", "D", "GATE_N", "setup_rising", ("rise", "fall"), "transparent_path"),
+                 Constraint("hold", "D", "GATE_N", "hold_rising", ("rise", "fall"), "no_edge"),
+                 Constraint("pulse", "GATE_N", "GATE_N", "min_pulse_width", ("fall",), "output_edge")),
+    storage=("a_560_47#",))
+CELLS["dlclkp_1"] = Cell(
+    name="sky130_fd_sc_hd__dlclkp_1", clock="CLK", kind="clock_gate", output="GCLK",
+    ff={"clocked_on": "CLK", "next_state": "GATE"}, latch={"data_in": "GATE", "enable": "!CLK"},
+    function={"GCLK": "CLK&IQ"}, idle={},
+    arcs=(Arc("CLK", "GCLK", "combinational", "positive_unate", ("rise", "fall"), sides=(("CLK", (("GATE", 1),)),)),),
+    # GATE rising at setup and falling at hold make GCLK pulse, and their opposites keep it
+    # low (constraint_states); a low CLK pulse must pass either level of GATE
+    constraints=(Constraint("setup", "GATE", "CLK", "setup_rising", ("rise", "fall"), "by_state"),
+                 Constraint("hold", "GATE", "CLK", "hold_rising", ("rise", "fall"), "by_state"),
+                 Constraint("pulse", "CLK", "CLK", "min_pulse_width", ("fall",), "by_state")),
+    storage=("a_642_307#",))
 
 
 def cell(name):

@@ -31,6 +31,10 @@ def _delay_task(sim, cell_key, arc_index, slew, load):
     arc = describe(cell_key).arcs[arc_index]
     if arc.timing_type == "clear":
         return delay.clear_to_output(sim, cell_key, slew, load, arc_index)
+    if arc.timing_type == "combinational":
+        return delay.follower(sim, cell_key, slew, load, arc_index)
+    if arc.timing_type == "falling_edge":
+        return delay.opening(sim, cell_key, slew, load, arc_index)
     return delay.clock_to_output(sim, cell_key, slew, load, arc_index)
 
 
@@ -170,7 +174,10 @@ class ConstraintTable:
         self.first_own = own[0]
         check = describe(cell_key).constraints[index]
         self.pulse = check.kind == "pulse"
-        self.row = self.one or check.kind in ROW_RELAXED or check.rule != "output_edge"
+        # the relaxed delay of a latch's transparent path is taken from the data pin's edge,
+        # so it moves with that pin's slew, and every point makes its own
+        self.row = self.one or (check.kind in ROW_RELAXED and check.rule != "transparent_path") or \
+            check.rule not in constraint.EDGE_RULES
         self.load = load
         self.header = header
         self.tallies = {"reference": Tally(), "search": Tally(), "verdict": Tally(), "knee": Tally()}

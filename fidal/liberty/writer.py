@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 from fidal.cells import cell as describe
+from fidal.cells import names
 from fidal.liberty.header import parse, split_cells
 
 POWER_PINS = ("VGND", "VNB", "VPB", "VPWR")
@@ -117,6 +118,8 @@ def cell_text(result, kit_cell, header, area):
     for arc in result["arcs"]:
         pins.setdefault(arc["output"], {})
     with out.group("cell", _q(result["cell"])):
+        if description.kind == "clock_gate":
+            out.attr("clock_gating_integrated_cell", _q("latch_posedge"))
         for state in result.get("leakage") or []:
             with out.group("leakage_power"):
                 out.attr("value", "%.10f" % (state["power"] / header.leakage_unit))
@@ -131,10 +134,15 @@ def cell_text(result, kit_cell, header, area):
                 sum(state["power"] for state in leakage) / len(leakage) / header.leakage_unit))
         out.attr("driver_waveform_fall", _q("ramp"))
         out.attr("driver_waveform_rise", _q("ramp"))
-        with out.group("ff", '"IQ","IQ_N"'):
-            for key in ("clear", "clocked_on", "next_state"):
-                if key in description.ff:
-                    out.attr(key, _q(description.ff[key]))
+        if description.kind == "flop":
+            with out.group("ff", '"IQ","IQ_N"'):
+                for key in ("clear", "clocked_on", "next_state"):
+                    if key in description.ff:
+                        out.attr(key, _q(description.ff[key]))
+        elif description.kind == "latch":
+            with out.group("latch", '"IQ","IQ_N"'):
+                out.attr("data_in", _q(description.latch["data_in"]))
+                out.attr("enable", _q(description.latch["enable"]))
         for pg in kit_cell.get_groups("pg_pin"):
             with out.group("pg_pin", _q(str(pg.args[0]).strip('"'))):
                 for attribute in pg.attributes:
@@ -146,9 +154,43 @@ def cell_text(result, kit_cell, header, area):
                     _input_pin(out, pin, result, description, header, templates)
                 else:
                     _output_pin(out, pin, result, description, header, templates)
+        if description.kind == "clock_gate":
+            _clock_gate_state(out, description)
         if description.test_cell:
             _test_cell(out, description, sorted(pins), set(result["capacitance"]))
     return "\n".join(out.lines) + "\n", templates
+
+
+# the latch node of a clock gate, as the kit names it
+GATE_NODE = "M0"
+
+
+def statetable(description):
+    """Inputs and table of a clock gate's latch, open while its clock is low: the node takes
+    the data pin while open and keeps its level while closed."""
+    clock, data = description.clock, description.latch["data_in"]
+    if description.latch["enable"] != "!" + clock:
+        raise ValueError("%s: the latch is not open while %s is low" % (description.name, clock))
+    return "%s %s" % (clock, data), "L L : - : L,L H : - : H,H - : - : N"
+
+
+def _clock_gate_state(out, description):
+    with out.group("pin", _q(GATE_NODE)):
+        out.attr("direction", _q("internal"))
+        out.attr("internal_node", _q(GATE_NODE))
+        out.attr("related_ground_pin", _q("VGND"))
+        out.attr("related_power_pin", _q("VPWR"))
+    inputs, table = statetable(description)
+    with out.group("statetable", "%s, %s" % (_q(inputs), _q(GATE_NODE))):
+        out.attr("table", _q(table))
+
+
+def state_function(description, pin):
+    """The output of a clock gate in the kit's form, its latch node for IQ and * for &."""
+    text = description.function[pin]
+    if set(names(text)) - {description.clock, "IQ"} or "|" in text or "^" in text or "!" in text:
+        raise ValueError("%s: %s = %s is not the clock anded with the latch" % (description.name, pin, text))
+    return "(%s)" % "*".join(GATE_NODE if name == "IQ" else name for name in re.split(r"\s*&\s*", text.strip()))
 
 
 def _test_cell(out, description, pins, inputs):
@@ -191,6 +233,8 @@ def _input_pin(out, pin, result, description, header, templates):
     cap = result["capacitance"][pin]
     out.attr("capacitance", "%.7f" % ((cap["rise"] + cap["fall"]) / 2 / cap_unit))
     out.attr("clock", _q("true" if pin == description.clock else "false"))
+    if description.kind == "clock_gate":
+        out.attr("clock_gate_%s_pin" % ("clock" if pin == description.clock else "enable"), _q("true"))
     out.attr("direction", _q("input"))
     out.attr("fall_capacitance", "%.7f" % (cap["fall"] / cap_unit))
     energy = (result.get("input_power") or {}).get(pin)
@@ -229,7 +273,7 @@ def _input_pin(out, pin, result, description, header, templates):
                     rows = table["values"] if not one else [[row[0] for row in table["values"]]]
                     out.complex("values", *[_numbers(row, unit) for row in rows])
             if check["timing_type"] == "min_pulse_width":
-                out.attr("related_output_pin", _q("Q"))
+                out.attr("related_output_pin", _q(description.output))
             out.attr("related_pin", _q(check["related"]))
             out.attr("timing_type", check["timing_type"])
             out.attr("violation_delay_degrade_pct", "10.000000000")
@@ -380,8 +424,13 @@ def _output_pin(out, pin, result, description, header, templates):
     arcs = with_unconditional([arc for arc in result["arcs"] if arc["output"] == pin])
     limit = printed([slew_limit(result)], unit)[0]
     capacitance, transition = output_limits(arcs, limit, unit, cap_unit)
+    if description.kind == "clock_gate":
+        out.attr("clock_gate_out_pin", _q("true"))
     out.attr("direction", _q("output"))
-    out.attr("function", _q(description.function[pin]))
+    if description.kind == "clock_gate":
+        out.attr("state_function", _q(state_function(description, pin)))
+    else:
+        out.attr("function", _q(description.function[pin]))
     for arc in arcs:
         # one group a related pin, from its arc without a when
         energy = {name: table for name, table in arc["tables"].items() if name.endswith("_power")}

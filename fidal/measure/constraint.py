@@ -8,6 +8,8 @@ from fidal.measure.stimulus import SETUP_SLEW, Wave, context, ramp_time, settle_
 from fidal.spice.sim import PointError, Run, sized_step
 
 MARGIN = 0.3e-9
+# rules whose pass holds the output's delay to that of the relaxed run
+EDGE_RULES = ("output_edge", "transparent_path")
 # least time between the end of one edge of the constrained pin and the start of the next
 HOLD_GAP = 50e-12
 
@@ -36,7 +38,9 @@ class Scenario:
         self.tail = tail
         self.low_phase = low_phase
         self.vdd = self.circuit.vdd
-        self.output = "Q"
+        self.output = self.description.output
+        self.node = "v(%s)" % self.output.lower()
+        self.clock_node = "v(%s)" % self.description.clock.lower()
         self.related_ramp = ramp_time(self.header, related_slew)
         self.pin_ramp = ramp_time(self.header, pin_slew)
         self.settle = settle_time(self.circuit, self.output, load, self.related_ramp)
@@ -56,6 +60,10 @@ class Scenario:
 
         kind = self.check.kind
         self.rule = self.check.rule
+        if kind == "pulse" and self.description.kind == "clock_gate":
+            # a low clock pulse that passes 1 makes GCLK rise at the next edge, one that
+            # passes 0 leaves it low
+            self.rule = "output_edge" if stored else "no_edge"
         self.state = None
         if kind in ("setup", "hold"):
             self.state = constraint_states(self.description, self.check, edge)[stored]
@@ -106,6 +114,8 @@ class Scenario:
         stimulus = STIMULI[self.check.kind]
         if self.check.kind == "pulse" and self.check.pin != self.description.clock:
             stimulus = _clear_pulse
+        elif self.check.kind == "pulse" and self.description.kind != "flop":
+            stimulus = _open_pulse
         inputs, expect = stimulus(self, offset)
         if self.tail:
             expect = replace(expect, end=expect.end + self.tail)
@@ -134,8 +144,14 @@ def _setup(scenario, offset):
                                        scenario.start + scenario.pin_ramp / 2 + offset)
     waves[scenario.check.pin].edge(capture - offset, scenario.pin_slew, new)
     clock.edge(capture, scenario.related_slew, 1)
-    expect = Expect(scenario.rule, "v(q)", "v(clk)", "rise", capture, scenario.state.final,
-                    capture + scenario.half, scenario.related_ramp)
+    if scenario.rule == "transparent_path":
+        # an open latch: the output follows the pin's edge, and the delay is taken from it
+        expect = Expect("output_edge", scenario.node, "v(%s)" % scenario.check.pin.lower(),
+                        "rise" if new else "fall", capture - offset, scenario.state.final,
+                        capture + scenario.half, scenario.pin_ramp)
+    else:
+        expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "rise", capture,
+                        scenario.state.final, capture + scenario.half, scenario.related_ramp)
     return {scenario.check.related: clock, **waves}, expect
 
 
@@ -157,8 +173,8 @@ def _hold(scenario, offset):
     waves[scenario.check.pin].edge(capture + offset, scenario.pin_slew, 1 - new)
     clock.edge(capture, scenario.related_slew, 1)
     end = capture + max(offset, 0) + scenario.pin_ramp / 2 + scenario.half
-    expect = Expect(scenario.rule, "v(q)", "v(clk)", "rise", capture, scenario.state.final, end,
-                    scenario.related_ramp)
+    expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "rise", capture,
+                    scenario.state.final, end, scenario.related_ramp)
     return {scenario.check.related: clock, **waves}, expect
 
 
@@ -221,6 +237,31 @@ def _clock_pulse(scenario, offset):
     return {"CLK": clock, pin: data, **{p: scenario.wave(level) for p, level in levels}}, expect
 
 
+def _open_pulse(scenario, offset):
+    # a low pulse of the clock pin of a latch or a clock gate, the phase in which it is open,
+    # must pass either level of the data pin to the storage; stored is that level. The first
+    # rise closes it on the other level, and the data pin moves while it is closed.
+    stored = scenario.stored
+    description = scenario.description
+    first, half, relaxed = scenario.first, scenario.half, scenario.relaxed
+    slew = scenario.related_slew
+    data_pin = description.latch["data_in"]
+    clock = scenario.wave(0).edge(first, SETUP_SLEW, 1)
+    data = scenario.wave(1 - stored).edge(first + MARGIN, SETUP_SLEW, stored)
+    falling = first + MARGIN + relaxed + scenario.low_phase
+    capture = falling + offset
+    clock.edge(falling, slew, 0).edge(capture, slew, 1)
+    end = capture + half
+    if description.kind == "latch":
+        # the output follows the data pin from the opening edge and keeps it once closed
+        expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "fall", falling, stored, end,
+                        scenario.related_ramp)
+    else:
+        expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "rise", capture, stored, end,
+                        scenario.related_ramp)
+    return {description.clock: clock, data_pin: data}, expect
+
+
 def _clear_pulse(scenario, offset):
     # a clear pulse in each state of CLK and D (stored = 2 * CLK + D), Q stored high
     clock_level, data_level = divmod(scenario.stored, 2)
@@ -253,6 +294,8 @@ def _levels(description, check, edge):
         return tuple(RELEASE_HISTORIES)
     if check.kind != "pulse":
         return (1,)
+    if check.pin == description.clock and description.kind != "flop":
+        return (1, 0)
     if check.pin == description.clock:
         return tuple(2 * side + level for side in range(len(description.clock_sides)) for level in (1, 0))
     return (3, 2, 1, 0)
@@ -276,7 +319,7 @@ class Boundary:
     def relaxed(self):
         """Delay of the relaxed run, against which the output-edge rule judges a degrade; None
         under the no-edge rule."""
-        if self.scenario.rule != "output_edge":
+        if self.scenario.rule not in EDGE_RULES:
             return None
         values, expect, built = self.run(self.scenario.relaxed)
         if not judge(expect, values, self.scenario.vdd):
@@ -285,7 +328,7 @@ class Boundary:
 
     def passes(self, offset):
         if offset not in self.known:
-            if self.reference is None and self.scenario.rule == "output_edge":
+            if self.reference is None and self.scenario.rule in EDGE_RULES:
                 self.reference = self.relaxed()
             values, expect, built = self.run(offset)
             verdict_now = judge(expect, values, self.scenario.vdd, self.reference)

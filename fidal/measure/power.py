@@ -20,10 +20,10 @@ QUIET = 1.0e-9
 RAIL_PCT = 10.0
 
 
-def parse_when(description, when, output="Q"):
+def parse_when(description, when):
     """Levels of a leakage state, one for each input and the output; anything else in the
     when, or a pin left out, is an error."""
-    wanted = set(description.inputs()) | {output}
+    wanted = set(description.inputs()) | {description.output}
     levels = {}
     for term in str(when).split("&"):
         term = term.strip()
@@ -38,10 +38,16 @@ def parse_when(description, when, output="Q"):
     return levels
 
 
-def storage_levels(description, levels, output="Q"):
-    """Master and slave storage nodes of a flip-flop in one state: the slave holds the output,
-    and the master follows the next state while the clock is low and holds the output while it
-    is high. A clear empties the slave, and the master too while it holds."""
+def storage_levels(description, levels):
+    """Storage nodes in one state. A latch's or a clock gate's one node holds its stored level.
+    A flip-flop's slave holds the output, and its master follows the next state while the
+    clock is low and holds the output while it is high. A clear empties the slave, and the
+    master too while it holds."""
+    output = description.output
+    if description.kind != "flop":
+        if len(description.storage) != 1:
+            raise LogicError("%s: no storage node" % description.name)
+        return ((description.storage[0], description.stored_level(levels)),)
     if len(description.storage) != 2:
         raise LogicError("%s: no master and slave storage nodes" % description.name)
     stored = levels[output]
@@ -93,13 +99,14 @@ def _leakage(sim, target, cell_key, when, gmin):
     volts.update({"i(v%s)" % pin.lower(): levels[pin] * vdd for pin in circuit.inputs if levels[pin]})
     probes = [probe for current in volts for probe in (
         ("integral", current, half, LEAKAGE_STOP), ("value", current, half), ("value", current, LEAKAGE_STOP))]
-    probes += [("min", "v(q)", half, LEAKAGE_STOP), ("max", "v(q)", half, LEAKAGE_STOP)]
+    node = "v(%s)" % description.output.lower()
+    probes += [("min", node, half, LEAKAGE_STOP), ("max", node, half, LEAKAGE_STOP)]
     run = Run(circuit.cell, "leakage", "when %s%s" % (when, "" if gmin is None else ", gmin %.3g S" % gmin),
               sources, {p: 0.0 for p in circuit.outputs}, LEAKAGE_STOP, sized_step(LEAKAGE_STOP / 20), probes,
               gmin=gmin)
     values = sim.simulate(run)
     where = "%s %s %s" % (circuit.cell, run.arc, run.point)
-    _output_kept(values[-2], values[-1], levels["Q"], vdd, where)
+    _output_kept(values[-2], values[-1], levels[description.output], vdd, where)
     figures = [values[3 * k:3 * k + 3] for k in range(len(volts))]
     # power is positive where a source gives current, which ngspice counts negative
     middle = -sum(v * found[1] for v, found in zip(volts.values(), figures))
@@ -115,15 +122,6 @@ def _output_kept(low, high, level, vdd, where):
         raise PointError("%s: the output left its stored level %d (%.3f to %.3f V)" % (where, level, low, high))
 
 
-def _stored_after(description, levels, stored, pin, level):
-    now = {**levels, pin: level}
-    if description.cleared(now):
-        return 0
-    if pin == description.clock and level and not levels[pin]:
-        return description.next_state({**now, "IQ": stored})
-    return stored
-
-
 def still_states(description, pin, whens):
     """States of the kit's when list, with pin low, in which pin's rise and then its fall
     move no output."""
@@ -132,9 +130,12 @@ def still_states(description, pin, whens):
         levels = parse_when(description, when)
         if levels[pin]:
             continue
-        risen = _stored_after(description, levels, levels["Q"], pin, 1)
-        fallen = _stored_after(description, {**levels, pin: 1}, risen, pin, 0)
-        if risen == fallen == levels["Q"]:
+        stored = description.stored_level(levels)
+        risen = description.stored_after(levels, stored, pin, 1)
+        fallen = description.stored_after({**levels, pin: 1}, risen, pin, 0)
+        outputs = {description.output_level({**levels, pin: 1}, risen),
+                   description.output_level(levels, fallen)}
+        if risen == fallen == stored and outputs == {levels[description.output]}:
             found.append(when)
     if not found:
         raise LogicError("%s: no state of the kit leaves the output still as %s moves" % (description.name, pin))
@@ -157,11 +158,12 @@ def input_energy(sim, target, cell_key, pin, slew, when):
     sources[pin] = Wave(header, vdd, 0).edge(rise_at, slew, 1).edge(fall_at, slew, 0).points
     windows = [(rise_at - ramp / 2, fall_at - ramp / 2), (fall_at - ramp / 2, stop)]
     probes = [probe for start, end in windows for probe in supply_probes(start, end)]
-    probes += [("min", "v(q)", LEAD / 2, stop), ("max", "v(q)", LEAD / 2, stop)]
+    node = "v(%s)" % description.output.lower()
+    probes += [("min", node, LEAD / 2, stop), ("max", node, LEAD / 2, stop)]
     run = Run(circuit.cell, "%s power" % pin, "slew %.4g ns when %s" % (slew * 1e9, when), sources,
               {p: 0.0 for p in circuit.outputs}, stop, sized_step(ramp), probes)
     values = sim.simulate(run)
-    _output_kept(values[-2], values[-1], levels["Q"], vdd, "%s %s %s" % (circuit.cell, run.arc, run.point))
+    _output_kept(values[-2], values[-1], levels[description.output], vdd, "%s %s %s" % (circuit.cell, run.arc, run.point))
     count = 2 * len(SUPPLIES)
     return tuple(supply_energy(values[count * k:count * (k + 1)], vdd, end - start)
                  for k, (start, end) in enumerate(windows))
