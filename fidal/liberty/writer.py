@@ -171,7 +171,9 @@ def statetable(description):
     clock, data = description.clock, description.latch["data_in"]
     if description.latch["enable"] != "!" + clock:
         raise ValueError("%s: the latch is not open while %s is low" % (description.name, clock))
-    return "%s %s" % (clock, data), "L L : - : L,L H : - : H,H - : - : N"
+    if names(data) != [data.strip()]:
+        raise ValueError("%s: the latch takes %s, not a pin" % (description.name, data))
+    return "%s %s" % (clock, data.strip()), "L L : - : L,L H : - : H,H - : - : N"
 
 
 def _clock_gate_state(out, description):
@@ -188,9 +190,10 @@ def _clock_gate_state(out, description):
 def state_function(description, pin):
     """The output of a clock gate in the kit's form, its latch node for IQ and * for &."""
     text = description.function[pin]
-    if set(names(text)) - {description.clock, "IQ"} or "|" in text or "^" in text or "!" in text:
+    terms = sorted(re.split(r"\s*&\s*", text.replace("(", "").replace(")", "").strip()))
+    if terms != sorted([description.clock, "IQ"]):
         raise ValueError("%s: %s = %s is not the clock anded with the latch" % (description.name, pin, text))
-    return "(%s)" % "*".join(GATE_NODE if name == "IQ" else name for name in re.split(r"\s*&\s*", text.strip()))
+    return "(%s*%s)" % (description.clock, GATE_NODE)
 
 
 def _test_cell(out, description, pins, inputs):

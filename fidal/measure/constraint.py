@@ -173,8 +173,14 @@ def _hold(scenario, offset):
     waves[scenario.check.pin].edge(capture + offset, scenario.pin_slew, 1 - new)
     clock.edge(capture, scenario.related_slew, 1)
     end = capture + max(offset, 0) + scenario.pin_ramp / 2 + scenario.half
-    expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "rise", capture,
-                    scenario.state.final, end, scenario.related_ramp)
+    if scenario.description.kind == "latch":
+        # an open latch follows the pin until it closes, so the output is held from the pin's
+        # leaving edge: a pin that leaves before the capture moves it, and fails
+        expect = Expect(scenario.rule, scenario.node, "v(%s)" % scenario.check.pin.lower(), scenario.edge,
+                        capture + offset, scenario.state.final, end, scenario.pin_ramp)
+    else:
+        expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "rise", capture,
+                        scenario.state.final, end, scenario.related_ramp)
     return {scenario.check.related: clock, **waves}, expect
 
 

@@ -15,7 +15,7 @@ def kit():
 @pytest.fixture(scope="session")
 def netlist_root(kit, tmp_path_factory):
     root = tmp_path_factory.mktemp("netlists")
-    write(kit, ["dfxtp_4", "dfrtp_1"], root)
+    write(kit, ["dfxtp_4", "dfrtp_1", "dlxtn_1", "dlclkp_1"], root)
     return root
 
 

@@ -7,8 +7,10 @@ import numpy as np
 from fidal.kit import POWER
 from fidal.measure.bisect import RESOLUTION
 from fidal.measure.capacitance import pin_capacitance
-from fidal.measure.constraint import (Scenario, constraint_point, constraint_references, greatest_ends,
-                                      level_boundaries)
+from fidal.measure.constraint import (EDGE_RULES, Scenario, constraint_point, constraint_references,
+                                      greatest_ends, level_boundaries)
+
+
 from fidal.measure.delay import clock_to_output
 from fidal.measure.rules import judge
 from fidal.measure.waveform import evaluate
@@ -62,7 +64,7 @@ def _deciding(sim, cell, index, edge, related, own):
 def bisection_ends(sim, cell, index, edge):
     """The bisected value, and the verdicts at it and 0.3 ps short of it."""
     value, scenario = _deciding(sim, cell, index, edge, FAST, FAST)
-    reference = _relaxed_delay(sim, scenario) if scenario.check.rule == "output_edge" else None
+    reference = _relaxed_delay(sim, scenario) if scenario.rule in EDGE_RULES else None
     return value, _passes(sim, scenario, value, reference), _passes(sim, scenario, value - 0.3e-12, reference)
 
 
@@ -72,7 +74,7 @@ def second_case(sim, cell, index, edge):
     value, scenario = _deciding(sim, cell, index, edge, FAST, 0.5e-9)
     offsets = (scenario.relaxed, value, value + RESOLUTION, value - 5e-12)
     runs = [scenario.build(offset) for offset in offsets]
-    return value, scenario.check.rule, scenario.vdd, sim.circuit(cell).deck, runs
+    return value, scenario.rule, scenario.vdd, sim.circuit(cell).deck, runs
 
 
 def aged_then_fresh(sim, cell, shift):

@@ -3,6 +3,7 @@ import pytest
 import tasks
 from fidal.cells import cell
 from fidal.measure.bisect import RESOLUTION
+from fidal.measure.constraint import EDGE_RULES
 from fidal.measure.rules import judge
 from fidal.report import window
 from fidal.report.released import read_results
@@ -15,6 +16,10 @@ CASES = [
     ("dfxtp_4", 1, "fall"),
     ("dfrtp_1", 3, "rise"),
     ("dfrtp_1", 4, "rise"),
+    ("dlxtn_1", 0, "rise"),
+    ("dlxtn_1", 1, "fall"),
+    ("dlclkp_1", 0, "fall"),
+    ("dlclkp_1", 1, "fall"),
 ]
 
 
@@ -49,7 +54,7 @@ def second_runs(pool, tmp_path_factory):
 
 def verdicts(second_runs, case):
     rule, vdd, runs, figures = second_runs[case]
-    reference = figures[0][2] - figures[0][0] if rule == "output_edge" else None
+    reference = figures[0][2] - figures[0][0] if rule in EDGE_RULES else None
     return [judge(expect, values, vdd, reference) for (_, expect), values in zip(runs, figures)]
 
 

@@ -1,9 +1,12 @@
 import itertools
+from dataclasses import replace
 
 import pytest
 
 from fidal.cells import (CELLS, LogicError, captured_level, clock_sides, constraint_states, evaluate, names,
                          preparation, sensitising)
+from fidal.measure.power import parse_when
+from kit_once import CORNER, kit
 
 # the latch and the clock gate as the kit's Verilog models build them: dlxtn_1 is a
 # udp_dlatch$P enabled by not(GATE_N), dlclkp_1 a udp_dlatch$P of GATE enabled by not(CLK)
@@ -178,3 +181,108 @@ def test_clock_gate_latch_takes_gate_while_clk_low():
 
 def test_names():
     assert names("(D&!SCE) | (SCD&SCE)") == ["D", "SCD", "SCE"]
+
+
+# stored levels of the kit's when states
+
+# Q is the latch itself; an open state has D at Q
+LATCH_STORED = {"D&!GATE_N&Q": 1, "!D&GATE_N&!Q": 0, "!D&!GATE_N&!Q": 0, "D&GATE_N&Q": 1, "D&GATE_N&!Q": 0,
+                "!D&GATE_N&Q": 1}
+# an open gate holds GATE; a closed one shows its latch on GCLK
+GATE_STORED = {"!CLK&GATE&!GCLK": 1, "CLK&GATE&GCLK": 1, "!CLK&!GATE&!GCLK": 0, "CLK&GATE&!GCLK": 0,
+               "CLK&!GATE&GCLK": 1, "CLK&!GATE&!GCLK": 0}
+
+
+@pytest.mark.parametrize("cell_key, stored", [("dlxtn_1", LATCH_STORED), ("dlclkp_1", GATE_STORED)])
+def test_stored_level_of_each_kit_state(cell_key, stored):
+    description = CELLS[cell_key]
+    whens = kit().leakage_states(CORNER, description.name)
+    assert sorted(whens) == sorted(stored)
+    for when in whens:
+        assert description.stored_level(parse_when(description, when)) == stored[when], when
+
+
+@pytest.mark.parametrize("cell_key, levels", [
+    ("dlclkp_1", {"CLK": 0, "GATE": 1, "GCLK": 1}),
+    ("dlclkp_1", {"CLK": 0, "GATE": 0, "GCLK": 1}),
+    ("dlxtn_1", {"D": 1, "GATE_N": 0, "Q": 0}),
+    ("dlxtn_1", {"D": 0, "GATE_N": 0, "Q": 1}),
+])
+def test_state_that_fits_no_stored_level_fails(cell_key, levels):
+    with pytest.raises(LogicError, match="fits no stored level"):
+        CELLS[cell_key].stored_level(levels)
+
+
+def test_state_that_fits_either_stored_level_fails():
+    # a gate open while CLK is high, seen with CLK low, hides its latch behind GCLK
+    description = replace(CELLS["dlclkp_1"], latch={"data_in": "GATE", "enable": "CLK"})
+    with pytest.raises(LogicError, match="fits either stored level"):
+        description.stored_level({"CLK": 0, "GATE": 1, "GCLK": 0})
+
+
+# stored level after one pin moves
+
+@pytest.mark.parametrize("levels, stored, pin, level, after", [
+    ({"D": 0, "GATE_N": 0}, 0, "D", 1, 1),
+    ({"D": 1, "GATE_N": 0}, 1, "D", 0, 0),
+    ({"D": 0, "GATE_N": 1}, 0, "D", 1, 0),
+    ({"D": 1, "GATE_N": 1}, 1, "D", 0, 1),
+    ({"D": 1, "GATE_N": 1}, 0, "GATE_N", 0, 1),
+    ({"D": 1, "GATE_N": 0}, 1, "GATE_N", 1, 1),
+])
+def test_latch_follows_d_while_open_and_keeps_while_closed(levels, stored, pin, level, after):
+    assert CELLS["dlxtn_1"].stored_after(levels, stored, pin, level) == after
+
+
+@pytest.mark.parametrize("levels, stored, pin, level, after", [
+    ({"CLK": 0, "GATE": 0}, 0, "GATE", 1, 1),
+    ({"CLK": 1, "GATE": 0}, 0, "GATE", 1, 0),
+    ({"CLK": 1, "GATE": 1}, 1, "GATE", 0, 1),
+    ({"CLK": 1, "GATE": 1}, 0, "CLK", 0, 1),
+    ({"CLK": 0, "GATE": 0}, 0, "CLK", 1, 0),
+])
+def test_gate_latch_follows_gate_while_clk_low(levels, stored, pin, level, after):
+    assert CELLS["dlclkp_1"].stored_after(levels, stored, pin, level) == after
+
+
+@pytest.mark.parametrize("levels, stored, pin, level, after", [
+    ({"CLK": 0, "D": 1}, 0, "CLK", 1, 1),
+    ({"CLK": 0, "D": 0}, 1, "CLK", 1, 0),
+    ({"CLK": 1, "D": 1}, 0, "CLK", 0, 0),
+    ({"CLK": 0, "D": 0}, 1, "D", 1, 1),
+])
+def test_flop_stores_on_the_rising_clock_alone(levels, stored, pin, level, after):
+    assert CELLS["dfxtp_4"].stored_after(levels, stored, pin, level) == after
+
+
+# latch and clock gate checks
+
+@pytest.mark.parametrize("kind, edge, stored, final, rule", [
+    ("setup", "rise", 0, 1, "transparent_path"),
+    ("setup", "fall", 1, 0, "transparent_path"),
+    ("hold", "rise", 0, 0, "no_edge"),
+    ("hold", "fall", 1, 1, "no_edge"),
+])
+def test_latch_states(kind, edge, stored, final, rule):
+    state, = constraint_states(CELLS["dlxtn_1"], check("dlxtn_1", "D", kind), edge)
+    assert (state.levels, state.stored, state.final, state.rule) == ((), stored, final, rule)
+    assert state.path == (kind == "setup")
+
+
+@pytest.mark.parametrize("kind, edge, final, rule", [
+    ("setup", "rise", 1, "output_edge"),
+    ("setup", "fall", 0, "no_edge"),
+    ("hold", "rise", 0, "no_edge"),
+    ("hold", "fall", 1, "output_edge"),
+])
+def test_clock_gate_states_start_with_the_latch_low(kind, edge, final, rule):
+    state, = constraint_states(CELLS["dlclkp_1"], check("dlclkp_1", "GATE", kind), edge)
+    assert (state.levels, state.stored, state.final, state.rule, state.path) == ((), 0, final, rule, False)
+
+
+@pytest.mark.parametrize("cell_key, pin", [("dlxtn_1", "D"), ("dlclkp_1", "GATE")])
+@pytest.mark.parametrize("start", [0, 1])
+def test_latch_preparation_is_the_event(cell_key, pin, start):
+    description = CELLS[cell_key]
+    state = constraint_states(description, check(cell_key, pin), "rise" if not start else "fall")[0]
+    assert preparation(description, state, pin, start) == {pin: start}

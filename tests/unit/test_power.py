@@ -9,6 +9,8 @@ from kit_once import CORNER, kit
 
 DFXTP = CELLS["dfxtp_4"]
 DFRTP = CELLS["dfrtp_1"]
+LATCH = CELLS["dlxtn_1"]
+GATE = CELLS["dlclkp_1"]
 
 
 def test_when_levels():
@@ -27,6 +29,16 @@ def test_when_levels():
 def test_garbled_or_missing_when_fails(when, message):
     with pytest.raises(LogicError, match=message):
         parse_when(DFXTP, when)
+
+
+@pytest.mark.parametrize("when, message", [
+    ("CLK&GATE", "leaves out GCLK"),
+    ("CLK&GATE&Q", "garbled when"),
+    ("CLK&GATE&GCLK&Q", "garbled when"),
+])
+def test_clock_gate_when_names_gclk(when, message):
+    with pytest.raises(LogicError, match=message):
+        parse_when(GATE, when)
 
 
 def test_kit_states_of_each_cell_parse():
@@ -78,6 +90,30 @@ def test_still_states_of_the_clock_keep_d_at_q():
 def test_still_states_of_the_clear_hold_q_low():
     whens = ["!RESET_B&CLK&D&!Q", "RESET_B&CLK&D&Q"]
     assert still_states(DFRTP, "RESET_B", whens) == ["!RESET_B&CLK&D&!Q"]
+
+
+@pytest.mark.parametrize("description, pin, still", [
+    # D moves Q wherever the latch is open
+    (LATCH, "D", ["!D&GATE_N&!Q", "!D&GATE_N&Q"]),
+    # the kit's open states all hold D at Q, so GATE_N closing and opening keeps it
+    (LATCH, "GATE_N", ["D&!GATE_N&Q", "!D&!GATE_N&!Q"]),
+    # CLK passes a high latch to GCLK
+    (GATE, "CLK", ["!CLK&!GATE&!GCLK"]),
+    # GATE reaches the latch while CLK is low, even where GCLK stays low
+    (GATE, "GATE", ["CLK&!GATE&GCLK", "CLK&!GATE&!GCLK"]),
+])
+def test_still_states_of_the_latch_and_the_gate(description, pin, still):
+    assert still_states(description, pin, kit().leakage_states(CORNER, description.name)) == still
+
+
+@pytest.mark.parametrize("description, when, nodes", [
+    (LATCH, "D&GATE_N&!Q", (("a_560_47#", 0),)),
+    (LATCH, "!D&GATE_N&Q", (("a_560_47#", 1),)),
+    (GATE, "!CLK&GATE&!GCLK", (("a_642_307#", 1),)),
+    (GATE, "CLK&GATE&!GCLK", (("a_642_307#", 0),)),
+])
+def test_storage_levels_of_one_node(description, when, nodes):
+    assert storage_levels(description, parse_when(description, when)) == nodes
 
 
 def test_no_still_state_fails():

@@ -97,3 +97,29 @@ def test_no_edge_wrong_start():
 def test_unknown_rule():
     with pytest.raises(ValueError):
         expect("some_edge", 1).probes(LEVELS)
+
+
+# a latch's setup: the output follows the data edge, and the delay is taken from that edge
+
+def transparent(output):
+    data = [(0.0, 0.0)] + edge(0.0, EVENT, VDD)
+    vectors = {"time": TIME}
+    for name, points in (("v(d)", data), ("v(q)", output)):
+        stamps, volts = zip(*points)
+        vectors[name] = np.interp(TIME, stamps, volts)
+    path = Expect("output_edge", "v(q)", "v(d)", "rise", EVENT, 1, END, RAMP)
+    return judge(path, [evaluate(probe, vectors) for probe in path.probes(LEVELS)], VDD, REFERENCE)
+
+
+@pytest.mark.parametrize("delay, passes", [(1.1 * REFERENCE - 1 * PS, True), (1.1 * REFERENCE + 1 * PS, False)])
+def test_transparent_path_push_out(delay, passes):
+    assert transparent([(0.0, 0.0)] + edge(0.0, EVENT + delay, VDD)) is passes
+
+
+def test_transparent_path_output_left_behind():
+    assert transparent([(0.0, 0.0), (END, 0.0)]) is False
+
+
+def test_transparent_path_lost_at_the_closing_edge():
+    output = [(0.0, 0.0)] + edge(0.0, EVENT + 150 * PS, VDD) + edge(VDD, 2 * NS, 0.0)
+    assert transparent(output) is False

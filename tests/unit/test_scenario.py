@@ -274,3 +274,91 @@ def test_bracket_that_does_not_hold_names_pin_and_state(sims, verdict, message):
     with pytest.raises(PointError, match=r"sky130_fd_sc_hd__dfxtp_4 hold_rising D fall slews 0.01/1.5 ns "
                                          r"stored 0: %s" % message):
         boundary.ends()
+
+
+# the latch and the clock gate close on GATE_N and CLK rising
+
+LATCHES = ("dlxtn_1", "dlclkp_1")
+CLOCKS = {"dlxtn_1": "GATE_N", "dlclkp_1": "CLK"}
+DATA = {"dlxtn_1": "D", "dlclkp_1": "GATE"}
+
+
+@pytest.fixture(scope="module")
+def latch_sims():
+    from fidal.netlists import Netlists
+    from kit_once import plain_root
+
+    netlists_here = Netlists("plain", plain_root(LATCHES))
+    return {cell: Simulator(kit(), CORNER, sim_options(), cell, netlists=netlists_here) for cell in LATCHES}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("offset", [-40 * PS, 75 * PS])
+def test_latch_setup_is_judged_from_the_data_edge(latch_sims, edge, offset):
+    scenario = Scenario(latch_sims["dlxtn_1"], "dlxtn_1", 0, edge, 0.05 * NS, 0.3 * NS, 0.5e-15, 0)
+    run, expect = scenario.build(offset)
+    capture = crossings(run.sources["GATE_N"], "rise")[-1]
+    moved = crossings(run.sources["D"], edge)[-1]
+    assert capture - moved == pytest.approx(offset, abs=1e-15)
+    assert scenario.rule == "transparent_path"
+    assert (expect.rule, expect.event_node, expect.event_edge) == ("output_edge", "v(d)", edge)
+    assert expect.event == pytest.approx(moved, abs=1e-15)
+    assert expect.ramp == scenario.pin_ramp
+    assert expect.level == (1 if edge == "rise" else 0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_latch_hold_keeps_the_level_that_d_held(latch_sims, edge):
+    scenario = Scenario(latch_sims["dlxtn_1"], "dlxtn_1", 1, edge, 0.05 * NS, 0.3 * NS, 0.5e-15, 0)
+    run, expect = scenario.build(-20 * PS)
+    capture = crossings(run.sources["GATE_N"], "rise")[-1]
+    leaving = crossings(run.sources["D"], edge)[-1]
+    assert leaving - capture == pytest.approx(-20 * PS, abs=1e-15)
+    # held from D's leaving edge, before which the open latch has followed D
+    assert (expect.rule, expect.event_node, expect.event_edge) == ("no_edge", "v(d)", edge)
+    assert expect.event == pytest.approx(leaving, abs=1e-15)
+    assert expect.level == (0 if edge == "rise" else 1)
+
+
+# GATE rising at setup and falling at hold make GCLK pulse, their opposites keep it low
+@pytest.mark.parametrize("index, edge, rule, level", [
+    (0, "rise", "output_edge", 1), (0, "fall", "no_edge", 0), (1, "rise", "no_edge", 0), (1, "fall", "output_edge", 1)])
+def test_clock_gate_rules_follow_the_captured_level(latch_sims, index, edge, rule, level):
+    scenario = Scenario(latch_sims["dlclkp_1"], "dlclkp_1", index, edge, 0.05 * NS, 0.3 * NS, 0.5e-15, 0)
+    _, expect = scenario.build(30 * PS)
+    assert (expect.rule, expect.level, expect.node, expect.event_node) == (rule, level, "v(gclk)", "v(clk)")
+
+
+@pytest.mark.parametrize("cell, stored, rule, event_edge", [
+    ("dlxtn_1", 1, "output_edge", "fall"), ("dlxtn_1", 0, "output_edge", "fall"),
+    ("dlclkp_1", 1, "output_edge", "rise"), ("dlclkp_1", 0, "no_edge", "rise")])
+def test_open_pulse_is_the_offset_wide(latch_sims, cell, stored, rule, event_edge):
+    scenario = Scenario(latch_sims[cell], cell, 2, "fall", 0.05 * NS, 0.05 * NS, 0.5e-15, stored)
+    run, expect = scenario.build(300 * PS)
+    clock = run.sources[CLOCKS[cell]]
+    opened, closed = crossings(clock, "fall")[-1], crossings(clock, "rise")[-1]
+    assert closed - opened == pytest.approx(300 * PS, abs=1e-15)
+    # the data pin moves once, to the level the pulse must pass, while the cell is closed
+    (start, end, level), = edges(run.sources[DATA[cell]])
+    assert level == stored and crossings(clock, "rise")[0] < start and end < opened - scenario.related_ramp / 2
+    assert (expect.rule, expect.event_edge, expect.level) == (rule, event_edge, stored)
+    assert expect.event == pytest.approx(opened if event_edge == "fall" else closed, abs=1e-15)
+
+
+@pytest.mark.parametrize("cell", LATCHES)
+@pytest.mark.parametrize("index, edge", [(0, "rise"), (0, "fall"), (1, "rise"), (1, "fall")])
+def test_latch_and_clock_gate_start_from_a_settled_cell(latch_sims, cell, index, edge):
+    from fidal.measure.stimulus import settle_time
+
+    scenario = Scenario(latch_sims[cell], cell, index, edge, 0.01 * NS, SLOWEST, 0.5e-15, 0)
+    for offset in reach(scenario):
+        run, _ = scenario.build(offset)
+        clock = run.sources[CLOCKS[cell]]
+        capture = crossings(clock, "rise")[-1]
+        # the edge that opens the latch before the capture, and its settle time
+        opened_start, opened, _ = [e for e in edges(clock) if e[2] == 0 and e[1] < capture][-1]
+        earliest = opened + settle_time(scenario.circuit, scenario.output, scenario.load,
+                                        opened - opened_start) + 0.3 * NS
+        starts = [start for start, _, _ in edges(run.sources[DATA[cell]]) if start < capture]
+        assert starts or (index == 0 and offset < 0)
+        assert all(start >= earliest - 1e-15 for start in starts)

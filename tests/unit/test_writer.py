@@ -1,4 +1,5 @@
 import copy
+from dataclasses import replace
 
 import pytest
 from liberty.parser import parse_liberty
@@ -6,7 +7,7 @@ from liberty.parser import parse_liberty
 from fidal.cells import cell as describe
 from fidal.liberty.tables import find_timing
 from fidal.liberty.writer import (cell_text, crossing_load, library_text, merge, output_limits, sdf_cond,
-                                  slew_limit, template_name)
+                                  slew_limit, state_function, statetable, template_name)
 from kit_once import CORNER, kit
 
 PS = 1e-12
@@ -682,3 +683,134 @@ def test_energy_table_that_does_not_fit_fails(header):
     result["input_power"]["SCE"]["rise_power"] = [1 * FJ, 2 * FJ]
     with pytest.raises(ValueError, match="rise_power of shape"):
         library(result, kit().cell_group(CORNER, "sdfxtp_2"), header)
+
+
+# latch and clock gate
+
+def latch_result():
+    result = dfxtp_result()
+    result["cell"] = "sky130_fd_sc_hd__dlxtn_1"
+    opening = result["arcs"][0]
+    opening.update(related="GATE_N", timing_type="falling_edge")
+    passing = {**copy.deepcopy(opening), "related": "D", "timing_type": "combinational",
+               "timing_sense": "positive_unate"}
+    result["arcs"] = [passing, opening]
+    setup = result["constraints"][0]
+    setup.update(related="GATE_N", rule="transparent_path")
+    setup["tables"]["fall_constraint"] = copy.deepcopy(setup["tables"]["rise_constraint"])
+    hold = {**copy.deepcopy(setup), "timing_type": "hold_rising", "rule": "no_edge"}
+    pulse = {**dfrtp_result()["constraints"][1], "pin": "GATE_N", "related": "GATE_N"}
+    result["constraints"] = [setup, hold, pulse]
+    result["capacitance"] = {"D": result["capacitance"]["D"], "GATE_N": result["capacitance"]["CLK"]}
+    return result
+
+
+def clock_gate_result():
+    result = latch_result()
+    result["cell"] = "sky130_fd_sc_hd__dlclkp_1"
+    passing = result["arcs"][0]
+    passing.update(related="CLK", output="GCLK")
+    result["arcs"] = [passing]
+    for check in result["constraints"]:
+        check.update(pin="GATE" if check["pin"] == "D" else "CLK", related="CLK", rule="by_state")
+    result["capacitance"] = {"CLK": result["capacitance"]["GATE_N"], "GATE": result["capacitance"]["D"]}
+    return result
+
+
+@pytest.fixture(scope="module")
+def latch(header):
+    return parse_liberty(library(latch_result(), kit().cell_group(CORNER, "dlxtn_1"), header))
+
+
+@pytest.fixture(scope="module")
+def clock_gate(header):
+    return parse_liberty(library(clock_gate_result(), kit().cell_group(CORNER, "dlclkp_1"), header))
+
+
+def test_latch_group_and_no_ff(latch):
+    cell = latch.get_groups("cell")[0]
+    assert not cell.get_groups("ff")
+    group, = cell.get_groups("latch")
+    assert [plain(arg) for arg in group.args] == ["IQ", "IQ_N"]
+    assert plain(group["data_in"]) == "D"
+    assert plain(group["enable"]) == "!GATE_N"
+    assert plain(pin(latch, "Q")["function"]) == "IQ"
+
+
+def test_latch_gate_is_its_clock(latch):
+    assert plain(pin(latch, "GATE_N")["clock"]) == "true"
+    assert plain(pin(latch, "D")["clock"]) == "false"
+
+
+def test_latch_arcs(latch):
+    arcs = [(plain(t["related_pin"]), plain(t["timing_type"]), plain(t["timing_sense"]))
+            for t in pin(latch, "Q").get_groups("timing")]
+    assert arcs == [("D", "combinational", "positive_unate"), ("GATE_N", "falling_edge", "non_unate")]
+
+
+@pytest.mark.parametrize("cell, clock, output", [("latch", "GATE_N", "Q"), ("clock_gate", "CLK", "GCLK")])
+def test_pulse_width_names_the_output(request, cell, clock, output):
+    parsed = request.getfixturevalue(cell)
+    timing, = pin(parsed, clock).get_groups("timing")
+    assert plain(timing["timing_type"]) == "min_pulse_width"
+    assert plain(timing["related_output_pin"]) == output
+
+
+def test_clock_gate_pins(clock_gate):
+    cell = clock_gate.get_groups("cell")[0]
+    assert plain(cell["clock_gating_integrated_cell"]) == "latch_posedge"
+    assert not cell.get_groups("ff") and not cell.get_groups("latch")
+    assert plain(pin(clock_gate, "CLK")["clock_gate_clock_pin"]) == "true"
+    assert plain(pin(clock_gate, "GATE")["clock_gate_enable_pin"]) == "true"
+    assert pin(clock_gate, "CLK").get("clock_gate_enable_pin") is None
+    assert pin(clock_gate, "GATE").get("clock_gate_clock_pin") is None
+    gclk = pin(clock_gate, "GCLK")
+    assert plain(gclk["clock_gate_out_pin"]) == "true"
+    assert plain(gclk["state_function"]) == "(CLK*M0)"
+    assert gclk.get("function") is None
+
+
+def test_clock_gate_arc(clock_gate):
+    timing, = pin(clock_gate, "GCLK").get_groups("timing")
+    assert (plain(timing["related_pin"]), plain(timing["timing_type"]), plain(timing["timing_sense"])) == (
+        "CLK", "combinational", "positive_unate")
+
+
+def test_clock_gate_latch_node_as_the_kit_writes_it(clock_gate):
+    node = pin(clock_gate, "M0")
+    assert plain(node["direction"]) == "internal"
+    assert plain(node["internal_node"]) == "M0"
+    ours, = clock_gate.get_groups("cell")[0].get_groups("statetable")
+    theirs, = kit().cell_group(CORNER, "dlclkp_1").get_groups("statetable")
+    assert [plain(arg) for arg in ours.args] == [plain(arg) for arg in theirs.args] == ["CLK GATE", "M0"]
+    assert plain(ours["table"]) == plain(theirs["table"])
+
+
+def test_statetable_of_a_latch_open_while_clk_high_fails():
+    description = replace(describe("dlclkp_1"), latch={"data_in": "GATE", "enable": "CLK"})
+    with pytest.raises(ValueError, match="not open while CLK is low"):
+        statetable(description)
+
+
+def test_state_function_of_an_or_fails():
+    description = replace(describe("dlclkp_1"), function={"GCLK": "CLK|IQ"})
+    with pytest.raises(ValueError, match="not the clock anded with the latch"):
+        state_function(description, "GCLK")
+
+
+@pytest.mark.parametrize("function", ["IQ", "CLK"])
+def test_state_function_without_the_clock_or_the_latch_fails(function):
+    description = replace(describe("dlclkp_1"), function={"GCLK": function})
+    with pytest.raises(ValueError, match="not the clock anded with the latch"):
+        state_function(description, "GCLK")
+
+
+def test_state_function_of_a_bracketed_product():
+    description = replace(describe("dlclkp_1"), function={"GCLK": "(CLK&IQ)"})
+    assert state_function(description, "GCLK") == "(CLK*M0)"
+
+
+def test_statetable_of_an_inverted_data_pin_fails():
+    description = replace(describe("dlclkp_1"), latch={"data_in": "!GATE", "enable": "!CLK"})
+    with pytest.raises(ValueError):
+        statetable(description)
