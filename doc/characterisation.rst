@@ -131,6 +131,12 @@ Measurements
        two or more, each side state is its own timing group (below), and the group without
        ``when`` keeps the slowest at every entry. The same runs give the output's energy
        (below), which the group without ``when`` carries.
+   * - D to Q (latch), CLK to GCLK
+     - One run per point with the latch held open (GATE_N low) or the clock gate's latch high
+       (GATE high): the related pin rises and then falls, and the output follows both edges.
+   * - GATE_N to Q
+     - The latch closes on D's level, D moves, and GATE_N falls with the point's slew, once to
+       a rising Q and once to a falling one, in one run.
    * - RESET_B to Q (clear)
      - Q is stored high, CLK and D are set to one of their four states, and RESET_B falls. Each
        state is its own timing group, as below.
@@ -159,9 +165,21 @@ Measurements
        and CLK is low, and the charge left there moves the boundaries. At 10 ps slews the
        removal is 119.5 ps after the first history and 182.0 ps after the second, and the
        recovery -73.6 ps and -94.5 ps (plain, probes at c83a9ff).
+   * - latch and clock gate setup and hold
+     - The same bisection against the closing edge (GATE_N or CLK rising), with the first pulse
+       of the flip-flops. An open latch follows D, so its setup is judged from D's edge (Q takes
+       D's level, with the delay from D within 10% of the relaxed run's, which every point
+       makes for itself because it moves with D's slew), and its hold from D's leaving edge (Q
+       stays where D held it). The clock gate's GCLK is low before the capture. GATE rising at
+       setup and falling at hold must give a GCLK edge within 10% of the relaxed delay that
+       stays high to the end of the run, and GATE falling at setup and rising at hold must leave
+       GCLK low.
    * - min_pulse_width
      - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
-       table keeps the wider. A clear pulse must clear Q in all four states of CLK and D. Only
+       table keeps the wider. The low pulse of a latch's GATE_N or a clock gate's CLK (the
+       open phase) must pass either level of D or GATE. The cell closes on the other level,
+       which then moves while it is closed. Q must follow from GATE_N's fall, and GCLK must rise
+       with CLK's next edge after a 1 or stay low after a 0. A clear pulse must clear Q in all four states of CLK and D. Only
        the first level is searched in full; another is run once at the width found so far and
        searched only if it fails there. A pulse is never shorter than its own full-swing ramp:
        no run is made below it, and a pass there is the entry.
@@ -174,7 +192,8 @@ Measurements
        n-well supply VPB and the inputs held high. The master and slave storage nodes named in
        the cell description start from ``.ic`` at the levels the state implies (the slave at
        Q, the master at the next state while CLK is low and at Q while it is high, both low
-       under clear), so each set of levels is a circuit of its own. The power is averaged over
+       under clear), so each set of levels is a circuit of its own. The latch's storage node
+       starts at Q, and the clock gate's at GATE while CLK is low and at GCLK while it is high. The power is averaged over
        the second half of a 2 ns run, must agree within 1% (or 0.018 pW) at its two ends, and
        Q must keep its level. ``cell_leakage_power`` is the mean of the states. Every deck
        runs at the gmin of ``config/sim.toml``, 1e-15 S, and each state is run again at a tenth
@@ -205,15 +224,28 @@ Pass rules
      - used for
      - pass means
    * - output edge
-     - setup and hold of D, SCD and SCE, setup rise and hold fall of DE, recovery, pulse widths
+     - setup and hold of D, SCD and SCE, setup rise and hold fall of DE, recovery, pulse widths,
+       clock gate setup with GATE rising and hold with GATE falling
      - Q reaches its new value, its delay from the clock (or clear) edge is within 10% of the
        delay at the relaxed offset, and Q stays within 10% of the new rail to the end of the run
    * - no edge
-     - removal, setup fall and hold rise of DE (the flop keeps its stored level)
-     - Q stays within 10% of its rail from the clock edge to the end of the run
+     - removal, setup fall and hold rise of DE (the flop keeps its stored level), latch hold,
+       clock gate setup with GATE falling and hold with GATE rising
+     - Q stays within 10% of its rail from the clock edge (the latch's D edge) to the end of
+       the run
+   * - transparent path
+     - latch setup
+     - Q takes D's new value, its delay from D's edge is within 10% of the relaxed run's, and
+       Q stays within 10% of the new rail after the latch closes
 
 A run that converges but fails its rule is a failing step of the bisection. A run that did not
 start from the expected stored state raises.
+
+The latch is written with the kit's ``latch`` group (data_in D, enable !GATE_N). The clock gate
+is written as the kit writes it: ``clock_gating_integrated_cell : "latch_posedge"``, the clock
+gate pin attributes, an internal pin M0 with a statetable (M0 takes GATE while CLK is low) and
+``state_function : "(CLK*M0)"`` on GCLK. OpenSTA 3.1.0 and Yosys read both without a warning
+(``tests/sim/test_liberty_sta.py``).
 
 An arc with two or more side states that can be written in pins (the four CLK to Q states of
 sdfxtp_2, the four clear states of dfrtp_1) gets one timing group per state, with its ``when``

@@ -76,8 +76,15 @@ def arc_class(arc, timing_type, table):
         return "constraint %s" % timing_type
     if timing_type == "clear":
         return "clear"
+    figure = "slew" if table.endswith("transition") else "delay"
+    if arc.startswith("CLK-GCLK"):
+        return "clock-to-GCLK %s" % figure
     if arc.startswith("CLK-"):
-        return "clock-to-Q slew" if table.endswith("transition") else "clock-to-Q delay"
+        return "clock-to-Q %s" % figure
+    if arc.startswith("D-Q") and timing_type == "combinational":
+        return "latch D to Q %s" % figure
+    if arc.startswith("GATE_N-Q") and timing_type == "falling_edge":
+        return "latch GATE_N to Q %s" % figure
     raise ReportError("no arc class for %s %s %s" % (arc, timing_type, table))
 
 

@@ -93,6 +93,9 @@ def test_arc_classes():
     assert arc_class("CLK-Q", "rising_edge", "fall_transition") == "clock-to-Q slew"
     assert arc_class("RESET_B-Q", "clear", "cell_fall") == "clear"
     assert arc_class("CLK-CLK", "min_pulse_width", "rise_constraint") == "constraint min_pulse_width"
+    assert arc_class("CLK-GCLK", "combinational", "cell_rise") == "clock-to-GCLK delay"
+    assert arc_class("D-Q", "combinational", "rise_transition") == "latch D to Q slew"
+    assert arc_class("GATE_N-Q", "falling_edge", "cell_fall") == "latch GATE_N to Q delay"
 
 
 def test_pooled_median_leaves_constraints_out(tmp_path):
