@@ -24,7 +24,7 @@ Architecture
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
    "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4, both flavours), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of c5bad22 on 4 cores passed in 1,509 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
-   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median is 20.9% over 2,092 entries, 33.4% for CLK to Q delay and 25.3% for dfxtp_4 (``reports/histogram_tt_025C_1v80.txt``)."
+   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the four flip-flops is 21.4% over 2,288 entries, 32.9% for CLK to Q delay and 25.3% for dfxtp_4 (``reports/histogram_tt_025C_1v80.txt``, at a490ae5)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
    "R12", "One multiplying derate cannot serve positive and negative checks.", "moderate", "The Tcl derates carry ``-cell_delay`` factors only, and constraints are published in the aged Liberty.", "Not built yet (``plan:ageing:derates``)."
    "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "Not built yet (``plan:ageing:stress``)."
@@ -43,7 +43,7 @@ Rules and views
 
    "C1", "``sdf_cond`` ""CLK & D"" is legal SDF, but Icarus reports a malformed COND and stops annotating the rest of the file.", "serious", "No ``sdf_cond`` of that form is written (J3 writes the kit's form), and the counter's SDF for Icarus keeps the unconditional IOPATH.", "Not built yet (``plan:views:counter``)."
    "C2", "OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set.", "minor", "The counter's STA scripts set it.", "``reports/review_tt_025C_1v80.txt`` finds no path without it and 0.3711 and 0.3663 ns with it, the slowest and fastest of the four ``when`` groups."
-   "C3", "signoff's kit median counts table entries, so the five clear groups are 720 of the 2,092 plain entries.", "moderate", "The library median is the specification's bar and passes with one clear group as with five. Per-class, per-cell and one-group medians are printed.", "``reports/histogram_tt_025C_1v80.txt`` gives 20.93% pooled, 22.70 to 22.71% with one clear group alone and 23.19% with no clear arc."
+   "C3", "signoff's kit median counts table entries, so the five clear groups are 720 of the 2,288 plain entries.", "moderate", "The library median is the specification's bar and passes with one clear group as with five. Per-class, per-cell and one-group medians are printed.", "``reports/histogram_tt_025C_1v80.txt`` gives 21.43% pooled, 22.70 to 22.72% with one clear group alone and 23.14% with no clear arc."
    "C4", "A ``when`` is not always writable, as dlclkp_1's CLK to GCLK hangs on its latch node and edfxtp_1's CLK to Q has one state.", "moderate", "The per-state rule is narrowed to arcs with two or more states expressible in pins.", "``plan:rules:side_state_when``"
    "C5", "Q collapses after the end of a run near a metastable point.", "moderate", "Every constraint and pulse boundary is judged again in a longer window (U3).", "``python -m fidal.report.window`` (U3)"
    "C6", "The dfrtp_1 clear pulse width is decided only through Q's held value, with nothing on the master latch's storage node.", "moderate", "Listed until a criterion on that node is built (``plan:rules:clear_pulse_margin``).", "``reports/review_tt_025C_1v80.txt`` gives 187.18 ps released at 10 ps, 187.17 ps bisected afresh and 187.17 ps with every run 10 ns longer."
@@ -109,9 +109,9 @@ Checks of constraints
    :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
    :widths: 5, 30, 9, 28, 28
 
-   "U1", "The unseen-point check drew on the refiner's own points (centres, and points refused only within 1e-9 of an entry), and recovery and removal had no check.", "serious", "Points keep a tenth of an interval clear of each entry and of the centre, and recovery and removal are checked alike, ``reports/design_review_runs.md`` (U1).", "``tests/unit/test_verify.py``, 87 of 87 points within 3 ps in each flavour, worst 1.27 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``)."
+   "U1", "The unseen-point check drew on the refiner's own points (centres, and points refused only within 1e-9 of an entry), and recovery and removal had no check.", "serious", "Points keep a tenth of an interval clear of each entry and of the centre, and recovery and removal are checked alike, ``reports/design_review_runs.md`` (U1).", "``tests/unit/test_verify.py``, 117 of 117 points within 3 ps in each flavour, worst 1.33 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``)."
    "U2", "The pending guard passed ``fidal:arcs:...dfrtp_1.../recovery/CLK-RESET_B/rise``, signoff's only run of that released value, and ``fidal:rebuilt`` for a stale library.", "serious", "Arcs rows of timing tables and all reference, rebuilt, unseen-point and timed-path rows are refused. Capacitance, leakage, energy and ``tests:`` rows pass.", "``tests/unit/test_pending.py`` (refused and allowed rows of each kind, garbled rows) and the pending stage of ``.ci/run``"
-   "U3", "C8's longer run shared its first 4 ns with the usual run, as ngspice does not look ahead, and never applied the pass rule, so it could not fail.", "moderate", "``python -m fidal.report.window`` bisects each released boundary afresh at its index ends and judges both ends with every run 10 ns longer, naming any flip.", "``tests/unit/test_window.py``. No flip at any of the 102 points of either flavour (``reports/window_*tt_025C_1v80.txt``), and CI runs it."
+   "U3", "C8's longer run shared its first 4 ns with the usual run, as ngspice does not look ahead, and never applied the pass rule, so it could not fail.", "moderate", "``python -m fidal.report.window`` bisects each released boundary afresh at its index ends and judges both ends with every run 10 ns longer, naming any flip.", "``tests/unit/test_window.py``. No flip at any of the 138 points of either flavour (``reports/window_*tt_025C_1v80.txt``), and CI runs it."
    "U4", "A recovery table took one relaxed run a clock slew, at the least RESET_B slew, but the relaxed delay moves with RESET_B's slew and the boundary many times more.", "serious", "Every recovery point makes its own relaxed run, and both flavours were released again.", "``tests/unit/test_relaxed.py``, ``tests/sim/test_measure.py``, U1. The earlier 3.14 ps miss is in ``reports/design_review_runs.md`` (U4)."
    "U5", "C7 printed the full-swing ramp as the slew over 0.6, which holds only for 20 to 80% thresholds.", "minor", "The ramp comes from the header's driver waveform.", "``tests/unit/test_review.py`` (625.00 ps at 0.5 ns with 10 to 90% thresholds)"
 
@@ -152,7 +152,7 @@ Settled runs, gmin and the clear
    :widths: 5, 30, 9, 28, 28
 
    "J1", "A settled-cell rule timed from the preceding clock edge would take the capture edge for a positive hold or removal, and recovery and removal had no first pulse.", "serious", "Edges before the capture wait for the first pulse's fall ramp, the settle time and 0.3 ns, and recovery and removal get a first pulse.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` and the release at d5ebb27, ``reports/design_review_runs.md`` (J1)."
-   "J2", "A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps (extracted dfxtp_4 hold fall moved from -493.73 ps to -494.98 ps).", "serious", "With the low phase 1 ns longer, a run 1.5 ps relaxed of each released boundary must pass at every level and one 1.5 ps tight must fail at one.", "``tests/unit/test_window.py``, ``tests/sim/test_measure.py``. No flip and no miss at 102 of 102 points in each flavour (``reports/window_*tt_025C_1v80.txt``)."
+   "J2", "A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps (extracted dfxtp_4 hold fall moved from -493.73 ps to -494.98 ps).", "serious", "With the low phase 1 ns longer, a run 1.5 ps relaxed of each released boundary must pass at every level and one 1.5 ps tight must fail at one.", "``tests/unit/test_window.py``, ``tests/sim/test_measure.py``. No flip and no miss at 138 of 138 points in each flavour (``reports/window_*tt_025C_1v80.txt``)."
    "J5", "The window check over every released cell outgrows the CI budget (57 s plain and 77 s extracted for 50 points at 9199a39, about 17 minutes at the end state).", "serious", "CI runs the window check on the tables that it rebuilds (the sample's, with ``--lib``), and a release runs it on every cell and commits the report.", "``tests/unit/test_window.py::test_committed_report_judges_the_release``, the window stages of ``.ci/run`` (``reports/ci_stages_4cores.txt``)"
    "P10", "Every deck ran at ngspice's gmin of 1e-12 S, which put 1.8 pA across every reverse-biased junction (dfxtp_4 drew 82.47 pW in CLK&D&!Q, 28.91 pW at 1e-15 S).", "serious", "``gmin=1e-15`` in ``config/sim.toml`` and both signoff configurations. A leakage run at a tenth of it must agree within 1%, and every run sets its gmin.", "``test_power.py``, ``test_run.py``, ``test_key.py``, ``tests/sim/test_energy.py`` and signoff at ea1d47e, ``reports/design_review_runs.md`` (P10)."
    "H1", "dfrtp_1's master feeds back through a clocked NAND with RESET_B whose inner nodes float under a held clear with CLK low, and one history gave a failing removal.", "serious", "Recovery and removal take the greater of two histories of the clear (a first pulse under it, a 1 stored before it falls). No other history was searched.", "``tests/sim/test_measure.py::test_recovery_and_removal_keep_the_greater_history``, ``reports/design_review_runs.md`` (H1)."
