@@ -362,3 +362,15 @@ def test_latch_and_clock_gate_start_from_a_settled_cell(latch_sims, cell, index,
         starts = [start for start, _, _ in edges(run.sources[DATA[cell]]) if start < capture]
         assert starts or (index == 0 and offset < 0)
         assert all(start >= earliest - 1e-15 for start in starts)
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, 60 * PS])
+def test_clock_gate_hold_holds_gclk_high_to_the_end(latch_sims, offset):
+    # a GATE that leaves too early cuts GCLK short, which the held rail band then fails
+    scenario = Scenario(latch_sims["dlclkp_1"], "dlclkp_1", 1, "fall", 0.05 * NS, 0.3 * NS, 0.5e-15, 0)
+    run, expect = scenario.build(offset)
+    assert (expect.rule, expect.level) == ("output_edge", 1)
+    assert expect.end > edges(run.sources["GATE"])[-1][1] + scenario.settle
+    assert crossings(run.sources["CLK"], "fall")[-1] < expect.event
+    held, = [probe for probe in expect.probes(scenario.levels) if probe[0] == "held"]
+    assert held[-1] == expect.end
