@@ -178,8 +178,8 @@ Measurements
      - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
        table keeps the wider. The low pulse of a latch's GATE_N or a clock gate's CLK (the
        open phase) must pass either level of D or GATE. The cell closes on the other level,
-       which then moves while it is closed. Q must follow from GATE_N's fall, and GCLK must rise
-       with CLK's next edge after a 1 or stay low after a 0. A clear pulse must clear Q in all four states of CLK and D. Only
+       which then moves while it is closed. Q must follow from GATE_N's fall. GCLK must rise with
+       CLK's next edge after a 1, and after a 0 it must fall with CLK and stay low. A clear pulse must clear Q in all four states of CLK and D. Only
        the first level is searched in full; another is run once at the width found so far and
        searched only if it fails there. A pulse is never shorter than its own full-swing ramp:
        no run is made below it, and a pass there is the entry.

@@ -387,7 +387,7 @@ CELLS["dlclkp_1"] = Cell(
     # low (constraint_states); a low CLK pulse must pass either level of GATE
     constraints=(Constraint("setup", "GATE", "CLK", "setup_rising", ("rise", "fall"), "by_state"),
                  Constraint("hold", "GATE", "CLK", "hold_rising", ("rise", "fall"), "by_state"),
-                 Constraint("pulse", "CLK", "CLK", "min_pulse_width", ("fall",), "by_state")),
+                 Constraint("pulse", "CLK", "CLK", "min_pulse_width", ("fall",), "output_edge")),
     storage=("a_642_307#",))
 
 

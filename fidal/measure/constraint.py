@@ -60,10 +60,6 @@ class Scenario:
 
         kind = self.check.kind
         self.rule = self.check.rule
-        if kind == "pulse" and self.description.kind == "clock_gate":
-            # a low clock pulse that passes 1 makes GCLK rise at the next edge, one that
-            # passes 0 leaves it low
-            self.rule = "output_edge" if stored else "no_edge"
         self.state = None
         if kind in ("setup", "hold"):
             self.state = constraint_states(self.description, self.check, edge)[stored]
@@ -258,11 +254,13 @@ def _open_pulse(scenario, offset):
     capture = falling + offset
     clock.edge(falling, slew, 0).edge(capture, slew, 1)
     end = capture + half
-    if description.kind == "latch":
-        # the output follows the data pin from the opening edge and keeps it once closed
+    if description.kind == "latch" or not stored:
+        # the latch's output follows the data pin from the opening edge and keeps it once
+        # closed; GCLK, high before a 0 is passed, falls with the opening edge and stays low
         expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "fall", falling, stored, end,
                         scenario.related_ramp)
     else:
+        # GCLK rises with the closing edge after a 1
         expect = Expect(scenario.rule, scenario.node, scenario.clock_node, "rise", capture, stored, end,
                         scenario.related_ramp)
     return {description.clock: clock, data_pin: data}, expect

@@ -331,7 +331,7 @@ def test_clock_gate_rules_follow_the_captured_level(latch_sims, index, edge, rul
 
 @pytest.mark.parametrize("cell, stored, rule, event_edge", [
     ("dlxtn_1", 1, "output_edge", "fall"), ("dlxtn_1", 0, "output_edge", "fall"),
-    ("dlclkp_1", 1, "output_edge", "rise"), ("dlclkp_1", 0, "no_edge", "rise")])
+    ("dlclkp_1", 1, "output_edge", "rise"), ("dlclkp_1", 0, "output_edge", "fall")])
 def test_open_pulse_is_the_offset_wide(latch_sims, cell, stored, rule, event_edge):
     scenario = Scenario(latch_sims[cell], cell, 2, "fall", 0.05 * NS, 0.05 * NS, 0.5e-15, stored)
     run, expect = scenario.build(300 * PS)
