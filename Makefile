@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER := tt_025C_1v80
 # the released cells; a described cell held back stands on signoff/pending
-CELLS := dfxtp_4 dfrtp_1 sdfxtp_2 edfxtp_1
+CELLS := dfxtp_4 dfrtp_1 sdfxtp_2 edfxtp_1 dlxtn_1 dlclkp_1
 FLAVOURS := plain extracted
 WORKERS ?= $(shell nproc)
 SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr -d '",')

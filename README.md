@@ -3,9 +3,9 @@
 FIDAL (Flop Input Derates for Ageing Liberty) characterises the sequential cells of
 sky130_fd_sc_hd at tt, 1.8 V and 25 C from its own ngspice runs on the kit's transistor
 netlists, and writes Liberty that OpenSTA and Yosys read. The released cells are the flip-flops
-dfxtp_4, dfrtp_1 (with clear), sdfxtp_2 (with scan) and edfxtp_1 (with data enable), each
-with its timing tables, pin capacitances, leakage per state and internal energy tables. The
-latch dlxtn_1 and the clock gate dlclkp_1 are not built yet. Hot-carrier ageing, derates, SDF,
+dfxtp_4, dfrtp_1 (with clear), sdfxtp_2 (with scan) and edfxtp_1 (with data enable), the
+latch dlxtn_1 and the clock gate dlclkp_1, each with its timing tables, pin capacitances,
+leakage per state and internal energy tables. Hot-carrier ageing, derates, SDF,
 Verilog specify blocks and datasheets are planned; what is not built yet stands in
 `signoff/pending`.
 
@@ -43,7 +43,10 @@ committed indices, by the runs whose logs are `reports/run_tt_025C_1v80.txt` and
 (`reports/run_tt_025C_1v80_sdfxtp_2.txt`, `reports/run_extracted_tt_025C_1v80_sdfxtp_2.txt`).
 edfxtp_1 was refined from the kit's grids by runs at 158d859 and 20ebf4b and finished at
 a208986, whose plain run took every transient from their cache
-(`reports/run_tt_025C_1v80_edfxtp_1.txt`, `reports/run_extracted_tt_025C_1v80_edfxtp_1.txt`). A run given a committed index (`--index`) fails where
+(`reports/run_tt_025C_1v80_edfxtp_1.txt`, `reports/run_extracted_tt_025C_1v80_edfxtp_1.txt`).
+dlxtn_1 and dlclkp_1 were refined from the kit's grids by runs at 6350c12 and finished at
+e9a80bc, which took their other transients from that cache
+(`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`). A run given a committed index (`--index`) fails where
 refinement would add a point, unless `--extend-index` lets it grow the index. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, rebuilds the sample of `config/sample.toml` in both flavours from its
