@@ -71,9 +71,9 @@ areas and perimeters and the capacitors of the layout. A transient costs about t
 either netlist: the release at revision 774981d, rebuilt from the committed indices, took
 6,957 transients for dfxtp_4 and 18,352 for dfrtp_1 extracted, against 7,164 and 18,069
 plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
-the kit's tables the pooled median error of delays and slews is 3.1% extracted and 21.4%
+the kit's tables the pooled median error of delays and slews is 3.6% extracted and 19.7%
 plain, and the plain pin capacitances are 17 to 47% below the kit's where the extracted ones
-are 1 to 33% above (``python -m fidal.report.histogram`` at a490ae5,
+are 1 to 33% above (``python -m fidal.report.histogram`` at aa94ad3,
 ``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the

@@ -17,19 +17,19 @@ Architecture
 
    "R1", "Side states taken from ``when`` include some that leave the output still (DE = 0 on edfxtp_1, SCE = 1 with D toggling on sdfxtp_2), and those cells lose arcs.", "serious", "Side states come from the Boolean difference of the function or next_state (``fidal/cells.py``), and a select pin is run at either stored level.", "``tests/unit/test_cells.py``, ``reports/design_review_runs.md`` (R1). sdfxtp_2 is released with every state run, edfxtp_1 not yet (``plan:cells:*``)."
    "R2", "A missing output edge in a bisection step was an error, so no constraint could finish.", "serious", "A converged step that fails its rule is a failing step. Only non-convergence, unparsed output or a bracket that does not hold raises.", "``tests/sim/test_measure.py::test_late_data_is_a_failing_step``, ``tests/unit/test_bisect.py``"
-   "R3", "One pass rule cannot serve constraints whose correct outcome has no output edge (dfrtp_1 removal, dlclkp_1 hold with GATE rising, dlxtn_1 hold).", "serious", "Output-edge and no-edge rules, chosen per constraint in the cell description. The transparent-path rule comes with dlxtn_1.", "``tests/unit/test_rules.py``, ``tests/sim/test_measure.py`` (a bisection lands between its ends). Latch and clock gate not built yet (``plan:cells:*``)."
+   "R3", "One pass rule cannot serve constraints whose correct outcome has no output edge (dfrtp_1 removal, dlclkp_1 hold with GATE rising, dlxtn_1 hold).", "serious", "Output-edge and no-edge rules, chosen per constraint in the cell description. The transparent-path rule comes with dlxtn_1.", "``tests/unit/test_rules.py`` (the transparent path both ways), ``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (a bisection of each cell lands between its ends, and a second simulation of the latch and the clock gate passes at the value and fails 5 ps short), and the release of dlxtn_1 and dlclkp_1 at e9a80bc."
    "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "Not built yet (``plan:ageing:aged_corners``, ``plan:ageing:delvto_cross_check``)."
    "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``"
    "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "Not built yet (``plan:ageing:stress``)."
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
-   "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4, both flavours), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of c5bad22 on 4 cores passed in 1,509 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
+   "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4, both flavours), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of 7785453 (four flip-flops) on 4 cores passed in 1,507 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
-   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the four flip-flops is 21.4% over 2,288 entries, 32.9% for CLK to Q delay and 25.3% for dfxtp_4 (``reports/histogram_tt_025C_1v80.txt``, at a490ae5)."
+   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at aa94ad3)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
    "R12", "One multiplying derate cannot serve positive and negative checks.", "moderate", "The Tcl derates carry ``-cell_delay`` factors only, and constraints are published in the aged Liberty.", "Not built yet (``plan:ageing:derates``)."
    "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "Not built yet (``plan:ageing:stress``)."
    "S1", "Aged corners have no aged support cells, so an aged counter would time its logic fresh and understate end-of-life growth.", "serious", "Stress, aged netlists and aged Liberty for the support cells, judged in ``signoff/fidal_aged.toml``.", "Not built yet (``plan:rules:aged_support_cells``)."
-   "S2", "Keeping only the slowest side state hides the fastest, which hold analysis needs.", "moderate", "Each sensitising state of a delay arc is a timing group with its ``when``, beside an unconditional group that holds the slowest state (J3).", "The dfrtp_1 clear arc, each group simulated in its own state by signoff's arcs check. Other cells not built yet (``plan:rules:side_state_when``)."
+   "S2", "Keeping only the slowest side state hides the fastest, which hold analysis needs.", "moderate", "Each sensitising state of a delay arc is a timing group with its ``when``, beside an unconditional group that holds the slowest state (J3).", "The dfrtp_1 clear arc and sdfxtp_2's four CLK to Q states, each group simulated in its own state by signoff's arcs check."
    "S3", "A clock-gate hold with GATE falling passes on a runt GCLK pulse.", "moderate", "The output-edge rule also requires the output to stay within 10% of its new rail to the end of the run.", "``tests/unit/test_rules.py``. Clock gate not built yet (``plan:rules:clock_gate_runt``)."
    "S4", "Requiring every aged delay to be at least the fresh one rejects correct models where an aged device lets go earlier on a slow input.", "moderate", "Aged-at-least-fresh on named arcs at fast slews only. Elsewhere the change must match direct runs in sign and size.", "Not built yet (``plan:rules:aged_at_least_fresh``)."
    "S5", "DE setup falling, DE hold rising and clock-gate setup falling have no output edge.", "moderate", "The no-edge rule for those, the output-edge rule for their opposites.", "Not built yet (``plan:rules:no_edge_enable``)."
@@ -43,8 +43,8 @@ Rules and views
 
    "C1", "``sdf_cond`` ""CLK & D"" is legal SDF, but Icarus reports a malformed COND and stops annotating the rest of the file.", "serious", "No ``sdf_cond`` of that form is written (J3 writes the kit's form), and the counter's SDF for Icarus keeps the unconditional IOPATH.", "Not built yet (``plan:views:counter``)."
    "C2", "OpenSTA times no clear arc unless ``sta_preset_clear_arcs_enabled`` is set.", "minor", "The counter's STA scripts set it.", "``reports/review_tt_025C_1v80.txt`` finds no path without it and 0.3711 and 0.3663 ns with it, the slowest and fastest of the four ``when`` groups."
-   "C3", "signoff's kit median counts table entries, so the five clear groups are 720 of the 2,288 plain entries.", "moderate", "The library median is the specification's bar and passes with one clear group as with five. Per-class, per-cell and one-group medians are printed.", "``reports/histogram_tt_025C_1v80.txt`` gives 21.43% pooled, 22.70 to 22.72% with one clear group alone and 23.14% with no clear arc."
-   "C4", "A ``when`` is not always writable, as dlclkp_1's CLK to GCLK hangs on its latch node and edfxtp_1's CLK to Q has one state.", "moderate", "The per-state rule is narrowed to arcs with two or more states expressible in pins.", "``plan:rules:side_state_when``"
+   "C3", "signoff's kit median counts table entries, so the five clear groups are 720 of the 2,932 plain entries.", "moderate", "The library median is the specification's bar and passes with one clear group as with five. Per-class, per-cell and one-group medians are printed.", "``reports/histogram_tt_025C_1v80.txt`` gives 19.73% pooled, 20.62 to 20.89% with one clear group alone and 21.52% with no clear arc."
+   "C4", "A ``when`` is not always writable, as dlclkp_1's CLK to GCLK hangs on its latch node and edfxtp_1's CLK to Q has one state.", "moderate", "The per-state rule is narrowed to arcs with two or more states expressible in pins. CLK to GCLK has one state (GATE = 1) and is written without ``when``.", "The released dlclkp_1 and edfxtp_1, each with one CLK group, and sdfxtp_2 with four (``tests/unit/test_writer.py``)."
    "C5", "Q collapses after the end of a run near a metastable point.", "moderate", "Every constraint and pulse boundary is judged again in a longer window (U3).", "``python -m fidal.report.window`` (U3)"
    "C6", "The dfrtp_1 clear pulse width is decided only through Q's held value, with nothing on the master latch's storage node.", "moderate", "Listed until a criterion on that node is built (``plan:rules:clear_pulse_margin``).", "``reports/review_tt_025C_1v80.txt`` gives 187.18 ps released at 10 ps, 187.17 ps bisected afresh and 187.17 ps with every run 10 ns longer."
    "C7", "The dfxtp_4 pulse tables hold the full-swing ramp. At 0.5 ns slew a triangle pulse 70% as wide stores both levels, so signoff's run 30% short would fail.", "minor", "Pessimistic, and signoff samples 10 ps. Listed (``plan:rules:pulse_floor``).", "``reports/review_tt_025C_1v80.txt`` (both levels stored at 0.5 ns), ``reports/design_review_runs.md`` (C7)"
@@ -109,9 +109,9 @@ Checks of constraints
    :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
    :widths: 5, 30, 9, 28, 28
 
-   "U1", "The unseen-point check drew on the refiner's own points (centres, and points refused only within 1e-9 of an entry), and recovery and removal had no check.", "serious", "Points keep a tenth of an interval clear of each entry and of the centre, and recovery and removal are checked alike, ``reports/design_review_runs.md`` (U1).", "``tests/unit/test_verify.py``, 117 of 117 points within 3 ps in each flavour, worst 1.33 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``)."
+   "U1", "The unseen-point check drew on the refiner's own points (centres, and points refused only within 1e-9 of an entry), and recovery and removal had no check.", "serious", "Points keep a tenth of an interval clear of each entry and of the centre, and recovery and removal are checked alike, ``reports/design_review_runs.md`` (U1).", "``tests/unit/test_verify.py``, 147 of 147 points within 3 ps in each flavour, worst 1.33 ps plain and 1.45 ps extracted (``reports/constraints_*tt_025C_1v80.txt``)."
    "U2", "The pending guard passed ``fidal:arcs:...dfrtp_1.../recovery/CLK-RESET_B/rise``, signoff's only run of that released value, and ``fidal:rebuilt`` for a stale library.", "serious", "Arcs rows of timing tables and all reference, rebuilt, unseen-point and timed-path rows are refused. Capacitance, leakage, energy and ``tests:`` rows pass.", "``tests/unit/test_pending.py`` (refused and allowed rows of each kind, garbled rows) and the pending stage of ``.ci/run``"
-   "U3", "C8's longer run shared its first 4 ns with the usual run, as ngspice does not look ahead, and never applied the pass rule, so it could not fail.", "moderate", "``python -m fidal.report.window`` bisects each released boundary afresh at its index ends and judges both ends with every run 10 ns longer, naming any flip.", "``tests/unit/test_window.py``. No flip at any of the 138 points of either flavour (``reports/window_*tt_025C_1v80.txt``), and CI runs it."
+   "U3", "C8's longer run shared its first 4 ns with the usual run, as ngspice does not look ahead, and never applied the pass rule, so it could not fail.", "moderate", "``python -m fidal.report.window`` bisects each released boundary afresh at its index ends and judges both ends with every run 10 ns longer, naming any flip.", "``tests/unit/test_window.py``. No flip at any of the 174 points of either flavour (``reports/window_*tt_025C_1v80.txt``), and CI runs it."
    "U4", "A recovery table took one relaxed run a clock slew, at the least RESET_B slew, but the relaxed delay moves with RESET_B's slew and the boundary many times more.", "serious", "Every recovery point makes its own relaxed run, and both flavours were released again.", "``tests/unit/test_relaxed.py``, ``tests/sim/test_measure.py``, U1. The earlier 3.14 ps miss is in ``reports/design_review_runs.md`` (U4)."
    "U5", "C7 printed the full-swing ramp as the slew over 0.6, which holds only for 20 to 80% thresholds.", "minor", "The ramp comes from the header's driver waveform.", "``tests/unit/test_review.py`` (625.00 ps at 0.5 ns with 10 to 90% thresholds)"
 
@@ -125,7 +125,7 @@ Index and reproduction
    "I1", "An aged corner on the shared index breaks a table's point limit at the pulse-width knee, which ageing moves to slower slews.", "serious", "A pulse table's knee is bisected on the related slew on a 0.5 ps lattice and placed in the index exactly. The limit holds for the joint index of every corner.", "``tests/unit/test_index.py``, ``reports/design_review_runs.md`` (I1). Each flavour's five pulse tables hold 4 to 7 entries (``reports/run_*tt_025C_1v80.txt``)."
    "I2", "The shared index had no owner, so an entry added by one corner had no fresh value and each corner could pass against its own committed index.", "serious", "One committed index a cell and flavour (``lib/index/CELL.json``, ``lib/extracted/index/CELL.json``), refined over every corner and read by every rebuild.", "``tests/unit/test_committed_index.py`` (each committed corner against its index), ``tests/unit/test_index.py`` (a missing, garbled or foreign file or table)"
    "I3", "A rebuild seeded entries from neighbours of earlier rounds, so they moved by up to 0.2 ps and a correct library could fail rebuilt on every run.", "serious", "Each entry and joined midpoint is searched from its own seed, and a verdict rests only on its point and neighbours. CI rebuilds from the committed index.", "``tests/unit/test_index.py``, ``tests/sim/test_rebuild.py``, rebuilds that equal the release entry for entry, ``reports/design_review_runs.md`` (I3)."
-   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,509 s at c5bad22 (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4)."
+   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,507 s at 7785453 (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample has not moved (``plan:ci:latch_sample``)."
 
 Side states and power
 ---------------------
@@ -152,7 +152,7 @@ Settled runs, gmin and the clear
    :widths: 5, 30, 9, 28, 28
 
    "J1", "A settled-cell rule timed from the preceding clock edge would take the capture edge for a positive hold or removal, and recovery and removal had no first pulse.", "serious", "Edges before the capture wait for the first pulse's fall ramp, the settle time and 0.3 ns, and recovery and removal get a first pulse.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` and the release at d5ebb27, ``reports/design_review_runs.md`` (J1)."
-   "J2", "A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps (extracted dfxtp_4 hold fall moved from -493.73 ps to -494.98 ps).", "serious", "With the low phase 1 ns longer, a run 1.5 ps relaxed of each released boundary must pass at every level and one 1.5 ps tight must fail at one.", "``tests/unit/test_window.py``, ``tests/sim/test_measure.py``. No flip and no miss at 138 of 138 points in each flavour (``reports/window_*tt_025C_1v80.txt``)."
+   "J2", "A fresh bisection with the low phase 1 ns longer cannot be held to 0.5 ps (extracted dfxtp_4 hold fall moved from -493.73 ps to -494.98 ps).", "serious", "With the low phase 1 ns longer, a run 1.5 ps relaxed of each released boundary must pass at every level and one 1.5 ps tight must fail at one.", "``tests/unit/test_window.py``, ``tests/sim/test_measure.py``. No flip and no miss at 174 of 174 points in each flavour (``reports/window_*tt_025C_1v80.txt``)."
    "J5", "The window check over every released cell outgrows the CI budget (57 s plain and 77 s extracted for 50 points at 9199a39, about 17 minutes at the end state).", "serious", "CI runs the window check on the tables that it rebuilds (the sample's, with ``--lib``), and a release runs it on every cell and commits the report.", "``tests/unit/test_window.py::test_committed_report_judges_the_release``, the window stages of ``.ci/run`` (``reports/ci_stages_4cores.txt``)"
    "P10", "Every deck ran at ngspice's gmin of 1e-12 S, which put 1.8 pA across every reverse-biased junction (dfxtp_4 drew 82.47 pW in CLK&D&!Q, 28.91 pW at 1e-15 S).", "serious", "``gmin=1e-15`` in ``config/sim.toml`` and both signoff configurations. A leakage run at a tenth of it must agree within 1%, and every run sets its gmin.", "``test_power.py``, ``test_run.py``, ``test_key.py``, ``tests/sim/test_energy.py`` and signoff at ea1d47e, ``reports/design_review_runs.md`` (P10)."
    "H1", "dfrtp_1's master feeds back through a clocked NAND with RESET_B whose inner nodes float under a held clear with CLK low, and one history gave a failing removal.", "serious", "Recovery and removal take the greater of two histories of the clear (a first pulse under it, a 1 stored before it falls). No other history was searched.", "``tests/sim/test_measure.py::test_recovery_and_removal_keep_the_greater_history``, ``reports/design_review_runs.md`` (H1)."
