@@ -193,7 +193,9 @@ Measurements
        the cell description start from ``.ic`` at the levels the state implies (the slave at
        Q, the master at the next state while CLK is low and at Q while it is high, both low
        under clear), so each set of levels is a circuit of its own. The latch's storage node
-       starts at Q, and the clock gate's at GATE while CLK is low and at GCLK while it is high. The power is averaged over
+       starts at Q, and the clock gate's at GATE while CLK is low and at GCLK while it is high.
+       Every transient of the latch and the clock gate starts with the cell open (GATE_N or
+       CLK low), so its operating point holds the data pin's level and needs no ``.ic``. The power is averaged over
        the second half of a 2 ns run, must agree within 1% (or 0.018 pW) at its two ends, and
        Q must keep its level. ``cell_leakage_power`` is the mean of the states. Every deck
        runs at the gmin of ``config/sim.toml``, 1e-15 S, and each state is run again at a tenth

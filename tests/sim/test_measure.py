@@ -20,6 +20,8 @@ CASES = [
     ("dlxtn_1", 1, "fall"),
     ("dlclkp_1", 0, "fall"),
     ("dlclkp_1", 1, "fall"),
+    ("dlxtn_1", 2, "fall"),
+    ("dlclkp_1", 2, "fall"),
 ]
 
 
@@ -41,7 +43,7 @@ def test_bisection_lands_between_its_ends(bisections, case):
 
 @pytest.fixture(scope="module")
 def second_runs(pool, tmp_path_factory):
-    # the four decks run side by side
+    # the decks run side by side
     found = pool.map(tasks.second_case, CASES)
     folders = [tmp_path_factory.mktemp("second") for _ in CASES]
     processes = [tasks.start_second(deck, [run for run, _ in runs], folder)
