@@ -6,7 +6,11 @@ CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dfrtp_1 sdfxtp_2 edfxtp_1 dlxtn_1 dlclkp_1
 FLAVOURS := plain extracted
 WORKERS ?= $(shell nproc)
-SAMPLE := $(shell sed -n 's/^cells *= *\[\(.*\)\]/\1/p' config/sample.toml | tr -d '",')
+# the cells of one flavour's section of the CI sample
+sample_of = $(shell awk '/^\[/ { here = ($$0 == "[$(1)]") } here && /^cells *=/' config/sample.toml | \
+	sed 's/^cells *= *\[\(.*\)\]/\1/' | tr -d '",')
+SAMPLE_plain := $(call sample_of,plain)
+SAMPLE_extracted := $(call sample_of,extracted)
 
 # report and release names: the plain flavour keeps the names of the first releases
 tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
@@ -14,8 +18,9 @@ released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
 .PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean cells \
-	sample-cells corner \
-	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) signoff-$(f) verify-$(f) window-$(f) bench-$(f))
+	corner \
+	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) sample-cells-$(f) signoff-$(f) verify-$(f) \
+	window-$(f) bench-$(f))
 
 all: fresh merge
 
@@ -54,8 +59,8 @@ $(foreach f,$(FLAVOURS),release-$(f)): release-%:
 # held to the committed file entry for entry
 $(foreach f,$(FLAVOURS),sample-$(f)): sample-%: netlists
 	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) \
-		$(foreach cell,$(SAMPLE),--index $(call indices,$*)/$(cell).json) $(SAMPLE)
-	$(PYTHON) -m fidal.liberty.compare --flavour $* --corner $(CORNER) $(SAMPLE)
+		$(foreach cell,$(SAMPLE_$*),--index $(call indices,$*)/$(cell).json) $(SAMPLE_$*)
+	$(PYTHON) -m fidal.liberty.compare --flavour $* --corner $(CORNER) $(SAMPLE_$*)
 
 signoff-plain:
 	signoff run signoff/fidal.toml
@@ -86,8 +91,8 @@ $(foreach f,$(FLAVOURS),bench-$(f)): bench-%: netlists
 cells:
 	@echo $(CELLS)
 
-sample-cells:
-	@echo $(SAMPLE)
+$(foreach f,$(FLAVOURS),sample-cells-$(f)): sample-cells-%:
+	@echo $(SAMPLE_$*)
 
 corner:
 	@echo $(CORNER)

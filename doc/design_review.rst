@@ -22,7 +22,7 @@ Architecture
    "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``"
    "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "Not built yet (``plan:ageing:stress``)."
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
-   "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4, both flavours), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of 7785453 (four flip-flops) on 4 cores passed in 1,507 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
+   "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4 plain, the clock gate dlclkp_1 extracted), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of 7785453 (four flip-flops) on 4 cores passed in 1,507 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
    "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at aa94ad3)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
@@ -125,7 +125,7 @@ Index and reproduction
    "I1", "An aged corner on the shared index breaks a table's point limit at the pulse-width knee, which ageing moves to slower slews.", "serious", "A pulse table's knee is bisected on the related slew on a 0.5 ps lattice and placed in the index exactly. The limit holds for the joint index of every corner.", "``tests/unit/test_index.py``, ``reports/design_review_runs.md`` (I1). Each flavour's five pulse tables hold 4 to 7 entries (``reports/run_*tt_025C_1v80.txt``)."
    "I2", "The shared index had no owner, so an entry added by one corner had no fresh value and each corner could pass against its own committed index.", "serious", "One committed index a cell and flavour (``lib/index/CELL.json``, ``lib/extracted/index/CELL.json``), refined over every corner and read by every rebuild.", "``tests/unit/test_committed_index.py`` (each committed corner against its index), ``tests/unit/test_index.py`` (a missing, garbled or foreign file or table)"
    "I3", "A rebuild seeded entries from neighbours of earlier rounds, so they moved by up to 0.2 ps and a correct library could fail rebuilt on every run.", "serious", "Each entry and joined midpoint is searched from its own seed, and a verdict rests only on its point and neighbours. CI rebuilds from the committed index.", "``tests/unit/test_index.py``, ``tests/sim/test_rebuild.py``, rebuilds that equal the release entry for entry, ``reports/design_review_runs.md`` (I3)."
-   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,507 s at 7785453 (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample has not moved (``plan:ci:latch_sample``)."
+   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,507 s at 7785453 (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample moved to dlclkp_1, whose rebuild from its committed index took 254 s against 262 s for dlxtn_1 and 446 s for dfxtp_4 on 4 cores with no cache, each equal to its committed file (``reports/rebuild_extracted_*.txt``)."
 
 Side states and power
 ---------------------

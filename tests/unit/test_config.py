@@ -23,7 +23,7 @@ def test_signoff_simulates_with_fidal_options(flavour):
 @pytest.mark.parametrize("flavour, released", [("plain", "lib/{corner}"), ("extracted", "lib/extracted/{corner}")])
 def test_rebuilt_pairs_are_the_sample(flavour, released):
     sample = load("config/sample.toml")
-    names = {cell(name).name for name in sample["cells"]}
+    names = {cell(name).name for name in sample[flavour]["cells"]}
     configuration = load(CONFIGURATIONS[flavour])
     pairs = configuration["rebuilt"]
     committed = {pair["committed"] for pair in pairs}

@@ -49,8 +49,8 @@ e9a80bc, which took their other transients from that cache
 (`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`). A run given a committed index (`--index`) fails where
 refinement would add a point, unless `--extend-index` lets it grow the index. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
-runs `make test`, rebuilds the sample of `config/sample.toml` in both flavours from its
-committed indices and holds each rebuilt file to the committed one entry for entry,
+runs `make test`, rebuilds the sample of `config/sample.toml` (dfxtp_4 plain, dlclkp_1
+extracted) from its committed indices and holds each rebuilt file to the committed one entry for entry,
 runs both sign-off configurations, `python -m fidal.report.verify` on the released files of
 both flavours and `python -m fidal.report.window` on the rebuilt sample, prints the error
 histograms of `make histogram`, checks and prints the pending list with `python -m
@@ -60,7 +60,7 @@ fidal.pending`, and gives the time of every stage, which it also writes to
 | target | does |
 |---|---|
 | `make netlists` | the plain and extracted netlists of every cell |
-| `make sample` | rebuilds the CI sample in both flavours from its committed indices, which must exist, and compares each rebuilt file with the committed one entry for entry (`python -m fidal.liberty.compare`) |
+| `make sample` | rebuilds each flavour's CI sample from its committed indices, which must exist, and compares each rebuilt file with the committed one entry for entry (`python -m fidal.liberty.compare`) |
 | `make merge` | merges a corner's per-cell files of each flavour |
 | `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
 | `make verify-extracted` | setup, hold, recovery, removal and pulse widths of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
