@@ -169,3 +169,14 @@ Side states, rebuilds and the pending list
    "J7", "The pending guard let a row excuse signoff's faults check, which is the proof that the rebuilt check can fail, and its logic and liberty checks.", "serious", "``fidal/pending.py`` refuses faults, logic and liberty rows outside the project's names, save a whole liberty ``CELL/CORNER/present`` or ``CORNER/present`` item.", "``tests/unit/test_pending.py`` (a refused and an allowed row of each kind, garbled rows)"
    "P11", "sdfxtp_2's setup of SCE rising, the greater of two side states, still added 3 clock slews at 16 by 17 (worst midpoint 1.62 times the bound), past the limit of 17.", "moderate", "The point limit is 25. It bounds the cost of a table, and the 1.5 ps bound of its midpoints is unchanged.", "The plain run at 158d859, stopped at that round, and the release runs of sdfxtp_2 (``reports/run_*tt_025C_1v80_sdfxtp_2.txt``)."
    "P12", "A hold search could not go below the offset at which the pin's two edges meet. Extracted edfxtp_1 still held D falling there (-695 ps at 0.01 ns clock, 1.5 ns D slew), and its run stopped.", "serious", "Below that offset the pin's first edge comes earlier and the capture waits, so the two edges stay 50 ps apart. The search reaches twice the relaxed offset, as a setup search does.", "``test_scenario.py`` (the two edges 50 ps apart below it, the capture unchanged above it), a probe at a208986 and the release of edfxtp_1 (``reports/design_review_runs.md``, P12)."
+
+Latch and clock gate
+--------------------
+
+.. csv-table::
+   :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
+   :widths: 5, 30, 9, 28, 28
+
+   "L1", "A latch hold judged from the closing edge raised 'did not start from the expected state' where D left well before it (dlxtn_1 hold fall at 0.01/0.5 ns, -400 ps), because the open latch had followed D.", "serious", "A latch hold is judged by the no-edge rule from D's leaving edge, as its setup is judged from D's edge.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (a bisection and a second simulation of dlxtn_1 hold fall), ``reports/design_review_runs.md`` (L1)."
+   "L2", "A short low CLK pulse of the clock gate that passes 0 raised at 0.132 ns slew (220 ps), because GCLK was still falling when the closing edge began.", "serious", "A pulse that passes 0 is judged from the opening edge: GCLK falls with CLK within 10% of the relaxed delay and stays low to the end.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (the pulse of each cell), the release of dlclkp_1 at e9a80bc."
+   "L3", "The clock gate writes no ``function`` for GCLK, so a wrong ``state_function`` is not caught by OpenSTA 3.1.0, which read ``(CLK*IQ)`` without a warning in a probe.", "moderate", "``state_function`` and ``statetable`` are built from the description and refuse any other form (a product without both pins, a bracketed or inverted pin).", "``tests/unit/test_writer.py``, ``tests/sim/test_liberty_sta.py`` (OpenSTA's arcs equal its arcs of the kit's cells)."

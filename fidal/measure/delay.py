@@ -48,6 +48,18 @@ def slowest(figures):
     return {name: max(found[name] for found in figures) for name in figures[0]}
 
 
+def _arc_timing(sim, cell_key, slew, load, arc):
+    """The cell's context, and the ramp and settled half period of an arc's runs at a slew."""
+    description, circuit, header, levels = context(sim, cell_key)
+    ramp = ramp_time(header, slew)
+    half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
+    return description, circuit, header, levels, ramp, half
+
+
+def _held_inputs(description, others, header, vdd):
+    return {pin: Wave(header, vdd, level).points for pin, level in list(description.idle.items()) + list(others)}
+
+
 def clock_to_output(sim, cell_key, slew, load, arc_index=0):
     """cell_rise, cell_fall, rise_transition, fall_transition in seconds, and the energies
     rise_power and fall_power in joules, each the greatest over the arc's side states."""
@@ -57,49 +69,21 @@ def clock_to_output(sim, cell_key, slew, load, arc_index=0):
 
 
 def _clock_side(sim, cell_key, slew, load, arc, side):
-    description, circuit, header, levels = context(sim, cell_key)
+    description, circuit, header, levels, ramp, half = _arc_timing(sim, cell_key, slew, load, arc)
     pin, others = side
     vdd = circuit.vdd
-    ramp = ramp_time(header, slew)
-    half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
     first = ramp / 2 + 50e-12
     clock = Wave(header, vdd, 0)
     for index in range(5):
         clock.edge(first + index * half, slew, 1 - index % 2)
     data = Wave(header, vdd, 0).edge(first + half, SETUP_SLEW, 1).edge(first + 3 * half, SETUP_SLEW, 0)
-    sources = {arc.related: clock.points, pin: data.points}
-    for other, level in list(description.idle.items()) + list(others):
-        sources[other] = Wave(header, vdd, level).points
+    sources = {arc.related: clock.points, pin: data.points, **_held_inputs(description, others, header, vdd)}
     rise_at, fall_at = first + 2 * half, first + 4 * half
     stop = fall_at + half
-    node = "v(%s)" % arc.output.lower()
-    clock_node = "v(%s)" % arc.related.lower()
     # each event's energy runs from the start of its clock edge to the start of the next edge
     windows = [(rise_at - ramp / 2, first + 3 * half - ramp / 2), (fall_at - ramp / 2, stop)]
-    probes = ([("cross", clock_node, levels.input["rise"], "rise", rise_at - ramp, rise_at + ramp)] +
-              edge_probes(node, levels, "rise", rise_at - ramp / 2, fall_at - ramp / 2) +
-              [("cross", clock_node, levels.input["rise"], "rise", fall_at - ramp, fall_at + ramp)] +
-              edge_probes(node, levels, "fall", fall_at - ramp / 2, stop) +
-              [("value", node, rise_at - ramp / 2), ("value", node, fall_at - ramp / 2),
-               ("value", node, stop)] +
-              [probe for start, end in windows for probe in supply_probes(start, end)])
-    point = "slew %.4g ns load %.4g pF%s" % (slew * 1e9, load * 1e12, "".join(
-        " %s=%d" % item for item in others))
-    run = Run(circuit.cell, "%s-%s" % (arc.related, arc.output), point, sources,
-              {arc.output: load}, stop, sized_step(ramp, half / 20), probes)
-    values = sim.simulate(run)
-    where = "%s %s %s" % (circuit.cell, run.arc, point)
-    before_rise, before_fall, end = values[8:11]
-    if not (before_rise < 0.1 * vdd and before_fall > 0.9 * vdd and end < 0.1 * vdd):
-        raise PointError("%s: output did not settle in its window (%.3f, %.3f, %.3f V)"
-                         % (where, before_rise, before_fall, end))
-    cell_rise, rise_transition = edge_figures(values[1:4], values[0], "rise", levels, where)
-    cell_fall, fall_transition = edge_figures(values[5:8], values[4], "fall", levels, where)
-    (rise_start, rise_end), (fall_start, fall_end) = windows
-    return {"cell_rise": cell_rise, "cell_fall": cell_fall,
-            "rise_transition": rise_transition, "fall_transition": fall_transition,
-            "rise_power": supply_energy(values[11:15], vdd, rise_end - rise_start, load),
-            "fall_power": supply_energy(values[15:19], vdd, fall_end - fall_start)}
+    return _two_edges(sim, circuit, levels, arc, sources, slew, load, ramp, half, (rise_at, fall_at),
+                      ("rise", "rise"), windows, others)
 
 
 def clear_to_output(sim, cell_key, slew, load, arc_index=1):
@@ -144,19 +128,15 @@ def follower(sim, cell_key, slew, load, arc_index=0):
     high (CLK to GCLK): the related pin rises and falls with the other inputs at the arc's
     side state, and the output follows. cell_rise, cell_fall, the transitions and the
     energies, as clock_to_output gives them."""
-    description, circuit, header, levels = context(sim, cell_key)
-    arc = description.arcs[arc_index]
+    arc = describe(cell_key).arcs[arc_index]
+    description, circuit, header, levels, ramp, half = _arc_timing(sim, cell_key, slew, load, arc)
     (_, others), = arc.sides
     vdd = circuit.vdd
-    ramp = ramp_time(header, slew)
-    half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
     first = ramp / 2 + 50e-12
     rise_at, fall_at = first + half, first + 2 * half
     stop = fall_at + half
     related = Wave(header, vdd, 0).edge(rise_at, slew, 1).edge(fall_at, slew, 0)
-    sources = {arc.related: related.points}
-    for other, level in list(description.idle.items()) + list(others):
-        sources[other] = Wave(header, vdd, level).points
+    sources = {arc.related: related.points, **_held_inputs(description, others, header, vdd)}
     windows = [(rise_at - ramp / 2, fall_at - ramp / 2), (fall_at - ramp / 2, stop)]
     return _two_edges(sim, circuit, levels, arc, sources, slew, load, ramp, half, (rise_at, fall_at),
                       ("rise", "fall"), windows, others)
@@ -166,12 +146,10 @@ def opening(sim, cell_key, slew, load, arc_index=1):
     """The opening edge of a latch to its output (GATE_N falling to Q): the latch closes on
     the data pin's level, the data pin moves, and the opening edge passes it, first to a
     rising output and then to a falling one."""
-    description, circuit, header, levels = context(sim, cell_key)
-    arc = description.arcs[arc_index]
+    arc = describe(cell_key).arcs[arc_index]
+    description, circuit, header, levels, ramp, half = _arc_timing(sim, cell_key, slew, load, arc)
     (pin, others), = arc.sides
     vdd = circuit.vdd
-    ramp = ramp_time(header, slew)
-    half = ramp + settle_time(circuit, arc.output, load, ramp) + 0.2e-9
     first = SETUP_SLEW / 2 + 50e-12
     # closed at first, the data pin moves, open at rise_at; closed again, moved back, open at fall_at
     rise_at = first + MARGIN_CLOSED + half
@@ -180,9 +158,7 @@ def opening(sim, cell_key, slew, load, arc_index=1):
             .edge(rise_at + half, SETUP_SLEW, 1).edge(fall_at, slew, 0))
     data = (Wave(header, vdd, 0).edge(first + MARGIN_CLOSED, SETUP_SLEW, 1)
             .edge(rise_at + half + MARGIN_CLOSED, SETUP_SLEW, 0))
-    sources = {arc.related: gate.points, pin: data.points}
-    for other, level in list(description.idle.items()) + list(others):
-        sources[other] = Wave(header, vdd, level).points
+    sources = {arc.related: gate.points, pin: data.points, **_held_inputs(description, others, header, vdd)}
     # each event's energy runs from the start of its opening edge to the next closing edge
     closing = ramp_time(header, SETUP_SLEW) / 2
     windows = [(rise_at - ramp / 2, rise_at + half - closing), (fall_at - ramp / 2, fall_at + half)]

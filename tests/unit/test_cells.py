@@ -222,37 +222,27 @@ def test_state_that_fits_either_stored_level_fails():
 
 # stored level after one pin moves
 
-@pytest.mark.parametrize("levels, stored, pin, level, after", [
-    ({"D": 0, "GATE_N": 0}, 0, "D", 1, 1),
-    ({"D": 1, "GATE_N": 0}, 1, "D", 0, 0),
-    ({"D": 0, "GATE_N": 1}, 0, "D", 1, 0),
-    ({"D": 1, "GATE_N": 1}, 1, "D", 0, 1),
-    ({"D": 1, "GATE_N": 1}, 0, "GATE_N", 0, 1),
-    ({"D": 1, "GATE_N": 0}, 1, "GATE_N", 1, 1),
+# the latch follows D while open and keeps while closed, the clock gate's latch follows GATE
+# while CLK is low, and the flop stores on the rising clock alone
+@pytest.mark.parametrize("cell_key, levels, stored, pin, level, after", [
+    ("dlxtn_1", {"D": 0, "GATE_N": 0}, 0, "D", 1, 1),
+    ("dlxtn_1", {"D": 1, "GATE_N": 0}, 1, "D", 0, 0),
+    ("dlxtn_1", {"D": 0, "GATE_N": 1}, 0, "D", 1, 0),
+    ("dlxtn_1", {"D": 1, "GATE_N": 1}, 1, "D", 0, 1),
+    ("dlxtn_1", {"D": 1, "GATE_N": 1}, 0, "GATE_N", 0, 1),
+    ("dlxtn_1", {"D": 1, "GATE_N": 0}, 1, "GATE_N", 1, 1),
+    ("dlclkp_1", {"CLK": 0, "GATE": 0}, 0, "GATE", 1, 1),
+    ("dlclkp_1", {"CLK": 1, "GATE": 0}, 0, "GATE", 1, 0),
+    ("dlclkp_1", {"CLK": 1, "GATE": 1}, 1, "GATE", 0, 1),
+    ("dlclkp_1", {"CLK": 1, "GATE": 1}, 0, "CLK", 0, 1),
+    ("dlclkp_1", {"CLK": 0, "GATE": 0}, 0, "CLK", 1, 0),
+    ("dfxtp_4", {"CLK": 0, "D": 1}, 0, "CLK", 1, 1),
+    ("dfxtp_4", {"CLK": 0, "D": 0}, 1, "CLK", 1, 0),
+    ("dfxtp_4", {"CLK": 1, "D": 1}, 0, "CLK", 0, 0),
+    ("dfxtp_4", {"CLK": 0, "D": 0}, 1, "D", 1, 1),
 ])
-def test_latch_follows_d_while_open_and_keeps_while_closed(levels, stored, pin, level, after):
-    assert CELLS["dlxtn_1"].stored_after(levels, stored, pin, level) == after
-
-
-@pytest.mark.parametrize("levels, stored, pin, level, after", [
-    ({"CLK": 0, "GATE": 0}, 0, "GATE", 1, 1),
-    ({"CLK": 1, "GATE": 0}, 0, "GATE", 1, 0),
-    ({"CLK": 1, "GATE": 1}, 1, "GATE", 0, 1),
-    ({"CLK": 1, "GATE": 1}, 0, "CLK", 0, 1),
-    ({"CLK": 0, "GATE": 0}, 0, "CLK", 1, 0),
-])
-def test_gate_latch_follows_gate_while_clk_low(levels, stored, pin, level, after):
-    assert CELLS["dlclkp_1"].stored_after(levels, stored, pin, level) == after
-
-
-@pytest.mark.parametrize("levels, stored, pin, level, after", [
-    ({"CLK": 0, "D": 1}, 0, "CLK", 1, 1),
-    ({"CLK": 0, "D": 0}, 1, "CLK", 1, 0),
-    ({"CLK": 1, "D": 1}, 0, "CLK", 0, 0),
-    ({"CLK": 0, "D": 0}, 1, "D", 1, 1),
-])
-def test_flop_stores_on_the_rising_clock_alone(levels, stored, pin, level, after):
-    assert CELLS["dfxtp_4"].stored_after(levels, stored, pin, level) == after
+def test_stored_after(cell_key, levels, stored, pin, level, after):
+    assert CELLS[cell_key].stored_after(levels, stored, pin, level) == after
 
 
 # latch and clock gate checks

@@ -18,27 +18,21 @@ def test_when_levels():
     assert parse_when(CELLS["sdfxtp_2"], "!CLK&D&!SCD&SCE&Q") == {"CLK": 0, "D": 1, "SCD": 0, "SCE": 1, "Q": 1}
 
 
-@pytest.mark.parametrize("when, message", [
-    ("CLK&!D", "leaves out Q"),
-    ("CLK&!D&Q&RESET_B", "garbled when"),
-    ("CLK|!D&Q", "garbled when"),
-    ("CLK&!D&Q&Q", "garbled when"),
-    ("", "garbled when"),
-    ("CLK&&D&Q", "garbled when"),
+@pytest.mark.parametrize("description, when, message", [
+    (DFXTP, "CLK&!D", "leaves out Q"),
+    (DFXTP, "CLK&!D&Q&RESET_B", "garbled when"),
+    (DFXTP, "CLK|!D&Q", "garbled when"),
+    (DFXTP, "CLK&!D&Q&Q", "garbled when"),
+    (DFXTP, "", "garbled when"),
+    (DFXTP, "CLK&&D&Q", "garbled when"),
+    # the clock gate's when names GCLK
+    (GATE, "CLK&GATE", "leaves out GCLK"),
+    (GATE, "CLK&GATE&Q", "garbled when"),
+    (GATE, "CLK&GATE&GCLK&Q", "garbled when"),
 ])
-def test_garbled_or_missing_when_fails(when, message):
+def test_garbled_or_missing_when_fails(description, when, message):
     with pytest.raises(LogicError, match=message):
-        parse_when(DFXTP, when)
-
-
-@pytest.mark.parametrize("when, message", [
-    ("CLK&GATE", "leaves out GCLK"),
-    ("CLK&GATE&Q", "garbled when"),
-    ("CLK&GATE&GCLK&Q", "garbled when"),
-])
-def test_clock_gate_when_names_gclk(when, message):
-    with pytest.raises(LogicError, match=message):
-        parse_when(GATE, when)
+        parse_when(description, when)
 
 
 def test_kit_states_of_each_cell_parse():

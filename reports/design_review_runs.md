@@ -89,6 +89,10 @@ The tests are `tests/unit/test_power.py` (agreement 0.99% and 1.01% apart, above
 
 The extracted run of edfxtp_1 at 20ebf4b settled every table but the hold of D falling and stopped with 'tight end -6.953e-10 passes' at 0.01 ns clock and 1.5 ns D slew. The kit has -642 ps there. The hold stimulus takes D to its captured level at the relaxed offset before the capture, and the search could not go below the offset at which D's leaving edge would start 50 ps after that first edge ends. At 1.5 ns D slew the ramp lasts 2.5 ns, and D can leave that early and still be held. A probe at a208986, where the first edge comes earlier below that offset and the capture waits for it, passed at -700 ps and failed at -800 ps and every 100 ps below to -1,600 ps (stored 0, DE = 1, extracted). Above that offset every run is the one it was, which is why the plain run of edfxtp_1 at a208986 took all 53,681 of its transients from the cache of the runs at 158d859 and 20ebf4b and wrote the file they had written. The extracted run at a208986 took 56,865 transients from their cache and ran 2,384 for the hold of D falling, which settled at 12 by 10 (`reports/run_extracted_tt_025C_1v80_edfxtp_1.txt`).
 
+## L1
+
+The first runs of dlxtn_1 at abf46ba judged the latch hold by the no-edge rule from GATE_N rising. The second simulation of `tests/sim/test_measure.py` on that code, hold fall at 0.01 ns GATE_N and 0.5 ns D slew, stopped at -400 ps with 'the output did not start from the expected state', because the latch was open and Q had followed D before GATE_N rose. From 6350c12 the hold is held from D's leaving edge, and the release runs of dlxtn_1 finished every table (`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`).
+
 ## J1
 
 The constrained pin waits one settle time longer than the other edges before the capture. `tests/unit/test_scenario.py` places setup and hold at 0.01 and 1.5 ns clock slew with 1.5 ns pin slew at both ends of a search's reach, recovery and removal in both histories of H1, and the side inputs of edfxtp_1 and sdfxtp_2. The release at d5ebb27 moved the setup and hold entries of both cells by at most 0.94 ps plain and 3.75 ps extracted. Its run logs are `reports/run_tt_025C_1v80.txt` and `reports/run_extracted_tt_025C_1v80.txt`, which give transients and table sizes but not these moves. The one-deck second simulation of the dfxtp_4 hold fall value, a listed miss before, now passes (`tests/sim/test_measure.py`).
