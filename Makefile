@@ -17,7 +17,8 @@ tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
 released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
-.PHONY: all venv netlists fresh merge release sample signoff histogram review bench test clean cells \
+.PHONY: all venv netlists fresh merge release sample signoff stress crosscheck release-ageing histogram review bench \
+	test clean cells \
 	corner \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) sample-cells-$(f) signoff-$(f) verify-$(f) \
 	window-$(f) bench-$(f))
@@ -75,6 +76,20 @@ $(foreach f,$(FLAVOURS),verify-$(f)): verify-%: netlists
 $(foreach f,$(FLAVOURS),window-$(f)): window-%: netlists
 	$(PYTHON) -m fidal.report.window --flavour $* --corner $(CORNER) --workers $(WORKERS) \
 		--out reports/window_$(call tag,$*).txt $(CELLS)
+
+# hot-carrier stress of every cell under config/ageing.toml, on the extracted netlists; each cell's
+# trajectory and report go to build/ageing
+stress: netlists
+	$(PYTHON) -m fidal stress --workers $(WORKERS) $(CELLS)
+
+# delvto against a gate-series source at the largest shift of the trajectories; a miss is printed
+crosscheck: venv
+	$(PYTHON) -m fidal.ageing.crosscheck --workers $(WORKERS) --out build/ageing/crosscheck.txt
+
+# copies the stress reports and the cross-check into reports/ageing for committing
+release-ageing:
+	mkdir -p reports/ageing
+	cp $(foreach cell,$(CELLS),build/ageing/$(cell).txt) build/ageing/crosscheck.txt reports/ageing/
 
 histogram: venv
 	$(PYTHON) -m fidal.report.histogram --corner $(CORNER) --out reports/histogram_$(CORNER).txt

@@ -18,16 +18,16 @@ Architecture
    "R1", "Side states taken from ``when`` include some that leave the output still (DE = 0 on edfxtp_1, SCE = 1 with D toggling on sdfxtp_2), and those cells lose arcs.", "serious", "Side states come from the Boolean difference of the function or next_state (``fidal/cells.py``), and a select pin is run at either stored level.", "``tests/unit/test_cells.py``, ``reports/design_review_runs.md`` (R1). sdfxtp_2 is released with every state run, edfxtp_1 not yet (``plan:cells:*``)."
    "R2", "A missing output edge in a bisection step was an error, so no constraint could finish.", "serious", "A converged step that fails its rule is a failing step. Only non-convergence, unparsed output or a bracket that does not hold raises.", "``tests/sim/test_measure.py::test_late_data_is_a_failing_step``, ``tests/unit/test_bisect.py``"
    "R3", "One pass rule cannot serve constraints whose correct outcome has no output edge (dfrtp_1 removal, dlclkp_1 hold with GATE rising, dlxtn_1 hold).", "serious", "Output-edge and no-edge rules, chosen per constraint in the cell description. The transparent-path rule comes with dlxtn_1.", "``tests/unit/test_rules.py`` (the transparent path both ways), ``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (a bisection of each cell lands between its ends, and a second simulation of the latch and the clock gate passes at the value and fails 5 ps short), and the release of dlxtn_1 and dlclkp_1 at e9a80bc."
-   "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "Not built yet (``plan:ageing:aged_corners``, ``plan:ageing:delvto_cross_check``)."
-   "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``"
-   "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "Not built yet (``plan:ageing:stress``)."
+   "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "The cross-check is built (``tests/unit/test_crosscheck.py``, ``tests/sim/test_crosscheck_devices.py``) and misses 1% at 43.1 mV (``tests:ageing:delvto_cross_check``, ``reports/ageing/crosscheck.txt``). Aged netlists are not built yet (``plan:ageing:aged_corners``)."
+   "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``, and after one stress step every NMOS delvto above the kit's value and every PMOS one below (``tests/sim/test_stress_periods.py``)."
+   "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "``tests/sim/test_stress_periods.py``: from Q = 0 and Q = 1 starts every dfxtp_4 device above 1e-6 of the largest stress agrees within 1%. X27, at 1e-7 of it, differs by 2.2% (``tests:stress:weak_devices``)."
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
    "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4 plain, the clock gate dlclkp_1 extracted), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of 7785453 (four flip-flops) on 4 cores passed in 1,507 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
    "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at aa94ad3)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
    "R12", "One multiplying derate cannot serve positive and negative checks.", "moderate", "The Tcl derates carry ``-cell_delay`` factors only, and constraints are published in the aged Liberty.", "Not built yet (``plan:ageing:derates``)."
-   "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "Not built yet (``plan:ageing:stress``)."
+   "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "``tests/unit/test_stress.py`` (equal current density at 0.42 and 1.0 um), and the four parallel output NMOS of dfxtp_4 at 3.2459 mV each at 10y in the stress run."
    "S1", "Aged corners have no aged support cells, so an aged counter would time its logic fresh and understate end-of-life growth.", "serious", "Stress, aged netlists and aged Liberty for the support cells, judged in ``signoff/fidal_aged.toml``.", "Not built yet (``plan:rules:aged_support_cells``)."
    "S2", "Keeping only the slowest side state hides the fastest, which hold analysis needs.", "moderate", "Each sensitising state of a delay arc is a timing group with its ``when``, beside an unconditional group that holds the slowest state (J3).", "The dfrtp_1 clear arc and sdfxtp_2's four CLK to Q states, each group simulated in its own state by signoff's arcs check."
    "S3", "A clock-gate hold with GATE falling passes on a runt GCLK pulse.", "moderate", "The output-edge rule also requires the output to stay within 10% of its new rail to the end of the run.", "``tests/unit/test_rules.py``. Clock gate not built yet (``plan:rules:clock_gate_runt``)."
@@ -180,3 +180,13 @@ Latch and clock gate
    "L1", "A latch hold judged from the closing edge raised 'did not start from the expected state' where D left well before it (dlxtn_1 hold fall at 0.01/0.5 ns, -400 ps), because the open latch had followed D.", "serious", "A latch hold is judged by the no-edge rule from D's leaving edge, as its setup is judged from D's edge.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (a bisection and a second simulation of dlxtn_1 hold fall), ``reports/design_review_runs.md`` (L1)."
    "L2", "A short low CLK pulse of the clock gate that passes 0 raised at 0.132 ns slew (220 ps), because GCLK was still falling when the closing edge began.", "serious", "A pulse that passes 0 is judged from the opening edge: GCLK falls with CLK within 10% of the relaxed delay and stays low to the end.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (the pulse of each cell), the release of dlclkp_1 at e9a80bc."
    "L3", "The clock gate writes no ``function`` for GCLK, so a wrong ``state_function`` is not caught by OpenSTA 3.1.0, which read ``(CLK*IQ)`` without a warning in a probe.", "moderate", "``state_function`` and ``statetable`` are built from the description and refuse any other form (a product without both pins, a bracketed or inverted pin).", "``tests/unit/test_writer.py``, ``tests/sim/test_liberty_sta.py`` (OpenSTA's arcs equal its arcs of the kit's cells)."
+
+Hot-carrier stress
+------------------
+
+.. csv-table::
+   :header: "#", "failing case", "severity", "fix or reason for none", "test or run"
+   :widths: 5, 30, 9, 28, 28
+
+   "A1", "libngspice garbled an ``alter`` of a 33-point clock PWL (1,115 characters) without a word. Two fresh workers parted by 3.5e-9 in the stress figures, or one failed with 'missing }'.", "serious", "The engine refuses commands over 960 characters. A stressed circuit holds the workload's waveforms in its deck, a few points a line.", "``tests/unit/test_engine_output.py``, ``tests/unit/test_run.py``, ``reports/design_review_runs.md`` (A1)."
+   "A2", "``pytest.approx`` with a relative tolerance alone keeps its absolute default of 1e-12, so a test of mean bond-breaking currents near 1e-17 A/m passed a 2.2% difference.", "moderate", "Every comparison of such small figures sets ``abs=0``.", "``tests/sim/test_stress_periods.py``, ``tests/unit/test_stress.py``"

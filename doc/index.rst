@@ -9,4 +9,5 @@ ageing.
    :maxdepth: 1
 
    characterisation
+   ageing
    design_review

@@ -90,6 +90,32 @@ def fresh(args):
             record.close()
 
 
+def stress(args):
+    from fidal.ageing import config as ageing_config
+    from fidal.ageing.procedure import age, largest, report, write
+    from fidal.kit import Kit
+    from fidal.netlists import Netlists
+    from fidal.spice.pool import Pool
+
+    kit = Kit()
+    config = ageing_config.load(args.config) if args.config else ageing_config.load()
+    netlists = Netlists("extracted", args.netlists)
+    out = Path(args.out or ROOT / "build/ageing")
+    run = "stress extracted %s, %s workers, revision %s, %s" % (args.corner, args.workers, revision(), stamp())
+    cache_path = None if args.no_cache else ROOT / "build/cache/fidal.sqlite"
+    pool = Pool(kit, args.corner, args.workers, cache_path=cache_path,
+                run_root=ROOT / "build/run/stress", netlists=netlists)
+    try:
+        for cell_key in args.cells:
+            trajectory = age(pool, cell_key, config, log=lambda text: print(text, flush=True))
+            write(trajectory, out / ("%s.json" % cell_key))
+            (out / ("%s.txt" % cell_key)).write_text(report(trajectory, config, run))
+            print("%s: largest shift %s" % (cell_key, ", ".join(
+                "%s %.3f mV" % (label, 1e3 * largest(trajectory, label)) for label in config.ages)), flush=True)
+    finally:
+        pool.close()
+
+
 def merge(args):
     from fidal.liberty.writer import merge as merge_texts
 
@@ -129,6 +155,17 @@ def main(argv=None):
     command.add_argument("--against", help="an earlier run log, whose transients the log names table by table")
     command.add_argument("cells", nargs="+")
     command.set_defaults(run=fresh)
+    command = commands.add_parser("stress", help="hot-carrier stress and threshold shifts of cells under the "
+                                                 "workload of config/ageing.toml, on the extracted netlists")
+    command.add_argument("--netlists", help="folder of the flavours' folders (default build/netlists)")
+    command.add_argument("--corner", default="tt_025C_1v80")
+    command.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    command.add_argument("--config", help="coefficient file (default config/ageing.toml)")
+    command.add_argument("--out", help="folder of the trajectories and reports (default build/ageing)")
+    command.add_argument("--no-cache", action="store_true")
+    command.add_argument("cells", nargs="+")
+    command.set_defaults(run=stress)
+
     command = commands.add_parser("merge", help="merge a corner's per-cell files")
     command.add_argument("--flavour", required=True, choices=FLAVOURS)
     command.add_argument("--corner", default="tt_025C_1v80")
@@ -136,6 +173,7 @@ def main(argv=None):
     command.set_defaults(run=merge)
     args = parser.parse_args(argv)
     args.invocation = "python -m fidal %s" % " ".join(sys.argv[1:] if argv is None else argv)
+    from fidal.ageing.config import AgeingConfigError
     from fidal.index import IndexFileError
     from fidal.kit import KitError
     from fidal.measure.grid import GridError
@@ -143,7 +181,7 @@ def main(argv=None):
 
     try:
         args.run(args)
-    except (KitError, IndexFileError, BenchError, GridError) as error:
+    except (KitError, IndexFileError, BenchError, GridError, AgeingConfigError) as error:
         sys.exit("fidal: %s" % error)
 
 

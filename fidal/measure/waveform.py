@@ -1,5 +1,7 @@
 import numpy as np
 
+from fidal.ageing import stress
+
 
 class MeasureError(RuntimeError):
     pass
@@ -96,4 +98,17 @@ def evaluate(probe, vectors):
     if kind == "integral":
         name, start, stop = args
         return integral(time, vector(name), start, stop)
+    if kind == "bond":
+        # mean bond-breaking current of one device over a window
+        current, vds, vdsat, width, c1, phi_it, mean_free_path, length, start, stop = args
+        try:
+            return stress.mean(time, stress.bond_breaking(vector(current), vector(vds), vector(vdsat), width, c1,
+                                                          phi_it, mean_free_path, length), start, stop)
+        except stress.StressError as error:
+            raise MeasureError("probe %r: %s" % (probe, error)) from None
     raise MeasureError("unknown probe %r" % (probe,))
+
+
+def probe_vectors(probe):
+    """Names of the vectors that a probe reads."""
+    return list(probe[1:4]) if probe[0] == "bond" else [probe[1]]

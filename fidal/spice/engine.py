@@ -8,6 +8,11 @@ from pathlib import Path
 import numpy as np
 
 
+# libngspice garbles a longer command without a word: an alter of a PWL source of 60 points
+# (1,340 characters) set the source to zero, and one of 1,009 characters did so in one
+# process and not in another
+COMMAND_LIMIT = 960
+
 class SpiceError(RuntimeError):
     pass
 
@@ -139,6 +144,9 @@ class NgSpice:
 
     def command(self, text, expect=None):
         """Runs one command; lines that are neither harmless nor matched by expect raise."""
+        if len(text) > COMMAND_LIMIT:
+            raise SpiceError("%s: a command of %d characters, longer than the %d that libngspice takes whole"
+                             % (text.split()[0], len(text), COMMAND_LIMIT))
         start = len(self.lines)
         status = self.lib.ngSpice_Command(text.encode())
         out = self.lines[start:]

@@ -168,7 +168,7 @@ class Pool:
 
     def _target(self, first):
         if isinstance(first, Held):
-            return Held(self.kit.full_name(first.cell), tuple(first.levels))
+            return Held(self.kit.full_name(first.cell), tuple(first.levels), first.stressed, tuple(first.waves))
         return first if isinstance(first, Fixture) else self.kit.full_name(first)
 
     def _wake(self):

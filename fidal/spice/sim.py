@@ -10,8 +10,9 @@ import numpy as np
 
 from fidal import ROOT
 from fidal.kit import POWER, Corner, parse_devices
+from fidal.ageing import stress
 from fidal.measure import waveform
-from fidal.measure.waveform import MeasureError, evaluate
+from fidal.measure.waveform import MeasureError, evaluate, probe_vectors
 from fidal.spice import engine as binding
 from fidal.spice.cache import Cache
 from fidal.spice.engine import NgSpice, SpiceError, startup_digest
@@ -20,7 +21,10 @@ DECKS = Path(__file__).parent / "decks"
 STEP_MIN, STEP_MAX = 10e-12, 100e-12
 
 # the code between a run's inputs and its figures, whose source is part of every cache key
-FIGURE_CODE = [Path(__file__), Path(binding.__file__), Path(waveform.__file__)]
+FIGURE_CODE = [Path(__file__), Path(binding.__file__), Path(waveform.__file__), Path(stress.__file__)]
+
+# device quantities that a stressed circuit saves
+STRESS_VECTORS = ("id", "vds", "vdsat")
 
 
 class PointError(RuntimeError):
@@ -99,23 +103,32 @@ class Fixture:
     netlist: str
     outputs: tuple
     models: bool = False
+    # its transistors, which take delvto as a cell's do, and whose stress vectors are saved
+    devices: bool = False
 
 
 @dataclass(frozen=True)
 class Held:
     """A cell whose storage nodes start every run from .ic: levels is a tuple of (node, 0 or
-    1) in the cell's own subcircuit. Each set of levels is a circuit of its own."""
+    1) in the cell's own subcircuit. Each set of levels is a circuit of its own. A stressed
+    one also saves the drain current, V_DS and V_DSAT of every device and the voltage of
+    every held node."""
     cell: str
     levels: tuple
+    stressed: bool = False
+    # (pin, ((time, volts), ...)) of inputs whose waveforms the deck itself holds, too long
+    # for one alter line; runs drive the other inputs
+    waves: tuple = ()
 
     @property
     def name(self):
-        return "%s held %s" % (self.cell, " ".join("%s=%d" % item for item in self.levels))
+        return "%s %s %s" % (self.cell, "stressed" if self.stressed else "held",
+                             " ".join("%s=%d" % item for item in self.levels))
 
 
 def circuit_name(kit, target):
     if isinstance(target, Held):
-        return "%s held %s" % (kit.full_name(target.cell), " ".join("%s=%d" % item for item in target.levels))
+        return Held(kit.full_name(target.cell), target.levels, target.stressed).name
     return target.name if isinstance(target, Fixture) else kit.full_name(target)
 
 
@@ -139,7 +152,7 @@ class Circuit:
         if isinstance(target, Fixture):
             netlist = target.netlist
             self.outputs = list(target.outputs)
-            self.devices = []
+            self.devices = parse_devices(netlist, target.name) if target.devices else []
         else:
             name = subckt = kit.full_name(target.cell if isinstance(target, Held) else target)
             if netlists is None:
@@ -153,11 +166,23 @@ class Circuit:
         self.power = [p for p in ports if p in POWER]
         self.pins = [p for p in ports if p not in self.power]
         self.inputs = [p for p in self.pins if p not in self.outputs]
+        fixed = dict(target.waves) if isinstance(target, Held) else {}
+        if set(fixed) - set(self.inputs):
+            raise PointError("%s: the deck would hold waveforms of %s, which are not its inputs"
+                             % (self.cell, ", ".join(sorted(set(fixed) - set(self.inputs)))))
+        # the inputs that every run drives by alter
+        self.driven = [p for p in self.inputs if p not in fixed]
         template = (DECKS / "cell.sp").read_text()
-        sources = "\n".join("v%s %s 0 pwl(0 0 1 0)" % (p.lower(), p.lower()) for p in self.inputs)
+        sources = "\n".join(deck_source(p, fixed[p]) if p in fixed else "v%s %s 0 pwl(0 0 1 0)" % (p.lower(), p.lower())
+                            for p in self.inputs)
         loads = "\n".join("cload_%s %s 0 1f" % (p.lower(), p.lower()) for p in self.outputs)
-        saves = " ".join(["v(%s)" % p.lower() for p in self.pins] +
-                         ["i(v%s)" % p.lower() for p in self.inputs] + ["i(vvpwr)", "i(vvpb)"])
+        saves = ["v(%s)" % p.lower() for p in self.pins] + ["i(v%s)" % p.lower() for p in self.inputs] + \
+            ["i(vvpwr)", "i(vvpb)"]
+        if (isinstance(target, Held) and target.stressed) or (isinstance(target, Fixture) and target.devices):
+            saves += ["%s[%s]" % (device.path, quantity) for device in self.devices for quantity in STRESS_VECTORS]
+        if isinstance(target, Held) and target.stressed:
+            saves += ["v(xdut.%s)" % node.lower() for node, _ in target.levels]
+        saves = " ".join(saves)
         models = '.lib "%s" %s' % (kit.model_library, self.corner.process)
         if isinstance(target, Fixture) and not target.models:
             models = "* no device models"
@@ -200,6 +225,7 @@ class Simulator:
             if isinstance(cell, str):
                 return cell == circuit_name(self.kit, self.target)
             return isinstance(cell, Held) and cell.levels == self.target.levels and \
+                cell.stressed == self.target.stressed and cell.waves == self.target.waves and \
                 self.kit.full_name(cell.cell) == self.kit.full_name(self.target.cell)
         if isinstance(self.target, Fixture):
             return cell in (self.target, self.target.name)
@@ -246,11 +272,11 @@ class Simulator:
         circuit = self.circuit(run.cell)
         where = "%s %s %s" % (circuit.cell, run.arc, run.point)
         # alter changes only the sources and loads it names, so a run names them all
-        if sorted(run.sources) != sorted(circuit.inputs) or sorted(run.loads) != sorted(circuit.outputs):
+        if sorted(run.sources) != sorted(circuit.driven) or sorted(run.loads) != sorted(circuit.outputs):
             raise PointError("%s: the run drives %s and loads %s, but the circuit has inputs %s and "
                              "outputs %s" % (where, ", ".join(sorted(run.sources)) or "nothing",
                                              ", ".join(sorted(run.loads)) or "nothing",
-                                             ", ".join(circuit.inputs), ", ".join(circuit.outputs)))
+                                             ", ".join(circuit.driven) or "none", ", ".join(circuit.outputs)))
         key = self.key(circuit, run)
         if self.cache:
             figures = self.cache.get(key)
@@ -271,7 +297,7 @@ class Simulator:
             engine.command(run.tran())
             names = {"time"}
             for probe in run.probes:
-                names.add(probe[1])
+                names.update(probe_vectors(probe))
             vectors = {name: engine.vector(name) for name in names}
             figures = [evaluate(probe, vectors) for probe in run.probes]
         except (SpiceError, MeasureError) as error:
@@ -282,6 +308,15 @@ class Simulator:
         if self.cache:
             self.cache.put(key, figures)
         return figures
+
+
+def deck_source(pin, points, per_line=4):
+    """A PWL source in the deck, a few points a line, since libngspice garbles long lines."""
+    pairs = pwl_text(points).split(" ")
+    pairs = [" ".join(pairs[k:k + 2]) for k in range(0, len(pairs), 2)]
+    lines = ["v%s %s 0 pwl(%s" % (pin.lower(), pin.lower(), " ".join(pairs[:per_line]))]
+    lines += ["+ %s" % " ".join(pairs[k:k + per_line]) for k in range(per_line, len(pairs), per_line)]
+    return "\n".join(lines) + ")"
 
 
 def initial_conditions(netlist, levels, vdd, where):

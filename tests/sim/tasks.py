@@ -175,3 +175,38 @@ def history_ends(sim, cell, index):
     found = {boundary.scenario.stored: boundary.least()
              for boundary in level_boundaries(sim, cell, index, "rise", FAST, FAST, LOAD)}
     return found, constraint_point(sim, cell, index, "rise", FAST, FAST, LOAD)
+
+
+# hot-carrier stress
+
+def stress_means(sim, held, cell_key, config, shifts, stored):
+    from fidal.ageing.procedure import stress_run
+
+    return stress_run(sim, cell_key, config, dict(shifts), stored)
+
+
+def delvto_after_stress(sim, held, cell_key, config, shifts):
+    """The delvto of every device as the engine holds it after a stress run with shifts, and
+    the kit's own."""
+    from fidal.ageing.procedure import stress_run
+
+    stress_run(sim, cell_key, config, dict(shifts))
+    circuit = sim.circuit(held)
+    return {d.name: (sim.engine.parameter(d.path + "[delvto]"), sim.kit_delvto[d.path], d.polarity)
+            for d in circuit.devices}
+
+
+def fixture_stress(sim, fixture, gate, drain, coefficients):
+    """Mean bond-breaking current of a fixture's one device under a gate pulse, its drain port
+    held at drain (V)."""
+    from fidal.spice.sim import Run
+
+    device = sim.circuit(fixture).devices[0]
+    c = coefficients
+    pulse = [(0.0, 0.0), (1e-9, 0.0), (1.2e-9, gate), (3e-9, gate), (3.2e-9, 0.0), (5e-9, 0.0)]
+    sources = {"d": [(0.0, drain), (5e-9, drain)], "g": pulse, "s": [(0.0, 0.0), (5e-9, 0.0)],
+               "b": [(0.0, 0.0), (5e-9, 0.0)]}
+    probe = ("bond", device.path + "[id]", device.path + "[vds]", device.path + "[vdsat]", device.w * 1e-6,
+             c.c1, c.phi_it, c.mean_free_path, c.length, 0.0, 5e-9)
+    return sim.simulate(Run(fixture.name, "stress", "gate %g V drain %g V" % (gate, drain), sources, {}, 5e-9,
+                            20e-12, [probe]))[0]

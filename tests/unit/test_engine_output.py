@@ -157,3 +157,17 @@ def test_no_spinit(tmp_path, monkeypatch):
     monkeypatch.setenv("SPICE_SCRIPTS", str(tmp_path))
     with pytest.raises(SpiceError, match="no spinit"):
         spinit_path()
+
+
+@pytest.mark.parametrize("extra, refused", [(0, False), (1, True)])
+def test_command_longer_than_libngspice_takes_whole_is_refused(engine, extra, refused):
+    from fidal.spice.engine import COMMAND_LIMIT
+
+    engine.lib = FakeLibrary(engine, [])
+    text = "alter @vclk[pwl] = [ " + "0" * (COMMAND_LIMIT - 23 + extra) + " ]"
+    assert len(text) == COMMAND_LIMIT + extra
+    if refused:
+        with pytest.raises(SpiceError, match="longer than the %d" % COMMAND_LIMIT):
+            engine.command(text)
+    else:
+        engine.command(text)

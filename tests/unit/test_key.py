@@ -111,4 +111,4 @@ def test_figure_code(tmp_path, monkeypatch):
 
 
 def test_figure_code_names_the_measuring_modules():
-    assert {path.name for path in FIGURE_CODE} == {"sim.py", "engine.py", "waveform.py"}
+    assert {path.name for path in FIGURE_CODE} == {"sim.py", "engine.py", "waveform.py", "stress.py"}

@@ -175,3 +175,29 @@ def test_simulator_holds_one_circuit(dfxtp):
     assert dfxtp.circuit("dfxtp_4").cell == "sky130_fd_sc_hd__dfxtp_4"
     with pytest.raises(PointError, match="holds sky130_fd_sc_hd__dfxtp_4, not sky130_fd_sc_hd__dfrtp_1"):
         dfxtp.circuit("dfrtp_1")
+
+
+def test_a_deck_source_keeps_its_lines_short_and_its_points():
+    from fidal.spice.engine import COMMAND_LIMIT
+    from fidal.spice.sim import deck_source
+
+    points = [(k * 1e-10, 1.8 * (k % 2)) for k in range(60)]
+    text = deck_source("CLK", points)
+    lines = text.splitlines()
+    assert lines[0].startswith("vclk clk 0 pwl(") and text.endswith(")")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert max(len(line) for line in lines) < COMMAND_LIMIT / 4
+    numbers = [float(word) for word in text.replace("vclk clk 0 pwl(", "").replace("+", "").replace(")", "").split()]
+    assert numbers == pytest.approx([value for point in points for value in point], rel=1e-12, abs=1e-22)
+
+
+def test_deck_waves_only_for_inputs():
+    from fidal.spice.sim import Circuit, Held
+    from kit_once import CORNER, kit, netlists
+
+    held = Held("sky130_fd_sc_hd__dfxtp_4", (), waves=(("CLK", ((0.0, 0.0), (1e-9, 1.8))),))
+    circuit = Circuit(kit(), held, CORNER, sim_options(), netlists())
+    assert circuit.driven == ["D"] and "vclk clk 0 pwl(0.000000000000e+00 0 1.000000000000e-09 1.8)" in circuit.deck
+    with pytest.raises(PointError, match="not its inputs"):
+        Circuit(kit(), Held("sky130_fd_sc_hd__dfxtp_4", (), waves=(("Q", ((0.0, 0.0), (1e-9, 1.8))),)), CORNER,
+                sim_options(), netlists())

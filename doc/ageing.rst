@@ -1,0 +1,128 @@
+Hot-carrier stress
+==================
+
+Every transistor of a cell is stressed under a stated workload on the extracted netlist, its
+bond-breaking current is averaged over one workload period, and the interface-trap density and
+threshold shift it causes are integrated over an interval T1. The shifts are applied and the
+cell is simulated again, k times, up to the last named age. This is the repeated procedure of
+"VLSI Design for Reliability - Hot Electron" (Section IV), with the bond-breaking current and
+the rate equation of its Section II.B (Eqs. 3 and 4). ``python -m fidal stress CELL ...``
+(``make stress``) writes the trajectory of every device to ``build/ageing/CELL.json`` and a
+short report to ``build/ageing/CELL.txt``. No aged Liberty is written yet.
+
+Coefficients and workload
+-------------------------
+
+``config/ageing.toml`` holds every coefficient, with its unit and a one-line reason. The kit
+supplies none of them, and each is a stated assumption. NMOS and PMOS have separate sets. A
+missing, extra or garbled entry, a wrong unit, a value that is not a positive number (B may be
+zero) or a side input left without its level fails the read, and every report prints the
+whole set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - entry
+     - unit
+     - use
+   * - C1, Phi_it, lambda
+     - 1, eV, m
+     - I_BB = C1 (I_D / W) exp(-Phi_it / (q lambda E_m))
+   * - length
+     - m
+     - E_m = max(\|V_DS\| - \|V_DSAT\|, 0) / l
+   * - K, B
+     - 1/(A m s), m2
+     - dN_it/dt (1 + B N_it) = K <I_BB>
+   * - oxide thickness and permittivity
+     - m, 1
+     - C_ox, and dVth = q N_it / C_ox
+   * - T1, substeps
+     - s, 1
+     - the interval over which one period's stress is held, and the integrator's steps in it
+   * - ages
+     - s
+     - the named ages (1y and 10y)
+   * - workload
+     - Hz, s, 1, F, level
+     - clock frequency, clock and data slews, data activity, output load, side-input levels
+
+The drain current is taken per unit channel width, because N_it is an areal density and two
+devices at the same current density must age alike (design review, R13).
+
+Workload and stress
+-------------------
+
+One period T0 holds the shortest pattern with every data transition of the stated activity:
+at an activity of one half, four clock cycles in which the data pin rises once and falls once.
+The cell's clock pin (CLK, or GATE_N of the latch) rises a quarter cycle in and falls three
+quarters in. The data pin (D, or GATE of the clock gate) moves an eighth of a cycle before the
+end of a cycle, in the clock's low phase, so the latch and the clock gate are open when it
+moves and pass it for part of the pattern. The other inputs hold their stated levels (RESET_B
+high, DE high, SCE and SCD low). The storage nodes start from ``.ic`` at 0, one period
+settles and the next is averaged. Every storage node must sit at the same rail, within 10% of
+the supply, at the start and the end of the averaged period, or the step raises (R6).
+
+The workload's waveforms stand in the stressed circuit's deck, written a few points a line,
+and a step alters only the delvto of every device. libngspice garbled an ``alter`` of a PWL
+source of 33 points (1,115 characters) without a word: the source took other values, and two
+fresh workers parted by 3.5e-9 in the stress figures or failed with "missing }". The engine
+therefore refuses any command longer than 960 characters.
+
+For every device the deck saves ``[id]``, ``[vds]`` and ``[vdsat]``. The physical drain is the
+terminal at the higher potential for NMOS and the lower for PMOS, so the magnitudes of V_DS,
+V_DSAT and I_D serve either way round (the kit's netlists do not list the drain first). I_BB is
+zero where E_m is zero, and <I_BB> is its trapezoidal average over the averaged period on the
+simulator's own time points.
+
+Integration and the repeated procedure
+--------------------------------------
+
+The integrator steps dN_it/dt = K <I_BB> / (1 + B N_it) by classical Runge-Kutta, 64 substeps
+in each interval T1, with <I_BB> held. Against the closed form N + (B/2) N^2 = K <I_BB> t it
+is exact at B = 0 and within 0.003% at B N_it = 10 in one interval, and eight substeps would
+miss by 1.6%. A step ends at every multiple of T1 and at every named age, so an age between
+multiples is reached by a shorter step with its share of the substeps. After each step the
+shift is applied by ``alter`` of delvto, the kit's value plus the shift, positive on NMOS and
+negative on PMOS, on every device of every run (R5).
+
+The run at 3c1fe6b (``reports/ageing/``) gives the largest shifts below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - cell
+     - 1y (mV)
+     - 10y (mV)
+   * - dfxtp_4
+     - 3.804
+     - 29.360
+   * - dfrtp_1
+     - 4.446
+     - 33.443
+   * - edfxtp_1
+     - 6.048
+     - 43.138
+   * - sdfxtp_2
+     - 4.053
+     - 30.942
+   * - dlxtn_1
+     - 3.368
+     - 26.607
+   * - dlclkp_1
+     - 2.233
+     - 18.669
+
+Cross-check of delvto
+---------------------
+
+``python -m fidal.ageing.crosscheck`` (``make crosscheck``) runs one NMOS (nfet_01v8) and one
+PMOS (pfet_01v8_hvt) device at W = 0.42 um and L = 0.15 um at the largest shift of the
+trajectories. It compares the drain current with the shift set by delvto against the current
+with an equal DC source in series with the gate, at full and half gate drive, each linear
+(\|V_DS\| = 0.1 V) and saturated (1.8 V). The two methods part because BSIM4 mobility depends on
+Vth, and the hvt PMOS bin has a negative ua, so its half-drive current falls less under delvto.
+At the largest shift the specification's 1% misses, and the miss stands on the pending list
+with its values (``tests:ageing:delvto_cross_check``).

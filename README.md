@@ -5,9 +5,10 @@ sky130_fd_sc_hd at tt, 1.8 V and 25 C from its own ngspice runs on the kit's tra
 netlists, and writes Liberty that OpenSTA and Yosys read. The released cells are the flip-flops
 dfxtp_4, dfrtp_1 (with clear), sdfxtp_2 (with scan) and edfxtp_1 (with data enable), the
 latch dlxtn_1 and the clock gate dlclkp_1, each with its timing tables, pin capacitances,
-leakage per state and internal energy tables. Hot-carrier ageing, derates, SDF,
-Verilog specify blocks and datasheets are planned; what is not built yet stands in
-`signoff/pending`.
+leakage per state and internal energy tables. The hot-carrier stress of every cell under the
+workload of `config/ageing.toml` gives each transistor's threshold shift at the named ages
+(`doc/ageing.rst`). Aged Liberty, derates, SDF, Verilog specify blocks and datasheets are
+planned; what is not built yet stands in `signoff/pending`.
 
 Every cell is characterised on two netlists by the same code:
 
@@ -49,7 +50,8 @@ e9a80bc, which took their other transients from that cache
 (`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`). A run given a committed index (`--index`) fails where
 refinement would add a point, unless `--extend-index` lets it grow the index. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
-runs `make test`, rebuilds the sample of `config/sample.toml` (dfxtp_4 plain, dlclkp_1
+runs `make test`, reruns the stress of every cell (`make stress`, which prints each cell's
+largest shift) and the cross-check (`make crosscheck`), rebuilds the sample of `config/sample.toml` (dfxtp_4 plain, dlclkp_1
 extracted) from its committed indices and holds each rebuilt file to the committed one entry for entry,
 runs both sign-off configurations, `python -m fidal.report.verify` on the released files of
 both flavours and `python -m fidal.report.window` on the rebuilt sample, prints the error
@@ -65,6 +67,8 @@ fidal.pending`, and gives the time of every stage, which it also writes to
 | `make signoff` | `signoff run` on `signoff/fidal.toml` and `signoff/fidal_extracted.toml` |
 | `make verify-extracted` | setup, hold, recovery, removal and pulse widths of the released extracted tables against direct bisections at points that no table saw, in `reports/constraints_extracted_tt_025C_1v80.txt` |
 | `make window-extracted` | every released extracted constraint and pulse boundary judged again with runs 10 ns longer, and each released entry 1.5 ps either side with the clock's low phase 1 ns longer, in `reports/window_extracted_tt_025C_1v80.txt` |
+| `make stress` | hot-carrier stress of every cell on the extracted netlists: each device's bond-breaking current, trap density and threshold shift at every step, in `build/ageing/CELL.json`, and a report ranking the devices, in `build/ageing/CELL.txt` |
+| `make crosscheck` | delvto against a gate-series source on one NMOS and one PMOS device at the largest shift, in `build/ageing/crosscheck.txt`; `make release-ageing` copies the reports to `reports/ageing/` |
 | `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
 | `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md`; `python -m fidal.report.bench --flavour plain --probe-only` runs only the one-worker probe, for the speed of the day beside a timed run |
@@ -98,10 +102,11 @@ on `signoff/pending`, which CI prints.
 | fidal/cells.py | cell descriptions: pins, function, arcs, constraints, storage nodes, and the side states and pass rules that follow from the next state |
 | fidal/spice/ | libngspice binding, worker pool (one circuit per process), result cache, deck templates |
 | fidal/measure/ | delay and slew, constraints by bisection, grid refinement, pin capacitance, leakage and internal energy |
+| fidal/ageing/ | the coefficient file's reader, the workload, stress extraction, the damage integrator, the repeated procedure and the delvto cross-check |
 | fidal/liberty/ | header reader, writer and merge |
 | fidal/report/ | error histograms against the kit, constraints against direct bisections, the longer-window check, the design review's figures, the benchmark |
 | fidal/pending.py | the check that no row of `signoff/pending` excuses an accuracy check |
-| config/ | simulator options, the fixed CI sample and the seed of the verify points |
+| config/ | simulator options, the fixed CI sample, the seed of the verify points, and the hot-carrier coefficients and workload (`ageing.toml`) |
 | signoff/ | sign-off configurations, copies of the locked limits, the pending list |
 | lib/ | released Liberty, one file per cell and corner: `lib/CORNER/` plain, `lib/extracted/CORNER/` extracted; the index of each cell's tables in `lib/index/` and `lib/extracted/index/` |
 | doc/ | reference manual, including the design review table |

@@ -93,6 +93,10 @@ The extracted run of edfxtp_1 at 20ebf4b settled every table but the hold of D f
 
 The first runs of dlxtn_1 at abf46ba judged the latch hold by the no-edge rule from GATE_N rising. The second simulation of `tests/sim/test_measure.py` on that code, hold fall at 0.01 ns GATE_N and 0.5 ns D slew, stopped at -400 ps with 'the output did not start from the expected state', because the latch was open and Q had followed D before GATE_N rose. From 6350c12 the hold is held from D's leaving edge, and the release runs of dlxtn_1 finished every table (`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`).
 
+## A1
+
+The first stress runs of dfxtp_4 gave 23.218 mV at ten years with two workers and 23.219 mV with four. Two fresh workers running the same step gave mean bond-breaking currents 3.5e-9 apart, and identical ones when every worker had the same hash seed. A run of all six cells failed with 'alter: stderr Error: missing }'. An alter of a PWL source with 44 points (988 characters) was taken whole in a probe. One with 60 points (1,340 characters) left the source at zero, and one with 45 points (1,009 characters) did so in one process and not in another. The stress clock of eight cycles is 33 points, 1,115 characters. With the waveforms in the deck, three invocations gave identical figures with random hash seeds, and dfxtp_4 reached 29.360 mV at ten years.
+
 ## J1
 
 The constrained pin waits one settle time longer than the other edges before the capture. `tests/unit/test_scenario.py` places setup and hold at 0.01 and 1.5 ns clock slew with 1.5 ns pin slew at both ends of a search's reach, recovery and removal in both histories of H1, and the side inputs of edfxtp_1 and sdfxtp_2. The release at d5ebb27 moved the setup and hold entries of both cells by at most 0.94 ps plain and 3.75 ps extracted. Its run logs are `reports/run_tt_025C_1v80.txt` and `reports/run_extracted_tt_025C_1v80.txt`, which give transients and table sizes but not these moves. The one-deck second simulation of the dfxtp_4 hold fall value, a listed miss before, now passes (`tests/sim/test_measure.py`).
