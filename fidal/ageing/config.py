@@ -16,7 +16,11 @@ SCHEMA = {
     "oxide": {"thickness": "m", "permittivity": "1"},
     "procedure": {"T1": "s", "substeps": "1"},
     "workload": {"frequency": "Hz", "clock_slew": "s", "data_slew": "s", "activity": "1", "load": "F"},
+    "guideline": {"%s_%s" % (polarity, name): unit for polarity in ("nmos", "pmos") for name, unit in (
+        ("model", "model"), ("width", "m"), ("length", "m"), ("stress_vgs", "V"), ("stress_vds", "V"))},
 }
+# device models that a reference device may name, by polarity
+MODELS = {"nmos": ("sky130_fd_pr__nfet_01v8",), "pmos": ("sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8")}
 # entries that may be zero
 MAY_BE_ZERO = {("nmos", "B"), ("pmos", "B")}
 EPSILON_0 = 8.8541878128e-12
@@ -54,6 +58,16 @@ class Workload:
 
 
 @dataclass(frozen=True)
+class Reference:
+    """A reference device of the guideline estimate and its DC stress bias (magnitudes)."""
+    model: str
+    width: float
+    length: float
+    stress_vgs: float
+    stress_vds: float
+
+
+@dataclass(frozen=True)
 class Ageing:
     nmos: Coefficients
     pmos: Coefficients
@@ -65,6 +79,8 @@ class Ageing:
     workload: Workload
     # every entry as written: (name, value, unit, reason)
     entries: tuple
+    # reference devices of the guideline estimate, by polarity "n" and "p"
+    references: dict
 
     def coefficients(self, polarity):
         return self.nmos if polarity == "n" else self.pmos
@@ -74,6 +90,12 @@ def _entry(where, entry, unit):
     if not isinstance(entry, dict) or set(entry) != {"value", "unit", "reason"}:
         raise AgeingConfigError("%s must hold exactly value, unit and reason" % where)
     value = entry["value"]
+    if unit == "model":
+        if entry["unit"] != unit or not isinstance(value, str):
+            raise AgeingConfigError("%s: a device model is named by its string, unit 'model'" % where)
+        if not isinstance(entry["reason"], str) or not entry["reason"].strip():
+            raise AgeingConfigError("%s gives no reason" % where)
+        return value
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise AgeingConfigError("%s: value %r is not a number" % (where, value))
     if entry["unit"] != unit:
@@ -106,6 +128,14 @@ def parse(text, where="config/ageing.toml"):
         for name, unit in units.items():
             label = "%s.%s" % (section, name)
             value = _entry("%s %s" % (where, label), table[name], unit)
+            if unit == "model":
+                polarity = name.split("_")[0]
+                if value not in MODELS[polarity]:
+                    raise AgeingConfigError("%s %s: unknown device %r (known: %s)" % (
+                        where, label, value, ", ".join(MODELS[polarity])))
+                values[label] = value
+                entries.append((label, value, unit, table[name]["reason"]))
+                continue
             if not (value > 0 or (value == 0 and (section, name) in MAY_BE_ZERO)):
                 raise AgeingConfigError("%s %s: %r is not positive" % (where, label, value))
             values[label] = value
@@ -154,8 +184,10 @@ def parse(text, where="config/ageing.toml"):
     c_ox = values["oxide.permittivity"] * EPSILON_0 / values["oxide.thickness"]
     workload = Workload(values["workload.frequency"], values["workload.clock_slew"], values["workload.data_slew"],
                         activity, values["workload.load"], sides)
+    references = {polarity[0]: Reference(*(values["guideline.%s_%s" % (polarity, name)] for name in (
+        "model", "width", "length", "stress_vgs", "stress_vds"))) for polarity in ("nmos", "pmos")}
     return Ageing(coefficients("nmos"), coefficients("pmos"), c_ox, values["procedure.T1"],
-                  values["procedure.substeps"], ages, workload, tuple(entries))
+                  values["procedure.substeps"], ages, workload, tuple(entries), references)
 
 
 def workload_data(description):
@@ -171,4 +203,5 @@ def load(path=PATH):
 
 def lines(config):
     """Every entry, for the head of a report."""
-    return ["  %-34s %-12.6g %-10s %s" % (name, value, unit, reason) for name, value, unit, reason in config.entries]
+    return ["  %-34s %-12s %-10s %s" % (name, value if isinstance(value, str) else "%.6g" % value, unit, reason)
+            for name, value, unit, reason in config.entries]

@@ -115,8 +115,13 @@ def _device_line(polarity, gate):
 
 def delvto_fixture(polarity):
     """One device with every terminal a port, whose shift is its delvto."""
-    name = "crosscheck_%s_delvto" % POLARITY_NAMES[polarity]
-    netlist = ".subckt %s D G S B\n%s\n.ends\n" % (name, _device_line(polarity, "G"))
+    model, width, length = DEVICES[polarity]
+    return device_fixture("crosscheck_%s_delvto" % POLARITY_NAMES[polarity], model, width, length)
+
+
+def device_fixture(name, model, width, length):
+    """A device of the kit with every terminal a port; width and length as the kit writes them."""
+    netlist = ".subckt %s D G S B\nX0 D G S B %s w=%s l=%s\n.ends\n" % (name, model, width, length)
     return Fixture(name, netlist, (), models=True, devices=True)
 
 

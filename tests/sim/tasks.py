@@ -210,3 +210,37 @@ def fixture_stress(sim, fixture, gate, drain, coefficients):
              c.c1, c.phi_it, c.mean_free_path, c.length, 0.0, 5e-9)
     return sim.simulate(Run(fixture.name, "stress", "gate %g V drain %g V" % (gate, drain), sources, {}, 5e-9,
                             20e-12, [probe]))[0]
+
+
+# guideline estimate
+
+def reference_deck(model, polarity, width_um, length_um, shift, vdd):
+    """A deck of one reference device at |V_GS| = |V_DS| = VDD that prints its drain current
+    fresh and with delvto moved by the shift, by alter in ngspice's own control language."""
+    from fidal.kit import Kit
+
+    device = "@m.x0.m%s[delvto]" % model
+    rail = 0.0 if polarity == "n" else vdd
+    other = vdd - rail
+    sign = 1 if polarity == "n" else -1
+    return "\n".join([
+        "* second simulation of a guideline reference device",
+        '.lib "%s" tt' % Kit().model_library, ".temp 25", ".option %s" % sim_options()["options"],
+        "X0 d g s s %s w=%g l=%g" % (model, width_um, length_um),
+        "vs s 0 %g" % rail, "vd d 0 %g" % other, "vg g 0 %g" % other,
+        ".control", "set numdgt=12", "op", "print -i(vd)", "let kit = %s" % device, "let aged = kit + %.9e" % (sign * shift),
+        "alter %s = $&aged" % device, "op", "print -i(vd)", ".endc", ".end", ""])
+
+
+def run_reference_deck(text, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(sim_options()["init"]) + "\n")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0:
+        raise RuntimeError("ngspice failed: %s" % done.stdout[-2000:])
+    found = [float(value) for value in __import__("re").findall(r"-i\(vd\) = ([-+0-9.eE]+)", done.stdout)]
+    if len(found) != 2:
+        raise RuntimeError("ngspice printed %d currents: %s" % (len(found), done.stdout[-2000:]))
+    return found
