@@ -17,7 +17,8 @@ tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
 released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
-.PHONY: all venv netlists fresh merge release sample signoff stress crosscheck release-ageing histogram review bench \
+.PHONY: all venv netlists fresh merge release sample signoff stress crosscheck guideline release-ageing histogram review \
+	bench \
 	test clean cells \
 	corner \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) sample-cells-$(f) signoff-$(f) verify-$(f) \
@@ -85,6 +86,10 @@ stress: netlists
 # delvto against a gate-series source at the largest shift of the trajectories; a miss is printed
 crosscheck: venv
 	$(PYTHON) -m fidal.ageing.crosscheck --workers $(WORKERS) --out build/ageing/crosscheck.txt
+
+# the guideline estimate of every arc's delay change, in reports/guideline_CORNER.txt
+guideline: venv
+	$(PYTHON) -m fidal.ageing.guideline --corner $(CORNER) --workers $(WORKERS) $(CELLS)
 
 # copies the stress reports and the cross-check into reports/ageing for committing
 release-ageing:

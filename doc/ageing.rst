@@ -126,3 +126,25 @@ with an equal DC source in series with the gate, at full and half gate drive, ea
 Vth, and the hvt PMOS bin has a negative ua, so its half-drive current falls less under delvto.
 At the largest shift the specification's 1% misses, and the miss stands on the pending list
 with its values (``tests:ageing:delvto_cross_check``).
+
+Guideline estimate
+------------------
+
+``python -m fidal.ageing.guideline CELL ...`` (``make guideline``) gives a second, quick
+estimate from the design rules of "Hot-carrier-reliability design guidelines for CMOS logic
+circuits" (Abstract). The NMOS lifetime factor is F_n = 4 / (f t_rise) and the PMOS one
+F_p = 10 / (f t_fall), with f the workload's clock frequency and t_rise and t_fall the 0 to
+100% times of the related pin's edges (the clock slew on a clock pin, the data slew elsewhere).
+The delay change of an arc at an age is
+
+    1/4 D_n(age / F_n) + 1/2 D_p(age / F_p)
+
+where D_n and D_p are the fractional losses of saturation current (\|V_GS\| = \|V_DS\| = 1.8 V)
+of the reference devices of ``config/ageing.toml`` under their DC stress bias. A loss is found
+by FIDAL's own model: <I_BB> at the DC bias, N_it by the integrator above, the shift set by
+delvto, and the current measured again. The report, ``reports/guideline_tt_025C_1v80.txt``,
+lists every arc of the six cells at every named age, and recomputes the paper's time factors at
+100 MHz and a 0.35 ns edge (114.3 and 285.7, against the paper's 120 and 300, 4.8% lower
+each), which are compared only and never used as a pass mark. Two planted faults guard it:
+the rise time taken for the fall time in the PMOS factor, and the two speed factors exchanged.
+Each fails a named test of dfxtp_4 CLK to Q in signoff's faults check.

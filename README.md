@@ -69,6 +69,7 @@ fidal.pending`, and gives the time of every stage, which it also writes to
 | `make window-extracted` | every released extracted constraint and pulse boundary judged again with runs 10 ns longer, and each released entry 1.5 ps either side with the clock's low phase 1 ns longer, in `reports/window_extracted_tt_025C_1v80.txt` |
 | `make stress` | hot-carrier stress of every cell on the extracted netlists: each device's bond-breaking current, trap density and threshold shift at every step, in `build/ageing/CELL.json`, and a report ranking the devices, in `build/ageing/CELL.txt` |
 | `make crosscheck` | delvto against a gate-series source on one NMOS and one PMOS device at the largest shift, in `build/ageing/crosscheck.txt`; `make release-ageing` copies the reports to `reports/ageing/` |
+| `make guideline` | the guideline paper's estimate of every arc's delay change at the named ages, from lifetime and speed-degradation factors and the DC loss curves of two reference devices, in `reports/guideline_tt_025C_1v80.txt` |
 | `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
 | `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md`; `python -m fidal.report.bench --flavour plain --probe-only` runs only the one-worker probe, for the speed of the day beside a timed run |
