@@ -87,7 +87,7 @@ multiples is reached by a shorter step with its share of the substeps. After eac
 shift is applied by ``alter`` of delvto, the kit's value plus the shift, positive on NMOS and
 negative on PMOS, on every device of every run (R5).
 
-The run at c866470 (``reports/ageing/``) gives the largest shifts below.
+The run at 944e66e (``reports/ageing/``) gives the largest shifts below.
 
 .. list-table::
    :header-rows: 1

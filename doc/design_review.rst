@@ -27,7 +27,7 @@ Architecture
    "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at aa94ad3)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
    "R12", "One multiplying derate cannot serve positive and negative checks.", "moderate", "The Tcl derates carry ``-cell_delay`` factors only, and constraints are published in the aged Liberty.", "Not built yet (``plan:ageing:derates``)."
-   "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "``tests/unit/test_stress.py`` (equal current density at 0.42 and 1.0 um), and the four parallel output NMOS of dfxtp_4 within 3.2581 to 3.2582 mV at 10y in the stress run at c866470 (``reports/ageing/dfxtp_4.txt``)."
+   "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "``tests/unit/test_stress.py`` (equal current density at 0.42 and 1.0 um), and the four parallel output NMOS of dfxtp_4 within 3.2581 to 3.2582 mV at 10y in the stress run at 944e66e (``reports/ageing/dfxtp_4.txt``)."
    "S1", "Aged corners have no aged support cells, so an aged counter would time its logic fresh and understate end-of-life growth.", "serious", "Stress, aged netlists and aged Liberty for the support cells, judged in ``signoff/fidal_aged.toml``.", "Not built yet (``plan:rules:aged_support_cells``)."
    "S2", "Keeping only the slowest side state hides the fastest, which hold analysis needs.", "moderate", "Each sensitising state of a delay arc is a timing group with its ``when``, beside an unconditional group that holds the slowest state (J3).", "The dfrtp_1 clear arc and sdfxtp_2's four CLK to Q states, each group simulated in its own state by signoff's arcs check."
    "S3", "A clock-gate hold with GATE falling passes on a runt GCLK pulse.", "moderate", "The output-edge rule also requires the output to stay within 10% of its new rail to the end of the run.", "``tests/unit/test_rules.py``. Clock gate not built yet (``plan:rules:clock_gate_runt``)."
