@@ -148,3 +148,17 @@ lists every arc of the six cells at every named age, and recomputes the paper's 
 each), which are compared only and never used as a pass mark. Two planted faults guard it:
 the rise time taken for the fall time in the PMOS factor, and the two speed factors exchanged.
 Each fails a named test of dfxtp_4 CLK to Q in signoff's faults check.
+
+Aged netlists
+-------------
+
+For every named age the stress stage writes ``build/aged/CORNER/CELL.sp``, where the corner
+is the fresh one with the age appended (``tt_025C_1v80_10y``). Each device of the extracted
+netlist goes through an aged copy of the kit's device subcircuit, renamed with ``__aged``,
+whose delvto expression gains a parameter dvt, and each instance passes its own shift as dvt
+(positive on NMOS, negative on PMOS). The copies of every model the cells use, about 5,400
+lines for pfet_01v8_hvt, are written once per corner to ``build/aged/CORNER/aged_devices.sp``,
+which every deck of the corner includes, and are never committed. A device without a delvto
+line (special_nfet_01v8) gets one of dvt alone. No node of an aged netlist is named with '#',
+which becomes ``_h``. The aged netlist and ``alter`` of delvto on the extracted netlist give
+the same delvto and drain current to 0.1%, and a zero age gives the fresh figures.

@@ -18,7 +18,7 @@ Architecture
    "R1", "Side states taken from ``when`` include some that leave the output still (DE = 0 on edfxtp_1, SCE = 1 with D toggling on sdfxtp_2), and those cells lose arcs.", "serious", "Side states come from the Boolean difference of the function or next_state (``fidal/cells.py``), and a select pin is run at either stored level.", "``tests/unit/test_cells.py``, ``reports/design_review_runs.md`` (R1). sdfxtp_2 is released with every state run, edfxtp_1 not yet (``plan:cells:*``)."
    "R2", "A missing output edge in a bisection step was an error, so no constraint could finish.", "serious", "A converged step that fails its rule is a failing step. Only non-convergence, unparsed output or a bracket that does not hold raises.", "``tests/sim/test_measure.py::test_late_data_is_a_failing_step``, ``tests/unit/test_bisect.py``"
    "R3", "One pass rule cannot serve constraints whose correct outcome has no output edge (dfrtp_1 removal, dlclkp_1 hold with GATE rising, dlxtn_1 hold).", "serious", "Output-edge and no-edge rules, chosen per constraint in the cell description. The transparent-path rule comes with dlxtn_1.", "``tests/unit/test_rules.py`` (the transparent path both ways), ``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (a bisection of each cell lands between its ends, and a second simulation of the latch and the clock gate passes at the value and fails 5 ps short), and the release of dlxtn_1 and dlclkp_1 at e9a80bc."
-   "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "The cross-check is built (``tests/unit/test_crosscheck.py``, ``tests/sim/test_crosscheck_devices.py``) and misses 1% at 43.1 mV (``tests:ageing:delvto_cross_check``, ``reports/ageing/crosscheck.txt``). Aged netlists are not built yet (``plan:ageing:aged_corners``)."
+   "R4", "Aged tables made by ``alter`` of delvto while signoff simulates a netlist with a gate-series source.", "serious", "Aged netlists use a build-time copy of the kit's device subcircuit with a dvt parameter. The series source serves only the single-device cross-check.", "The cross-check is built (``tests/unit/test_crosscheck.py``, ``tests/sim/test_crosscheck_devices.py``) and misses 1% at 43.1 mV (``tests:ageing:delvto_cross_check``, ``reports/ageing/crosscheck.txt``). The aged netlist and ``alter`` give the same delvto and I_D of NMOS X14 and PMOS X0 of dfxtp_4 within 0.1%, and a zero age gives the fresh CLK to Q to the printed digit (``tests/sim/test_aged_netlist_runs.py``). Aged corners are not built yet (``plan:ageing:aged_corners``)."
    "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``, and after one stress step every NMOS delvto above the kit's value and every PMOS one below (``tests/sim/test_stress_periods.py``)."
    "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "``tests/sim/test_stress_periods.py``: from Q = 0 and Q = 1 starts every dfxtp_4 device above 1e-6 of the largest stress agrees within 1%. X27, at 1e-7 of it, differs by 2.2% (``tests:stress:weak_devices``)."
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."

@@ -92,6 +92,7 @@ def fresh(args):
 
 def stress(args):
     from fidal.ageing import config as ageing_config
+    from fidal.ageing.netlist import write_aged
     from fidal.ageing.procedure import age, largest, report, write
     from fidal.kit import Kit
     from fidal.netlists import Netlists
@@ -109,6 +110,8 @@ def stress(args):
         for cell_key in args.cells:
             trajectory = age(pool, cell_key, config, log=lambda text: print(text, flush=True))
             write(trajectory, out / ("%s.json" % cell_key))
+            for path in write_aged(kit, args.corner, cell_key, trajectory, config, netlists):
+                print("wrote %s" % path, flush=True)
             (out / ("%s.txt" % cell_key)).write_text(report(trajectory, config, run))
             print("%s: largest shift %s" % (cell_key, ", ".join(
                 "%s %.3f mV" % (label, 1e3 * largest(trajectory, label)) for label in config.ages)), flush=True)

@@ -35,6 +35,10 @@ class Netlists:
     def devices(self, name):
         return parse_devices(self.subcircuit(name), name)
 
+    def includes(self):
+        """Files that a deck of these netlists must include beside the kit's models."""
+        return []
+
 
 def subcircuit(text, name, where):
     """The .subckt block of one cell, with continuation lines joined."""

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from fidal.ageing import config as ageing_config
 from fidal.ageing.integrator import advance, substeps_for, threshold_shift
+from fidal.ageing.netlist import held_levels
 from fidal.cells import cell as describe
 from fidal.kit import Corner
 from fidal.measure.power import storage_levels
@@ -42,21 +43,21 @@ def start_levels(description, workload, cell_key, stored=0):
     return levels
 
 
-def target(cell_key, workload, header, vdd, stored=0):
+def target(cell_key, workload, header, vdd, stored=0, aged=False):
     """The stressed circuit, its storage nodes started by .ic at a stored level, and the
     workload's waveforms in its deck, which are too long for an alter line. The periodic state
     is 0 at the start of each period, which a start at 1 reaches within the settling period."""
     description = describe(cell_key)
     levels = start_levels(description, workload, cell_key, stored)
     waves, _ = sources(description, header, vdd, workload, cell_key)
-    return Held(description.name, storage_levels(description, levels), stressed=True,
+    return Held(description.name, held_levels(storage_levels(description, levels), aged), stressed=True,
                 waves=tuple((pin, tuple(points)) for pin, points in sorted(waves.items())))
 
 
 def stressed(kit, corner, cell_key, workload, stored=0):
     """The stressed circuit of a cell at a corner."""
     corner = Corner.parse(corner) if isinstance(corner, str) else corner
-    return target(cell_key, workload, kit.header(corner.kit_name), corner.vdd, stored)
+    return target(cell_key, workload, kit.header(corner.kit_name), corner.vdd, stored, corner.name != corner.kit_name)
 
 
 def sources(description, header, vdd, workload, cell_key):

@@ -184,6 +184,9 @@ class Circuit:
             saves += ["v(xdut.%s)" % node.lower() for node, _ in target.levels]
         saves = " ".join(saves)
         models = '.lib "%s" %s' % (kit.model_library, self.corner.process)
+        # an aged corner's devices go through aged copies of the kit's subcircuits
+        for path in (netlists.includes() if netlists is not None and not isinstance(target, Fixture) else []):
+            models += '\n.include "%s"' % path
         if isinstance(target, Fixture) and not target.models:
             models = "* no device models"
         self.deck = template.format(

@@ -244,3 +244,28 @@ def run_reference_deck(text, folder):
     if len(found) != 2:
         raise RuntimeError("ngspice printed %d currents: %s" % (len(found), done.stdout[-2000:]))
     return found
+
+
+def device_currents(sim, held, cell_key, config, shifts, names, times):
+    """I_D of named devices at times of a stress run, and their delvto after it."""
+    from fidal.ageing.procedure import stress_run
+
+    circuit = sim.circuit(held)
+    devices = {d.name: d for d in circuit.devices}
+    original = sim.simulate
+    extra = [("value", devices[name].path + "[id]", when) for name in names for when in times]
+
+    def with_currents(run):
+        run.probes = run.probes + extra
+        values = original(run)
+        found.extend(values[-len(extra):])
+        return values[:-len(extra)]
+
+    found = []
+    sim.simulate = with_currents
+    try:
+        stress_run(sim, cell_key, config, dict(shifts))
+    finally:
+        del sim.simulate
+    delvto = {name: sim.engine.parameter(devices[name].path + "[delvto]") for name in names}
+    return found, delvto

@@ -43,6 +43,7 @@ def test_every_entry_is_printed():
     ("[workload.sides.dfrtp_1.RESET_B]", "[workload.sides.dfrtp_1.RESET_B_]", "unknown RESET_B_"),
     ("[ages.1y]", "[ages.1y]\nextra = 1", "exactly value, unit and reason"),
     ("[nmos.C1]", "[nmos.C1", "config/ageing.toml"),
+    ("[ages.1y]\nvalue = 3.15576e7", "[ages.1y]\nvalue = -3.15576e7", "ages.1y: -31557600.0 is not positive"),
 ])
 def test_garbled_entry_fails(old, new, message):
     with pytest.raises(AgeingConfigError, match=message.replace("(", r"\(").replace(")", r"\)")):

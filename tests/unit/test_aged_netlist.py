@@ -1,0 +1,98 @@
+import json
+
+import pytest
+
+from fidal.ageing import netlist
+from fidal.ageing.netlist import AgedNetlistError, aged_corner, aged_device, aged_netlist, signed_shifts
+
+BRACES = """.subckt  sky130_fd_pr__nfet_01v8  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
++ sa = 0
+Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w}
+* + deltox = 0
++ delvto = {swx_vth*(0.008*8/l+0.992)}
+* + mulvsat = 1
+.model nshort_model.1 nmos
++ level = 54
+.ends"""
+QUOTES = BRACES.replace("+ delvto = {swx_vth*(0.008*8/l+0.992)}", "+ delvto  = '-0.0025 + sw_x'")
+NONE = BRACES.replace("+ delvto = {swx_vth*(0.008*8/l+0.992)}\n", "")
+
+
+@pytest.mark.parametrize("text, expected", [
+    (BRACES, "+ delvto = {swx_vth*(0.008*8/l+0.992) + dvt}"), (QUOTES, "+ delvto = {-0.0025 + sw_x + dvt}"),
+    (NONE, "+ delvto = {dvt}")])
+def test_aged_copy_adds_dvt_to_delvto(text, expected):
+    copy = aged_device(text, "sky130_fd_pr__nfet_01v8").splitlines()
+    assert copy[0].startswith(".subckt sky130_fd_pr__nfet_01v8__aged ")
+    assert copy[1].endswith(" dvt = 0")
+    assert copy[3].startswith("msky130_fd_pr__nfet_01v8__aged  d g s b nshort_model")
+    assert copy.count(expected) == 1
+    assert sum("delvto" in line and not line.startswith("*") for line in copy) == 1
+
+
+@pytest.mark.parametrize("text", [
+    BRACES.replace(".param  l = 1 w = 1 nf = 1\n", ""),
+    BRACES.replace("* + deltox = 0", "Msky130_fd_pr__nfet_01v8  d g s b nshort_model"),
+    BRACES.replace(".subckt  sky130_fd_pr__nfet_01v8", ".subckt  sky130_fd_pr__pfet_01v8")])
+def test_garbled_device_subcircuit_fails(text):
+    with pytest.raises(AgedNetlistError, match="sky130_fd_pr__nfet_01v8"):
+        aged_device(text, "sky130_fd_pr__nfet_01v8")
+
+
+CELL = """.subckt cell A Y VGND VNB VPB VPWR
+X0 Y a_10_20# VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X1 Y a_10_20# VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+C0 a_10_20# VGND 0.5f
+.ends"""
+
+
+def test_aged_netlist_passes_each_shift_and_renames_nodes():
+    text = aged_netlist(CELL, "cell", {"X0": -0.02, "X1": 0.03})
+    assert "#" not in text
+    assert "X0 Y a_10_20_h VPWR VPB sky130_fd_pr__pfet_01v8_hvt__aged w=1 l=0.15 dvt=-2.000000000e-02" in text
+    assert "X1 Y a_10_20_h VGND VNB sky130_fd_pr__nfet_01v8__aged w=0.65 l=0.15 dvt=3.000000000e-02" in text
+    assert "C0 a_10_20_h VGND 0.5f" in text
+
+
+@pytest.mark.parametrize("shifts, message", [
+    ({"X0": -0.02}, "cell: no shift for X1"),
+    ({"X0": -0.02, "X1": 0.03, "X7": 0.01}, "a shift for X7, which the netlist lacks")])
+def test_shift_of_a_device_the_netlist_lacks_fails(shifts, message):
+    with pytest.raises(AgedNetlistError, match=message):
+        aged_netlist(CELL, "cell", shifts)
+
+
+def test_renaming_that_would_merge_nets_fails():
+    with pytest.raises(AgedNetlistError, match="merge two nets"):
+        aged_netlist(CELL.replace("C0 a_10_20# VGND", "C0 a_10_20_h VGND"), "cell", {"X0": 0.0, "X1": 0.0})
+
+
+TRAJECTORY = {"cell": "cell", "ages": {"1y": 1, "10y": 2},
+              "devices": {"X0": {"type": "p", "dvth": [0.0, 0.001, 0.02]}, "X1": {"type": "n", "dvth": [0.0, 0.002, 0.03]}}}
+
+
+def test_shifts_raise_the_threshold_of_either_type():
+    assert signed_shifts(TRAJECTORY, "10y") == {"X0": -0.02, "X1": 0.03}
+    assert signed_shifts(TRAJECTORY, "1y") == {"X0": -0.001, "X1": 0.002}
+
+
+@pytest.mark.parametrize("age, message", [("5y", "no named age 5y"), ("-1y", "no named age -1y")])
+def test_an_age_the_trajectory_does_not_name_fails(age, message):
+    with pytest.raises(AgedNetlistError, match=message):
+        signed_shifts(TRAJECTORY, age)
+
+
+@pytest.mark.parametrize("age", ["10", "-1y", "ten"])
+def test_an_age_not_named_in_years_fails(age):
+    with pytest.raises(AgedNetlistError, match="not named in years"):
+        aged_corner("tt_025C_1v80", age)
+    assert aged_corner("tt_025C_1v80", "10y") == "tt_025C_1v80_10y"
+
+
+def test_missing_or_garbled_shift_file_fails_with_the_cell(tmp_path):
+    with pytest.raises(AgedNetlistError, match="dfxtp_4: no shift file"):
+        netlist.read_trajectory(tmp_path, "dfxtp_4")
+    (tmp_path / "dfxtp_4.json").write_text(json.dumps({"cell": "x"}))
+    with pytest.raises(AgedNetlistError, match="dfxtp_4: garbled shift file"):
+        netlist.read_trajectory(tmp_path, "dfxtp_4")
