@@ -34,7 +34,7 @@ def committed_indices(paths, cells, flavour):
 def fresh(args):
     from fidal.fresh import characterise
     from fidal.index import index_text
-    from fidal.kit import Kit
+    from fidal.kit import Corner, Kit, KitError
     from fidal.liberty.writer import cell_text, library_text
     from fidal.netlists import Netlists
     from fidal.report.bench import RunLog, read_run_log
@@ -44,6 +44,13 @@ def fresh(args):
     kit = Kit()
     header = kit.header(args.corner)
     netlists = Netlists(args.flavour, args.netlists)
+    if Corner.parse(args.corner).name != Corner.parse(args.corner).kit_name:
+        # an aged corner, on the aged netlists that the stress stage wrote
+        from fidal.ageing.netlist import AgedNetlists
+
+        if args.flavour != "extracted":
+            raise KitError("an aged corner is characterised on the extracted flavour only, not %s" % args.flavour)
+        netlists = AgedNetlists(args.corner)
     for cell_key in args.cells:
         netlists.subcircuit(kit.full_name(cell_key))
     indices = committed_indices(args.index or [], args.cells, args.flavour)

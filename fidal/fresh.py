@@ -6,6 +6,7 @@ import numpy as np
 
 from fidal.cells import cell as describe
 from fidal.index import IndexFileError, arc_key, constraint_key
+from fidal.kit import Corner
 from fidal.liberty.tables import table_index, table_values
 from fidal.measure import capacitance, constraint, delay, power
 from fidal.measure.grid import Refiner, interpolate
@@ -77,12 +78,13 @@ def power_jobs(kit, corner, cell_key):
     description = describe(cell_key)
     unit = kit.header(corner).time_unit
     whens = kit.leakage_states(corner, description.name)
-    leakage = [(power.held(cell_key, power.parse_when(description, when)), cell_key, when) for when in whens]
+    aged = corner != Corner.parse(corner).kit_name
+    leakage = [(power.held(cell_key, power.parse_when(description, when), aged), cell_key, when) for when in whens]
     energy = {}
     for pin in kit.inputs(corner, description.name):
         slews = [s * unit for s in kit.power_slews(corner, description.name, pin)]
         states = power.still_states(description, pin, whens)
-        energy[pin] = (slews, states, [(power.held(cell_key, power.parse_when(description, when)), cell_key,
+        energy[pin] = (slews, states, [(power.held(cell_key, power.parse_when(description, when), aged), cell_key,
                                         pin, slew, when) for slew in slews for when in states])
     return whens, leakage, energy
 

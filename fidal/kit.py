@@ -121,6 +121,8 @@ class Kit:
 
     # liberty
     def liberty_path(self, corner):
+        # an aged corner takes the header, grids and tables of its fresh corner
+        corner = Corner.parse(corner).kit_name
         path = self.root / "libs.ref" / self.library / "lib" / ("%s__%s.lib" % (self.library, corner))
         if not path.is_file():
             raise KitError("no kit Liberty for corner %s: %s" % (corner, path))

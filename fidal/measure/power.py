@@ -61,9 +61,13 @@ def storage_levels(description, levels):
     return ((description.storage[0], master), (description.storage[1], stored))
 
 
-def held(cell_key, levels):
+def held(cell_key, levels, aged=False):
+    """The circuit of a state, its storage nodes named as the aged netlists name them on an
+    aged corner."""
+    from fidal.ageing.netlist import held_levels
+
     description = describe(cell_key)
-    return Held(description.name, storage_levels(description, levels))
+    return Held(description.name, held_levels(storage_levels(description, levels), aged))
 
 
 def gmin_agreement(figure, tenth, gmin, where):

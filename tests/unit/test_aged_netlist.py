@@ -96,3 +96,29 @@ def test_missing_or_garbled_shift_file_fails_with_the_cell(tmp_path):
     (tmp_path / "dfxtp_4.json").write_text(json.dumps({"cell": "x"}))
     with pytest.raises(AgedNetlistError, match="dfxtp_4: garbled shift file"):
         netlist.read_trajectory(tmp_path, "dfxtp_4")
+
+
+def test_an_aged_corner_reads_the_kit_liberty_of_its_fresh_corner():
+    from kit_once import kit
+
+    assert kit().liberty_path("tt_025C_1v80_10y") == kit().liberty_path("tt_025C_1v80")
+    assert kit().header("tt_025C_1v80_10y").time_unit == kit().header("tt_025C_1v80").time_unit
+
+
+def test_an_aged_corner_holds_its_storage_nodes_by_their_aged_names():
+    from fidal.measure.power import held
+
+    levels = {"CLK": 0, "D": 0, "Q": 1}
+    assert [name for name, _ in held("dfxtp_4", levels, aged=True).levels] == ["a_634_183_h", "a_891_413_h"]
+    assert [name for name, _ in held("dfxtp_4", levels).levels] == ["a_634_183#", "a_891_413#"]
+
+
+def test_a_plain_aged_corner_is_refused(tmp_path):
+    import subprocess
+    import sys
+
+    from fidal import ROOT
+
+    done = subprocess.run([sys.executable, "-m", "fidal", "fresh", "--flavour", "plain", "--corner", "tt_025C_1v80_10y",
+                           "--out", str(tmp_path), "dfxtp_4"], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0 and "extracted flavour only" in done.stderr
