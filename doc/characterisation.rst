@@ -15,6 +15,10 @@ output, because ``alter`` leaves an unnamed source with the waveform of the prev
 The options and the init lines are those of ``config/sim.toml``, and both sign-off
 configurations give signoff the same options.
 
+A run of ``python -m fidal fresh`` prints, as each table finishes, the corner, cell and table
+counts done and to go and the transients so far: one line rewritten in place on a terminal,
+and a log line each otherwise.
+
 Every line that libngspice prints is held to a list of lines known to be harmless (the
 compatibility note, the circuit title, the scale option, the analysis and solver lines and the
 row count). Any other line, a non-zero status from a command or from the load, or the

@@ -37,6 +37,7 @@ def fresh(args):
     from fidal.kit import Corner, Kit, KitError
     from fidal.liberty.writer import cell_text, library_text
     from fidal.netlists import Netlists
+    from fidal.progress import Progress
     from fidal.report.bench import RunLog, read_run_log
     from fidal.spice.cache import Cache
     from fidal.spice.pool import Pool
@@ -70,12 +71,14 @@ def fresh(args):
     started = time.perf_counter()
     pool = Pool(kit, args.corner, args.workers, cache_path=cache_path,
                 run_root=ROOT / "build/run" / args.flavour, netlists=netlists)
+    progress = Progress([args.corner], args.cells)
     try:
         for cell_key in args.cells:
             if cell_key in indices:
                 print("%s: refined from its committed index" % cell_key, flush=True)
             result = characterise(pool, kit, args.corner, cell_key, log=lambda text: print(text, flush=True),
-                                  index=indices.get(cell_key), extend=args.extend_index)
+                                  index=indices.get(cell_key), extend=args.extend_index, progress=progress)
+            progress.close()
             (results / ("%s.json" % result["cell"])).write_text(json.dumps(result, indent=1))
             (index_out / ("%s.json" % cell_key)).write_text(index_text(
                 cell_key, args.flavour, [args.corner], result["index"], at, args.invocation))

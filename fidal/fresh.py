@@ -247,7 +247,7 @@ class ConstraintTable:
         return found
 
 
-def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None, extend=False):
+def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None, extend=False, progress=None):
     """Every table of one cell at one corner, in seconds and farads, refined from the kit's
     grids or, where index is given, measured on those indices by table key; a point that
     refinement would add to a given index fails the run unless extend is set. select, if given, picks
@@ -323,6 +323,15 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
 
     with ThreadPoolExecutor(max_workers=len(jobs) + 2) as threads:
         futures = {key: threads.submit(refiner.run) for key, refiner in jobs.items()}
+        if progress is not None:
+            finished = []
+
+            def told(_):
+                finished.append(True)
+                progress.table(corner, cell_key, len(finished), len(futures), pool.transients)
+
+            for future in futures.values():
+                future.add_done_callback(told)
         pins = kit.inputs(corner, description.name) if select is None else []
         caps = threads.submit(pool.map, _capacitance_task, [(cell_key, pin) for pin in pins])
         powers = threads.submit(power_figures, pool, kit, corner, cell_key) if select is None else None

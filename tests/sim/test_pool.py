@@ -39,7 +39,7 @@ def test_fresh_with_one_worker_writes_where_asked(netlist_root, tmp_path, monkey
     monkeypatch.chdir(tmp_path)
     served = []
 
-    def characterise(pool, kit, corner, cell_key, log=print, index=None, extend=False):
+    def characterise(pool, kit, corner, cell_key, log=print, index=None, extend=False, progress=None):
         served.extend(pool.map(tasks.engine_version, [(cell_key,)]))
         return {"cell": kit.full_name(cell_key), "transients": 1, "cached": 0, "index": tables}
 
