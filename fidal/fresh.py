@@ -9,15 +9,17 @@ from fidal.index import IndexFileError, arc_key, constraint_key
 from fidal.kit import Corner
 from fidal.liberty.tables import table_index, table_values
 from fidal.measure import capacitance, constraint, delay, power
-from fidal.measure.grid import Refiner, interpolate
+from fidal.measure.grid import Refiner, interpolate, refine
 from fidal.spice.pool import Tally
 
 # midpoint bounds: half of the arc bounds that signoff and the project's own checks hold
 DELAY_PCT, DELAY_PS = 2.5, 1.0
 CONSTRAINT_PS = 1.5
 
-# bisection bracket of an entry, each way from its seed
+# bisection bracket of an entry, each way from its seed: the kit's value at a fresh corner, the
+# fresh value at an aged one
 SEED_SPREAD = 20e-12
+AGED_SPREAD = 3e-12
 
 # lattice of a pulse table's knee on the related slew
 KNEE_STEP = 0.5e-12
@@ -253,9 +255,30 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
     refinement would add to a given index fails the run unless extend is set. select, if given, picks
     tables by name (as the log names them) and leaves out the rest and the capacitances; such
     a result is for timing the run and cannot be written as Liberty."""
+    return characterise_corners([(pool, corner)], kit, cell_key, log, select, index, extend, progress)[0]
+
+
+class FreshSeed:
+    """Seed of an aged entry: the fresh corner's value at the same point, AGED_SPREAD each way.
+    A point that the fresh corner has not measured as an entry takes the seed it would have
+    had on its own."""
+
+    def __init__(self, fresh, fallback, spread=AGED_SPREAD):
+        self.fresh = fresh
+        self.fallback = fallback
+        self.spread = spread
+
+    def __call__(self, point, first=None):
+        if point in self.fresh.values:
+            return self.fresh.values[point], self.spread
+        return self.fallback(point, first)
+
+
+def _tables(pool, kit, corner, cell_key, log, select, index, extend, fresh=None, label=""):
+    """The refiner of every table of a cell at a corner, by key, with its tallies and index
+    keys. fresh holds the fresh corner's refiners, from which an aged corner seeds its
+    constraint searches."""
     description = describe(cell_key)
-    started = time.time()
-    transients, hits = pool.transients, pool.hits
     header = kit.header(corner)
     unit = header.time_unit
     cap_unit = header.cap_unit
@@ -293,7 +316,7 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
                                   for name, value in next(found).items()}, group) for _ in points]
 
         keys[("arc", group[0])] = arc_key(arc)
-        jobs[("arc", group[0])] = Refiner(measure, slews, loads, delay_bound, name, log=log,
+        jobs[("arc", group[0])] = Refiner(measure, slews, loads, delay_bound, name + label, log=log,
                                           frozen=index is not None and not extend)
 
     load = constraint_load(kit, corner, description)
@@ -308,41 +331,73 @@ def characterise(pool, kit, corner, cell_key, log=print, select=None, index=None
             related, own = table_index(timing, table_name)
             seed = KitSeed([s * unit for s in related], [s * unit for s in own] if own else None,
                            table_values(timing, table_name) * unit)
+            if fresh is not None:
+                seed = FreshSeed(fresh[("constraint", number, edge)], seed)
             related, own = start(constraint_key(check, edge), [s * unit for s in related],
                                  [s * unit for s in own] if own else [1.0])
             table = ConstraintTable(pool, cell_key, number, edge, own, load, header)
             tallies[("constraint", number, edge)] = table.tallies
             keys[("constraint", number, edge)] = constraint_key(check, edge)
             jobs[("constraint", number, edge)] = Refiner(
-                table.measure, related, own, constraint_bound, name, log=log, seed=seed,
+                table.measure, related, own, constraint_bound, name + label, log=log, seed=seed,
                 decide=table.decide, knees=table.knees if table.pulse and table.one else None,
                 frozen=index is not None and not extend)
 
     if not jobs:
         raise ValueError("%s: no table is selected" % cell_key)
+    return jobs, tallies, keys, load
 
-    with ThreadPoolExecutor(max_workers=len(jobs) + 2) as threads:
-        futures = {key: threads.submit(refiner.run) for key, refiner in jobs.items()}
+
+def characterise_corners(corners, kit, cell_key, log=print, select=None, index=None, extend=False, progress=None):
+    """Every table of one cell at every corner of corners, a list of (pool, corner) with the
+    fresh corner first, refined together on one joint index until no corner adds a point. An
+    aged corner seeds each constraint search from the fresh value at the same point. Returns
+    the result of each corner in order."""
+    description = describe(cell_key)
+    started = time.time()
+    counts = [(pool.transients, pool.hits) for pool, _ in corners]
+    built = []
+    for number, (pool, corner) in enumerate(corners):
+        label = "" if number == 0 else " at %s" % corner
+        built.append(_tables(pool, kit, corner, cell_key, log, select, index, extend,
+                             built[0][0] if number else None, label))
+    keys = built[0][2]
+
+    with ThreadPoolExecutor(max_workers=len(keys) + 2 * len(corners)) as threads:
+        futures = {key: threads.submit(refine, [jobs[key] for jobs, _, _, _ in built]) for key in keys}
         if progress is not None:
             finished = []
 
             def told(_):
                 finished.append(True)
-                progress.table(corner, cell_key, len(finished), len(futures), pool.transients)
+                pool, corner = corners[-1]
+                progress.table(corner, cell_key, len(finished), len(futures), sum(p.transients for p, _ in corners))
 
             for future in futures.values():
                 future.add_done_callback(told)
-        pins = kit.inputs(corner, description.name) if select is None else []
-        caps = threads.submit(pool.map, _capacitance_task, [(cell_key, pin) for pin in pins])
-        powers = threads.submit(power_figures, pool, kit, corner, cell_key) if select is None else None
-        tables = {key: future.result() for key, future in futures.items()}
-        capacitances = dict(zip(pins, caps.result()))
-        energies = powers.result() if powers is not None else {"leakage": [], "input_power": {}}
+        pins = kit.inputs(corners[0][1], description.name) if select is None else []
+        extras = [(threads.submit(pool.map, _capacitance_task, [(cell_key, pin) for pin in pins]),
+                   threads.submit(power_figures, pool, kit, corner, cell_key) if select is None else None)
+                  for pool, corner in corners]
+        found = {key: future.result() for key, future in futures.items()}
+        extras = [(dict(zip(pins, caps.result())), powers.result() if powers is not None else
+                   {"leakage": [], "input_power": {}}) for caps, powers in extras]
 
+    results = []
+    for number, ((pool, corner), (jobs, tallies, _, load), (capacitances, energies), (transients, hits)) in \
+            enumerate(zip(corners, built, extras, counts)):
+        tables = {key: found[key][number] for key in keys}
+        results.append(_result(description, corner, jobs, tables, tallies, keys, load, capacitances, energies,
+                               time.time() - started, pool.transients - transients, pool.hits - hits, log))
+    return results
+
+
+def _result(description, corner, jobs, tables, tallies, keys, load, capacitances, energies, seconds, transients,
+            cached, log):
     result = {"cell": description.name, "corner": corner, "arcs": [], "constraints": [],
               "capacitance": {pin: {"rise": c[0], "fall": c[1]} for pin, c in capacitances.items()},
-              "constraint_load": load, "seconds": time.time() - started, **energies,
-              "transients": pool.transients - transients, "cached": pool.hits - hits}
+              "constraint_load": load, "seconds": seconds, **energies,
+              "transients": transients, "cached": cached}
     groups = {arc_index: group[0] for group in _arc_groups(description) for arc_index in group}
     for arc_index, arc in enumerate(description.arcs):
         if ("arc", groups[arc_index]) not in jobs:

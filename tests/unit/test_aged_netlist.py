@@ -122,3 +122,16 @@ def test_a_plain_aged_corner_is_refused(tmp_path):
     done = subprocess.run([sys.executable, "-m", "fidal", "fresh", "--flavour", "plain", "--corner", "tt_025C_1v80_10y",
                            "--out", str(tmp_path), "dfxtp_4"], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert done.returncode != 0 and "extracted flavour only" in done.stderr
+
+
+def test_an_aged_search_is_seeded_from_the_fresh_value_at_its_point():
+    from types import SimpleNamespace
+
+    from fidal.fresh import AGED_SPREAD, FreshSeed
+
+    fresh = SimpleNamespace(values={(1e-11, 1e-11): 120e-12, (5e-10, 1e-11): 150e-12})
+    seed = FreshSeed(fresh, lambda point, first: ("kit", point, first))
+    assert seed((5e-10, 1e-11), ((1e-11, 1e-11), 118e-12)) == (150e-12, AGED_SPREAD)
+    assert AGED_SPREAD == 3e-12
+    # a point the fresh corner has not measured as an entry takes the seed it would have had
+    assert seed((2e-10, 1e-11), None) == ("kit", (2e-10, 1e-11), None)
