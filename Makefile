@@ -6,11 +6,14 @@ CORNER := tt_025C_1v80
 CELLS := dfxtp_4 dfrtp_1 sdfxtp_2 edfxtp_1 dlxtn_1 dlclkp_1
 FLAVOURS := plain extracted
 WORKERS ?= $(shell nproc)
-# the cells of one flavour's section of the CI sample
-sample_of = $(shell awk '/^\[/ { here = ($$0 == "[$(1)]") } here && /^cells *=/' config/sample.toml | \
-	sed 's/^cells *= *\[\(.*\)\]/\1/' | tr -d '",')
-SAMPLE_plain := $(call sample_of,plain)
-SAMPLE_extracted := $(call sample_of,extracted)
+# a list of one flavour's section of the CI sample: its cells, or its named ages
+sample_of = $(shell awk '/^\[/ { here = ($$0 == "[$(1)]") } here && /^$(2) *=/' config/sample.toml | \
+	sed 's/^$(2) *= *\[\(.*\)\]/\1/' | tr -d '",')
+SAMPLE_plain := $(call sample_of,plain,cells)
+SAMPLE_extracted := $(call sample_of,extracted,cells)
+SAMPLE_AGES_extracted := $(call sample_of,extracted,ages)
+# the aged corners that lib/ holds
+AGED := $(patsubst lib/extracted/%,%,$(wildcard lib/extracted/$(CORNER)_*))
 
 # report and release names: the plain flavour keeps the names of the first releases
 tag = $(if $(filter plain,$(1)),$(CORNER),$(1)_$(CORNER))
@@ -18,7 +21,7 @@ released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
 .PHONY: all venv netlists fresh merge release sample signoff stress crosscheck guideline release-ageing histogram review \
-	bench \
+	bench aged-corners sample-ages-extracted verify-aged \
 	test clean cells \
 	corner \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) sample-cells-$(f) signoff-$(f) verify-$(f) \
@@ -61,8 +64,10 @@ $(foreach f,$(FLAVOURS),release-$(f)): release-%:
 # held to the committed file entry for entry
 $(foreach f,$(FLAVOURS),sample-$(f)): sample-%: netlists
 	$(PYTHON) -m fidal fresh --flavour $* --corner $(CORNER) --workers $(WORKERS) \
+		$(foreach age,$(SAMPLE_AGES_$*),--age $(age)) \
 		$(foreach cell,$(SAMPLE_$*),--index $(call indices,$*)/$(cell).json) $(SAMPLE_$*)
-	$(PYTHON) -m fidal.liberty.compare --flavour $* --corner $(CORNER) $(SAMPLE_$*)
+	$(foreach corner,$(CORNER) $(addprefix $(CORNER)_,$(SAMPLE_AGES_$*)),\
+		$(PYTHON) -m fidal.liberty.compare --flavour $* --corner $(corner) $(SAMPLE_$*) &&) true
 
 signoff-plain:
 	signoff run signoff/fidal.toml
@@ -116,6 +121,18 @@ $(foreach f,$(FLAVOURS),sample-cells-$(f)): sample-cells-%:
 
 corner:
 	@echo $(CORNER)
+
+aged-corners:
+	@echo $(AGED)
+
+sample-ages-extracted:
+	@echo $(SAMPLE_AGES_extracted)
+
+# the unseen-point check on every aged corner that lib/ holds, for its released cells
+verify-aged: netlists
+	$(foreach corner,$(AGED),$(PYTHON) -m fidal.report.verify --flavour extracted --corner $(corner) \
+		--workers $(WORKERS) --out reports/constraints_extracted_$(corner).txt \
+		$(patsubst lib/extracted/$(corner)/sky130_fd_sc_hd__%.lib,%,$(wildcard lib/extracted/$(corner)/*.lib)) &&) true
 
 test: venv
 	$(PYTHON) -m pytest -q tests

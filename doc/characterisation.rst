@@ -15,9 +15,12 @@ output, because ``alter`` leaves an unnamed source with the waveform of the prev
 The options and the init lines are those of ``config/sim.toml``, and both sign-off
 configurations give signoff the same options.
 
-A run of ``python -m fidal fresh`` prints, as each table finishes, the corner, cell and table
-counts done and to go and the transients so far: one line rewritten in place on a terminal,
-and a log line each otherwise.
+A run of ``python -m fidal fresh`` prints, as each table finishes, the corners it refines
+together, the cells and tables done and to go, and the transients so far: one line rewritten
+in place on a terminal, and a log line each otherwise. ``--age AGE`` (repeatable) refines the
+named ages of ``config/ageing.toml`` with the fresh extracted corner on one index, each age on
+its aged netlists (``doc/ageing.rst``), and every aged constraint search is seeded from the
+fresh value at its point, 3 ps each way. A point that any corner adds is measured in all.
 
 Every line that libngspice prints is held to a list of lines known to be harmless (the
 compatibility note, the circuit title, the scale option, the analysis and solver lines and the

@@ -32,11 +32,11 @@ def committed_indices(paths, cells, flavour):
 
 
 def fresh(args):
+    from fidal.ageing.netlist import netlists_for
     from fidal.fresh import characterise_corners
     from fidal.index import index_text
     from fidal.kit import Corner, Kit, KitError
     from fidal.liberty.writer import cell_text, library_text
-    from fidal.netlists import Netlists
     from fidal.progress import Progress
     from fidal.report.bench import RunLog, read_run_log
     from fidal.spice.cache import Cache
@@ -44,14 +44,8 @@ def fresh(args):
 
     kit = Kit()
     header = kit.header(args.corner)
-    netlists = Netlists(args.flavour, args.netlists)
-    if Corner.parse(args.corner).name != Corner.parse(args.corner).kit_name:
-        # an aged corner, on the aged netlists that the stress stage wrote
-        from fidal.ageing.netlist import AgedNetlists
-
-        if args.flavour != "extracted":
-            raise KitError("an aged corner is characterised on the extracted flavour only, not %s" % args.flavour)
-        netlists = AgedNetlists(args.corner)
+    # an aged corner runs on the aged netlists that the stress stage wrote
+    netlists = netlists_for(args.flavour, args.corner, args.netlists)
     # the fresh corner and the named ages refined with it on one index, each on its own netlists
     corners = [(args.corner, netlists)]
     if args.age:

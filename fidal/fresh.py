@@ -370,8 +370,7 @@ def characterise_corners(corners, kit, cell_key, log=print, select=None, index=N
 
             def told(_):
                 finished.append(True)
-                pool, corner = corners[-1]
-                progress.table(corner, cell_key, len(finished), len(futures), sum(p.transients for p, _ in corners))
+                progress.table(cell_key, len(finished), len(futures), sum(p.transients for p, _ in corners))
 
             for future in futures.values():
                 future.add_done_callback(told)

@@ -3,8 +3,8 @@ import threading
 
 
 class Progress:
-    """Corners, cells and tables done and to go and the transients so far: one line rewritten
-    in place on a terminal, a log line each otherwise."""
+    """Cells and tables done and to go and the transients so far, the corners of a run being
+    refined together: one line rewritten in place on a terminal, a log line each otherwise."""
 
     def __init__(self, corners, cells, stream=None):
         self.corners = list(corners)
@@ -14,10 +14,11 @@ class Progress:
         self.lock = threading.Lock()
         self.width = 0
 
-    def table(self, corner, cell, done, total, transients):
-        text = "progress: corner %d of %d (%s), cell %d of %d (%s), tables %d of %d done, %d transients so far" % (
-            self.corners.index(corner) + 1, len(self.corners), corner, self.cells.index(cell) + 1, len(self.cells),
-            cell, done, total, transients)
+    def table(self, cell, done, total, transients):
+        text = "progress: %s, cell %d of %d (%s), tables %d of %d done, %d transients so far" % (
+            self.corners[0] if len(self.corners) == 1 else "%d corners together (%s)" % (
+                len(self.corners), ", ".join(self.corners)),
+            self.cells.index(cell) + 1, len(self.cells), cell, done, total, transients)
         with self.lock:
             if self.live:
                 self.stream.write("\r" + text.ljust(self.width))

@@ -137,12 +137,13 @@ def arguments(prog):
 def report_pool(args, name):
     """A pool with no cache on the released cells' netlist flavour, in a run folder of the
     report's own."""
+    from fidal.ageing.netlist import netlists_for
     from fidal.kit import Kit
-    from fidal.netlists import Netlists
     from fidal.spice.pool import Pool
 
     return Pool(Kit(), args.corner, args.workers, cache_path=None,
-                run_root=ROOT / "build/run" / ("%s-%s" % (name, args.flavour)), netlists=Netlists(args.flavour))
+                run_root=ROOT / "build/run" / ("%s-%s-%s" % (name, args.flavour, args.corner)),
+                netlists=netlists_for(args.flavour, args.corner))
 
 
 def write_report(args, head, lines):

@@ -124,6 +124,16 @@ def test_a_plain_aged_corner_is_refused(tmp_path):
     assert done.returncode != 0 and "extracted flavour only" in done.stderr
 
 
+def test_netlists_of_a_corner():
+    from fidal.ageing.netlist import AgedNetlists, netlists_for
+    from fidal.netlists import Netlists
+
+    assert type(netlists_for("plain", "tt_025C_1v80")) is Netlists
+    assert isinstance(netlists_for("extracted", "tt_025C_1v80_10y"), AgedNetlists)
+    with pytest.raises(AgedNetlistError, match="extracted flavour only"):
+        netlists_for("plain", "tt_025C_1v80_10y")
+
+
 def test_an_aged_search_is_seeded_from_the_fresh_value_at_its_point():
     from types import SimpleNamespace
 

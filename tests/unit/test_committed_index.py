@@ -59,3 +59,13 @@ def test_every_committed_corner_has_the_committed_index(flavour, cell_key):
                     assert second is None, (liberty, key)
                 else:
                     assert [y * second_unit for y in second] == list(printed(index_2, second_unit)), (liberty, key)
+
+
+@pytest.mark.parametrize("flavour", FLAVOURS)
+def test_every_released_corner_stands_in_its_cells_index(flavour):
+    folder = released_lib(flavour, "x").parent
+    files = [path for path in folder.glob("*/sky130_fd_sc_hd__*.lib")]
+    assert files
+    for path in files:
+        cell_key = path.stem.split("__")[-1]
+        assert path.parent.name in json.loads(index_path(flavour, cell_key).read_text())["corners"], path
