@@ -21,7 +21,7 @@ released = $(if $(filter plain,$(1)),lib/$(CORNER),lib/$(1)/$(CORNER))
 indices = $(if $(filter plain,$(1)),lib/index,lib/$(1)/index)
 
 .PHONY: all venv netlists fresh merge release sample signoff stress crosscheck guideline release-ageing histogram review \
-	bench aged-corners sample-ages-extracted verify-aged \
+	bench aged-corners sample-ages-extracted verify-aged aged-report \
 	test clean cells \
 	corner \
 	$(foreach f,$(FLAVOURS),fresh-$(f) merge-$(f) release-$(f) sample-$(f) sample-cells-$(f) signoff-$(f) verify-$(f) \
@@ -127,6 +127,11 @@ aged-corners:
 
 sample-ages-extracted:
 	@echo $(SAMPLE_AGES_extracted)
+
+# aged against fresh extracted tables at every aged corner that lib/ holds
+aged-report: venv
+	$(foreach corner,$(AGED),$(PYTHON) -m fidal.report.aged --corner $(CORNER) --age $(patsubst $(CORNER)_%,%,$(corner)) \
+		--out reports/aged_$(corner).txt > /dev/null &&) true
 
 # the unseen-point check on every aged corner that lib/ holds, for its released cells
 verify-aged: netlists
