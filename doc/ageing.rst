@@ -162,3 +162,20 @@ which every deck of the corner includes, and are never committed. A device witho
 line (special_nfet_01v8) gets one of dvt alone. No node of an aged netlist is named with '#',
 which becomes ``_h``. The aged netlist and ``alter`` of delvto on the extracted netlist give
 the same delvto and drain current to 0.1%, and a zero age gives the fresh figures.
+
+Aged corners
+------------
+
+An aged corner is characterised by the fresh code on its aged netlists (``python -m fidal fresh
+--flavour extracted --age 1y --age 10y``), refined together with the fresh extracted corner on
+the cell's one extracted index, so that a point that any corner adds is measured in all, and
+every aged constraint search is seeded from the fresh value at its point, 3 ps each way. The
+released files are ``lib/extracted/tt_025C_1v80_AGE/CELL.lib``, and ``signoff/fidal_aged.toml``
+judges them on the aged netlists, marked unlike the kit. dlclkp_1 is released at both ages by
+the run at 17e76c4 (``reports/run_extracted_aged_tt_025C_1v80_dlclkp_1.txt``): its CLK pulse
+knee at 10y added 0.1915 ns to the index, so its fresh extracted file was written again.
+``python -m fidal.report.verify --corner tt_025C_1v80_AGE`` found 15 of 15 unseen points within
+3 ps at each age, and ``python -m fidal.report.aged`` lists every table's least and greatest
+change against the fresh corner (``reports/aged_tt_025C_1v80_AGE.txt``). Its CLK to GCLK rise
+is up to 0.23 ps faster at 10y. CI rebuilds dlclkp_1 at the fresh corner and at 10y from the
+committed index.

@@ -80,7 +80,7 @@ either netlist: the release at revision 774981d, rebuilt from the committed indi
 plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
 the kit's tables the pooled median error of delays and slews is 3.6% extracted and 19.7%
 plain, and the plain pin capacitances are 17 to 47% below the kit's where the extracted ones
-are 1 to 33% above (``python -m fidal.report.histogram`` at aa94ad3,
+are 1 to 33% above (``python -m fidal.report.histogram`` at e895626,
 ``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the

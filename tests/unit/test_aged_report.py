@@ -49,3 +49,20 @@ def test_committed_aged_corner_reads():
     fresh = tables(released_lib("extracted", "tt_025C_1v80") / "sky130_fd_sc_hd__dlclkp_1.lib")
     aged = tables(released_lib("extracted", "tt_025C_1v80_10y") / "sky130_fd_sc_hd__dlclkp_1.lib")
     assert len(changes(fresh, aged)) == 9
+
+
+def test_an_aged_table_interpolates_off_the_grid_in_its_last_interval():
+    from fidal import released_lib
+    from fidal.measure.grid import interpolate
+    from fidal.report.aged import tables
+
+    aged = tables(released_lib("extracted", "tt_025C_1v80_10y") / "sky130_fd_sc_hd__dlclkp_1.lib")
+    (index_1, index_2), values = aged[("sky130_fd_sc_hd__dlclkp_1", "CLK-GCLK combinational", "cell_fall")]
+    corners = values[-2:, -2:]
+    assert len({float(v) for v in corners.flat}) == 4
+    # a third of the way along the last slew interval and two thirds along the last load interval
+    x = index_1[-2] + (index_1[-1] - index_1[-2]) / 3
+    y = index_2[-2] + 2 * (index_2[-1] - index_2[-2]) / 3
+    by_hand = (corners[0, 0] * (2 / 3) * (1 / 3) + corners[0, 1] * (2 / 3) * (2 / 3) +
+               corners[1, 0] * (1 / 3) * (1 / 3) + corners[1, 1] * (1 / 3) * (2 / 3))
+    assert interpolate(index_1, index_2, values, x, y) == pytest.approx(by_hand, rel=1e-12, abs=0)

@@ -7,8 +7,10 @@ dfxtp_4, dfrtp_1 (with clear), sdfxtp_2 (with scan) and edfxtp_1 (with data enab
 latch dlxtn_1 and the clock gate dlclkp_1, each with its timing tables, pin capacitances,
 leakage per state and internal energy tables. The hot-carrier stress of every cell under the
 workload of `config/ageing.toml` gives each transistor's threshold shift at the named ages
-(`doc/ageing.rst`). Aged Liberty, derates, SDF, Verilog specify blocks and datasheets are
-planned; what is not built yet stands in `signoff/pending`.
+(`doc/ageing.rst`), and aged netlists carry them. The clock gate dlclkp_1 is released at 1 and
+10 years (`lib/extracted/tt_025C_1v80_1y/`, `lib/extracted/tt_025C_1v80_10y/`, judged by
+`signoff/fidal_aged.toml`); the other cells' aged corners, derates, SDF, Verilog specify blocks
+and datasheets are planned, and what is not built yet stands in `signoff/pending`.
 
 Every cell is characterised on two netlists by the same code:
 
@@ -52,8 +54,8 @@ refinement would add a point, unless `--extend-index` lets it grow the index. Ea
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, reruns the stress of every cell (`make stress`, which prints each cell's
 largest shift) and the cross-check (`make crosscheck`), rebuilds the sample of `config/sample.toml` (dfxtp_4 plain, dlclkp_1
-extracted) from its committed indices and holds each rebuilt file to the committed one entry for entry,
-runs both sign-off configurations, `python -m fidal.report.verify` on the released files of
+extracted fresh and at 10 years) from its committed indices and holds each rebuilt file to the committed one entry for entry,
+runs the three sign-off configurations (plain, extracted and aged), `python -m fidal.report.verify` on the released files of
 both flavours and `python -m fidal.report.window` on the rebuilt sample, prints the error
 histograms of `make histogram`, checks and prints the pending list with `python -m
 fidal.pending`, and gives the time of every stage, which it also writes to
@@ -70,6 +72,8 @@ fidal.pending`, and gives the time of every stage, which it also writes to
 | `make stress` | hot-carrier stress of every cell on the extracted netlists: each device's bond-breaking current, trap density and threshold shift at every step, in `build/ageing/CELL.json`, and a report ranking the devices, in `build/ageing/CELL.txt` |
 | `make crosscheck` | delvto against a gate-series source on one NMOS and one PMOS device at the largest shift, in `build/ageing/crosscheck.txt`; `make release-ageing` copies the reports to `reports/ageing/` |
 | `make guideline` | the guideline paper's estimate of every arc's delay change at the named ages, from lifetime and speed-degradation factors and the DC loss curves of two reference devices, in `reports/guideline_tt_025C_1v80.txt` |
+| `make verify-aged` | the unseen-point check on every aged corner that `lib/extracted/` holds, in `reports/constraints_extracted_tt_025C_1v80_AGE.txt` |
+| `make aged-report` | every aged table's least and greatest change against the fresh one, and the delays that ageing makes faster, in `reports/aged_tt_025C_1v80_AGE.txt` |
 | `make histogram` | error histograms and pin capacitances of both flavours against the kit's tables, from signoff's reports |
 | `make review` | figures of the design review, in `reports/review_tt_025C_1v80.txt` |
 | `make bench` | the plain dfxtp_4 CLK to Q and setup tables afresh with 1, 2 and all workers, and the figures of the run log, in `reports/benchmark.md`; `python -m fidal.report.bench --flavour plain --probe-only` runs only the one-worker probe, for the speed of the day beside a timed run |

@@ -11,7 +11,7 @@ The release runs of sdfxtp_2 at 158d859 and 20ebf4b ran its four CLK to Q states
 
 ## R8
 
-`.ci/run` ran on a clean clone of 7785453 under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,507 s, 25.1 minutes (`reports/ci_stages_4cores.txt`), with four flip-flops released and judged in every stage but the sample. A run on a clean clone of c5bad22, with three, passed in 1,509 s. Before that, a run on a clean clone of 158d859, made the same way, passed in 1,347 s. Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. Characterisations with four workers ran on cores 4 to 7 beside both runs (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
+`.ci/run` ran on a clean clone of ec7f21d under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,646 s, 27.4 minutes (`reports/ci_stages_4cores.txt`), with the six cells released, the stress of every cell, the cross-check and the guideline estimate. A run on a clean clone of 7785453, with four flip-flops, passed in 1,507 s, and one of c5bad22, with three, in 1,509 s. Before that, a run on a clean clone of 158d859, made the same way, passed in 1,347 s. Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. Characterisations with four workers ran on cores 4 to 7 beside both runs (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
 
 ## C7
 
@@ -27,11 +27,11 @@ The first form of the check drew a centre point where the refiner had already he
 
 The check now draws every point a tenth of an interval clear of each entry on both axes and of the cell centre on one axis, with one point in the last interval of both axes, and it checks recovery and removal as it does setup and hold.
 
-`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc, pulse widths included, found 147 of 147 points within 3 ps in each flavour, the worst 1.33 ps plain and 1.45 ps extracted. Each flavour's pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`).
+`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc, pulse widths included, found 147 of 147 points within 3 ps in each flavour, the worst 1.33 ps plain and 1.45 ps extracted. Each flavour's pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`). The extracted reports were made again at e895626, after dlclkp_1 was released again on its joint index at 17e76c4, with the same counts.
 
 ## U3
 
-`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at aa94ad3 on the same releases found no flip at any of the 174 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
+`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at aa94ad3 on the same releases found no flip at any of the 174 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`). The extracted reports were made again at e895626, after dlclkp_1 was released again on its joint index at 17e76c4, with the same counts.
 
 ## U4
 
@@ -51,7 +51,7 @@ The sample rebuilt from the committed indices in a clean worktree of 98f1aa8, on
 
 ## I4
 
-`.ci/run` ran on a clean clone of 7785453 under `taskset -c 0-3` with an empty cache and HOME in 1,507 s. The test stage took 212 s, the samples 425 s and 422 s, signoff 30 s and 27 s, verify 144 s and 159 s over four cells and the window stages 27 s and 31 s (`reports/ci_stages_4cores.txt`). The runs of dlxtn_1 and dlclkp_1 took cores 4 to 7, so no probe ran beside it. At the ratio of the run at b42fbe3 below it would take about 2,590 s, 43 minutes, an estimate that no probe of this run measured.
+`.ci/run` ran on a clean clone of ec7f21d under `taskset -c 0-3` with an empty cache and HOME in 1,646 s. The test stage took 366 s, stress 106 s, the samples 451 s (dfxtp_4 plain) and 265 s (dlclkp_1 extracted), signoff 29 s and 25 s, verify 148 s and 167 s over six cells and the window stages 26 s and 17 s (`reports/ci_stages_4cores.txt`). The aged sample and its stages came after this run. The runs of dlxtn_1 and dlclkp_1 took cores 4 to 7, so no probe ran beside it. At the ratio of the run at b42fbe3 below it would take about 2,590 s, 43 minutes, an estimate that no probe of this run measured.
 
 Before that, `.ci/run` ran on a clean clone of 158d859 under `taskset -c 0-3` with an empty cache and HOME in 1,347 s. The test stage took 217 s, the plain sample 452 s, the extracted sample 482 s and the two window stages 23 s and 30 s. A characterisation of sdfxtp_2 with four workers took cores 4 to 7, so no probe ran beside it either. The ratio used for both is that of the run at b42fbe3 below, 2,034 s scaled against 1,186 s run.
 
@@ -103,7 +103,7 @@ The constrained pin waits one settle time longer than the other edges before the
 
 ## J2
 
-The failing case was extracted dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at -493.73 ps and bisected again at -494.98 ps on the same stimulus with the low phase 1 ns longer. `tests/unit/test_window.py` places a boundary 1.4 and 1.6 ps from the entry on each side, with levels in both orders, a pulse floor, missing verdicts and a missing table. The simulation test is `tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry`. `python -m fidal.report.window` at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc found 174 of 174 points with no flip and no miss in each flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`).
+The failing case was extracted dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at -493.73 ps and bisected again at -494.98 ps on the same stimulus with the low phase 1 ns longer. `tests/unit/test_window.py` places a boundary 1.4 and 1.6 ps from the entry on each side, with levels in both orders, a pulse floor, missing verdicts and a missing table. The simulation test is `tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry`. `python -m fidal.report.window` at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc found 174 of 174 points with no flip and no miss in each flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`). The extracted reports were made again at e895626, after dlclkp_1 was released again on its joint index at 17e76c4, with the same counts.
 
 ## H1
 
