@@ -39,15 +39,16 @@ def test_fresh_with_one_worker_writes_where_asked(netlist_root, tmp_path, monkey
     monkeypatch.chdir(tmp_path)
     served = []
 
-    def characterise(pool, kit, corner, cell_key, log=print, index=None, extend=False, progress=None):
+    def characterise_corners(corners, kit, cell_key, log=print, index=None, extend=False, progress=None):
+        (pool, corner), = corners
         served.extend(pool.map(tasks.engine_version, [(cell_key,)]))
-        return {"cell": kit.full_name(cell_key), "transients": 1, "cached": 0, "index": tables}
+        return [{"cell": kit.full_name(cell_key), "corner": corner, "transients": 1, "cached": 0, "index": tables}]
 
     tables = {key: ([1e-11, 1.5e-9], None if one else [5e-16, 1e-14])
               for key, one in table_keys(describe("dfxtp_4")).items()}
 
     # the characterisation is one job that starts libngspice in the worker
-    monkeypatch.setattr(fresh, "characterise", characterise)
+    monkeypatch.setattr(fresh, "characterise_corners", characterise_corners)
     monkeypatch.setattr(writer, "cell_text", lambda result, kit_cell, header, area: ("", set()))
     monkeypatch.setattr(writer, "library_text", lambda header, name, cells, comment: "/* %s */\n" % name)
     command.main(["fresh", "--flavour", "plain", "--netlists", str(netlist_root), "--workers", "1", "--no-cache",
