@@ -53,8 +53,7 @@ def fresh(args):
         from fidal.ageing.netlist import AgedNetlists, aged_corner
 
         named = ageing_config.load().ages
-        aged = Corner.parse(args.corner).name != Corner.parse(args.corner).kit_name
-        if args.flavour != "extracted" or aged or args.out or args.results:
+        if args.flavour != "extracted" or Corner.parse(args.corner).aged or args.out or args.results:
             raise KitError("named ages are refined with the fresh extracted corner, into the built folders")
         for age in args.age:
             if age not in named:

@@ -80,7 +80,7 @@ def power_jobs(kit, corner, cell_key):
     description = describe(cell_key)
     unit = kit.header(corner).time_unit
     whens = kit.leakage_states(corner, description.name)
-    aged = corner != Corner.parse(corner).kit_name
+    aged = Corner.parse(corner).aged
     leakage = [(power.held(cell_key, power.parse_when(description, when), aged), cell_key, when) for when in whens]
     energy = {}
     for pin in kit.inputs(corner, description.name):

@@ -55,6 +55,11 @@ class Corner:
     def kit_name(self):
         return re.sub(r"_[0-9.]+y$", "", self.name)
 
+    @property
+    def aged(self):
+        """A named age of a fresh corner, as tt_025C_1v80_10y."""
+        return self.name != self.kit_name
+
 
 class Kit:
     def __init__(self, root=None, name=None, library=None):

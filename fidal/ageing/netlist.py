@@ -178,7 +178,7 @@ def netlists_for(flavour, corner, root=None):
     """The netlists of a corner: the flavour's own at a fresh corner, the aged extracted ones
     at a named age."""
     parsed = Corner.parse(corner)
-    if parsed.name == parsed.kit_name:
+    if not parsed.aged:
         return Netlists(flavour, root)
     if flavour != "extracted":
         raise AgedNetlistError("an aged corner is characterised on the extracted flavour only, not %s" % flavour)

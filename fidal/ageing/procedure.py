@@ -57,7 +57,7 @@ def target(cell_key, workload, header, vdd, stored=0, aged=False):
 def stressed(kit, corner, cell_key, workload, stored=0):
     """The stressed circuit of a cell at a corner."""
     corner = Corner.parse(corner) if isinstance(corner, str) else corner
-    return target(cell_key, workload, kit.header(corner.kit_name), corner.vdd, stored, corner.name != corner.kit_name)
+    return target(cell_key, workload, kit.header(corner.kit_name), corner.vdd, stored, corner.aged)
 
 
 def sources(description, header, vdd, workload, cell_key):

@@ -13,6 +13,7 @@ import numpy as np
 # process and not in another
 COMMAND_LIMIT = 960
 
+
 class SpiceError(RuntimeError):
     pass
 

@@ -145,3 +145,9 @@ def test_an_aged_search_is_seeded_from_the_fresh_value_at_its_point():
     assert AGED_SPREAD == 3e-12
     # a point the fresh corner has not measured as an entry takes the seed it would have had
     assert seed((2e-10, 1e-11), None) == ("kit", (2e-10, 1e-11), None)
+
+
+def test_a_corner_is_aged_where_it_names_an_age():
+    from fidal.kit import Corner
+
+    assert Corner.parse("tt_025C_1v80_10y").aged and not Corner.parse("tt_025C_1v80").aged
