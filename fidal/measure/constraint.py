@@ -61,12 +61,20 @@ class Scenario:
         kind = self.check.kind
         self.rule = self.check.rule
         self.state = None
+        self.history = FIRST_PULSE
         if kind in ("setup", "hold"):
-            self.state = constraint_states(self.description, self.check, edge)[stored]
+            states = constraint_states(self.description, self.check, edge)
+            self.history, number = divmod(stored, len(states))
+            if self.history not in open_histories(self.description, self.check, edge):
+                raise PointError("%s %s %s: no open-phase history %d" % (
+                    self.circuit.cell, self.check.timing_type, edge, self.history))
+            self.state = states[number]
             self.rule = self.state.rule
             start = 1 - captured_level(kind, edge)
             self.event = {**dict(self.state.levels), self.check.pin: start}
             self.prepared = preparation(self.description, self.state, self.check.pin, start)
+            if self.history == ENABLE_HIGH:
+                self.prepared = {**self.prepared, self.check.pin: 1 - start}
             # inputs that the first clock pulse needs at other levels move back once the
             # master is open
             if self.prepared != self.event:
@@ -101,7 +109,10 @@ class Scenario:
             return RELEASE_HISTORIES[self.stored]
         if self.state is None:
             return "stored %d" % self.stored
-        return "stored %d%s" % (self.state.stored, "".join(" %s=%d" % item for item in self.state.levels))
+        text = "stored %d%s" % (self.state.stored, "".join(" %s=%d" % item for item in self.state.levels))
+        if len(open_histories(self.description, self.check, self.edge)) > 1:
+            text += ", %s" % OPEN_HISTORIES[self.history]
+        return text
 
     def build(self, offset):
         waves = {p: self.wave(level) for p, level in self.description.idle.items()}
@@ -132,9 +143,28 @@ def _first_clock(scenario):
     return scenario.wave(0).edge(first, SETUP_SLEW, 1).edge(first + half, SETUP_SLEW, 0)
 
 
+# the node between the two NMOS of the clock gate's GCLK NAND (gated by the latch output and by
+# CLK) floats while both are low. CLK's fall couples it below ground, a GATE high earlier in the
+# open phase leaves it near 1 V, and left alone it settles near 0.07 V. The pull-down must
+# discharge it first, so GATE's setup rising takes the greatest over these histories
+FIRST_PULSE, ENABLE_HIGH, SETTLED = 0, 1, 2
+OPEN_HISTORIES = {FIRST_PULSE: "first pulse with the pin at its starting level",
+                  ENABLE_HIGH: "GATE high while CLK is low, then low", SETTLED: "CLK low from the operating point"}
+
+
+def open_histories(description, check, edge):
+    """Open-phase histories of a setup or hold check, the costliest first: three for the clock
+    gate's enable rising at setup, else the first pulse alone. The enable's hold rising
+    already falls from high in the open phase, its costliest history."""
+    if description.kind == "clock_gate" and check.kind == "setup" and captured_level("setup", edge):
+        return (ENABLE_HIGH, SETTLED, FIRST_PULSE)
+    return (FIRST_PULSE,)
+
+
 def _setup(scenario, offset):
     new = captured_level("setup", scenario.edge)
-    clock = _first_clock(scenario)
+    # from the operating point the clock makes no pulse before the capture
+    clock = scenario.wave(0) if scenario.history == SETTLED else _first_clock(scenario)
     waves = scenario.held()
     capture = scenario.low_phase + max(scenario.start + scenario.related_ramp / 2,
                                        scenario.start + scenario.pin_ramp / 2 + offset)
@@ -289,11 +319,14 @@ STIMULI = {"setup": _setup, "hold": _hold, "recovery": _recovery, "removal": _re
 
 
 def _levels(description, check, edge):
-    # a setup or hold check meets each of its sensitising states; recovery and removal each
+    # a setup or hold check meets each of its sensitising states after each open-phase
+    # history (history * states + state); recovery and removal each
     # history of the clear; a clock pulse stores either level in each side state of the clock
     # arc (2 * side + level); a clear pulse meets four states of CLK and D
     if check.kind in ("setup", "hold"):
-        return tuple(range(len(constraint_states(description, check, edge))))
+        count = len(constraint_states(description, check, edge))
+        return tuple(history * count + state for history in open_histories(description, check, edge)
+                     for state in range(count))
     if check.kind in ("recovery", "removal"):
         return tuple(RELEASE_HISTORIES)
     if check.kind != "pulse":

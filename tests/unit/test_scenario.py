@@ -374,3 +374,54 @@ def test_clock_gate_hold_holds_gclk_high_to_the_end(latch_sims, offset):
     assert crossings(run.sources["CLK"], "fall")[-1] < expect.event
     held, = [probe for probe in expect.probes(scenario.levels) if probe[0] == "held"]
     assert held[-1] == expect.end
+
+
+# open-phase histories of the clock gate's GATE setup rising
+
+def test_clock_gate_setup_rise_meets_three_open_phase_histories(latch_sims):
+    from fidal.measure.constraint import level_boundaries
+
+    def levels(index, edge):
+        return [b.scenario.stored for b in level_boundaries(latch_sims["dlclkp_1"], "dlclkp_1", index, edge,
+                                                            0.05 * NS, 0.05 * NS, 0.5e-15)]
+
+    assert levels(0, "rise") == [1, 2, 0]
+    assert levels(0, "fall") == levels(1, "rise") == levels(1, "fall") == [0]
+    assert Scenario(latch_sims["dlclkp_1"], "dlclkp_1", 0, "rise", 0.05 * NS, 0.05 * NS, 0.5e-15, 1).where() == \
+        "stored 0, GATE high while CLK is low, then low"
+
+
+@pytest.mark.parametrize("index, edge, stored", [(0, "rise", 3), (0, "fall", 1), (1, "rise", 1)])
+def test_history_that_the_check_lacks_is_an_error(latch_sims, index, edge, stored):
+    with pytest.raises(PointError, match="no open-phase history"):
+        Scenario(latch_sims["dlclkp_1"], "dlclkp_1", index, edge, 0.05 * NS, 0.05 * NS, 0.5e-15, stored)
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, 150 * PS])
+def test_gate_high_in_the_open_phase_then_low_until_its_setup_edge(latch_sims, offset):
+    from fidal.measure.constraint import MARGIN
+    from fidal.measure.stimulus import settle_time
+
+    scenario = Scenario(latch_sims["dlclkp_1"], "dlclkp_1", 0, "rise", 0.01 * NS, SLOWEST, 0.5e-15, 1)
+    run, expect = scenario.build(offset)
+    clock, gate = run.sources["CLK"], run.sources["GATE"]
+    opened_start, opened, _ = [e for e in edges(clock) if e[2] == 0][-1]
+    (fall_start, fall_end, low), (rise_start, _, high) = edges(gate)
+    assert gate[0][1] == VDD and (low, high) == (0, 1)
+    # GATE falls once the latch has opened on it and settled, and stays low until the cell has settled again
+    settle = settle_time(scenario.circuit, "GCLK", scenario.load, opened - opened_start)
+    assert fall_start >= opened + settle + MARGIN - 1e-15
+    assert rise_start - fall_end >= settle + MARGIN - 1e-15
+    assert expect.event - crossings(gate, "rise")[-1] == pytest.approx(offset, abs=1e-15)
+    assert (expect.rule, expect.level) == ("output_edge", 1)
+
+
+@pytest.mark.parametrize("offset", [-30 * PS, 150 * PS])
+def test_settled_history_has_no_clock_pulse_before_the_capture(latch_sims, offset):
+    scenario = Scenario(latch_sims["dlclkp_1"], "dlclkp_1", 0, "rise", 0.01 * NS, SLOWEST, 0.5e-15, 2)
+    run, expect = scenario.build(offset)
+    (_, _, clock_level), = edges(run.sources["CLK"])
+    (_, _, gate_level), = edges(run.sources["GATE"])
+    assert run.sources["CLK"][0][1] == run.sources["GATE"][0][1] == 0.0 and clock_level == gate_level == 1
+    assert crossings(run.sources["CLK"], "rise")[-1] == pytest.approx(expect.event, abs=1e-15)
+    assert expect.event - crossings(run.sources["GATE"], "rise")[-1] == pytest.approx(offset, abs=1e-15)
