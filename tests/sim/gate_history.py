@@ -1,7 +1,7 @@
 from fidal.spice.sim import Run
 
-# a direct bisection of the clock gate's GATE setup (rise) with stimulus of its own, after open-phase
-# histories that leave different charge on the node between the GCLK NAND's two NMOS
+# direct bisections of the clock gate's GATE setup and hold (rise) with stimulus of their own, after
+# open-phase histories that leave different charge on the node between the GCLK NAND's two NMOS
 CELL = "sky130_fd_sc_hd__dlclkp_1"
 LOAD = 0.5e-15
 VDD = 1.8
@@ -34,20 +34,25 @@ def edge(points, middle, slew, level):
     return points
 
 
-def stimulus(history, clock_slew, gate_slew, offset):
-    """CLK and GATE waves, the CLK edge's 50% time, and the end of the run. GATE's rising ramp
-    starts no earlier than begin, and CLK rises offset after GATE's 50% point."""
+def open_phase(history):
+    """CLK and GATE waves of a history up to the open phase, and the time from which the next
+    edge may start."""
     clock = [(0.0, 0.0)]
     gate = [(0.0, VDD if history == "high" else 0.0)]
     if history == "settled":
-        begin = 1e-9
-    else:
-        edge(clock, 0.3e-9, SHARP, 1)
-        edge(clock, 1.3e-9, SHARP, 0)
-        begin = 2.5e-9
-        if history == "high":
-            edge(gate, 2.3e-9, SHARP, 0)
-            begin = 2.3e-9 + ramp(SHARP) / 2 + 1e-9
+        return clock, gate, 1e-9
+    edge(clock, 0.3e-9, SHARP, 1)
+    edge(clock, 1.3e-9, SHARP, 0)
+    if history == "high":
+        edge(gate, 2.3e-9, SHARP, 0)
+        return clock, gate, 2.3e-9 + ramp(SHARP) / 2 + 1e-9
+    return clock, gate, 2.5e-9
+
+
+def stimulus(history, clock_slew, gate_slew, offset):
+    """CLK and GATE waves, the CLK edge's 50% time, and the end of the run. GATE's rising ramp
+    starts no earlier than begin, and CLK rises offset after GATE's 50% point."""
+    clock, gate, begin = open_phase(history)
     rise = begin + ramp(gate_slew) / 2 + max(0.0, ramp(clock_slew) / 2 - offset)
     capture = rise + offset
     edge(gate, rise, gate_slew, 1)
@@ -89,6 +94,43 @@ def bisection(sim, cell, history, clock_slew, gate_slew, near):
     if not passes(high) or passes(low):
         raise AssertionError("history %s: no boundary within %.0f ps of %.2f ps" % (history, SPREAD * 1e12,
                                                                                    near * 1e12))
+    while high - low > RESOLUTION:
+        middle = (high + low) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def hold_run(sim, history, clock_slew, gate_slew, offset):
+    """GATE rising offset after CLK's edge, which closes the latch on a low GATE: GCLK before
+    both edges, and its greatest value from then to the end."""
+    clock, gate, begin = open_phase(history)
+    capture = begin + ramp(clock_slew) / 2 + max(0.0, ramp(gate_slew) / 2 - offset)
+    edge(clock, capture, clock_slew, 1)
+    edge(gate, capture + offset, gate_slew, 1)
+    end = capture + max(offset, 0.0) + ramp(gate_slew) + 2e-9
+    before = min(capture - ramp(clock_slew) / 2, capture + offset - ramp(gate_slew) / 2)
+    run = Run(CELL, "CLK-GATE", "gate hold history %s offset %.5g ps" % (history, offset * 1e12),
+              {"CLK": clock, "GATE": gate}, {"GCLK": LOAD}, end, STEP,
+              [("value", "v(gclk)", before), ("max", "v(gclk)", before, end)])
+    low, peak = sim.simulate(run)
+    if low > 0.1 * VDD:
+        raise AssertionError("GCLK is not low before the edges (%.3f V) in %s" % (low, run.point))
+    return peak
+
+
+def hold_bisection(sim, cell, history, clock_slew, gate_slew, near):
+    """GATE hold (rise) of one history, bisected to RESOLUTION within SPREAD of near: the least
+    offset at which GCLK stays within 10% of the supply."""
+    def passes(offset):
+        return hold_run(sim, history, clock_slew, gate_slew, offset) <= 0.1 * VDD + 1e-6
+
+    high, low = near + SPREAD, near - SPREAD
+    if not passes(high) or passes(low):
+        raise AssertionError("history %s: no hold boundary within %.0f ps of %.2f ps" % (
+            history, SPREAD * 1e12, near * 1e12))
     while high - low > RESOLUTION:
         middle = (high + low) / 2
         if passes(middle):

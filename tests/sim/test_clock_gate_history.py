@@ -12,16 +12,17 @@ from tasks import CORNER
 
 AGED = "tt_025C_1v80_10y"
 BOUND = 3e-12
+SEARCHES = {"setup": gate_history.bisection, "hold": gate_history.hold_bisection}
 
-# points that no index holds, at fast CLK slews, where GCLK's pull-down sets the setup
-ROWS = [(corner, clock, gate, history)
+# points that no index holds, at fast CLK slews, where GCLK's pull-down sets the boundary
+ROWS = [(corner, kind, clock, gate)
         for corner, clock, gate in ((AGED, 0.0284e-9, 0.0468e-9), (AGED, 0.0131e-9, 0.625e-9),
                                     (CORNER, 0.0284e-9, 0.0468e-9))
-        for history in gate_history.HISTORIES]
+        for kind in SEARCHES]
 
 
-def released(corner):
-    table = next(t for t in read_results(corner, ["dlclkp_1"], "extracted", ("setup",))["dlclkp_1"].tables
+def released(corner, kind):
+    table = next(t for t in read_results(corner, ["dlclkp_1"], "extracted", (kind,))["dlclkp_1"].tables
                  if t.edge == "rise")
     return lambda clock, gate: interpolate(table.index_1, table.index_2, table.values, clock, gate)
 
@@ -41,19 +42,25 @@ def pools(kit, netlist_root, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def bisections(pools):
-    tables = {corner: released(corner) for corner in pools}
-    found = {}
+    tables, found = {}, {}
     for corner, pool in pools.items():
-        rows = [row for row in ROWS if row[0] == corner]
-        jobs = [("dlclkp_1", history, clock, gate, tables[corner](clock, gate)) for _, clock, gate, history in rows]
-        found.update(zip(rows, pool.map(gate_history.bisection, jobs)))
+        jobs, keys = [], []
+        for row in (row for row in ROWS if row[0] == corner):
+            _, kind, clock, gate = row
+            tables[row] = released(corner, kind)(clock, gate)
+            for history in gate_history.HISTORIES:
+                jobs.append((SEARCHES[kind], ("dlclkp_1", history, clock, gate, tables[row])))
+                keys.append((row, history))
+        for function in SEARCHES.values():
+            chosen = [(key, args) for key, (used, args) in zip(keys, jobs) if used is function]
+            found.update(zip([key for key, _ in chosen], pool.map(function, [args for _, args in chosen])))
     return tables, found
 
 
-@pytest.mark.parametrize("row", ROWS, ids=["%s-%.4g-%.4g-%s" % (row[0], row[1] * 1e9, row[2] * 1e9, row[3])
+@pytest.mark.parametrize("row", ROWS, ids=["%s-%s-%.4g-%.4g" % (row[0], row[1], row[2] * 1e9, row[3] * 1e9)
                                            for row in ROWS])
-def test_gate_setup_rise_holds_after_every_open_phase_history(bisections, row):
+def test_gate_rise_holds_the_greatest_open_phase_history(bisections, row):
     tables, found = bisections
-    corner, clock, gate, history = row
-    table = tables[corner](clock, gate)
-    assert abs(table - found[row]) <= BOUND, "table %.2f ps, direct %.2f ps" % (table * 1e12, found[row] * 1e12)
+    direct = {history: found[(row, history)] for history in gate_history.HISTORIES}
+    assert abs(tables[row] - max(direct.values())) <= BOUND, "table %.2f ps, direct %s" % (
+        tables[row] * 1e12, ", ".join("%s %.2f ps" % (history, value * 1e12) for history, value in direct.items()))
