@@ -188,7 +188,10 @@ def main(argv=None):
             "bisections on the %s netlists, bound %.1f ps, no cache; every point of a two-axis table a tenth "
             "of its interval or more from each index entry on both axes and from its cell's centre on one, "
             "and every point of a pulse-width table, which has the related slew as its one axis, a tenth of "
-            "its interval or more from each index entry" % (
+            "its interval or more from each index entry; a point is bisected at every level that its table "
+            "keeps the greatest of (the sensitising states, the clear's two histories, the clock gate's three "
+            "open-phase histories of GATE rising at setup, the stored levels of a clock pulse, the four "
+            "states of CLK and D of a clear pulse)" % (
                 released_lib(args.flavour, args.corner).relative_to(ROOT), args.flavour, CONSTRAINT_PS),
             "run: python -m fidal.report.verify --flavour %s %s, revision %s, %s; seed %d, %d points a table" % (
                 args.flavour, " ".join(args.cells), revision(), stamp(), seed, count)]
