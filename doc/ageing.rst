@@ -172,10 +172,12 @@ the cell's one extracted index, so that a point that any corner adds is measured
 every aged constraint search is seeded from the fresh value at its point, 3 ps each way. The
 released files are ``lib/extracted/tt_025C_1v80_AGE/CELL.lib``, and ``signoff/fidal_aged.toml``
 judges them on the aged netlists, marked unlike the kit. dlclkp_1 is released at both ages by
-the run at 17e76c4 (``reports/run_extracted_aged_tt_025C_1v80_dlclkp_1.txt``): its CLK pulse
-knee at 10y added 0.1915 ns to the index, so its fresh extracted file was written again.
-``python -m fidal.report.verify --corner tt_025C_1v80_AGE`` found 15 of 15 unseen points within
-3 ps at each age, and ``python -m fidal.report.aged`` lists every table's least and greatest
-change against the fresh corner (``reports/aged_tt_025C_1v80_AGE.txt``). Its CLK to GCLK rise
-is up to 0.23 ps faster at 10y. CI rebuilds dlclkp_1 at the fresh corner and at 10y from the
+the run at 2db5262 (``reports/run_extracted_aged_tt_025C_1v80_dlclkp_1.txt``), which took
+7,988, 6,459 and 6,628 transients at the fresh corner, 1y and 10y. Its index holds the CLK
+pulse knee that 10y adds at 0.1915 ns. ``python -m fidal.report.verify --corner
+tt_025C_1v80_AGE`` at a56339a found 15 of 15 unseen points within 3 ps at each age (worst
+1.10 ps at 1y and 1.04 ps at 10y), and ``python -m fidal.report.aged`` lists every table's
+least and greatest change against the fresh corner (``reports/aged_tt_025C_1v80_AGE.txt``).
+Its CLK to GCLK rise is up to 0.23 ps faster at 10y, and its setup of GATE rising from 1.13 ps
+faster to 0.38 ps slower. CI rebuilds dlclkp_1 at the fresh corner and at 10y from the
 committed index.

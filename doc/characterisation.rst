@@ -80,7 +80,7 @@ either netlist: the release at revision 774981d, rebuilt from the committed indi
 plain (``reports/run_extracted_tt_025C_1v80.txt``, ``reports/run_tt_025C_1v80.txt``). Against
 the kit's tables the pooled median error of delays and slews is 3.6% extracted and 19.7%
 plain, and the plain pin capacitances are 17 to 47% below the kit's where the extracted ones
-are 1 to 33% above (``python -m fidal.report.histogram`` at e895626,
+are 1 to 33% above (``python -m fidal.report.histogram`` at a56339a,
 ``reports/histogram_tt_025C_1v80.txt``).
 
 Each circuit takes its devices (for delvto) from its own netlist, and a cell's deck holds the
@@ -180,7 +180,18 @@ Measurements
        stays where D held it). The clock gate's GCLK is low before the capture. GATE rising at
        setup and falling at hold must give a GCLK edge within 10% of the relaxed delay that
        stays high to the end of the run, and GATE falling at setup and rising at hold must leave
-       GCLK low.
+       GCLK low. The node between the two NMOS of the GCLK NAND, gated by the latch output and
+       by CLK, floats while both are low, and GCLK's pull-down must discharge it first. The
+       setup of GATE rising therefore keeps the greatest of three histories of the open phase:
+       GATE high through the first pulse and falling once the latch has opened and settled,
+       then rising once the cell has settled again; CLK and GATE low from the operating point
+       with no first pulse; and the first pulse with GATE low. At 0.0284 ns CLK and 0.0468 ns
+       GATE slew on the extracted netlist the node stands at 0.672, 0.070 and -0.330 V as GATE
+       starts to rise, and the setups are 154.10, 151.76 and 148.83 ps (probes at 2db5262). The hold of
+       GATE rising starts with GATE high in the open phase, which a probe at b40da56 found the
+       greatest of the three at four points. A direct bench with stimulus of its own
+       (``tests/sim/test_clock_gate_history.py``) holds both tables to the greatest of the three
+       within 3 ps, fresh and at 10y.
    * - min_pulse_width
      - Bisection on the pulse width, 50% to 50%. A clock pulse must store either level, and the
        table keeps the wider. The low pulse of a latch's GATE_N or a clock gate's CLK (the

@@ -24,7 +24,7 @@ Architecture
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
    "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4 plain, the clock gate dlclkp_1 extracted), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of ec7f21d (six cells, stress) on 4 cores passed in 1,646 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
-   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at e895626)."
+   "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at a56339a)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
    "R12", "One multiplying derate cannot serve positive and negative checks.", "moderate", "The Tcl derates carry ``-cell_delay`` factors only, and constraints are published in the aged Liberty.", "Not built yet (``plan:ageing:derates``)."
    "R13", "Bond-breaking current per device makes a wide device age faster than a narrow one at the same current density.", "moderate", "I_D per unit width in I_BB.", "``tests/unit/test_stress.py`` (equal current density at 0.42 and 1.0 um), and the four parallel output NMOS of dfxtp_4 within 3.2581 to 3.2582 mV at 10y in the stress run at 944e66e (``reports/ageing/dfxtp_4.txt``)."
@@ -100,7 +100,7 @@ Netlist flavours
 
    "D1", "Both flavours of a cell were written to one build path, so one ``[[rebuilt]]`` pair failed on every run and an aged stage could seed from the plain file.", "serious", "Every built path carries the flavour, and each configuration pairs its own files.", "``test_netlists.py::test_flavours_have_their_own_keys_and_paths``, ``test_config.py``, ``tests/sim/test_pool.py::test_extracted_flavour_is_slower``"
    "D2", "The verdict rule broke on pulse widths at the input ramp's floor, where a run 1.5 ps below cannot be built.", "serious", "Within 1.5 ps of the floor no lower run is made, because either outcome bounds the entry.", "``tests/unit/test_refiner.py::test_verdict_at_the_floor_makes_no_run_below_it``"
-   "D3", "An aged corner costs about a whole fresh run, so three characterisation stages of dfxtp_4 would not fit CI.", "serious", "The aged corner is budgeted at a whole fresh run, and CI is timed on 4 cores with every issue that adds a stage. Where it overruns, a smaller cell is rebuilt.", "R8's run and its probes (I4). The joint run of dlclkp_1 at the fresh corner, 1y and 10y took 5,600, 4,484 and 4,697 transients (``reports/run_extracted_aged_tt_025C_1v80_dlclkp_1.txt``), so an aged corner seeded from the fresh values costs about four fifths of the fresh one."
+   "D3", "An aged corner costs about a whole fresh run, so three characterisation stages of dfxtp_4 would not fit CI.", "serious", "The aged corner is budgeted at a whole fresh run, and CI is timed on 4 cores with every issue that adds a stage. Where it overruns, a smaller cell is rebuilt.", "R8's run and its probes (I4). The joint run of dlclkp_1 at the fresh corner, 1y and 10y took 7,988, 6,459 and 6,628 transients (``reports/run_extracted_aged_tt_025C_1v80_dlclkp_1.txt``), so an aged corner seeded from the fresh values costs about four fifths of the fresh one."
 
 Checks of constraints
 ---------------------
@@ -180,6 +180,7 @@ Latch and clock gate
    "L1", "A latch hold judged from the closing edge raised 'did not start from the expected state' where D left well before it (dlxtn_1 hold fall at 0.01/0.5 ns, -400 ps), because the open latch had followed D.", "serious", "A latch hold is judged by the no-edge rule from D's leaving edge, as its setup is judged from D's edge.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (a bisection and a second simulation of dlxtn_1 hold fall), ``reports/design_review_runs.md`` (L1)."
    "L2", "A short low CLK pulse of the clock gate that passes 0 raised at 0.132 ns slew (220 ps), because GCLK was still falling when the closing edge began.", "serious", "A pulse that passes 0 is judged from the opening edge: GCLK falls with CLK within 10% of the relaxed delay and stays low to the end.", "``tests/unit/test_scenario.py``, ``tests/sim/test_measure.py`` (the pulse of each cell), the release of dlclkp_1 at e9a80bc."
    "L3", "The clock gate writes no ``function`` for GCLK, so a wrong ``state_function`` is not caught by OpenSTA 3.1.0, which read ``(CLK*IQ)`` without a warning in a probe.", "moderate", "``state_function`` and ``statetable`` are built from the description and refuse any other form (a product without both pins, a bracketed or inverted pin).", "``tests/unit/test_writer.py``, ``tests/sim/test_liberty_sta.py`` (OpenSTA's arcs equal its arcs of the kit's cells)."
+   "L4", "Every GATE setup rise run left the GCLK NAND's inner node below ground. GATE high earlier in the open phase needs 4 to 5 ps more.", "serious", "The greatest of three open-phase histories.", "``test_clock_gate_history.py``, the release at 2db5262."
 
 Hot-carrier stress
 ------------------

@@ -49,7 +49,10 @@ a208986, whose plain run took every transient from their cache
 (`reports/run_tt_025C_1v80_edfxtp_1.txt`, `reports/run_extracted_tt_025C_1v80_edfxtp_1.txt`).
 dlxtn_1 and dlclkp_1 were refined from the kit's grids by runs at 6350c12 and finished at
 e9a80bc, which took their other transients from that cache
-(`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`). A run given a committed index (`--index`) fails where
+(`reports/run_tt_025C_1v80_latches.txt`, `reports/run_extracted_tt_025C_1v80_latches.txt`).
+The released files of dlclkp_1 were refined again from its committed indices at 2db5262, the
+plain flavour alone and the extracted one with its aged corners
+(`reports/run_tt_025C_1v80_dlclkp_1.txt`, `reports/run_extracted_aged_tt_025C_1v80_dlclkp_1.txt`). A run given a committed index (`--index`) fails where
 refinement would add a point, unless `--extend-index` lets it grow the index. Each flavour
 has its own targets (`make fresh-extracted`, `make release-plain` and so on). CI (`.ci/run`)
 runs `make test`, reruns the stress of every cell (`make stress`, which prints each cell's

@@ -27,11 +27,11 @@ The first form of the check drew a centre point where the refiner had already he
 
 The check now draws every point a tenth of an interval clear of each entry on both axes and of the cell centre on one axis, with one point in the last interval of both axes, and it checks recovery and removal as it does setup and hold.
 
-`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc, pulse widths included, found 147 of 147 points within 3 ps in each flavour, the worst 1.33 ps plain and 1.45 ps extracted. Each flavour's pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`). The extracted reports were made again at e895626, after dlclkp_1 was released again on its joint index at 17e76c4, with the same counts.
+`tests/unit/test_verify.py` places each clearance just inside and just outside on both axes, and a point at the exact centre. `python -m fidal.report.verify` in each flavour at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc, pulse widths included, found 147 of 147 points within 3 ps in each flavour, the worst 1.33 ps plain and 1.45 ps extracted. Each flavour's pulse-width points are among them (V2) (`reports/constraints_tt_025C_1v80.txt`, `reports/constraints_extracted_tt_025C_1v80.txt`). The reports of both flavours were made again at a56339a, after dlclkp_1 was released again at 2db5262, with the same counts and worst errors.
 
 ## U3
 
-`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at aa94ad3 on the same releases found no flip at any of the 174 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`). The extracted reports were made again at e895626, after dlclkp_1 was released again on its joint index at 17e76c4, with the same counts.
+`tests/unit/test_window.py` runs on `tests/cases/window`, where a late edge after the usual end flips the passing end. `python -m fidal.report.window` in each flavour at aa94ad3 on the same releases found no flip at any of the 174 points of either flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`). The reports of both flavours were made again at a56339a, after dlclkp_1 was released again at 2db5262, with the same counts.
 
 ## U4
 
@@ -103,7 +103,7 @@ The constrained pin waits one settle time longer than the other edges before the
 
 ## J2
 
-The failing case was extracted dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at -493.73 ps and bisected again at -494.98 ps on the same stimulus with the low phase 1 ns longer. `tests/unit/test_window.py` places a boundary 1.4 and 1.6 ps from the entry on each side, with levels in both orders, a pulse floor, missing verdicts and a missing table. The simulation test is `tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry`. `python -m fidal.report.window` at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc found 174 of 174 points with no flip and no miss in each flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`). The extracted reports were made again at e895626, after dlclkp_1 was released again on its joint index at 17e76c4, with the same counts.
+The failing case was extracted dfxtp_4 hold_rising fall at 0.01 ns clock and 1.5 ns data slew, released at -493.73 ps and bisected again at -494.98 ps on the same stimulus with the low phase 1 ns longer. `tests/unit/test_window.py` places a boundary 1.4 and 1.6 ps from the entry on each side, with levels in both orders, a pulse floor, missing verdicts and a missing table. The simulation test is `tests/sim/test_measure.py::test_low_phase_verdicts_at_the_extracted_hold_fall_entry`. `python -m fidal.report.window` at aa94ad3 on the releases of dfxtp_4 and dfrtp_1 at 774981d, of sdfxtp_2 at 20ebf4b, of edfxtp_1 at a208986 and of dlxtn_1 and dlclkp_1 at e9a80bc found 174 of 174 points with no flip and no miss in each flavour (`reports/window_tt_025C_1v80.txt`, `reports/window_extracted_tt_025C_1v80.txt`). The reports of both flavours were made again at a56339a, after dlclkp_1 was released again at 2db5262, with the same counts.
 
 ## H1
 
