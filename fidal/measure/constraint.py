@@ -145,7 +145,7 @@ def _first_clock(scenario):
 
 # the node between the two NMOS of the clock gate's GCLK NAND (gated by the latch output and by
 # CLK) floats while both are low. CLK's fall couples it below ground, a GATE high earlier in the
-# open phase leaves it near 1 V, and left alone it settles near 0.07 V. The pull-down must
+# open phase leaves it near 0.7 V, and left alone it settles near 0.07 V. The pull-down must
 # discharge it first, so GATE's setup rising takes the greatest over these histories
 FIRST_PULSE, ENABLE_HIGH, SETTLED = 0, 1, 2
 OPEN_HISTORIES = {FIRST_PULSE: "first pulse with the pin at its starting level",

@@ -90,10 +90,14 @@ def bisection(sim, cell, history, clock_slew, gate_slew, near):
         found, least = run_at(sim, history, clock_slew, gate_slew, offset)
         return found is not None and found <= limit and least >= HIGH
 
+    return least_passing(passes, near, "setup of history %s" % history)
+
+
+def least_passing(passes, near, what):
+    """Bisection to RESOLUTION between a pass SPREAD above near and a failure SPREAD below it."""
     high, low = near + SPREAD, near - SPREAD
     if not passes(high) or passes(low):
-        raise AssertionError("history %s: no boundary within %.0f ps of %.2f ps" % (history, SPREAD * 1e12,
-                                                                                   near * 1e12))
+        raise AssertionError("%s: no boundary within %.0f ps of %.2f ps" % (what, SPREAD * 1e12, near * 1e12))
     while high - low > RESOLUTION:
         middle = (high + low) / 2
         if passes(middle):
@@ -127,14 +131,4 @@ def hold_bisection(sim, cell, history, clock_slew, gate_slew, near):
     def passes(offset):
         return hold_run(sim, history, clock_slew, gate_slew, offset) <= 0.1 * VDD + 1e-6
 
-    high, low = near + SPREAD, near - SPREAD
-    if not passes(high) or passes(low):
-        raise AssertionError("history %s: no hold boundary within %.0f ps of %.2f ps" % (
-            history, SPREAD * 1e12, near * 1e12))
-    while high - low > RESOLUTION:
-        middle = (high + low) / 2
-        if passes(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+    return least_passing(passes, near, "hold of history %s" % history)
