@@ -125,7 +125,7 @@ Index and reproduction
    "I1", "An aged corner on the shared index breaks a table's point limit at the pulse-width knee, which ageing moves to slower slews.", "serious", "A pulse table's knee is bisected on the related slew on a 0.5 ps lattice and placed in the index exactly. The limit holds for the joint index of every corner.", "``tests/unit/test_index.py``, ``reports/design_review_runs.md`` (I1). Each flavour's five pulse tables hold 4 to 7 entries (``reports/run_*tt_025C_1v80.txt``). On its committed index dlclkp_1 at 10y stopped with its CLK pulse knee adding 0.1915 ns, and the joint run put that entry in the fresh corner and both ages (8 entries)."
    "I2", "The shared index had no owner, so an entry added by one corner had no fresh value and each corner could pass against its own committed index.", "serious", "One committed index a cell and flavour (``lib/index/CELL.json``, ``lib/extracted/index/CELL.json``), refined over every corner and read by every rebuild.", "``tests/unit/test_committed_index.py`` (each committed corner against its index, and every released corner listed in it), ``tests/unit/test_index.py`` (a missing, garbled or foreign file or table), and the joint run of dlclkp_1 (``fresh --age``) whose one index lists its three corners."
    "I3", "A rebuild seeded entries from neighbours of earlier rounds, so they moved by up to 0.2 ps and a correct library could fail rebuilt on every run.", "serious", "Each entry and joined midpoint is searched from its own seed, and a verdict rests only on its point and neighbours. CI rebuilds from the committed index.", "``tests/unit/test_index.py``, ``tests/sim/test_rebuild.py``, rebuilds that equal the release entry for entry, ``reports/design_review_runs.md`` (I3). An aged entry is searched from the fresh value at its point, 3 ps each way (``tests/unit/test_aged_netlist.py``)."
-   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,646 s at ec7f21d, with the stress of six cells, the cross-check and the guideline estimate (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample moved to dlclkp_1, whose rebuild from its committed index took 254 s against 262 s for dlxtn_1 and 446 s for dfxtp_4 on 4 cores with no cache, each equal to its committed file (``reports/rebuild_extracted_*.txt``)."
+   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,646 s at ec7f21d, with the stress of six cells, the cross-check and the guideline estimate (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample moved to dlclkp_1, whose rebuild from its committed index took 7,806 transients in 203 s at a56339a, against 7,914 in 262 s for dlxtn_1 and 446 s for dfxtp_4 at aa94ad3, on 4 cores with no cache, each equal to its committed file (``reports/rebuild_extracted_*.txt``)."
 
 Side states and power
 ---------------------
