@@ -22,7 +22,7 @@ Architecture
    "R5", "``alter`` values persist in a loaded circuit, so a fresh point after an aged one kept the aged delay.", "serious", "Every point sets delvto on every device, the kit's value plus the point's shift.", "``tests/sim/test_measure.py::test_aged_point_does_not_persist``, ``tests/unit/test_run.py``, and after one stress step every NMOS delvto above the kit's value and every PMOS one below (``tests/sim/test_stress_periods.py``)."
    "R6", "The stress period starts from an arbitrary stored state.", "serious", "``.ic`` on the storage nodes, a settling period and a state check.", "``tests/sim/test_stress_periods.py``: from Q = 0 and Q = 1 starts every dfxtp_4 device above 1e-6 of the largest stress agrees within 1%. X27, at 1e-7 of it, differs by 2.2% (``tests:stress:weak_devices``)."
    "R7", "The kit's 3 by 3 grids miss the released setup and hold tables between their points, by up to 23.79 ps.", "serious", "Points are added on both axes until every edge midpoint and cell centre holds 1.5 ps (G1, G2).", "``python -m fidal.report.review`` on the release at 774981d (``reports/review_tt_025C_1v80.txt``). U1 checks the tables between their points."
-   "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4 plain, the clock gate dlclkp_1 extracted), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of ec7f21d (six cells, stress) on 4 cores passed in 1,646 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
+   "R8", "CI could not fit in 60 minutes once the constraint grids were fixed.", "serious", "CI characterises the sample of ``config/sample.toml`` (dfxtp_4 plain, the clock gate dlclkp_1 extracted), judges the committed files and logs stage times in ``build/ci_stages.txt``.", "``.ci/run`` on a clean clone of e1f4168 (six cells, stress, the aged sample) on 4 cores passed in 1,556 s (``reports/ci_stages_4cores.txt``), ``reports/design_review_runs.md`` (R8)."
    "R9", "A two-cell CI sample cannot satisfy a configuration written for a merged library.", "serious", "Committed per-cell files in ``lib/``, judged by signoff. The sample's files are its ``[[rebuilt]]`` pairs.", "The ``[[fault]]`` ``committed_entry_2pct`` of each configuration raises one committed entry by 2%, and signoff's faults check sees the rebuilt pair fail in CI."
    "R10", "The plain median passes only because slews are pooled with delays.", "moderate", "Pooled, per-class and per-cell medians for every cell. A cell that pushes the median over the bound is left out and named.", "The plain pooled median of the six cells is 19.7% over 2,932 entries, 32.9% for CLK to Q delay, 20.5% for the latch's D to Q delay and 25.3% for dfxtp_4, and the extracted one 3.6% (``reports/histogram_tt_025C_1v80.txt``, at a56339a)."
    "R11", "OpenSTA's default SDF leaves the typical value empty and Icarus falls back silently.", "moderate", "``write_sdf -include_typ``, and the Icarus bench fails on an unmatched IOPATH.", "Not built yet (``plan:views:counter``)."
@@ -125,7 +125,7 @@ Index and reproduction
    "I1", "An aged corner on the shared index breaks a table's point limit at the pulse-width knee, which ageing moves to slower slews.", "serious", "A pulse table's knee is bisected on the related slew on a 0.5 ps lattice and placed in the index exactly. The limit holds for the joint index of every corner.", "``tests/unit/test_index.py``, ``reports/design_review_runs.md`` (I1). Each flavour's five pulse tables hold 4 to 7 entries (``reports/run_*tt_025C_1v80.txt``). On its committed index dlclkp_1 at 10y stopped with its CLK pulse knee adding 0.1915 ns, and the joint run put that entry in the fresh corner and both ages (8 entries)."
    "I2", "The shared index had no owner, so an entry added by one corner had no fresh value and each corner could pass against its own committed index.", "serious", "One committed index a cell and flavour (``lib/index/CELL.json``, ``lib/extracted/index/CELL.json``), refined over every corner and read by every rebuild.", "``tests/unit/test_committed_index.py`` (each committed corner against its index, and every released corner listed in it), ``tests/unit/test_index.py`` (a missing, garbled or foreign file or table), and the joint run of dlclkp_1 (``fresh --age``) whose one index lists its three corners."
    "I3", "A rebuild seeded entries from neighbours of earlier rounds, so they moved by up to 0.2 ps and a correct library could fail rebuilt on every run.", "serious", "Each entry and joined midpoint is searched from its own seed, and a verdict rests only on its point and neighbours. CI rebuilds from the committed index.", "``tests/unit/test_index.py``, ``tests/sim/test_rebuild.py``, rebuilds that equal the release entry for entry, ``reports/design_review_runs.md`` (I3). An aged entry is searched from the fresh value at its point, 3 ps each way (``tests/unit/test_aged_netlist.py``)."
-   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,646 s at ec7f21d, with the stress of six cells, the cross-check and the guideline estimate (``reports/ci_stages_4cores.txt``), about 2,590 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample moved to dlclkp_1, whose rebuild from its committed index took 7,806 transients in 203 s at a56339a, against 7,914 in 262 s for dlxtn_1 and 446 s for dfxtp_4 at aa94ad3, on 4 cores with no cache, each equal to its committed file (``reports/rebuild_extracted_*.txt``)."
+   "I4", "The CI budget at the end state has no margin, and a 4-core time measured on a fast day understates a slow one.", "moderate", "CI is timed on 4 cores for every stage-adding issue and scaled by the slowest one-worker probe beside it. The extracted sample moves to the latch or clock gate.", "1,556 s at e1f4168, with the stress of six cells, the cross-check, the guideline estimate and the aged sample (``reports/ci_stages_4cores.txt``), about 2,670 s at the probe ratio of the run at b42fbe3, ``reports/design_review_runs.md`` (I4). The extracted sample moved to dlclkp_1, whose rebuild from its committed index took 7,806 transients in 203 s at a56339a, against 7,914 in 262 s for dlxtn_1 and 446 s for dfxtp_4 at aa94ad3, on 4 cores with no cache, each equal to its committed file (``reports/rebuild_extracted_*.txt``)."
 
 Side states and power
 ---------------------

@@ -11,7 +11,7 @@ The release runs of sdfxtp_2 at 158d859 and 20ebf4b ran its four CLK to Q states
 
 ## R8
 
-`.ci/run` ran on a clean clone of ec7f21d under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,646 s, 27.4 minutes (`reports/ci_stages_4cores.txt`), with the six cells released, the stress of every cell, the cross-check and the guideline estimate. A run on a clean clone of 7785453, with four flip-flops, passed in 1,507 s, and one of c5bad22, with three, in 1,509 s. Before that, a run on a clean clone of 158d859, made the same way, passed in 1,347 s. Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. Characterisations with four workers ran on cores 4 to 7 beside both runs (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
+`.ci/run` ran on a clean clone of e1f4168 under `taskset -c 0-3`, with an empty cache and an empty HOME, and passed in 1,556 s, 25.9 minutes (`reports/ci_stages_4cores.txt`), with the aged sample of dlclkp_1, whose setup of GATE rising meets three open-phase histories. A timed rebuild of dlclkp_1 took cores 4 to 7 for 203 s of it. Before that, a run on a clean clone of ec7f21d, made the same way, passed in 1,646 s, 27.4 minutes (`reports/ci_stages_4cores.txt` as committed at 3cec89c), with the six cells released, the stress of every cell, the cross-check and the guideline estimate. A run on a clean clone of 7785453, with four flip-flops, passed in 1,507 s, and one of c5bad22, with three, in 1,509 s. Before that, a run on a clean clone of 158d859, made the same way, passed in 1,347 s. Both samples were rebuilt from their committed indices with no point added, and each rebuilt file equalled the committed one entry for entry. Characterisations with four workers ran on cores 4 to 7 beside both runs (I4). Before that, a run on a clean clone of b42fbe3, made the same way with the one-worker probe on core 7 beside it, passed in 1,186 s.
 
 ## C7
 
@@ -51,7 +51,9 @@ The sample rebuilt from the committed indices in a clean worktree of 98f1aa8, on
 
 ## I4
 
-`.ci/run` ran on a clean clone of ec7f21d under `taskset -c 0-3` with an empty cache and HOME in 1,646 s. The test stage took 366 s, stress 106 s, the samples 451 s (dfxtp_4 plain) and 265 s (dlclkp_1 extracted), signoff 29 s and 25 s, verify 148 s and 167 s over six cells and the window stages 26 s and 17 s (`reports/ci_stages_4cores.txt`). The aged sample and its stages came after this run. The runs of dlxtn_1 and dlclkp_1 took cores 4 to 7, so no probe ran beside it. At the ratio of the run at b42fbe3 below it would take about 2,590 s, 43 minutes, an estimate that no probe of this run measured.
+`.ci/run` ran on a clean clone of e1f4168 under `taskset -c 0-3` with an empty cache and HOME in 1,556 s. The test stage took 292 s, stress 77 s, the samples 297 s (dfxtp_4 plain) and 442 s (dlclkp_1 extracted, fresh and at 10y), signoff 23 s, 20 s and 5 s, verify 133 s and 150 s over six cells and 29 s at the two ages, and the window stages 22 s, 17 s and 18 s (`reports/ci_stages_4cores.txt`). No probe ran beside it. At the ratio of the run at b42fbe3 below it would take about 2,670 s, 44.5 minutes, an estimate that no probe of this run measured.
+
+Before that, `.ci/run` ran on a clean clone of ec7f21d under `taskset -c 0-3` with an empty cache and HOME in 1,646 s. The test stage took 366 s, stress 106 s, the samples 451 s (dfxtp_4 plain) and 265 s (dlclkp_1 extracted), signoff 29 s and 25 s, verify 148 s and 167 s over six cells and the window stages 26 s and 17 s (`reports/ci_stages_4cores.txt` as committed at 3cec89c). The aged sample and its stages came after this run. The runs of dlxtn_1 and dlclkp_1 took cores 4 to 7, so no probe ran beside it. At the ratio of the run at b42fbe3 below it would take about 2,590 s, 43 minutes, an estimate that no probe of this run measured.
 
 Before that, `.ci/run` ran on a clean clone of 158d859 under `taskset -c 0-3` with an empty cache and HOME in 1,347 s. The test stage took 217 s, the plain sample 452 s, the extracted sample 482 s and the two window stages 23 s and 30 s. A characterisation of sdfxtp_2 with four workers took cores 4 to 7, so no probe ran beside it either. The ratio used for both is that of the run at b42fbe3 below, 2,034 s scaled against 1,186 s run.
 
