@@ -132,3 +132,8 @@ def hold_bisection(sim, cell, history, clock_slew, gate_slew, near):
         return hold_run(sim, history, clock_slew, gate_slew, offset) <= 0.1 * VDD + 1e-6
 
     return least_passing(passes, near, "hold of history %s" % history)
+
+
+def search(sim, cell, kind, history, clock_slew, gate_slew, near):
+    """The setup or hold (rise) of GATE after one history, as bisection or hold_bisection."""
+    return {"setup": bisection, "hold": hold_bisection}[kind](sim, cell, history, clock_slew, gate_slew, near)

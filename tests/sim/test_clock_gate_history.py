@@ -12,13 +12,12 @@ from tasks import CORNER
 
 AGED = "tt_025C_1v80_10y"
 BOUND = 3e-12
-SEARCHES = {"setup": gate_history.bisection, "hold": gate_history.hold_bisection}
 
 # points that no index holds, at fast CLK slews, where GCLK's pull-down sets the boundary
 ROWS = [(corner, kind, clock, gate)
         for corner, clock, gate in ((AGED, 0.0284e-9, 0.0468e-9), (AGED, 0.0131e-9, 0.625e-9),
                                     (CORNER, 0.0284e-9, 0.0468e-9))
-        for kind in SEARCHES]
+        for kind in ("setup", "hold")]
 
 
 def released(corner, kind):
@@ -44,16 +43,11 @@ def pools(kit, netlist_root, tmp_path_factory):
 def bisections(pools):
     tables, found = {}, {}
     for corner, pool in pools.items():
-        jobs, keys = [], []
-        for row in (row for row in ROWS if row[0] == corner):
-            _, kind, clock, gate = row
-            tables[row] = released(corner, kind)(clock, gate)
-            for history in gate_history.HISTORIES:
-                jobs.append((SEARCHES[kind], ("dlclkp_1", history, clock, gate, tables[row])))
-                keys.append((row, history))
-        for function in SEARCHES.values():
-            chosen = [(key, args) for key, (used, args) in zip(keys, jobs) if used is function]
-            found.update(zip([key for key, _ in chosen], pool.map(function, [args for _, args in chosen])))
+        keys = [(row, history) for row in ROWS if row[0] == corner for history in gate_history.HISTORIES]
+        for row, _ in keys:
+            tables[row] = released(corner, row[1])(row[2], row[3])
+        jobs = [("dlclkp_1", row[1], history, row[2], row[3], tables[row]) for row, history in keys]
+        found.update(zip(keys, pool.map(gate_history.search, jobs)))
     return tables, found
 
 
